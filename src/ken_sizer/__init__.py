@@ -1,0 +1,3 @@
+# ken-sizer
+
+__version__ = "0.1.0"

@@ -1,0 +1,54 @@
+# ken-sizer command
+
+import argparse
+import sys
+
+from . import design, kits, sizing
+
+
+def _size(args):
+    path = sizing.size(args.description, args.kit, args.build)
+    print(f"wrote {path}")
+
+
+def _schematic(args):
+    from . import schematic
+    for path in schematic.write(args.kit, args.build):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from . import layout
+    path = layout.write(args.kit, args.build)
+    print(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="ken-sizer", description="Sizes a chopped bridge-sensor amplifier and writes its views.")
+    parser.add_argument("--build", default="build", help="build folder (default build)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("size", help="write build/KIT/sizing.json from the design description")
+    command.add_argument("description")
+    command.add_argument("--kit", required=True)
+    command.set_defaults(run=_size)
+
+    command = commands.add_parser("schematic", help="write the xschem schematics and their netlists")
+    command.add_argument("--kit", required=True)
+    command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("layout", help="draw the block's layout")
+    command.add_argument("--kit", required=True)
+    command.set_defaults(run=_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (design.DesignError, kits.KitError, sizing.SizingError) as error:
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

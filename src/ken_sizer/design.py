@@ -1,0 +1,42 @@
+# Design description
+
+import tomllib
+from pathlib import Path
+
+from . import kits
+
+ROLES = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "miller",
+         "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p", "inverter_n", "inverter_p"]
+
+
+class DesignError(ValueError):
+    pass
+
+
+def load(path, kit):
+    path = Path(path)
+    kits.load(kit)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: no such design description") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{path}: not a readable design description: {error}") from None
+    if kit not in data:
+        raise DesignError(f"{path}: no section [{kit}] for the kit {kit}")
+    section = data[kit]
+    for key in ("limits", "iref", "pair", "nmos", "pmos", "mim", "first_cut"):
+        if key not in section:
+            raise DesignError(f"{path}: [{kit}] has no {key}")
+    iref = section["iref"]
+    if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
+        raise DesignError(f"{path}: [{kit}] iref must be a current in A between 0 and 1 mA, not {iref!r}")
+    sizes = section["first_cut"]
+    for role in ROLES:
+        size = sizes.get(role)
+        if not isinstance(size, dict) or not all(isinstance(size.get(key), (int, float)) and size[key] > 0 for key in ("w", "l")):
+            raise DesignError(f"{path}: [{kit}.first_cut] {role} needs a positive w and l in um")
+        nf = size.get("nf", 1)
+        if not isinstance(nf, int) or nf < 1:
+            raise DesignError(f"{path}: [{kit}.first_cut] {role} has a finger count {nf!r}")
+    return {"cell": data.get("cell", "chopamp"), "kit": kit, **section}
