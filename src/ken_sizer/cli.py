@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kits, sizing
+from . import design, firstcut, kits, sizing, spice
 
 
 def _size(args):
@@ -44,7 +44,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, kits.KitError, sizing.SizingError) as error:
+    except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2
     return 0

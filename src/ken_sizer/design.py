@@ -39,4 +39,7 @@ def load(path, kit):
         nf = size.get("nf", 1)
         if not isinstance(nf, int) or nf < 1:
             raise DesignError(f"{path}: [{kit}.first_cut] {role} has a finger count {nf!r}")
-    return {"cell": data.get("cell", "chopamp"), "kit": kit, **section}
+    slew_rate = data.get("slew_rate")
+    if not isinstance(slew_rate, (int, float)) or slew_rate <= 0:
+        raise DesignError(f"{path}: slew_rate must be a positive rate in V/s, not {slew_rate!r}")
+    return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, **section}

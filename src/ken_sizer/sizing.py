@@ -3,7 +3,7 @@
 import json
 from pathlib import Path
 
-from . import circuit, design, files, kits
+from . import circuit, design, files, firstcut, kits
 
 
 class SizingError(ValueError):
@@ -25,8 +25,12 @@ def size(description, kit, build="build"):
         "limits": spec["limits"],
         "devices": [device.as_dict() for device in devices],
     }
+    # check the first cut before anything is written
+    steps, figures = firstcut.run(spec, build)
     target = Path(build) / kit / "sizing.json"
     files.write_json(target, sizing)
+    files.write_json(Path(build) / kit / "predictions.json", figures)
+    files.write_text(Path(build) / kit / "predictions.md", firstcut.report(spec, steps, figures))
     return target
 
 

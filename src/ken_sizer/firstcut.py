@@ -1,0 +1,197 @@
+# First-cut hand calculation
+
+import math
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kits, spice
+
+
+class FirstCutError(ValueError):
+    pass
+
+
+WORKERS = 2
+
+
+def corners(limits_path):
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError:
+        raise FirstCutError(f"{limits_path}: no limits file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise FirstCutError(f"{limits_path}: not a readable limits file: {error}") from None
+    found = limits.get("corner", [])
+    if not any(corner.get("name") == "tt" for corner in found):
+        raise FirstCutError(f"{limits_path}: no tt corner")
+    return found
+
+
+def typical_corner(limits_path):
+    return next(corner for corner in corners(limits_path) if corner["name"] == "tt")
+
+
+def _mos(name, d, g, s, b, model, size):
+    return f"x{name} {d} {g} {s} {b} {model} W={size['w']:g} L={size['l']:g} nf={size.get('nf', 1)}"
+
+
+def deck(spec, corner, module):
+    """One deck that biases each chosen device alone at its first-cut point."""
+    sizes, params = spec["first_cut"], corner["params"]
+    nmos, pmos, pair, mim = spec["nmos"], spec["pmos"], spec["pair"], spec["mim"]
+    vdd, vcm, iref = corner["vdd"], corner["vdd"] * params["vcm_ratio"], spec["iref"]
+    half = iref * _ratio(sizes["tail"], sizes["bias"]) / 2
+    lines = [
+        "* first-cut operating points",
+        module.corner_lib(corner["process"]),
+        f".temp {corner['temp']}",
+        f"vdd vdd 0 {vdd}",
+        f"vcm cm 0 {vcm}",
+
+        # bias diode and its mirrors
+        f"iref nb 0 {iref}",
+        _mos("m8", "nb", "nb", "vdd", "vdd", pmos, sizes["bias"]),
+        "e5 t5 0 s1 0 1",
+        _mos("m5", "t5", "nb", "vdd", "vdd", pmos, sizes["tail"]),
+        _mos("m7", "cm", "nb", "vdd", "vdd", pmos, sizes["load"]),
+
+        # pair at half the tail current, drain at the mirror diode
+        f"i1 0 s1 {half}",
+        "e1 d1 0 g3 0 1",
+        _mos("m1", "d1", "cm", "s1", "s1", pair, sizes["pair"]),
+
+        # mirror diode and the second stage at its gate voltage
+        f"i3 vdd g3 {half}",
+        _mos("m3", "g3", "g3", "0", "0", nmos, sizes["mirror"]),
+        "e6 g6 0 g3 0 1",
+        _mos("m6", "cm", "g6", "0", "0", nmos, sizes["second"]),
+
+        # nulling resistor and a closed output switch, 1 mV across each
+        "er rs 0 g3 0 1",
+        "vr rs rd 1m",
+        _mos("mr", "rd", "vdd", "rs", "0", nmos, sizes["nulling"]),
+        "vso ss sd 1m",
+        "eso ss 0 g3 0 1",
+        _mos("mson", "sd", "vdd", "ss", "0", nmos, sizes["switch_out_n"]),
+        _mos("msop", "sd", "0", "ss", "vdd", pmos, sizes["switch_out_p"]),
+        "vsi si sj 1m",
+        "esi si 0 cm 0 1",
+        _mos("msin", "sj", "vdd", "si", "0", nmos, sizes["switch_in_n"]),
+        _mos("msip", "sj", "0", "si", "vdd", pmos, sizes["switch_in_p"]),
+
+        # Miller capacitor, read at 1 MHz
+        f"xcc ct 0 {mim} W={sizes['miller']['w']:g} L={sizes['miller']['l']:g} MF=1",
+        "vcc ct 0 dc 0 ac 1",
+        ".control",
+        "op",
+    ]
+    probes = {"m1": (pair, ["gm", "gds", "vdsat"]), "m3": (nmos, ["gm", "gds", "vdsat"]),
+              "m5": (pmos, ["id", "vdsat"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
+              "m7": (pmos, ["id", "gds"]), "m8": (pmos, ["id"])}
+    for device, (model, names) in probes.items():
+        for name in names:
+            lines.append(f"let {device}_{name} = @m.x{device}.m{model}[{name}]")
+            lines.append(f"print {device}_{name}")
+    lines += [
+        "let vsg1 = v(s1) - v(cm)",
+        "let vgs3 = v(g3)",
+        "let rz = 1m / abs(i(vr))",
+        "let ron_out = 1m / abs(i(vso))",
+        "let ron_in = 1m / abs(i(vsi))",
+        "print vsg1 vgs3 rz ron_out ron_in",
+        "ac lin 1 1e6 1e6",
+        "let cc = mag(i(vcc)) / (2 * pi * 1e6)",
+        "print cc",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _ratio(one, other):
+    return (one["w"] / one["l"]) / (other["w"] / other["l"])
+
+
+def calculate(spec, corner, op, slew_rate):
+    """The six steps and the predictions from the operating points."""
+    params, vdd = corner["params"], corner["vdd"]
+    vcm, cload = vdd * params["vcm_ratio"], params["cload"]
+    cc, gm1, gm6 = op["cc"], op["m1_gm"], op["m6_gm"]
+    i5, i7, iref = abs(op["m5_id"]), abs(op["m7_id"]), spec["iref"]
+
+    # first stage and second stage gains
+    a1 = gm1 / (op["m1_gds"] + op["m3_gds"])
+    a2 = gm6 / (op["m6_gds"] + op["m7_gds"])
+
+    # poles and the zero, C1 counted as cgg6
+    c1 = op["m6_cgg"]
+    gb = gm1 / (2 * math.pi * cc)
+    p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
+    rz = op["rz"]
+    zero = 1 / (2 * math.pi * cc * (1 / gm6 - rz)) if abs(1 / gm6 - rz) > 1e-12 else math.inf
+    p3 = 1 / (2 * math.pi * rz * c1)
+    phase = 90 - math.degrees(math.atan(gb / p2)) - math.degrees(math.atan(gb / p3))
+    phase += math.degrees(math.atan(gb / abs(zero))) * (1 if zero < 0 else -1)
+
+    steps = [
+        ("1", "Miller capacitor", f"Cc = {cc * 1e12:.3g} pF = {cc / cload:.2f} CL", cc / cload >= 0.22),
+        ("2", "tail current from the slew rate", f"SR Cc = {slew_rate * cc * 1e6:.3g} uA, I5 = {i5 * 1e6:.3g} uA", i5 >= slew_rate * cc * 0.95),
+        ("3", "mirror from the input common mode", f"VSD1 = vcm + VSG1 - VGS3 = {vcm + op['vsg1'] - op['vgs3']:.3f} V, VDSsat1 = {abs(op['m1_vdsat']):.3f} V",
+         vcm + op["vsg1"] - op["vgs3"] > abs(op["m1_vdsat"])),
+        ("4", "pair from gm1 = GB Cc", f"gm1 = {gm1 * 1e6:.3g} uS, GB = {gb / 1e6:.3g} MHz, A1 = {20 * math.log10(a1):.1f} dB", True),
+        ("5", "tail from the upper common-mode limit", f"VSD5 = vdd - vcm - VSG1 = {vdd - vcm - op['vsg1']:.3f} V, VDSsat5 = {abs(op['m5_vdsat']):.3f} V",
+         vdd - vcm - op["vsg1"] > abs(op["m5_vdsat"])),
+        ("6", "second stage for the non-dominant pole", f"gm6 = {gm6 * 1e6:.3g} uS against 2.2 gm1 CL/Cc = {2.2 * gm1 * cload / cc * 1e6:.3g} uS, "
+         f"Rz = {rz / 1e3:.3g} kOhm against 1/gm6 = {1 / gm6 / 1e3:.3g} kOhm, I6 = {abs(op['m6_id']) * 1e6:.3g} uA, I7 = {i7 * 1e6:.3g} uA",
+         gm6 >= 2.2 * gm1 * cload / cc),
+    ]
+    figures = {
+        "cc": cc, "i5": i5, "vsg1": op["vsg1"], "vgs3": op["vgs3"], "gm1": gm1, "gm6": gm6,
+        "gb_hz": gb, "p2_hz": p2, "rz": rz, "a1_db": 20 * math.log10(a1), "ron_in": op["ron_in"], "ron_out": op["ron_out"],
+        "gain_db": 20 * math.log10(a1 * a2), "pm_deg": phase, "idd": iref + i5 + i7,
+    }
+    return steps, figures
+
+
+def operating_points(spec, corner, build):
+    module = kits.load(spec["kit"])
+    folder = Path(build) / spec["kit"] / "firstcut" / corner["name"]
+    op = spice.run(deck(spec, corner, module), module.spiceinit(), folder)
+    missing = [name for name in ("cc", "m1_gm", "m5_vdsat", "m6_gm", "vsg1", "vgs3", "rz") if name not in op]
+    if missing:
+        raise FirstCutError(f"the first-cut run printed no {', '.join(missing)}; see {folder}/run.log")
+    return op
+
+
+def headroom(corner, op):
+    """Tail and pair headroom at one corner: (VSD5, its VDSsat, VSD1, its VDSsat)."""
+    vdd = corner["vdd"]
+    vcm = vdd * corner["params"]["vcm_ratio"]
+    return vdd - vcm - op["vsg1"], abs(op["m5_vdsat"]), vcm + op["vsg1"] - op["vgs3"], abs(op["m1_vdsat"])
+
+
+def run(spec, build="build"):
+    every = corners(spec["limits"])
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ops = list(pool.map(lambda corner: operating_points(spec, corner, build), every))
+    typical = next(op for corner, op in zip(every, ops) if corner["name"] == "tt")
+    steps, figures = calculate(spec, typical_corner(spec["limits"]), typical, spec["slew_rate"])
+    figures["headroom"] = {corner["name"]: dict(zip(("vsd5", "vdsat5", "vsd1", "vdsat1"), headroom(corner, op)))
+                           for corner, op in zip(every, ops)}
+    return steps, figures
+
+
+def report(spec, steps, figures):
+    lines = [f"# First-cut predictions, {spec['kit']}, tt", "",
+             "Generated by `ken-sizer size` from direct ngspice operating points of the chosen devices.", "",
+             "| Step | Rule | Figures | Holds |", "|---|---|---|---|"]
+    lines += [f"| {step} | {rule} | {text} | {'yes' if holds else 'no'} |" for step, rule, text, holds in steps]
+    lines += ["", "| Prediction | Value |", "|---|---|",
+              f"| gain_db | {figures['gain_db']:.1f} |", f"| pm_deg | {figures['pm_deg']:.1f} |",
+              f"| idd | {figures['idd'] * 1e6:.2f} uA |", ""]
+    lines += ["Headroom of the tail and the pair at each locked corner, from direct operating points:", "",
+              "| Corner | VSD5 (V) | VDSsat5 (V) | Tail margin (V) | VSD1 (V) | VDSsat1 (V) |", "|---|---|---|---|---|---|"]
+    for name, room in figures["headroom"].items():
+        lines.append(f"| {name} | {room['vsd5']:.3f} | {room['vdsat5']:.3f} | {room['vsd5'] - room['vdsat5']:+.3f} | {room['vsd1']:.3f} | {room['vdsat1']:.3f} |")
+    return "\n".join(lines) + "\n"
