@@ -54,13 +54,14 @@ def chopamp(sizes, models):
         _mos("M5", "tail", "pmos", pmos, "tail", "ibias", "vdd", "vdd", sizes["tail"]),
         _mos("M7", "load", "pmos", pmos, "out", "ibias", "vdd", "vdd", sizes["load"]),
 
-        # second stage and nulling resistor
+        # second stage, nulling resistor on the output side of the Miller capacitor
         _mos("M6", "second", "nmos", nmos, "out", "o1", "vss", "vss", sizes["second"]),
-        _mos("MR", "nulling", "nmos", nmos, "o1", "vdd", "z", "vss", sizes["nulling"]),
+        _mos("MR", "nulling", "nmos", nmos, "z", "vdd", "out", "vss", sizes["nulling"]),
     ]
 
+    # The nulling device sits at the output's level, where its gate has about 0.5 V more drive than at o1.
     cap = sizes["miller"]
-    devices.append(Device("C1", "miller", "mim", models["mim"], {"top": "z", "bottom": "out"},
+    devices.append(Device("C1", "miller", "mim", models["mim"], {"top": "o1", "bottom": "z"},
                           float(cap["w"]), float(cap["l"]), 1, int(cap.get("mult", 1))))
 
     # input chopper: straight in phase 1, crossed in phase 2
@@ -95,7 +96,7 @@ def nets(devices):
 def spice_line(device):
     """One device as the kit's xschem symbols netlist it, for comparing netlists."""
     if device.kind == "mim":
-        return f"X{device.name} {device.pins['top']} {device.pins['bottom']} {device.model} W={device.w:g} L={device.l:g} MF={device.mult}"
+        return f"X{device.name} {device.pins['top']} {device.pins['bottom']} {device.model} W={device.w:g} L={device.l:g} MF={device.mult} m={device.mult}"
     pins = " ".join(device.pins[key] for key in "dgsb")
     return f"X{device.name} {pins} {device.model} L={device.l:g} W={device.w:g} nf={device.nf} m={device.mult}"
 

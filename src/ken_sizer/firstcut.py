@@ -68,7 +68,7 @@ def deck(spec, corner, module):
         _mos("m6", "cm", "g6", "0", "0", nmos, sizes["second"]),
 
         # nulling resistor and a closed output switch, 1 mV across each
-        "er rs 0 g3 0 1",
+        "er rs 0 cm 0 1",
         "vr rs rd 1m",
         _mos("mr", "rd", "vdd", "rs", "0", nmos, sizes["nulling"]),
         "vso ss sd 1m",
@@ -81,7 +81,7 @@ def deck(spec, corner, module):
         _mos("msip", "sj", "0", "si", "vdd", pmos, sizes["switch_in_p"]),
 
         # Miller capacitor, read at 1 MHz
-        f"xcc ct 0 {mim} W={sizes['miller']['w']:g} L={sizes['miller']['l']:g} MF=1",
+        f"xcc ct 0 {mim} W={sizes['miller']['w']:g} L={sizes['miller']['l']:g} MF={sizes['miller'].get('mult', 1)} m={sizes['miller'].get('mult', 1)}",
         "vcc ct 0 dc 0 ac 1",
         ".control",
         "op",

@@ -1,0 +1,62 @@
+# ken-sizer flow
+
+KIT ?= sky130
+DESIGN ?= designs/chopamp.toml
+PYTHON ?= python3
+VENV := .venv
+KS := $(VENV)/bin/ken-sizer
+SIZING := build/$(KIT)/sizing.json
+XSCHEM := build/xschem/$(KIT)
+GDS := build/gds/$(KIT)/chopamp.gds
+BENCHES := build/benches/$(KIT)
+
+.PHONY: all setup tables size schematic layout benches signoff report views test clean
+
+all: size schematic layout benches
+
+# make the virtual environment
+setup: $(VENV)/.done
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test]"
+	touch $@
+
+tables:
+	@echo "the tables step is not built yet; signoff/pending lists it" >&2
+	@exit 1
+
+size: setup
+	$(KS) size $(DESIGN) --kit $(KIT)
+
+schematic: setup
+	$(KS) schematic --kit $(KIT)
+
+layout: setup
+	$(KS) layout --kit $(KIT)
+
+# copy the xschem testbench netlists as the plain decks of sign-off
+benches:
+	@test -f $(XSCHEM)/tb_ac.spice || { echo "no $(XSCHEM)/tb_ac.spice; run make schematic first" >&2; exit 1; }
+	mkdir -p $(BENCHES)
+	cp $(XSCHEM)/tb_ac.spice $(BENCHES)/ac.spice
+	cp $(XSCHEM)/tb_op.spice $(BENCHES)/op.spice
+
+signoff: all
+	signoff run signoff/chopamp_$(KIT).toml
+
+report: setup
+	$(KS) report --kit $(KIT)
+
+# copy the built views over the committed ones, for a commit
+views:
+	@test -f $(SIZING) || { echo "no $(SIZING); run make size first" >&2; exit 1; }
+	mkdir -p designs/$(KIT) xschem/$(KIT)
+	cp $(SIZING) designs/$(KIT)/sizing.json
+	cp $(XSCHEM)/*.sch $(XSCHEM)/*.sym xschem/$(KIT)/
+
+test: setup
+	$(VENV)/bin/pytest -q
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,60 @@
+# Bad input to the command
+
+import subprocess
+import sys
+
+from conftest import ROOT
+
+
+def ken_sizer(*words, cwd):
+    return subprocess.run([sys.executable, "-m", "ken_sizer.cli", *words], cwd=cwd, capture_output=True, text=True,
+                          env={"PYTHONPATH": str(ROOT / "src"), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+
+
+def written(folder):
+    return sorted(str(path.relative_to(folder)) for path in (folder / "build").rglob("*") if path.is_file()) if (folder / "build").exists() else []
+
+
+def test_garbled_design_description(tmp_path):
+    (tmp_path / "bad.toml").write_text("[sky130\niref = ")
+    done = ken_sizer("size", "bad.toml", "--kit", "sky130", cwd=tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "not a readable design description" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_design_description_without_a_role(tmp_path):
+    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("mirror = {", "unused = {")
+    (tmp_path / "short.toml").write_text(text)
+    done = ken_sizer("size", "short.toml", "--kit", "sky130", cwd=tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode != 0 and "mirror needs a positive w and l" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_unknown_kit(tmp_path):
+    done = ken_sizer("size", str(ROOT / "designs" / "chopamp.toml"), "--kit", "nokit", cwd=tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode != 0
+    assert "unknown kit 'nokit'" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_missing_sizing(tmp_path):
+    for step in ("schematic", "layout"):
+        done = ken_sizer(step, "--kit", "sky130", cwd=tmp_path)
+        print(step, done.stderr.strip())
+        assert done.returncode != 0
+        assert "no sizing" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_garbled_sizing(tmp_path):
+    (tmp_path / "build" / "sky130").mkdir(parents=True)
+    (tmp_path / "build" / "sky130" / "sizing.json").write_text('{"kit": "sky130", "devices": [')
+    for step in ("schematic", "layout"):
+        done = ken_sizer(step, "--kit", "sky130", cwd=tmp_path)
+        print(step, done.stderr.strip())
+        assert done.returncode != 0 and "not a readable sizing" in done.stderr
+    assert written(tmp_path) == ["build/sky130/sizing.json"]
