@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, kits, sizing
+from . import design, kits, schematic, sizing
 
 
 def _size(args):
@@ -12,7 +12,6 @@ def _size(args):
 
 
 def _schematic(args):
-    from . import schematic
     for path in schematic.write(args.kit, args.build):
         print(f"wrote {path}")
 
@@ -44,7 +43,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, kits.KitError, sizing.SizingError) as error:
+    except (design.DesignError, kits.KitError, sizing.SizingError, schematic.SchematicError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2
     return 0
