@@ -223,6 +223,8 @@ def op_bench(data):
         ("res", "Rf", "100k", "out", "inn"),
         ("capa", "Cload", "{cload}", "out", "0"),
     ]
+    # Pass the averaging window in as .csparam vectors, because .meas results and .param
+    # values cannot be read inside .control.
     deck = "\n".join([
         DEFAULTS,
         ".csparam window_start={4/fchop}",
@@ -274,7 +276,9 @@ def _netlist(stage, name, module, subcircuit):
 
 def _stamp(text, kit, name, stage, target):
     """Put the generator line under the title line, and name the final folder instead of the stage."""
-    lines = text.replace(str(stage), str(target)).splitlines()
+    for folder in (stage, stage.resolve()):
+        text = text.replace(str(folder), str(target.resolve()))
+    lines = text.splitlines()
     lines.insert(1, f"* xschem netlist of {name}.sch, {_generated(kit, f'build/{kit}/sizing.json')}")
     return "\n".join(lines) + "\n"
 
@@ -303,7 +307,7 @@ def write(kit, build="build"):
         netlists = {}
         for name, subcircuit in [(cell, True)] + [(bench, False) for bench in TESTBENCHES]:
             text = _netlist(stage, name, module, subcircuit)
-            netlists[f"{name}.spice"] = _stamp(text, kit, name, stage.resolve(), target.resolve())
+            netlists[f"{name}.spice"] = _stamp(text, kit, name, stage, target)
 
     written = []
     for name, text in {**views, **netlists}.items():
