@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, firstcut, kits, sizing, spice
+from . import design, firstcut, kits, schematic, sizing, spice
 
 
 def _size(args):
@@ -12,7 +12,6 @@ def _size(args):
 
 
 def _schematic(args):
-    from . import schematic
     for path in schematic.write(args.kit, args.build):
         print(f"wrote {path}")
 
@@ -44,7 +43,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError) as error:
+    except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError,
+            schematic.SchematicError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2
     return 0
