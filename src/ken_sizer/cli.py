@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, firstcut, kits, schematic, sizing, spice
+from . import design, firstcut, kits, report, schematic, sizing, spice
 
 
 def _size(args):
@@ -20,6 +20,10 @@ def _layout(args):
     from . import layout
     path = layout.write(args.kit, args.build)
     print(f"wrote {path}")
+
+
+def _report(args):
+    print(f"wrote {report.write(args.kit, args.build, run=args.folder, schematic_run=args.schematic_run)}")
 
 
 def main(argv=None):
@@ -40,11 +44,17 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.set_defaults(run=_layout)
 
+    command = commands.add_parser("report", help="write docs/datasheet_KIT.md from the last sign-off run")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--run", dest="folder", help="sign-off folder (default build/signoff/chopamp_KIT)")
+    command.add_argument("--schematic-run", help="folder of a signoff sim --schematic run, for the schematic column")
+    command.set_defaults(run=_report)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
     except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError,
-            schematic.SchematicError) as error:
+            schematic.SchematicError, report.ReportError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,118 @@
+# Datasheet
+
+import csv
+import json
+import subprocess
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+from . import files, kits
+
+PREDICTED = {"gain": ("gain_db", 1, "{:.1f}"), "phase_margin": ("pm_deg", 1, "{:.1f}"), "supply_current": ("idd", 1e6, "{:.2f} uA")}
+
+
+class ReportError(ValueError):
+    pass
+
+
+def read_values(path):
+    """{row: {corner: value}} of the layout's figures in a sign-off values table."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no values of a sign-off run; run signoff first")
+    found = {}
+    with open(path, newline="") as stream:
+        table = csv.DictReader(stream)
+        if table.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(table.fieldnames):
+            raise ReportError(f"{path}: not a sign-off values table (columns {table.fieldnames})")
+        for line, entry in enumerate(table, 2):
+            try:
+                value = float(entry["value"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{line}: the value {entry['value']!r} is not a number") from None
+            found.setdefault(entry["netlist"], {}).setdefault(entry["row"], {})[entry["where"]] = value
+    return found
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {number(row, row['min'])}")
+    if "max" in row:
+        parts.append(f"at most {number(row, row['max'])}")
+    return " and ".join(parts)
+
+
+SCALES = {"A": (1e6, "uA", "{:.2f}"), "V": (1e6, "uV", "{:.1f}"), "V/rtHz": (1e9, "nV/rtHz", "{:.1f}")}
+
+
+def number(row, value):
+    factor, _, form = SCALES.get(row.get("unit", ""), (1, "", "{:.4g}"))
+    return form.format(value * factor)
+
+
+def scaled(row, value):
+    return f"{number(row, value)} {unit_text(row)}".strip()
+
+
+def unit_text(row):
+    return SCALES.get(row.get("unit", ""), (1, row.get("unit", ""), ""))[1]
+
+
+def commit():
+    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    return done.stdout.strip() if done.returncode == 0 else "unknown"
+
+
+def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
+    limits = tomllib.loads(Path(limits_path).read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    layout = values.get("layout", {})
+    lines = [f"# Datasheet of the {kit.upper() if kit == 'sky130' else kit} chopped amplifier", "",
+             "Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. "
+             "The first-cut column is the hand prediction at tt from docs/first-cut-sizing.md.", "",
+             f"Run: {run_name}.", "",
+             "| Row | Limit | Unit | " + " | ".join(corners) + " | First cut (tt) |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for row in limits["spec"]:
+        measured = layout.get(row["name"], {})
+        cells = [number(row, measured[corner]) if corner in measured else "not run" for corner in corners]
+        predicted = ""
+        if row["name"] in PREDICTED:
+            key, factor, form = PREDICTED[row["name"]]
+            predicted = form.format(predictions[key] * factor).split()[0]
+        stretch = " (stretch)" if row.get("stretch") else ""
+        lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {unit_text(row)} | " + " | ".join(cells) + f" | {predicted} |")
+    if schematic:
+        lines += ["", "Schematic against extracted netlist at tt:", "", "| Row | Schematic | Extracted | Difference |", "|---|---|---|---|"]
+        plain = schematic.get("schematic", {})
+        for row in limits["spec"]:
+            if row["name"] in plain and "tt" in plain[row["name"]] and "tt" in layout.get(row["name"], {}):
+                before, after = plain[row["name"]]["tt"], layout[row["name"]]["tt"]
+                lines.append(f"| {row['name']} | {scaled(row, before)} | {scaled(row, after)} | {scaled(row, after - before)} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def write(kit, build="build", docs="docs", run=None, schematic_run=None):
+    kits.load(kit)
+    run = Path(run or Path(build) / "signoff" / f"chopamp_{kit}")
+    values = read_values(run / "spec" / "values.csv")
+    try:
+        predictions = json.loads((Path(build) / kit / "predictions.json").read_text())
+    except FileNotFoundError:
+        raise ReportError(f"{build}/{kit}/predictions.json: no predictions; run ken-sizer size first") from None
+    schematic = read_values(Path(schematic_run) / "spec" / "values.csv") if schematic_run else None
+    verdict = "verdict not read"
+    report_file = run / "report.json"
+    if report_file.exists():
+        verdict = json.loads(report_file.read_text()).get("verdict", verdict)
+        stamp = datetime.fromtimestamp(report_file.stat().st_mtime, timezone.utc)
+    else:
+        stamp = datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, timezone.utc)
+    run_name = f"`signoff run signoff/chopamp_{kit}.toml` of {stamp:%Y-%m-%d %H:%M} UTC at commit {commit()}, {verdict}"
+    sizing_limits = json.loads((Path(build) / kit / "sizing.json").read_text())["limits"]
+    target = Path(docs) / f"datasheet_{kit}.md"
+    files.write_text(target, datasheet(kit, sizing_limits, values, predictions, run_name, schematic))
+    return target

@@ -1,0 +1,50 @@
+# Datasheet from a sign-off values table
+
+import pytest
+
+from conftest import ROOT
+from ken_sizer import report
+
+LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
+PREDICTIONS = {"gain_db": 88.7, "pm_deg": 83.1, "idd": 32.85e-6}
+
+
+def table(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    return path
+
+
+def test_figures_land_in_their_corners(tmp_path):
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\n"
+                                      "gain,ss_hot,78.5,dB,layout\ngain,tt,88.4,dB,layout\n"
+                                      "supply_current,tt,3.3e-05,A,layout\nphase_margin,tt,70.0,deg,schematic\n"))
+    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
+    gain = next(line for line in text.splitlines() if line.startswith("| gain |"))
+    print(gain)
+    assert gain.split(" | ")[3:5] == ["88.4", "78.5"]
+    current = next(line for line in text.splitlines() if line.startswith("| supply_current |"))
+    assert "| 33.00 |" in current and "at most 60.00" in current
+    margin = next(line for line in text.splitlines() if line.startswith("| phase_margin |"))
+    assert "70.0" not in margin.split(" | ")[3], "a schematic figure was shown as the layout's"
+
+
+def test_schematic_against_extracted(tmp_path):
+    layout = report.read_values(table(tmp_path, "row,where,value,unit,netlist\nphase_margin,tt,78.0,deg,layout\n"))
+    plain = report.read_values(table(tmp_path, "row,where,value,unit,netlist\nphase_margin,tt,81.0,deg,schematic\n"))
+    text = report.datasheet("sky130", LIMITS, layout, PREDICTIONS, "a test run", plain)
+    line = next(line for line in text.splitlines() if line.startswith("| phase_margin | 81"))
+    print(line)
+    assert line.endswith("| -3 deg |")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="no values"):
+        report.read_values(tmp_path / "values.csv")
+
+
+def test_garbled_table_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="not a sign-off values table"):
+        report.read_values(table(tmp_path, "gain;tt;88\n"))
+    with pytest.raises(report.ReportError, match="not a number"):
+        report.read_values(table(tmp_path, "row,where,value,unit,netlist\ngain,tt,eighty,dB,layout\n"))
