@@ -42,4 +42,13 @@ def load(path, kit):
     slew_rate = data.get("slew_rate")
     if not isinstance(slew_rate, (int, float)) or slew_rate <= 0:
         raise DesignError(f"{path}: slew_rate must be a positive rate in V/s, not {slew_rate!r}")
-    return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, **section}
+    application = data.get("application")
+    if not isinstance(application, dict):
+        raise DesignError(f"{path}: no [application] section")
+    for key in ("closed_loop_gain", "clock_gap", "phase_asymmetry"):
+        if not isinstance(application.get(key), (int, float)) or application[key] <= 0:
+            raise DesignError(f"{path}: [application] {key} must be a positive number")
+    low, high = application.get("clock_gap_range", [0, 0])
+    if not 0 < low <= application["clock_gap"] <= high:
+        raise DesignError(f"{path}: [application] clock_gap must lie inside clock_gap_range")
+    return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, "application": application, **section}

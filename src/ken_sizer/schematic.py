@@ -206,21 +206,23 @@ def ac_bench(data):
 
 
 def op_bench(data):
-    # Leave 100 ns between the phases, so that no switch pair of a chopper conducts at once.
-    width = "{0.5/fchop-110n}"
+    # Leave a gap between the phases, so that no switch pair of a chopper conducts at once.
+    application = data["application"]
+    gap = _number(application["clock_gap"])
+    width = f"{{0.5/fchop-{gap}-10n}}"
     elements = [
         ("vsource", "Vdd", "{vdd}", "vdd", "0"),
         ("vsource", "Vss", "0", "vss", "0"),
         ("isource", "Iref", _number(data["iref"]), "ibias", "vss"),
-        ("vsource", "Vph1", f"PULSE(0 {{vdd}} 100n 5n 5n {width} {{1/fchop}})", "ph1", "0"),
-        ("vsource", "Vph2", f"PULSE(0 {{vdd}} {{0.5/fchop+100n}} 5n 5n {width} {{1/fchop}})", "ph2", "0"),
+        ("vsource", "Vph1", f"PULSE(0 {{vdd}} {gap} 5n 5n {width} {{1/fchop}})", "ph1", "0"),
+        ("vsource", "Vph2", f"PULSE(0 {{vdd}} {{0.5/fchop+{gap}}} 5n 5n {width} {{1/fchop}})", "ph2", "0"),
         ("vsource", "Vbridge", "{2*vcm_ratio*vdd}", "bridge", "0"),
         ("res", "Rb1", "{rbridge}", "bridge", "inp"),
         ("res", "Rb2", "{rbridge}", "inp", "0"),
         ("res", "Rb3", "{rbridge}", "bridge", "bn"),
         ("res", "Rb4", "{rbridge}", "bn", "0"),
         ("res", "Rg", "9.5k", "bn", "inn"),
-        ("res", "Rf", "100k", "out", "inn"),
+        ("res", "Rf", f"{{{_number(application['closed_loop_gain'] - 1)}*(9.5k+rbridge/2)}}", "out", "inn"),
         ("capa", "Cload", "{cload}", "out", "0"),
     ]
     # Pass the averaging window in as .csparam vectors, because .meas results and .param

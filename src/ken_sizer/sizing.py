@@ -22,6 +22,7 @@ def size(description, kit, build="build"):
         "signoff_kit": module.SIGNOFF_KIT,
         "ports": circuit.PORTS,
         "iref": spec["iref"],
+        "application": spec["application"],
         "limits": spec["limits"],
         "devices": [device.as_dict() for device in devices],
     }
