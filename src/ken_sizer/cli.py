@@ -19,7 +19,10 @@ def _schematic(args):
 
 def _layout(args):
     from . import layout
-    path = layout.write(args.kit, args.build)
+    try:
+        path = layout.write(args.kit, args.build)
+    except layout.LayoutError as error:
+        raise sizing.SizingError(f"layout: {error}") from None
     print(f"wrote {path}")
 
 

@@ -1,0 +1,347 @@
+# MOS rows, tap rings and guarded groups
+
+from dataclasses import dataclass, field
+
+from .draw import LayoutError, Pin, Sheet, nm, spread
+
+DUMMY = ""
+
+
+@dataclass
+class Finger:
+    owner: str     # device name, DUMMY for a dummy
+    gate: str      # gate net
+
+
+@dataclass
+class RowPlan:
+    """Fingers in one diffusion; columns[i] is the net left of fingers[i], columns[-1] the last."""
+    name: str
+    kind: str
+    length: float
+    width: float   # of one finger, um
+    fingers: list
+    columns: list
+    note: str = ""
+
+    def devices(self):
+        return sorted({finger.owner for finger in self.fingers if finger.owner != DUMMY})
+
+
+@dataclass
+class Drawn:
+    """A drawn row or group: its pins, and the boxes that neighbours keep clear of."""
+    pins: list = field(default_factory=list)
+    diff: tuple = None          # x0 y0 x1 y1
+    top: int = 0                # highest poly or li
+    left: int = 0               # outermost stubs
+    right: int = 0
+    outline: tuple = None       # outer edge of the ring or well
+    sheet: Sheet = None
+    kind: str = ""
+    body: str = ""
+
+
+def finger_width(device, rules):
+    width = rules.snap(nm(device.w / device.nf))
+    if width < rules.MIN_FINGER_WIDTH:
+        raise LayoutError(f"{device.name}: a finger of {width / 1000:g} um is below {rules.MIN_FINGER_WIDTH / 1000:g} um")
+    return width
+
+
+def _add_dummies(fingers, columns, count):
+    left, right = columns[0], columns[-1]
+    fingers = [Finger(DUMMY, left)] * count + fingers + [Finger(DUMMY, right)] * count
+    columns = [left] * count + columns + [right] * count
+    return fingers, columns
+
+
+def single(device, dummies=0):
+    """One device, its sources and drains alternating from the left."""
+    pins = device.pins
+    fingers = [Finger(device.name, pins["g"]) for _ in range(device.nf)]
+    columns = [pins["s"] if index % 2 == 0 else pins["d"] for index in range(device.nf + 1)]
+    fingers, columns = _add_dummies(fingers, columns, dummies)
+    return RowPlan(device.name, device.kind, device.l, device.w / device.nf, fingers, columns)
+
+
+def shared_source(first, second, style, dummies=0):
+    """Two devices with one source net in one diffusion: 'centroid' or 'interdigitated'.
+
+    Adjacent fingers that share a drain column must belong to one device, so fingers go in
+    pairs around their drain, with a single finger at each end when the row ends on drains.
+    """
+    if first.pins["s"] != second.pins["s"] or first.nf != second.nf or first.w != second.w or first.l != second.l:
+        raise LayoutError(f"{first.name} and {second.name} differ in source, size or fingers; they cannot share a row")
+    count, source, note = first.nf, first.pins["s"], ""
+    a, b = first.name, second.name
+
+    # choose the pairs and the end singles
+    if style == "centroid" and count % 4 == 0:
+        half = [a if index % 2 == 0 else b for index in range(count // 2)]
+        ends, units = None, half + half[::-1]
+    elif style == "centroid" and count % 2 == 0:
+        half = [b if index % 2 == 0 else a for index in range((count - 2) // 2)]
+        ends, units = (a, a), half + [b] + half[::-1]
+    elif count % 2 == 0:
+        ends, units = None, [a if index % 2 == 0 else b for index in range(count)]
+    else:
+        if style == "centroid":
+            note = f"{a} and {b} have an odd finger count; the row is interdigitated, not common centroid"
+        ends, units = (a, b), [b if index % 2 == 0 else a for index in range(count - 1)]
+
+    # spell out fingers and columns
+    drain = {a: first.pins["d"], b: second.pins["d"]}
+    gate = {a: first.pins["g"], b: second.pins["g"]}
+    owners = ([ends[0]] if ends else []) + [owner for unit in units for owner in (unit, unit)] + ([ends[1]] if ends else [])
+    fingers = [Finger(owner, gate[owner]) for owner in owners]
+    columns = []
+    for index in range(len(owners) + 1):
+        on_drain = (index % 2 == 0) == bool(ends)
+        columns.append(drain[owners[min(index, len(owners) - 1)]] if on_drain else source)
+    fingers, columns = _add_dummies(fingers, columns, dummies)
+    return RowPlan(f"{a}_{b}", first.kind, first.l, first.w / first.nf, fingers, columns, note)
+
+
+def _gate_levels(plan):
+    """Level of each gate net above the diffusion: 0 for dummies, then one per gate net."""
+    nets = []
+    for finger in plan.fingers:
+        if finger.owner != DUMMY and finger.gate not in nets:
+            nets.append(finger.gate)
+    if len(nets) > 2:
+        raise LayoutError(f"{plan.name}: a row takes at most two gate nets, not {', '.join(nets)}")
+    offset = 1 if any(finger.owner == DUMMY for finger in plan.fingers) else 0
+    return {net: offset + index for index, net in enumerate(nets)}, nets
+
+
+def draw_row(sheet, plan, x, y, rules):
+    """Draw plan with the bottom of its diffusion at y and its leftmost stub at x."""
+    r = rules
+    length, width = r.snap(nm(plan.length)), r.snap(nm(plan.width))
+    if width < r.MIN_FINGER_WIDTH:
+        raise LayoutError(f"{plan.name}: a finger of {width / 1000:g} um is below {r.MIN_FINGER_WIDTH / 1000:g} um")
+    levels, gate_nets = _gate_levels(plan)
+    pitch = length + 2 * r.LICON_GATE_SPACE + r.LICON
+    end = r.LICON_DIFF_ENCLOSURE + r.LICON + r.LICON_GATE_SPACE
+    count = len(plan.fingers)
+    stub_pitch = stub_spacing(r)
+
+    # place the diffusion after the left stub
+    diff_left = x + row_offset(r)
+    diff_right = diff_left + 2 * end + count * length + (count - 1) * (pitch - length)
+    columns_x = [diff_left + r.LICON_DIFF_ENCLOSURE + r.LICON // 2 + index * pitch for index in range(count + 1)]
+    fingers_x = [diff_left + end + index * pitch for index in range(count)]
+    top_diff = y + width
+    sheet.box("diff", diff_left, y, diff_right, top_diff)
+
+    # column contacts, then gate levels above them
+    licon_rows = spread(y + r.LICON_DIFF_END, top_diff - r.LICON_DIFF_END, r.LICON, r.LICON + r.LICON_SPACE)
+    li_bottom = licon_rows[0] - r.LI_END
+    li_top = max(licon_rows[-1] + r.LICON + r.LI_END, li_bottom + r.LI_LENGTH)
+    head = r.LICON // 2 + r.LICON_POLY_END
+    level_pitch = r.LICON + 2 * r.LI_END + r.LI_SPACE
+    level_y0 = max(top_diff + r.POLY_LICON_DIFF_SPACE + r.LICON // 2, li_top + r.LI_SPACE + head)
+    level_y = {level: level_y0 + level * level_pitch for level in range(max(levels.values(), default=0) + 1)}
+
+    # draw fingers and their contact heads
+    heads = []
+    for index, finger in enumerate(plan.fingers):
+        level = 0 if finger.owner == DUMMY else levels[finger.gate]
+        centre_y = level_y[level]
+        left = fingers_x[index]
+        licon_x = r.snap(left + (length - r.LICON) // 2)
+        sheet.box("poly", left, y - r.GATE_EXTENSION, left + length, centre_y - head)
+        head_left = min(left, licon_x - r.LICON_POLY_ENCLOSURE)
+        head_right = max(left + length, licon_x + r.LICON + r.LICON_POLY_ENCLOSURE)
+        heads.append((level, head_left, head_right, licon_x))
+        sheet.box("licon", licon_x, centre_y - r.LICON // 2, licon_x + r.LICON, centre_y + r.LICON // 2)
+    for start in range(count):
+        level, head_left, head_right, _ = heads[start]
+        if start + 1 < count and heads[start + 1][0] == level:
+            head_right = heads[start + 1][1]
+        sheet.box("poly", head_left, level_y[level] - head, head_right, level_y[level] + head)
+
+    # cover the heads with nitride poly cut
+    licons = [licon_x for *_, licon_x in heads]
+    sheet.box("npc", min(licons) - r.NPC_ENCLOSURE, level_y0 - r.LICON // 2 - r.NPC_ENCLOSURE,
+              max(licons) + r.LICON + r.NPC_ENCLOSURE, max(level_y.values()) + r.LICON // 2 + r.NPC_ENCLOSURE)
+
+    # contact every source and drain column
+    pins = []
+    dummy_columns = _dummy_columns(plan)
+    for index, net in enumerate(plan.columns):
+        centre = columns_x[index]
+        for row in licon_rows:
+            sheet.box("licon", centre - r.LICON // 2, row, centre + r.LICON // 2, row + r.LICON)
+        sheet.box("li", centre - r.LI_WIDTH // 2, li_bottom, centre + r.LI_WIDTH // 2, li_top)
+        if index not in dummy_columns:
+            pins.append(_column_stub(sheet, net, centre, li_bottom, li_top, r))
+
+    # tie each end's dummies to their outer column
+    for group in _dummy_runs(plan):
+        first, last = columns_x[group[0]], columns_x[group[-1]]
+        centre_y = level_y[0]
+        sheet.box("li", first - r.LI_WIDTH // 2, centre_y - head, last + r.LI_WIDTH // 2, centre_y + head)
+        for index in group:
+            sheet.box("li", columns_x[index] - r.LI_WIDTH // 2, li_top - r.LI_WIDTH, columns_x[index] + r.LI_WIDTH // 2, centre_y)
+
+    # strap each gate net to its stub
+    stubs = {}
+    if gate_nets:
+        stubs[gate_nets[0]] = columns_x[0] - stub_pitch
+    if len(gate_nets) > 1:
+        stubs[gate_nets[1]] = columns_x[-1] + stub_pitch
+    for net, stub_x in stubs.items():
+        centre_y = level_y[levels[net]]
+        owned = [heads[index][3] for index, finger in enumerate(plan.fingers) if finger.owner != DUMMY and finger.gate == net]
+        low, high = min(min(owned), stub_x - head), max(max(owned) + r.LICON, stub_x + head)
+        sheet.box("li", low, centre_y - head, high, centre_y + head)
+        pins.append(stack(sheet, net, stub_x, centre_y, r))
+
+    top = max(level_y.values()) + head
+    left = min([columns_x[0]] + list(stubs.values()))
+    right = max([columns_x[-1]] + list(stubs.values()))
+    return Drawn(pins, (diff_left, y, diff_right, top_diff), top, left, right, kind=plan.kind)
+
+
+def _dummy_columns(plan):
+    """Columns that touch nothing but dummies."""
+    found = set()
+    for index in range(len(plan.columns)):
+        sides = [plan.fingers[i] for i in (index - 1, index) if 0 <= i < len(plan.fingers)]
+        if all(finger.owner == DUMMY for finger in sides):
+            found.add(index)
+    return found
+
+
+def _dummy_runs(plan):
+    """Column indexes of each end's dummies, their shared inner column included."""
+    runs, count = [], len(plan.fingers)
+    left = next((index for index, finger in enumerate(plan.fingers) if finger.owner != DUMMY), count)
+    if left:
+        runs.append(list(range(0, left + 1)))
+    right = next((index for index in range(count - 1, -1, -1) if plan.fingers[index].owner != DUMMY), -1)
+    if right < count - 1:
+        runs.append(list(range(right + 1, count + 1)))
+    return runs
+
+
+def row_offset(rules):
+    """Left edge of a row's diffusion from its left gate stub."""
+    return stub_spacing(rules) - rules.LICON_DIFF_ENCLOSURE - rules.LICON // 2
+
+
+def stub_spacing(rules):
+    """Centre distance of two stubs: metal 1 pad beside a column, or metal 2 beside metal 2."""
+    r = rules
+    return max(pad_size(r) // 2 + column_width(r) // 2 + r.MET1_SPACE, stub_width(r) + r.MET2_SPACE)
+
+
+def pad_size(rules):
+    return rules.VIA1 + 2 * rules.VIA1_END
+
+
+def column_width(rules):
+    return rules.VIA1 + 2 * rules.VIA1_ENCLOSURE
+
+
+def stub_width(rules):
+    return rules.VIA2 + 2 * rules.VIA2_ENCLOSURE
+
+
+def stack(sheet, net, x, y, rules):
+    """li to metal 2 at one point: mcon, a metal 1 pad and via 1; the stub begins below the via."""
+    r = rules
+    size = pad_size(r)
+    sheet.centred("mcon", x, y, r.MCON)
+    sheet.centred("met1", x, y, size)
+    sheet.centred("via1", x, y, r.VIA1)
+    bottom = y - r.VIA1 // 2 - r.VIA1_END
+    sheet.box("met2", x - stub_width(r) // 2, bottom, x + stub_width(r) // 2, y + size // 2)
+    return Pin(net, x, bottom)
+
+
+def _column_stub(sheet, net, x, li_bottom, li_top, rules):
+    """mcons up a column's li, metal 1 over them and via 1 at the top mcon."""
+    r = rules
+    rows = spread(li_bottom, li_top, r.MCON, r.MCON + r.MCON_SPACE)
+    top_centre = rows[-1] + r.MCON // 2
+    for row in rows:
+        sheet.box("mcon", x - r.MCON // 2, row, x + r.MCON // 2, row + r.MCON)
+    half = column_width(r) // 2
+    low = rows[0] - r.MET1_MCON_END
+    high = top_centre + r.VIA1 // 2 + r.VIA1_END
+    length = max(high - low, -(-r.MET1_AREA // column_width(r)) + r.GRID)
+    sheet.box("met1", x - half, high - length, x + half, high)
+    sheet.centred("via1", x, top_centre, r.VIA1)
+    bottom = top_centre - r.VIA1 // 2 - r.VIA1_END
+    sheet.box("met2", x - stub_width(r) // 2, bottom, x + stub_width(r) // 2, top_centre + r.VIA1 // 2 + r.VIA1_END)
+    return Pin(net, x, bottom)
+
+
+def draw_group(layout, name, kind, body, plans, rules):
+    """Rows side by side in one tap ring: a p-tap ring on the substrate for nmos, an nwell and n-tap ring for pmos."""
+    r = rules
+    sheet = Sheet(layout, name, r)
+    stub_pitch = stub_spacing(r)
+    tap_half = r.TAP_WIDTH // 2
+    bottom_clear = r.DIFF_SPACE + tap_half
+    diff_y = bottom_clear + tap_half
+
+    # place the rows left to right
+    rows, x = [], 0
+    for plan in plans:
+        if plan.kind != kind:
+            raise LayoutError(f"{plan.name} is {plan.kind}, in a group of {kind}")
+        if rows:
+            x = max(rows[-1].right + stub_pitch, rows[-1].diff[2] + r.DIFF_SPACE - row_offset(r))
+        rows.append(draw_row(sheet, plan, x, diff_y, r))
+
+    # ring centre lines
+    left = min(min(row.left for row in rows) - stub_pitch, min(row.diff[0] for row in rows) - bottom_clear)
+    right = max(max(row.right for row in rows) + stub_pitch, max(row.diff[2] for row in rows) + bottom_clear)
+    top = max(row.top for row in rows) + r.POLY_LICON_DIFF_SPACE + r.LICON_POLY_END + tap_half
+    top = r.snap_up(top)
+    bottom = tap_half
+    pins = [pin for row in rows for pin in row.pins]
+    pins.append(draw_ring(sheet, kind, body, left, bottom, right, top, r))
+
+    # implants inside and around the ring
+    inner = (left + tap_half + r.IMPLANT_ENCLOSURE, bottom + tap_half + r.IMPLANT_ENCLOSURE,
+             right - tap_half - r.IMPLANT_ENCLOSURE, top - tap_half - r.IMPLANT_ENCLOSURE)
+    sheet.box("nsdm" if kind == "nmos" else "psdm", *inner)
+    outline = (left - tap_half, bottom - tap_half, right + tap_half, top + tap_half)
+    if kind == "pmos":
+        grow = r.NWELL_ENCLOSURE
+        outline = (outline[0] - grow, outline[1] - grow, outline[2] + grow, outline[3] + grow)
+        sheet.box("nwell", *outline)
+    drawn = Drawn(pins, None, top + tap_half, left, right, outline, sheet, kind, body)
+    drawn.rows = rows
+    return drawn
+
+
+def draw_ring(sheet, kind, body, left, bottom, right, top, rules):
+    """Tap ring on the centre lines given, contacted all round; its stub rises from the top left corner."""
+    r = rules
+    half = r.TAP_WIDTH // 2
+    for x0, y0, x1, y1 in ((left, bottom, right, bottom), (left, top, right, top), (left, bottom, left, top), (right, bottom, right, top)):
+        sheet.box("tap", x0 - half, y0 - half, x1 + half, y1 + half)
+        sheet.box("li", x0 - r.LI_WIDTH // 2, y0 - r.LI_WIDTH // 2, x1 + r.LI_WIDTH // 2, y1 + r.LI_WIDTH // 2)
+
+    # keep contacts a pitch away from the corners
+    pitch = r.LICON + r.LICON_SPACE
+    corner = pitch
+    for position in spread(left + corner - r.LICON // 2, right - corner + r.LICON // 2, r.LICON, pitch):
+        for y in (bottom, top):
+            sheet.box("licon", position, y - r.LICON // 2, position + r.LICON, y + r.LICON // 2)
+    for position in spread(bottom + corner - r.LICON // 2, top - corner + r.LICON // 2, r.LICON, pitch):
+        for x in (left, right):
+            sheet.box("licon", x - r.LICON // 2, position, x + r.LICON // 2, position + r.LICON)
+
+    # implant the ring
+    grow = half + r.IMPLANT_ENCLOSURE
+    implant = "psdm" if kind == "nmos" else "nsdm"
+    for x0, y0, x1, y1 in ((left, bottom, right, bottom), (left, top, right, top), (left, bottom, left, top), (right, bottom, right, top)):
+        sheet.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+    return stack(sheet, body, left, top, r)
