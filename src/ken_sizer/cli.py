@@ -22,7 +22,8 @@ def _layout(args):
     try:
         path = layout.write(args.kit, args.build)
     except layout.LayoutError as error:
-        raise sizing.SizingError(f"layout: {error}") from None
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
     print(f"wrote {path}")
 
 

@@ -25,7 +25,7 @@ class Track:
     x1: int
 
 
-def plan_groups(devices):
+def plan_groups(devices, rules):
     """Rows in their rings, left to right: input chopper, pair, input and output chopper, mirror and the rest."""
     pair = [device for device in devices if device.group == "pair"]
     mirror = [device for device in devices if device.group == "mirror"]
@@ -51,8 +51,8 @@ def plan_groups(devices):
     def of(kind, found):
         return [device for device in found if device.kind == kind]
 
-    pair_row = mos.shared_source(pair[0], pair[1], "centroid", dummies=1)
-    mirror_row = mos.shared_source(mirror[0], mirror[1], "interdigitated")
+    pair_row = mos.shared_source(pair[0], pair[1], "centroid", rules, dummies=1)
+    mirror_row = mos.shared_source(mirror[0], mirror[1], "interdigitated", rules)
     sequence = [
         ("chopper_left_n", "nmos", of("nmos", inverters + chopper_left)),
         ("chopper_left_p", "pmos", of("pmos", inverters + chopper_left)),
@@ -75,7 +75,7 @@ def plan_groups(devices):
     for name, kind, members in sequence:
         if not members:
             continue
-        plans = [member if isinstance(member, mos.RowPlan) else mos.single(member) for member in members]
+        plans = [member if isinstance(member, mos.RowPlan) else mos.single(member, rules) for member in members]
         body = {bodies[owner] for plan in plans for owner in plan.devices()}
         if len(body) != 1:
             raise LayoutError(f"the group {name} holds bodies {', '.join(sorted(body))}")
@@ -119,7 +119,7 @@ def draw(layout, sizing, rules):
     notes = []
 
     # draw and place the groups
-    groups = plan_groups(devices)
+    groups = plan_groups(devices, r)
     drawn, x = [], 0
     for index, group in enumerate(groups):
         notes += [plan.note for plan in group.plans if plan.note]

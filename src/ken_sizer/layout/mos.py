@@ -42,11 +42,10 @@ class Drawn:
     body: str = ""
 
 
-def finger_width(device, rules):
-    width = rules.snap(nm(device.w / device.nf))
-    if width < rules.MIN_FINGER_WIDTH:
-        raise LayoutError(f"{device.name}: a finger of {width / 1000:g} um is below {rules.MIN_FINGER_WIDTH / 1000:g} um")
-    return width
+def drawn_fingers(device, rules):
+    """Fingers drawn for a device: nf for each of its m copies, each split again where it is too long."""
+    split = -(-nm(device.w / device.nf) // rules.MAX_FINGER_WIDTH)
+    return device.nf * device.mult * split, device.w / (device.nf * split)
 
 
 def _add_dummies(fingers, columns, count):
@@ -56,24 +55,25 @@ def _add_dummies(fingers, columns, count):
     return fingers, columns
 
 
-def single(device, dummies=0):
+def single(device, rules, dummies=0):
     """One device, its sources and drains alternating from the left."""
     pins = device.pins
-    fingers = [Finger(device.name, pins["g"]) for _ in range(device.nf)]
-    columns = [pins["s"] if index % 2 == 0 else pins["d"] for index in range(device.nf + 1)]
+    count, width = drawn_fingers(device, rules)
+    fingers = [Finger(device.name, pins["g"]) for _ in range(count)]
+    columns = [pins["s"] if index % 2 == 0 else pins["d"] for index in range(count + 1)]
     fingers, columns = _add_dummies(fingers, columns, dummies)
-    return RowPlan(device.name, device.kind, device.l, device.w / device.nf, fingers, columns)
+    return RowPlan(device.name, device.kind, device.l, width, fingers, columns)
 
 
-def shared_source(first, second, style, dummies=0):
+def shared_source(first, second, style, rules, dummies=0):
     """Two devices with one source net in one diffusion: 'centroid' or 'interdigitated'.
 
     Adjacent fingers that share a drain column must belong to one device, so fingers go in
     pairs around their drain, with a single finger at each end when the row ends on drains.
     """
-    if first.pins["s"] != second.pins["s"] or first.nf != second.nf or first.w != second.w or first.l != second.l:
+    if first.pins["s"] != second.pins["s"] or (first.w, first.l, first.nf, first.mult) != (second.w, second.l, second.nf, second.mult):
         raise LayoutError(f"{first.name} and {second.name} differ in source, size or fingers; they cannot share a row")
-    count, source, note = first.nf, first.pins["s"], ""
+    (count, width), source, note = drawn_fingers(first, rules), first.pins["s"], ""
     a, b = first.name, second.name
 
     # choose the pairs and the end singles
@@ -100,7 +100,7 @@ def shared_source(first, second, style, dummies=0):
         on_drain = (index % 2 == 0) == bool(ends)
         columns.append(drain[owners[min(index, len(owners) - 1)]] if on_drain else source)
     fingers, columns = _add_dummies(fingers, columns, dummies)
-    return RowPlan(f"{a}_{b}", first.kind, first.l, first.w / first.nf, fingers, columns, note)
+    return RowPlan(f"{a}_{b}", first.kind, first.l, width, fingers, columns, note)
 
 
 def _gate_levels(plan):

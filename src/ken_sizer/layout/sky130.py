@@ -41,6 +41,8 @@ NWELL_SPACE = 1.27            # nwell.2a
 NWELL_ENCLOSURE = 0.18        # difftap.8, difftap.10
 PTAP_NWELL_SPACE = 0.13       # difftap.11
 LATCHUP_DISTANCE = 15.0       # LU.2, LU.3
+# Longer fingers are split, so the middle of every finger stays within LU.2 and LU.3 of the ring.
+MAX_FINGER_WIDTH = 20.0
 
 # poly
 POLY_SPACE = 0.21             # poly.2

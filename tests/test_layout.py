@@ -1,0 +1,136 @@
+# Layout generator tests
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ken_sizer import layout, sizing
+from ken_sizer.circuit import Device
+from ken_sizer.layout import mim, mos
+from ken_sizer.layout.draw import LayoutError
+
+ROOT = Path(__file__).resolve().parents[1]
+RULES = layout.rules_of("sky130")
+
+
+def mosfet(name, kind="nmos", w=4.0, l=0.5, nf=4, pins=None, mult=1):
+    pins = pins or {"d": "d", "g": "g", "s": "s", "b": "vss"}
+    return Device(name, "test", kind, f"sky130_fd_pr__{kind[0]}fet_01v8", pins, w, l, nf, mult)
+
+
+def gates(sheet):
+    """Drawn gates as boxes in um, left to right: poly over diffusion."""
+    layout_, cell = sheet.layout, sheet.cell
+    poly = db.Region(cell.begin_shapes_rec(layout_.layer(*RULES.LAYERS["poly"])))
+    diff = db.Region(cell.begin_shapes_rec(layout_.layer(*RULES.LAYERS["diff"])))
+    boxes = [polygon.bbox().to_dtype(layout_.dbu) for polygon in (poly & diff).each()]
+    return sorted(boxes, key=lambda box: box.left)
+
+
+def group_sheet(kind, body, plans):
+    sheet_layout = db.Layout()
+    sheet_layout.dbu = 0.001
+    return mos.draw_group(sheet_layout, "probe", kind, body, plans, RULES).sheet
+
+
+def test_mos_fingers_and_dummies():
+    device = mosfet("MA", w=4.0, l=0.5, nf=4)
+    found = gates(group_sheet("nmos", "vss", [mos.single(device, RULES, dummies=1)]))
+    print(f"MOS: {len(found)} gates, W {found[1].height():g} um, L {found[1].width():g} um")
+    assert len(found) == device.nf + 2
+    assert all(gate.height() == pytest.approx(device.w / device.nf) for gate in found)
+    assert all(gate.width() == pytest.approx(device.l) for gate in found)
+
+
+def test_pmos_is_in_a_well_with_its_body_ring():
+    device = mosfet("MP", kind="pmos", w=2.0, l=0.15, nf=2, pins={"d": "d", "g": "g", "s": "vdd", "b": "vdd"})
+    sheet_layout = db.Layout()
+    drawn = mos.draw_group(sheet_layout, "probe", "pmos", "vdd", [mos.single(device, RULES)], RULES)
+    well = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["nwell"])))
+    taps = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["tap"])))
+    assert (taps - well).is_empty()
+    assert [pin.net for pin in drawn.pins].count("vdd") == 3
+
+
+def test_long_fingers_are_split():
+    device = mosfet("ML", w=50.0, l=1.0, nf=1)
+    plan = mos.single(device, RULES)
+    assert len(plan.fingers) == 3
+    assert len(plan.fingers) * plan.width == pytest.approx(device.w)
+
+
+def test_pair_in_common_centroid():
+    first = mosfet("M1", "pmos", 50.0, 1.0, 10, {"d": "da", "g": "g1", "s": "tail", "b": "tail"})
+    second = mosfet("M2", "pmos", 50.0, 1.0, 10, {"d": "db", "g": "g2", "s": "tail", "b": "tail"})
+    plan = mos.shared_source(first, second, "centroid", RULES, dummies=1)
+    found = gates(group_sheet("pmos", "tail", [plan]))
+    owners = [finger.owner for finger in plan.fingers]
+    print("pair:", " ".join(owner or "dummy" for owner in owners))
+    assert len(found) == 22 and owners[0] == owners[-1] == mos.DUMMY
+    centres = {name: [box.center().x for box, owner in zip(found, owners) if owner == name] for name in ("M1", "M2")}
+    assert len(centres["M1"]) == len(centres["M2"]) == 10
+    assert sum(centres["M1"]) / 10 == pytest.approx(sum(centres["M2"]) / 10, abs=1e-3)
+
+    # fingers that share a drain column belong to one device
+    for index, net in enumerate(plan.columns[1:-1], start=1):
+        owners_beside = {plan.fingers[index - 1].owner, plan.fingers[index].owner}
+        if net != "tail" and mos.DUMMY not in owners_beside:
+            assert len(owners_beside) == 1
+
+
+def test_mirror_interdigitated():
+    first = mosfet("M3", w=2.0, l=4.0, nf=2, pins={"d": "da", "g": "gm", "s": "vss", "b": "vss"})
+    second = mosfet("M4", w=2.0, l=4.0, nf=2, pins={"d": "db", "g": "gm", "s": "vss", "b": "vss"})
+    plan = mos.shared_source(first, second, "interdigitated", RULES)
+    assert [finger.owner for finger in plan.fingers] == ["M3", "M3", "M4", "M4"]
+    assert plan.columns == ["vss", "da", "vss", "db", "vss"]
+
+
+def test_narrow_finger_is_refused():
+    with pytest.raises(LayoutError):
+        group_sheet("nmos", "vss", [mos.single(mosfet("MN", w=0.6, l=0.15, nf=2), RULES)])
+
+
+@pytest.mark.parametrize("width, length, count", [(10.0, 10.0, 1), (38.0, 38.0, 4), (65.0, 20.0, 3)])
+def test_mim_pieces(width, length, count):
+    parts = mim.pieces(width, length, RULES)
+    sheet_layout = db.Layout()
+    sheet_layout.dbu = 0.001
+    drawn = mim.draw_mim(sheet_layout, "probe", parts, 2, RULES)
+    capm = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["capm"])))
+    area = capm.area() * 1e-6
+    print(f"MIM {width:g} x {length:g} um: {capm.count()} pieces, {area:.2f} um2")
+    assert capm.count() == parts.count == count
+    assert area == pytest.approx(width * length, rel=1e-3)
+    assert all(max(piece.bbox().width(), piece.bbox().height()) <= RULES.CAPM_MAX_SIDE for piece in capm.each())
+
+
+def test_write_labels_every_port(tmp_path):
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)
+    path = layout.write("sky130", tmp_path)
+    read = db.Layout()
+    read.read(str(path))
+    top = read.top_cell()
+    labelled = {}
+    for metal, (number, datatype) in RULES.LABELS.items():
+        drawing = db.Region(top.shapes(read.layer(*RULES.LAYERS[metal])))
+        for shape in top.shapes(read.layer(number, datatype)).each(db.Shapes.STexts):
+            point = db.Point(shape.text.x, shape.text.y)
+            if not drawing.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty():
+                labelled[shape.text.string] = metal
+    print("labels:", labelled)
+    assert sorted(labelled) == sorted(sizing.load("sky130", tmp_path)["ports"])
+    assert not list(path.parent.glob(".*"))
+
+
+def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)
+
+    def broken(source, target):
+        raise OSError("disk full")
+
+    monkeypatch.setattr(layout.os, "replace", broken)
+    with pytest.raises(OSError):
+        layout.write("sky130", tmp_path)
+    assert not list((tmp_path / "gds" / "sky130").iterdir())
