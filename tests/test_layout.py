@@ -21,17 +21,17 @@ def mosfet(name, kind="nmos", w=4.0, l=0.5, nf=4, pins=None, mult=1):
 
 def gates(sheet):
     """Drawn gates as boxes in um, left to right: poly over diffusion."""
-    layout_, cell = sheet.layout, sheet.cell
-    poly = db.Region(cell.begin_shapes_rec(layout_.layer(*RULES.LAYERS["poly"])))
-    diff = db.Region(cell.begin_shapes_rec(layout_.layer(*RULES.LAYERS["diff"])))
-    boxes = [polygon.bbox().to_dtype(layout_.dbu) for polygon in (poly & diff).each()]
+    drawing, cell = sheet.layout, sheet.cell
+    poly = db.Region(cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["poly"])))
+    diff = db.Region(cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["diff"])))
+    boxes = [polygon.bbox().to_dtype(drawing.dbu) for polygon in (poly & diff).each()]
     return sorted(boxes, key=lambda box: box.left)
 
 
 def group_sheet(kind, body, plans):
-    sheet_layout = db.Layout()
-    sheet_layout.dbu = 0.001
-    return mos.draw_group(sheet_layout, "probe", kind, body, plans, RULES).sheet
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    return mos.draw_group(drawing, "probe", kind, body, plans, RULES).sheet
 
 
 def test_mos_fingers_and_dummies():
@@ -45,10 +45,10 @@ def test_mos_fingers_and_dummies():
 
 def test_pmos_is_in_a_well_with_its_body_ring():
     device = mosfet("MP", kind="pmos", w=2.0, l=0.15, nf=2, pins={"d": "d", "g": "g", "s": "vdd", "b": "vdd"})
-    sheet_layout = db.Layout()
-    drawn = mos.draw_group(sheet_layout, "probe", "pmos", "vdd", [mos.single(device, RULES)], RULES)
-    well = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["nwell"])))
-    taps = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["tap"])))
+    drawing = db.Layout()
+    drawn = mos.draw_group(drawing, "probe", "pmos", "vdd", [mos.single(device, RULES)], RULES)
+    well = db.Region(drawn.sheet.cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["nwell"])))
+    taps = db.Region(drawn.sheet.cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["tap"])))
     assert (taps - well).is_empty()
     assert [pin.net for pin in drawn.pins].count("vdd") == 3
 
@@ -95,10 +95,10 @@ def test_narrow_finger_is_refused():
 @pytest.mark.parametrize("width, length, count", [(10.0, 10.0, 1), (38.0, 38.0, 4), (65.0, 20.0, 3)])
 def test_mim_pieces(width, length, count):
     parts = mim.pieces(width, length, RULES)
-    sheet_layout = db.Layout()
-    sheet_layout.dbu = 0.001
-    drawn = mim.draw_mim(sheet_layout, "probe", parts, 2, RULES)
-    capm = db.Region(drawn.sheet.cell.begin_shapes_rec(sheet_layout.layer(*RULES.LAYERS["capm"])))
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    drawn = mim.draw_mim(drawing, "probe", parts, 2, RULES)
+    capm = db.Region(drawn.sheet.cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["capm"])))
     area = capm.area() * 1e-6
     print(f"MIM {width:g} x {length:g} um: {capm.count()} pieces, {area:.2f} um2")
     assert capm.count() == parts.count == count

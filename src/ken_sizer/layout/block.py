@@ -70,6 +70,9 @@ def plan_groups(devices, rules):
             sequence.append(match)
         match[2].append(device)
 
+    substrate = {device.pins["b"] for device in devices if device.kind == "nmos"}
+    if len(substrate) > 1:
+        raise LayoutError(f"nmos bodies {', '.join(sorted(substrate))} would all be the one substrate")
     groups = []
     bodies = {device.name: device.pins["b"] for device in devices if device.kind != "mim"}
     for name, kind, members in sequence:
@@ -85,14 +88,13 @@ def plan_groups(devices, rules):
 
 def gap(left, right, rules):
     """Space between the outlines of two neighbouring groups, and whether their wells must be joined."""
-    r = rules
     if left.kind == "nmos" and right.kind == "nmos":
-        return r.IMPLANT_SPACE + 2 * r.IMPLANT_ENCLOSURE, False
+        return rules.IMPLANT_SPACE + 2 * rules.IMPLANT_ENCLOSURE, False
     if left.kind == "pmos" and right.kind == "pmos":
         if left.body == right.body:
-            return r.IMPLANT_SPACE + 2 * r.IMPLANT_ENCLOSURE - 2 * r.NWELL_ENCLOSURE, True
-        return r.NWELL_SPACE, False
-    return r.PTAP_NWELL_SPACE, False
+            return rules.IMPLANT_SPACE + 2 * rules.IMPLANT_ENCLOSURE - 2 * rules.NWELL_ENCLOSURE, True
+        return rules.NWELL_SPACE, False
+    return rules.PTAP_NWELL_SPACE, False
 
 
 def pack_tracks(spans, first_y, pitch, space):
@@ -112,24 +114,22 @@ def pack_tracks(spans, first_y, pitch, space):
 
 def draw(layout, sizing, rules):
     """The block in a new top cell: every group, the channel above them and the Miller capacitor to the right."""
-    r = rules
     devices = sizing["devices"]
     ports = sizing["ports"]
-    top = Sheet(layout, sizing["cell"], r)
+    top = Sheet(layout, sizing["cell"], rules)
     notes = []
 
     # draw and place the groups
-    groups = plan_groups(devices, r)
+    groups = plan_groups(devices, rules)
     drawn, x = [], 0
     for index, group in enumerate(groups):
         notes += [plan.note for plan in group.plans if plan.note]
-        cell = mos.draw_group(layout, f"{sizing['cell']}_{group.name}", group.kind, group.body, group.plans, r)
+        cell = mos.draw_group(layout, f"{sizing['cell']}_{group.name}", group.kind, group.body, group.plans, rules)
         if drawn:
-            space, joined = gap(drawn[-1], cell, r)
+            space, joined = gap(drawn[-1], cell, rules)
             x = drawn[-1].offset + drawn[-1].outline[2] + space - cell.outline[0]
-            x = x - x % r.GRID
-            if joined:
-                cell.join_well = True
+            x = x - x % rules.GRID
+            cell.join_well = joined
         cell.offset = x
         drawn.append(cell)
     pins = []
@@ -139,7 +139,7 @@ def draw(layout, sizing, rules):
 
     # join neighbouring wells of one body
     for before, after in zip(drawn, drawn[1:]):
-        if getattr(after, "join_well", False):
+        if after.join_well:
             low = max(before.outline[1], after.outline[1])
             high = min(before.outline[3], after.outline[3])
             top.box("nwell", before.outline[2] + before.offset, low, after.outline[0] + after.offset, high)
@@ -151,38 +151,38 @@ def draw(layout, sizing, rules):
     if len(capacitors) != 1:
         raise LayoutError("the sizing needs one MIM capacitor")
     capacitor = capacitors[0]
-    parts = mim.pieces(capacitor.w, capacitor.l, r)
+    parts = mim.pieces(capacitor.w, capacitor.l, rules)
     parts.count *= capacitor.mult
-    plate_left = row_right + r.CAPM_PLATE_SPACE + r.MET3_SPACE
+    plate_left = row_right + rules.CAPM_PLATE_SPACE + rules.MET3_SPACE
     top_net, bottom_net = capacitor.pins["top"], capacitor.pins["bottom"]
 
     # spans of every net on metal 3
-    via_half = r.VIA2 // 2 + r.MET3_VIA2_ENCLOSURE
+    via_half = rules.VIA2 // 2 + rules.MET3_VIA2_ENCLOSURE
     spans = {}
     for pin in pins:
         low, high = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
     spans = {net: (low - via_half, high + via_half) for net, (low, high) in spans.items()}
-    plate_end = plate_left - r.CAPM_PLATE_SPACE - r.GRID * 10
+    plate_end = plate_left - rules.CAPM_PLATE_SPACE - rules.GRID * 10
     for net, end in ((bottom_net, plate_left + 4 * via_half), (top_net, plate_end)):
         low, high = spans.get(net, (end, end))
         spans[net] = (low, max(high, end))
-    shortest = -(-r.MET3_AREA // (2 * via_half))
-    spans = {net: (low, max(high, low + shortest + r.GRID)) for net, (low, high) in spans.items()}
+    shortest = -(-rules.MET3_AREA // (2 * via_half))
+    spans = {net: (low, max(high, low + shortest + rules.GRID)) for net, (low, high) in spans.items()}
     missing = [port for port in ports if port not in spans]
     if missing:
         raise LayoutError(f"ports with no device: {', '.join(missing)}")
 
     # route each pin up to its net's track
-    pitch = 2 * via_half + r.MET3_SPACE
-    first_y = max(pin.y for pin in pins) + mos.pad_size(r) + pitch
-    tracks = pack_tracks(spans, first_y, pitch, r.MET3_SPACE)
+    pitch = 2 * via_half + rules.MET3_SPACE
+    first_y = max(pin.y for pin in pins) + mos.pad_size(rules) + pitch
+    tracks = pack_tracks(spans, first_y, pitch, rules.MET3_SPACE)
     track_of = {track.net: track for track in tracks}
-    stub = mos.stub_width(r)
+    stub = mos.stub_width(rules)
     for pin in pins:
         y = track_of[pin.net].y
-        top.box("met2", pin.x - stub // 2, pin.y, pin.x + stub // 2, y + r.VIA2 // 2 + r.VIA2_END)
-        top.centred("via2", pin.x, y, r.VIA2)
+        top.box("met2", pin.x - stub // 2, pin.y, pin.x + stub // 2, y + rules.VIA2 // 2 + rules.VIA2_END)
+        top.centred("via2", pin.x, y, rules.VIA2)
     for track in tracks:
         top.box("met3", track.x0, track.y - via_half, track.x1, track.y + via_half)
     channel_top = max(track.y for track in tracks) + via_half
@@ -192,32 +192,37 @@ def draw(layout, sizing, rules):
     best = None
     for columns in range(1, parts.count + 1):
         rows = math.ceil(parts.count / columns)
-        width = columns * (parts.width + r.CAPM_SPACE) - r.CAPM_SPACE + 2 * r.CAPM_MET3_ENCLOSURE
-        length = rows * (parts.length + r.CAPM_SPACE) - r.CAPM_SPACE + 2 * r.CAPM_MET3_ENCLOSURE
+        width = columns * (parts.width + rules.CAPM_SPACE) - rules.CAPM_SPACE + 2 * rules.CAPM_MET3_ENCLOSURE
+        length = rows * (parts.length + rules.CAPM_SPACE) - rules.CAPM_SPACE + 2 * rules.CAPM_MET3_ENCLOSURE
         area = (plate_left + width) * max(height, length)
         if best is None or area < best[0]:
             best = (area, columns, length)
     _, columns, length = best
-    capacitor_cell = mim.draw_mim(layout, f"{sizing['cell']}_miller", parts, columns, r)
+    capacitor_cell = mim.draw_mim(layout, f"{sizing['cell']}_miller", parts, columns, rules)
 
     # place it across the bottom plate's track
     out_y = track_of[bottom_net].y
-    margin = via_half + r.MET3_SPACE
+    margin = via_half + rules.MET3_SPACE
     low, high = out_y + margin - length, out_y - margin
     wanted = row_bottom + (height - length) // 2
     plate_y = min(max(wanted, low), high)
-    plate_y -= plate_y % r.GRID
+    plate_y -= plate_y % rules.GRID
     top.place(capacitor_cell.sheet, plate_left, plate_y)
 
     # bring the top plate's track up to metal 4 beside the plate
     z = track_of[top_net]
-    via3_x = z.x1 - r.VIA3 // 2 - r.MET3_VIA3_END
-    top.centred("via3", via3_x, z.y, r.VIA3)
+    via3_x = z.x1 - rules.VIA3 // 2 - rules.MET3_VIA3_END
+    top.centred("via3", via3_x, z.y, rules.VIA3)
     capm = [value + offset for value, offset in zip(capacitor_cell.capm, (plate_left, plate_y) * 2)]
     reach = min(max(z.y, capm[1] + via_half), capm[3] - via_half)
-    half = r.VIA3 // 2 + r.MET4_VIA3_ENCLOSURE
+    half = rules.VIA3 // 2 + rules.MET4_VIA3_ENCLOSURE
     top.box("met4", via3_x - half, min(z.y, reach) - half, via3_x + half, max(z.y, reach) + half)
     top.box("met4", via3_x - half, reach - half, capm[0] + 2 * half, reach + half)
+
+    # name the inner nets on their tracks
+    for track in tracks:
+        if track.net not in ports:
+            top.cell.shapes(top.index("met3", rules.LABELS)).insert(db.Text(track.net, db.Trans((track.x0 + track.x1) // 2, track.y)))
 
     # label every port on its track
     for port in ports:

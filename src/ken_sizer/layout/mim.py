@@ -24,13 +24,12 @@ class DrawnMim:
 
 def pieces(width, length, rules):
     """Split a width by length um capacitor into pieces no larger than the kit allows a side."""
-    r = rules
-    across = math.ceil(nm(width) / r.CAPM_MAX_SIDE)
-    along = math.ceil(nm(length) / r.CAPM_MAX_SIDE)
-    piece_width = _on_grid(nm(width) / across, r)
-    piece_length = _on_grid(nm(length) / along, r)
-    if min(piece_width, piece_length) < r.CAPM_WIDTH:
-        raise LayoutError(f"a MIM of {width:g} x {length:g} um is narrower than {r.CAPM_WIDTH / 1000:g} um")
+    across = math.ceil(nm(width) / rules.CAPM_MAX_SIDE)
+    along = math.ceil(nm(length) / rules.CAPM_MAX_SIDE)
+    piece_width = _on_grid(nm(width) / across, rules)
+    piece_length = _on_grid(nm(length) / along, rules)
+    if min(piece_width, piece_length) < rules.CAPM_WIDTH:
+        raise LayoutError(f"a MIM of {width:g} x {length:g} um is narrower than {rules.CAPM_WIDTH / 1000:g} um")
     return Pieces(piece_width, piece_length, across * along)
 
 
@@ -40,11 +39,10 @@ def _on_grid(value, rules):
 
 def draw_mim(layout, name, parts, columns, rules):
     """Pieces in rows of columns on one bottom plate, top plates joined on metal 4 through via 3."""
-    r = rules
-    sheet = Sheet(layout, name, r)
+    sheet = Sheet(layout, name, rules)
     rows = math.ceil(parts.count / columns)
-    step_x, step_y = parts.width + r.CAPM_SPACE, parts.length + r.CAPM_SPACE
-    edge = r.CAPM_MET3_ENCLOSURE
+    step_x, step_y = parts.width + rules.CAPM_SPACE, parts.length + rules.CAPM_SPACE
+    edge = rules.CAPM_MET3_ENCLOSURE
 
     # draw each piece and its via 3 array
     for index in range(parts.count):
@@ -52,20 +50,20 @@ def draw_mim(layout, name, parts, columns, rules):
         y0 = edge + (index // columns) * step_y
         x1, y1 = x0 + parts.width, y0 + parts.length
         sheet.box("capm", x0, y0, x1, y1)
-        inset = r.CAPM_VIA3_ENCLOSURE
-        for x in spread(x0 + inset, x1 - inset, r.VIA3, r.VIA3 + r.VIA3_SPACE):
-            for y in spread(y0 + inset, y1 - inset, r.VIA3, r.VIA3 + r.VIA3_SPACE):
-                sheet.box("via3", x, y, x + r.VIA3, y + r.VIA3)
+        inset = rules.CAPM_VIA3_ENCLOSURE
+        for x in spread(x0 + inset, x1 - inset, rules.VIA3, rules.VIA3 + rules.VIA3_SPACE):
+            for y in spread(y0 + inset, y1 - inset, rules.VIA3, rules.VIA3 + rules.VIA3_SPACE):
+                sheet.box("via3", x, y, x + rules.VIA3, y + rules.VIA3)
         sheet.box("met4", x0, y0, x1, y1)
 
     # join the top plates and lay the bottom plate under all
-    width = min(columns, parts.count) * step_x - r.CAPM_SPACE
-    length = rows * step_y - r.CAPM_SPACE
+    width = min(columns, parts.count) * step_x - rules.CAPM_SPACE
+    length = rows * step_y - rules.CAPM_SPACE
     capm = (edge, edge, edge + width, edge + length)
     for row in range(rows):
         in_row = min(columns, parts.count - row * columns)
         y0 = edge + row * step_y
-        sheet.box("met4", edge, y0, edge + in_row * step_x - r.CAPM_SPACE, y0 + parts.length)
+        sheet.box("met4", edge, y0, edge + in_row * step_x - rules.CAPM_SPACE, y0 + parts.length)
     if rows > 1:
         sheet.box("met4", edge, edge, edge + parts.width, edge + length)
     plate = (0, 0, width + 2 * edge, length + 2 * edge)

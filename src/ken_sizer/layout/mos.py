@@ -40,6 +40,9 @@ class Drawn:
     sheet: Sheet = None
     kind: str = ""
     body: str = ""
+    rows: list = field(default_factory=list)
+    offset: int = 0             # where the block places it
+    join_well: bool = False     # its well merges with the one to its left
 
 
 def drawn_fingers(device, rules):
@@ -117,31 +120,31 @@ def _gate_levels(plan):
 
 def draw_row(sheet, plan, x, y, rules):
     """Draw plan with the bottom of its diffusion at y and its leftmost stub at x."""
-    r = rules
-    length, width = r.snap(nm(plan.length)), r.snap(nm(plan.width))
-    if width < r.MIN_FINGER_WIDTH:
-        raise LayoutError(f"{plan.name}: a finger of {width / 1000:g} um is below {r.MIN_FINGER_WIDTH / 1000:g} um")
+    length, width = rules.snap(nm(plan.length)), rules.snap(nm(plan.width))
+    if width < rules.MIN_FINGER_WIDTH:
+        raise LayoutError(f"{plan.name}: a finger of {width / 1000:g} um is below {rules.MIN_FINGER_WIDTH / 1000:g} um")
     levels, gate_nets = _gate_levels(plan)
-    pitch = length + 2 * r.LICON_GATE_SPACE + r.LICON
-    end = r.LICON_DIFF_ENCLOSURE + r.LICON + r.LICON_GATE_SPACE
+    pitch = length + 2 * rules.LICON_GATE_SPACE + rules.LICON
+    end = rules.LICON_DIFF_ENCLOSURE + rules.LICON + rules.LICON_GATE_SPACE
     count = len(plan.fingers)
-    stub_pitch = stub_spacing(r)
+    stub_pitch = stub_spacing(rules)
 
     # place the diffusion after the left stub
-    diff_left = x + row_offset(r)
+    diff_left = x + row_offset(rules)
     diff_right = diff_left + 2 * end + count * length + (count - 1) * (pitch - length)
-    columns_x = [diff_left + r.LICON_DIFF_ENCLOSURE + r.LICON // 2 + index * pitch for index in range(count + 1)]
+    columns_x = [diff_left + rules.LICON_DIFF_ENCLOSURE + rules.LICON // 2 + index * pitch for index in range(count + 1)]
     fingers_x = [diff_left + end + index * pitch for index in range(count)]
     top_diff = y + width
     sheet.box("diff", diff_left, y, diff_right, top_diff)
 
     # column contacts, then gate levels above them
-    licon_rows = spread(y + r.LICON_DIFF_END, top_diff - r.LICON_DIFF_END, r.LICON, r.LICON + r.LICON_SPACE)
-    li_bottom = licon_rows[0] - r.LI_END
-    li_top = max(licon_rows[-1] + r.LICON + r.LI_END, li_bottom + r.LI_LENGTH)
-    head = r.LICON // 2 + r.LICON_POLY_END
-    level_pitch = r.LICON + 2 * r.LI_END + r.LI_SPACE
-    level_y0 = max(top_diff + r.POLY_LICON_DIFF_SPACE + r.LICON // 2, li_top + r.LI_SPACE + head)
+    licon_rows = spread(y + rules.LICON_DIFF_END, top_diff - rules.LICON_DIFF_END, rules.LICON, rules.LICON + rules.LICON_SPACE)
+    li_bottom = licon_rows[0] - rules.LI_END
+    li_top = max(licon_rows[-1] + rules.LICON + rules.LI_END, li_bottom + rules.LI_LENGTH)
+    head = rules.LICON // 2 + rules.LICON_POLY_END
+    strap = rules.LICON // 2 + rules.LI_END
+    level_pitch = 2 * strap + rules.LI_SPACE
+    level_y0 = max(top_diff + rules.POLY_LICON_DIFF_SPACE + rules.LICON // 2, li_top + rules.LI_SPACE + strap)
     level_y = {level: level_y0 + level * level_pitch for level in range(max(levels.values(), default=0) + 1)}
 
     # draw fingers and their contact heads
@@ -150,12 +153,12 @@ def draw_row(sheet, plan, x, y, rules):
         level = 0 if finger.owner == DUMMY else levels[finger.gate]
         centre_y = level_y[level]
         left = fingers_x[index]
-        licon_x = r.snap(left + (length - r.LICON) // 2)
-        sheet.box("poly", left, y - r.GATE_EXTENSION, left + length, centre_y - head)
-        head_left = min(left, licon_x - r.LICON_POLY_ENCLOSURE)
-        head_right = max(left + length, licon_x + r.LICON + r.LICON_POLY_ENCLOSURE)
+        licon_x = rules.snap(left + (length - rules.LICON) // 2)
+        sheet.box("poly", left, y - rules.GATE_EXTENSION, left + length, centre_y - head)
+        head_left = min(left, licon_x - rules.LICON_POLY_ENCLOSURE)
+        head_right = max(left + length, licon_x + rules.LICON + rules.LICON_POLY_ENCLOSURE)
         heads.append((level, head_left, head_right, licon_x))
-        sheet.box("licon", licon_x, centre_y - r.LICON // 2, licon_x + r.LICON, centre_y + r.LICON // 2)
+        sheet.box("licon", licon_x, centre_y - rules.LICON // 2, licon_x + rules.LICON, centre_y + rules.LICON // 2)
     for start in range(count):
         level, head_left, head_right, _ = heads[start]
         if start + 1 < count and heads[start + 1][0] == level:
@@ -164,8 +167,8 @@ def draw_row(sheet, plan, x, y, rules):
 
     # cover the heads with nitride poly cut
     licons = [licon_x for *_, licon_x in heads]
-    sheet.box("npc", min(licons) - r.NPC_ENCLOSURE, level_y0 - r.LICON // 2 - r.NPC_ENCLOSURE,
-              max(licons) + r.LICON + r.NPC_ENCLOSURE, max(level_y.values()) + r.LICON // 2 + r.NPC_ENCLOSURE)
+    sheet.box("npc", min(licons) - rules.NPC_ENCLOSURE, level_y0 - rules.LICON // 2 - rules.NPC_ENCLOSURE,
+              max(licons) + rules.LICON + rules.NPC_ENCLOSURE, max(level_y.values()) + rules.LICON // 2 + rules.NPC_ENCLOSURE)
 
     # contact every source and drain column
     pins = []
@@ -173,18 +176,18 @@ def draw_row(sheet, plan, x, y, rules):
     for index, net in enumerate(plan.columns):
         centre = columns_x[index]
         for row in licon_rows:
-            sheet.box("licon", centre - r.LICON // 2, row, centre + r.LICON // 2, row + r.LICON)
-        sheet.box("li", centre - r.LI_WIDTH // 2, li_bottom, centre + r.LI_WIDTH // 2, li_top)
+            sheet.box("licon", centre - rules.LICON // 2, row, centre + rules.LICON // 2, row + rules.LICON)
+        sheet.box("li", centre - rules.LI_WIDTH // 2, li_bottom, centre + rules.LI_WIDTH // 2, li_top)
         if index not in dummy_columns:
-            pins.append(_column_stub(sheet, net, centre, li_bottom, li_top, r))
+            pins.append(_column_stub(sheet, net, centre, li_bottom, li_top, rules))
 
     # tie each end's dummies to their outer column
     for group in _dummy_runs(plan):
         first, last = columns_x[group[0]], columns_x[group[-1]]
         centre_y = level_y[0]
-        sheet.box("li", first - r.LI_WIDTH // 2, centre_y - head, last + r.LI_WIDTH // 2, centre_y + head)
+        sheet.box("li", first - rules.LI_WIDTH // 2, centre_y - strap, last + rules.LI_WIDTH // 2, centre_y + strap)
         for index in group:
-            sheet.box("li", columns_x[index] - r.LI_WIDTH // 2, li_top - r.LI_WIDTH, columns_x[index] + r.LI_WIDTH // 2, centre_y)
+            sheet.box("li", columns_x[index] - rules.LI_WIDTH // 2, li_top - rules.LI_WIDTH, columns_x[index] + rules.LI_WIDTH // 2, centre_y)
 
     # strap each gate net to its stub
     stubs = {}
@@ -195,11 +198,11 @@ def draw_row(sheet, plan, x, y, rules):
     for net, stub_x in stubs.items():
         centre_y = level_y[levels[net]]
         owned = [heads[index][3] for index, finger in enumerate(plan.fingers) if finger.owner != DUMMY and finger.gate == net]
-        low, high = min(min(owned), stub_x - head), max(max(owned) + r.LICON, stub_x + head)
-        sheet.box("li", low, centre_y - head, high, centre_y + head)
-        pins.append(stack(sheet, net, stub_x, centre_y, r))
+        low, high = min(min(owned), stub_x - strap), max(max(owned) + rules.LICON, stub_x + strap)
+        sheet.box("li", low, centre_y - strap, high, centre_y + strap)
+        pins.append(stack(sheet, net, stub_x, centre_y, rules))
 
-    top = max(level_y.values()) + head
+    top = max(level_y.values()) + max(head, strap)
     left = min([columns_x[0]] + list(stubs.values()))
     right = max([columns_x[-1]] + list(stubs.values()))
     return Drawn(pins, (diff_left, y, diff_right, top_diff), top, left, right, kind=plan.kind)
@@ -234,8 +237,7 @@ def row_offset(rules):
 
 def stub_spacing(rules):
     """Centre distance of two stubs: metal 1 pad beside a column, or metal 2 beside metal 2."""
-    r = rules
-    return max(pad_size(r) // 2 + column_width(r) // 2 + r.MET1_SPACE, stub_width(r) + r.MET2_SPACE)
+    return max(pad_size(rules) // 2 + column_width(rules) // 2 + rules.MET1_SPACE, stub_width(rules) + rules.MET2_SPACE)
 
 
 def pad_size(rules):
@@ -252,41 +254,38 @@ def stub_width(rules):
 
 def stack(sheet, net, x, y, rules):
     """li to metal 2 at one point: mcon, a metal 1 pad and via 1; the stub begins below the via."""
-    r = rules
-    size = pad_size(r)
-    sheet.centred("mcon", x, y, r.MCON)
+    size = pad_size(rules)
+    sheet.centred("mcon", x, y, rules.MCON)
     sheet.centred("met1", x, y, size)
-    sheet.centred("via1", x, y, r.VIA1)
-    bottom = y - r.VIA1 // 2 - r.VIA1_END
-    sheet.box("met2", x - stub_width(r) // 2, bottom, x + stub_width(r) // 2, y + size // 2)
+    sheet.centred("via1", x, y, rules.VIA1)
+    bottom = y - rules.VIA1 // 2 - rules.VIA1_END
+    sheet.box("met2", x - stub_width(rules) // 2, bottom, x + stub_width(rules) // 2, y + size // 2)
     return Pin(net, x, bottom)
 
 
 def _column_stub(sheet, net, x, li_bottom, li_top, rules):
     """mcons up a column's li, metal 1 over them and via 1 at the top mcon."""
-    r = rules
-    rows = spread(li_bottom, li_top, r.MCON, r.MCON + r.MCON_SPACE)
-    top_centre = rows[-1] + r.MCON // 2
+    rows = spread(li_bottom, li_top, rules.MCON, rules.MCON + rules.MCON_SPACE)
+    top_centre = rows[-1] + rules.MCON // 2
     for row in rows:
-        sheet.box("mcon", x - r.MCON // 2, row, x + r.MCON // 2, row + r.MCON)
-    half = column_width(r) // 2
-    low = rows[0] - r.MET1_MCON_END
-    high = top_centre + r.VIA1 // 2 + r.VIA1_END
-    length = max(high - low, -(-r.MET1_AREA // column_width(r)) + r.GRID)
+        sheet.box("mcon", x - rules.MCON // 2, row, x + rules.MCON // 2, row + rules.MCON)
+    half = column_width(rules) // 2
+    low = rows[0] - rules.MET1_MCON_END
+    high = top_centre + rules.VIA1 // 2 + rules.VIA1_END
+    length = max(high - low, -(-rules.MET1_AREA // column_width(rules)) + rules.GRID)
     sheet.box("met1", x - half, high - length, x + half, high)
-    sheet.centred("via1", x, top_centre, r.VIA1)
-    bottom = top_centre - r.VIA1 // 2 - r.VIA1_END
-    sheet.box("met2", x - stub_width(r) // 2, bottom, x + stub_width(r) // 2, top_centre + r.VIA1 // 2 + r.VIA1_END)
+    sheet.centred("via1", x, top_centre, rules.VIA1)
+    bottom = top_centre - rules.VIA1 // 2 - rules.VIA1_END
+    sheet.box("met2", x - stub_width(rules) // 2, bottom, x + stub_width(rules) // 2, top_centre + rules.VIA1 // 2 + rules.VIA1_END)
     return Pin(net, x, bottom)
 
 
 def draw_group(layout, name, kind, body, plans, rules):
     """Rows side by side in one tap ring: a p-tap ring on the substrate for nmos, an nwell and n-tap ring for pmos."""
-    r = rules
-    sheet = Sheet(layout, name, r)
-    stub_pitch = stub_spacing(r)
-    tap_half = r.TAP_WIDTH // 2
-    bottom_clear = r.DIFF_SPACE + tap_half
+    sheet = Sheet(layout, name, rules)
+    stub_pitch = stub_spacing(rules)
+    tap_half = rules.TAP_WIDTH // 2
+    bottom_clear = rules.DIFF_SPACE + tap_half
     diff_y = bottom_clear + tap_half
 
     # place the rows left to right
@@ -295,53 +294,50 @@ def draw_group(layout, name, kind, body, plans, rules):
         if plan.kind != kind:
             raise LayoutError(f"{plan.name} is {plan.kind}, in a group of {kind}")
         if rows:
-            x = max(rows[-1].right + stub_pitch, rows[-1].diff[2] + r.DIFF_SPACE - row_offset(r))
-        rows.append(draw_row(sheet, plan, x, diff_y, r))
+            x = max(rows[-1].right + stub_pitch, rows[-1].diff[2] + rules.DIFF_SPACE - row_offset(rules))
+        rows.append(draw_row(sheet, plan, x, diff_y, rules))
 
     # ring centre lines
     left = min(min(row.left for row in rows) - stub_pitch, min(row.diff[0] for row in rows) - bottom_clear)
     right = max(max(row.right for row in rows) + stub_pitch, max(row.diff[2] for row in rows) + bottom_clear)
-    top = max(row.top for row in rows) + r.POLY_LICON_DIFF_SPACE + r.LICON_POLY_END + tap_half
-    top = r.snap_up(top)
+    top = max(row.top for row in rows) + rules.POLY_LICON_DIFF_SPACE + rules.LICON_POLY_END + tap_half
+    top = rules.snap_up(top)
     bottom = tap_half
     pins = [pin for row in rows for pin in row.pins]
-    pins.append(draw_ring(sheet, kind, body, left, bottom, right, top, r))
+    pins.append(draw_ring(sheet, kind, body, left, bottom, right, top, rules))
 
     # implants inside and around the ring
-    inner = (left + tap_half + r.IMPLANT_ENCLOSURE, bottom + tap_half + r.IMPLANT_ENCLOSURE,
-             right - tap_half - r.IMPLANT_ENCLOSURE, top - tap_half - r.IMPLANT_ENCLOSURE)
+    inner = (left + tap_half + rules.IMPLANT_ENCLOSURE, bottom + tap_half + rules.IMPLANT_ENCLOSURE,
+             right - tap_half - rules.IMPLANT_ENCLOSURE, top - tap_half - rules.IMPLANT_ENCLOSURE)
     sheet.box("nsdm" if kind == "nmos" else "psdm", *inner)
     outline = (left - tap_half, bottom - tap_half, right + tap_half, top + tap_half)
     if kind == "pmos":
-        grow = r.NWELL_ENCLOSURE
+        grow = rules.NWELL_ENCLOSURE
         outline = (outline[0] - grow, outline[1] - grow, outline[2] + grow, outline[3] + grow)
         sheet.box("nwell", *outline)
-    drawn = Drawn(pins, None, top + tap_half, left, right, outline, sheet, kind, body)
-    drawn.rows = rows
-    return drawn
+    return Drawn(pins, None, top + tap_half, left, right, outline, sheet, kind, body, rows)
 
 
 def draw_ring(sheet, kind, body, left, bottom, right, top, rules):
     """Tap ring on the centre lines given, contacted all round; its stub rises from the top left corner."""
-    r = rules
-    half = r.TAP_WIDTH // 2
+    half = rules.TAP_WIDTH // 2
     for x0, y0, x1, y1 in ((left, bottom, right, bottom), (left, top, right, top), (left, bottom, left, top), (right, bottom, right, top)):
         sheet.box("tap", x0 - half, y0 - half, x1 + half, y1 + half)
-        sheet.box("li", x0 - r.LI_WIDTH // 2, y0 - r.LI_WIDTH // 2, x1 + r.LI_WIDTH // 2, y1 + r.LI_WIDTH // 2)
+        sheet.box("li", x0 - rules.LI_WIDTH // 2, y0 - rules.LI_WIDTH // 2, x1 + rules.LI_WIDTH // 2, y1 + rules.LI_WIDTH // 2)
 
     # keep contacts a pitch away from the corners
-    pitch = r.LICON + r.LICON_SPACE
+    pitch = rules.LICON + rules.LICON_SPACE
     corner = pitch
-    for position in spread(left + corner - r.LICON // 2, right - corner + r.LICON // 2, r.LICON, pitch):
+    for position in spread(left + corner - rules.LICON // 2, right - corner + rules.LICON // 2, rules.LICON, pitch):
         for y in (bottom, top):
-            sheet.box("licon", position, y - r.LICON // 2, position + r.LICON, y + r.LICON // 2)
-    for position in spread(bottom + corner - r.LICON // 2, top - corner + r.LICON // 2, r.LICON, pitch):
+            sheet.box("licon", position, y - rules.LICON // 2, position + rules.LICON, y + rules.LICON // 2)
+    for position in spread(bottom + corner - rules.LICON // 2, top - corner + rules.LICON // 2, rules.LICON, pitch):
         for x in (left, right):
-            sheet.box("licon", x - r.LICON // 2, position, x + r.LICON // 2, position + r.LICON)
+            sheet.box("licon", x - rules.LICON // 2, position, x + rules.LICON // 2, position + rules.LICON)
 
     # implant the ring
-    grow = half + r.IMPLANT_ENCLOSURE
+    grow = half + rules.IMPLANT_ENCLOSURE
     implant = "psdm" if kind == "nmos" else "nsdm"
     for x0, y0, x1, y1 in ((left, bottom, right, bottom), (left, top, right, top), (left, bottom, left, top), (right, bottom, right, top)):
         sheet.box(implant, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
-    return stack(sheet, body, left, top, r)
+    return stack(sheet, body, left, top, rules)
