@@ -112,15 +112,16 @@ def test_write_labels_every_port(tmp_path):
     read = db.Layout()
     read.read(str(path))
     top = read.top_cell()
-    labelled = {}
+    pinned = {}
     for metal, (number, datatype) in RULES.LABELS.items():
         drawing = db.Region(top.shapes(read.layer(*RULES.LAYERS[metal])))
+        pins = db.Region(top.shapes(read.layer(*RULES.PINS[metal]))) & drawing
         for shape in top.shapes(read.layer(number, datatype)).each(db.Shapes.STexts):
-            point = db.Point(shape.text.x, shape.text.y)
-            if not drawing.interacting(db.Region(db.Box(point, point).enlarged(1))).is_empty():
-                labelled[shape.text.string] = metal
-    print("labels:", labelled)
-    assert sorted(labelled) == sorted(sizing.load("sky130", tmp_path)["ports"])
+            spot = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
+            if not pins.interacting(spot).is_empty():
+                pinned[shape.text.string] = metal
+    print("pins:", pinned)
+    assert sorted(pinned) == sorted(sizing.load("sky130", tmp_path)["ports"])
     assert not list(path.parent.glob(".*"))
 
 
