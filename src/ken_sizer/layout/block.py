@@ -163,7 +163,7 @@ def draw(layout, sizing, rules):
         low, high = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(low, pin.x), max(high, pin.x))
     spans = {net: (low - via_half, high + via_half) for net, (low, high) in spans.items()}
-    plate_end = plate_left - rules.CAPM_PLATE_SPACE - rules.GRID * 10
+    plate_end = plate_left + min(-rules.CAPM_PLATE_SPACE, rules.CAPM_MET3_ENCLOSURE - rules.CAPM_MET3_SPACE)
     for net, end in ((bottom_net, plate_left + 4 * via_half), (top_net, plate_end)):
         low, high = spans.get(net, (end, end))
         spans[net] = (low, max(high, end))

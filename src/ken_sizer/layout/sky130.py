@@ -40,12 +40,11 @@ IMPLANT_SPACE = 0.38          # nsd.1, psd.1
 NWELL_SPACE = 1.27            # nwell.2a
 NWELL_ENCLOSURE = 0.18        # difftap.8, difftap.10
 PTAP_NWELL_SPACE = 0.13       # difftap.11
-LATCHUP_DISTANCE = 15.0       # LU.2, LU.3
-# Longer fingers are split, so the middle of every finger stays within LU.2 and LU.3 of the ring.
+# Longer fingers are split, so the middle of every finger stays within the 15 um of LU.2 and
+# LU.3 from the ring.
 MAX_FINGER_WIDTH = 20.0
 
 # poly
-POLY_SPACE = 0.21             # poly.2
 GATE_EXTENSION = 0.13         # poly.8
 
 # local interconnect contacts
@@ -53,13 +52,11 @@ LICON = 0.17                  # licon.1
 LICON_SPACE = 0.17            # licon.2
 LICON_DIFF_ENCLOSURE = 0.04   # licon.5a
 LICON_DIFF_END = 0.06         # licon.5c
-LICON_TAP_END = 0.12          # licon.7
 LICON_GATE_SPACE = 0.055      # licon.11
 LICON_POLY_ENCLOSURE = 0.05   # licon.8
 LICON_POLY_END = 0.08         # licon.8a
 POLY_LICON_DIFF_SPACE = 0.235  # licon.9 with psdm.5a, above licon.14
 NPC_ENCLOSURE = 0.1           # licon.15
-NPC_SPACE = 0.27              # npc.2
 
 # local interconnect
 LI_WIDTH = 0.17               # li.1
@@ -82,21 +79,17 @@ MET2_SPACE = 0.14             # m2.2
 
 # via 2 and metal 3
 VIA2 = 0.2                    # via2.1a
-VIA2_SPACE = 0.2              # via2.2
 VIA2_ENCLOSURE = 0.04         # via2.4
 VIA2_END = 0.085              # via2.5
 MET3_VIA2_ENCLOSURE = 0.065   # m3.4
-MET3_WIDTH = 0.3              # m3.1
 MET3_SPACE = 0.3              # m3.2
 MET3_AREA = 0.24              # m3.6
 
 # via 3 and metal 4
 VIA3 = 0.2                    # via3.1
 VIA3_SPACE = 0.2              # via3.2
-MET3_VIA3_ENCLOSURE = 0.06    # via3.4
 MET3_VIA3_END = 0.09          # via3.5
 MET4_VIA3_ENCLOSURE = 0.065   # m4.3
-MET4_WIDTH = 0.3              # m4.1
 
 # MIM capacitor, sky130_fd_pr__cap_mim_m3_1
 CAPM_WIDTH = 1.0              # capm.1
