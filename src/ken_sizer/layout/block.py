@@ -3,8 +3,6 @@
 import math
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from . import mim, mos
 from .draw import LayoutError, Pin, Sheet, nm
 
@@ -122,7 +120,7 @@ def draw(layout, sizing, rules):
     # draw and place the groups
     groups = plan_groups(devices, rules)
     drawn, x = [], 0
-    for index, group in enumerate(groups):
+    for group in groups:
         notes += [plan.note for plan in group.plans if plan.note]
         cell = mos.draw_group(layout, f"{sizing['cell']}_{group.name}", group.kind, group.body, group.plans, rules)
         if drawn:
@@ -222,7 +220,7 @@ def draw(layout, sizing, rules):
     # name the inner nets on their tracks
     for track in tracks:
         if track.net not in ports:
-            top.cell.shapes(top.index("met3", rules.LABELS)).insert(db.Text(track.net, db.Trans((track.x0 + track.x1) // 2, track.y)))
+            top.text("met3", track.net, (track.x0 + track.x1) // 2, track.y)
 
     # label every port on its track
     for port in ports:

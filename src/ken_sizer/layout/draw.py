@@ -69,9 +69,13 @@ class Sheet:
     def region(self, layer, region):
         self.cell.shapes(self.index(layer)).insert(region)
 
-    def label(self, metal, text, x, y, pin_box):
-        self.cell.shapes(self.index(metal, self.rules.PINS)).insert(db.Box(*pin_box))
+    def text(self, metal, text, x, y):
         self.cell.shapes(self.index(metal, self.rules.LABELS)).insert(db.Text(text, db.Trans(x, y)))
+
+    def label(self, metal, text, x, y, pin_box):
+        """A port: its pin shape and its name."""
+        self.cell.shapes(self.index(metal, self.rules.PINS)).insert(db.Box(*pin_box))
+        self.text(metal, text, x, y)
 
     def place(self, child, x, y):
         self.cell.insert(db.CellInstArray(child.cell.cell_index(), db.Trans(x, y)))
