@@ -36,17 +36,25 @@ def group_sheet(kind, body, plans):
 
 def test_mos_fingers_and_dummies():
     device = mosfet("MA", w=4.0, l=0.5, nf=4)
-    found = gates(group_sheet("nmos", "vss", [mos.single(device, RULES, dummies=1)]))
+    found = gates(group_sheet("nmos", "vss", mos.single(device, RULES, dummies=1)))
     print(f"MOS: {len(found)} gates, W {found[1].height():g} um, L {found[1].width():g} um")
     assert len(found) == device.nf + 2
     assert all(gate.height() == pytest.approx(device.w / device.nf) for gate in found)
     assert all(gate.width() == pytest.approx(device.l) for gate in found)
 
 
+def test_dummies_beside_a_drain_stand_apart():
+    plans = mos.single(mosfet("MO", w=3.0, l=0.5, nf=3), RULES, dummies=1)
+    print("rows:", [[finger.owner or "dummy" for finger in plan.fingers] for plan in plans])
+    assert [len(plan.fingers) for plan in plans] == [4, 1]
+    assert plans[1].columns == ["s", "s"]
+    assert len(gates(group_sheet("nmos", "vss", plans))) == 5
+
+
 def test_pmos_is_in_a_well_with_its_body_ring():
     device = mosfet("MP", kind="pmos", w=2.0, l=0.15, nf=2, pins={"d": "d", "g": "g", "s": "vdd", "b": "vdd"})
     drawing = db.Layout()
-    drawn = mos.draw_group(drawing, "probe", "pmos", "vdd", [mos.single(device, RULES)], RULES)
+    drawn = mos.draw_group(drawing, "probe", "pmos", "vdd", mos.single(device, RULES), RULES)
     well = db.Region(drawn.sheet.cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["nwell"])))
     taps = db.Region(drawn.sheet.cell.begin_shapes_rec(drawing.layer(*RULES.LAYERS["tap"])))
     assert (taps - well).is_empty()
@@ -55,7 +63,7 @@ def test_pmos_is_in_a_well_with_its_body_ring():
 
 def test_long_fingers_are_split():
     device = mosfet("ML", w=50.0, l=1.0, nf=1)
-    plan = mos.single(device, RULES)
+    [plan] = mos.single(device, RULES)
     assert len(plan.fingers) == 3
     assert len(plan.fingers) * plan.width == pytest.approx(device.w)
 
@@ -63,33 +71,33 @@ def test_long_fingers_are_split():
 def test_pair_in_common_centroid():
     first = mosfet("M1", "pmos", 50.0, 1.0, 10, {"d": "da", "g": "g1", "s": "tail", "b": "tail"})
     second = mosfet("M2", "pmos", 50.0, 1.0, 10, {"d": "db", "g": "g2", "s": "tail", "b": "tail"})
-    plan = mos.shared_source(first, second, "centroid", RULES, dummies=1)
-    found = gates(group_sheet("pmos", "tail", [plan]))
-    owners = [finger.owner for finger in plan.fingers]
+    plans = mos.shared_source(first, second, "centroid", RULES, dummies=1)
+    found = gates(group_sheet("pmos", "tail", plans))
+    owners = [finger.owner for plan in plans for finger in plan.fingers]
     print("pair:", " ".join(owner or "dummy" for owner in owners))
     assert len(found) == 22 and owners[0] == owners[-1] == mos.DUMMY
     centres = {name: [box.center().x for box, owner in zip(found, owners) if owner == name] for name in ("M1", "M2")}
     assert len(centres["M1"]) == len(centres["M2"]) == 10
     assert sum(centres["M1"]) / 10 == pytest.approx(sum(centres["M2"]) / 10, abs=1e-3)
 
-    # fingers that share a drain column belong to one device
-    for index, net in enumerate(plan.columns[1:-1], start=1):
-        owners_beside = {plan.fingers[index - 1].owner, plan.fingers[index].owner}
-        if net != "tail" and mos.DUMMY not in owners_beside:
-            assert len(owners_beside) == 1
+    # fingers that share a drain column belong to one device, and no dummy touches a drain
+    for plan in plans:
+        for index, net in enumerate(plan.columns):
+            beside = {plan.fingers[finger].owner for finger in (index - 1, index) if 0 <= finger < len(plan.fingers)}
+            assert net == "tail" or len(beside) == 1 and mos.DUMMY not in beside
 
 
 def test_mirror_interdigitated():
     first = mosfet("M3", w=2.0, l=4.0, nf=2, pins={"d": "da", "g": "gm", "s": "vss", "b": "vss"})
     second = mosfet("M4", w=2.0, l=4.0, nf=2, pins={"d": "db", "g": "gm", "s": "vss", "b": "vss"})
-    plan = mos.shared_source(first, second, "interdigitated", RULES)
+    [plan] = mos.shared_source(first, second, "interdigitated", RULES)
     assert [finger.owner for finger in plan.fingers] == ["M3", "M3", "M4", "M4"]
     assert plan.columns == ["vss", "da", "vss", "db", "vss"]
 
 
 def test_narrow_finger_is_refused():
     with pytest.raises(LayoutError):
-        group_sheet("nmos", "vss", [mos.single(mosfet("MN", w=0.6, l=0.15, nf=2), RULES)])
+        group_sheet("nmos", "vss", mos.single(mosfet("MN", w=0.6, l=0.15, nf=2), RULES))
 
 
 @pytest.mark.parametrize("width, length, count", [(10.0, 10.0, 1), (38.0, 38.0, 4), (65.0, 20.0, 3)])

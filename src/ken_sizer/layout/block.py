@@ -49,14 +49,14 @@ def plan_groups(devices, rules):
     def of(kind, found):
         return [device for device in found if device.kind == kind]
 
-    pair_row = mos.shared_source(pair[0], pair[1], "centroid", rules, dummies=1)
-    mirror_row = mos.shared_source(mirror[0], mirror[1], "interdigitated", rules)
+    pair_rows = mos.shared_source(pair[0], pair[1], "centroid", rules, dummies=1)
+    mirror_rows = mos.shared_source(mirror[0], mirror[1], "interdigitated", rules)
     sequence = [
         ("chopper_left_n", "nmos", of("nmos", inverters + chopper_left)),
         ("chopper_left_p", "pmos", of("pmos", inverters + chopper_left)),
-        ("pair", pair[0].kind, [pair_row]),
+        ("pair", pair[0].kind, pair_rows),
         ("chopper_right_p", "pmos", of("pmos", chopper_right + chopper_out)),
-        ("chopper_right_n", "nmos", of("nmos", chopper_right + chopper_out) + [mirror_row]),
+        ("chopper_right_n", "nmos", of("nmos", chopper_right + chopper_out) + mirror_rows),
     ]
 
     # group what is left by kind and body
@@ -76,7 +76,7 @@ def plan_groups(devices, rules):
     for name, kind, members in sequence:
         if not members:
             continue
-        plans = [member if isinstance(member, mos.RowPlan) else mos.single(member, rules) for member in members]
+        plans = [plan for member in members for plan in ([member] if isinstance(member, mos.RowPlan) else mos.single(member, rules))]
         body = {bodies[owner] for plan in plans for owner in plan.devices()}
         if len(body) != 1:
             raise LayoutError(f"the group {name} holds bodies {', '.join(sorted(body))}")

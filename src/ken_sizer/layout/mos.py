@@ -51,25 +51,39 @@ def drawn_fingers(device, rules):
     return device.nf * device.mult * split, device.w / (device.nf * split)
 
 
-def _add_dummies(fingers, columns, count):
-    left, right = columns[0], columns[-1]
-    fingers = [Finger(DUMMY, left)] * count + fingers + [Finger(DUMMY, right)] * count
-    columns = [left] * count + columns + [right] * count
-    return fingers, columns
+def _with_dummies(plan, source, count):
+    """Dummies at both ends of a row, as plans left to right.
+
+    An end on the source shares its column with the dummies. An end on a drain gets its
+    dummies on a diffusion of their own, tied to the source, so no drain carries them.
+    """
+    if not count:
+        return [plan]
+    plans = [plan]
+    for side in (0, -1):
+        net = plan.columns[side]
+        if net == source:
+            dummies = [Finger(DUMMY, net)] * count
+            plan.fingers = dummies + plan.fingers if side == 0 else plan.fingers + dummies
+            plan.columns = [net] * count + plan.columns if side == 0 else plan.columns + [net] * count
+        else:
+            island = RowPlan(f"{plan.name}_dummy{len(plans)}", plan.kind, plan.length, plan.width,
+                             [Finger(DUMMY, source)] * count, [source] * (count + 1))
+            plans.insert(0 if side == 0 else len(plans), island)
+    return plans
 
 
 def single(device, rules, dummies=0):
-    """One device, its sources and drains alternating from the left."""
+    """One device, its sources and drains alternating from the left; a list of plans with any dummies."""
     pins = device.pins
     count, width = drawn_fingers(device, rules)
     fingers = [Finger(device.name, pins["g"]) for _ in range(count)]
     columns = [pins["s"] if index % 2 == 0 else pins["d"] for index in range(count + 1)]
-    fingers, columns = _add_dummies(fingers, columns, dummies)
-    return RowPlan(device.name, device.kind, device.l, width, fingers, columns)
+    return _with_dummies(RowPlan(device.name, device.kind, device.l, width, fingers, columns), pins["s"], dummies)
 
 
 def shared_source(first, second, style, rules, dummies=0):
-    """Two devices with one source net in one diffusion: 'centroid' or 'interdigitated'.
+    """Two devices with one source net in one diffusion, 'centroid' or 'interdigitated'; a list of plans.
 
     Adjacent fingers that share a drain column must belong to one device, so fingers go in
     pairs around their drain, with a single finger at each end when the row ends on drains.
@@ -102,8 +116,7 @@ def shared_source(first, second, style, rules, dummies=0):
     for index in range(len(owners) + 1):
         on_drain = (index % 2 == 0) == bool(ends)
         columns.append(drain[owners[min(index, len(owners) - 1)]] if on_drain else source)
-    fingers, columns = _add_dummies(fingers, columns, dummies)
-    return RowPlan(f"{a}_{b}", first.kind, first.l, width, fingers, columns, note)
+    return _with_dummies(RowPlan(f"{a}_{b}", first.kind, first.l, width, fingers, columns, note), source, dummies)
 
 
 def _gate_levels(plan):
@@ -130,7 +143,7 @@ def draw_row(sheet, plan, x, y, rules):
     stub_pitch = stub_spacing(rules)
 
     # place the diffusion after the left stub
-    diff_left = x + row_offset(rules)
+    diff_left = x + row_offset(plan, rules)
     diff_right = diff_left + 2 * end + count * length + (count - 1) * (pitch - length)
     columns_x = [diff_left + rules.LICON_DIFF_ENCLOSURE + rules.LICON // 2 + index * pitch for index in range(count + 1)]
     fingers_x = [diff_left + end + index * pitch for index in range(count)]
@@ -178,7 +191,7 @@ def draw_row(sheet, plan, x, y, rules):
         for row in licon_rows:
             sheet.box("licon", centre - rules.LICON // 2, row, centre + rules.LICON // 2, row + rules.LICON)
         sheet.box("li", centre - rules.LI_WIDTH // 2, li_bottom, centre + rules.LI_WIDTH // 2, li_top)
-        if index not in dummy_columns:
+        if index not in dummy_columns or (index == 0 and not gate_nets):
             pins.append(_column_stub(sheet, net, centre, li_bottom, li_top, rules))
 
     # tie each end's dummies to their outer column
@@ -222,6 +235,8 @@ def _dummy_runs(plan):
     """Column indexes of each end's dummies, their shared inner column included."""
     runs, count = [], len(plan.fingers)
     left = next((index for index, finger in enumerate(plan.fingers) if finger.owner != DUMMY), count)
+    if left == count:
+        return [list(range(count + 1))]
     if left:
         runs.append(list(range(0, left + 1)))
     right = next((index for index in range(count - 1, -1, -1) if plan.fingers[index].owner != DUMMY), -1)
@@ -230,9 +245,10 @@ def _dummy_runs(plan):
     return runs
 
 
-def row_offset(rules):
-    """Left edge of a row's diffusion from its left gate stub."""
-    return stub_spacing(rules) - rules.LICON_DIFF_ENCLOSURE - rules.LICON // 2
+def row_offset(plan, rules):
+    """Left edge of a row's diffusion from its leftmost stub: the gate's, or the first column's in a row of dummies."""
+    gated = any(finger.owner != DUMMY for finger in plan.fingers)
+    return (stub_spacing(rules) if gated else 0) - rules.LICON_DIFF_ENCLOSURE - rules.LICON // 2
 
 
 def stub_spacing(rules):
@@ -294,7 +310,7 @@ def draw_group(layout, name, kind, body, plans, rules):
         if plan.kind != kind:
             raise LayoutError(f"{plan.name} is {plan.kind}, in a group of {kind}")
         if rows:
-            x = max(rows[-1].right + stub_pitch, rows[-1].diff[2] + rules.DIFF_SPACE - row_offset(rules))
+            x = max(rows[-1].right + stub_pitch, rows[-1].diff[2] + rules.DIFF_SPACE - row_offset(plan, rules))
         rows.append(draw_row(sheet, plan, x, diff_y, rules))
 
     # ring centre lines
