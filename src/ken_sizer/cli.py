@@ -18,7 +18,11 @@ def _schematic(args):
 
 def _layout(args):
     from . import layout
-    path = layout.write(args.kit, args.build)
+    try:
+        path = layout.write(args.kit, args.build)
+    except layout.LayoutError as error:
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
     print(f"wrote {path}")
 
 
