@@ -45,8 +45,10 @@ benches:
 signoff: all
 	signoff run signoff/chopamp_$(KIT).toml
 
+# compare with the schematic at tt, then write the datasheet
 report: setup
-	$(KS) report --kit $(KIT)
+	signoff sim signoff/chopamp_$(KIT).toml ac op --corner tt --schematic
+	$(KS) report --kit $(KIT) --schematic-run build/signoff/chopamp_$(KIT).sim.ac+op
 
 # copy the built views over the committed ones, for a commit
 views:

@@ -48,3 +48,11 @@ def test_garbled_table_fails(tmp_path):
         report.read_values(table(tmp_path, "gain;tt;88\n"))
     with pytest.raises(report.ReportError, match="not a number"):
         report.read_values(table(tmp_path, "row,where,value,unit,netlist\ngain,tt,eighty,dB,layout\n"))
+
+
+def test_layout_figure_shown_once(tmp_path):
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\narea,the bounding box of chopamp,11241.3,um2,layout\n"))
+    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
+    line = next(line for line in text.splitlines() if line.startswith("| area"))
+    print(line)
+    assert "| 11241 | same |" in line and "at most 20000" in line

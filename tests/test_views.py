@@ -49,9 +49,11 @@ def _pdk():
 
 def test_build_writes_only_under_build_and_views_copies(copy):
     before = digests(copy)
-    print("building sizing and schematics in a copy of the project")
+    print("building sizing, schematics and layout in a copy of the project")
     ken_sizer(copy, "size", "designs/chopamp.toml", "--kit", "sky130")
     ken_sizer(copy, "schematic", "--kit", "sky130")
+    ken_sizer(copy, "layout", "--kit", "sky130")
+    assert (copy / "build" / "gds" / "sky130" / "chopamp.gds").stat().st_size > 0
     after = digests(copy)
     assert after == before, f"the build changed {sorted(set(after.items()) ^ set(before.items()))[:4]}"
 

@@ -44,7 +44,7 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-SCALES = {"A": (1e6, "uA", "{:.2f}"), "V": (1e6, "uV", "{:.1f}"), "V/rtHz": (1e9, "nV/rtHz", "{:.1f}")}
+SCALES = {"A": (1e6, "uA", "{:.2f}"), "V": (1e6, "uV", "{:.1f}"), "V/rtHz": (1e9, "nV/rtHz", "{:.1f}"), "um2": (1, "um2", "{:.0f}")}
 
 
 def number(row, value):
@@ -78,6 +78,9 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
     for row in limits["spec"]:
         measured = layout.get(row["name"], {})
         cells = [number(row, measured[corner]) if corner in measured else "not run" for corner in corners]
+        # show a figure of the layout itself, such as its area, once
+        if measured and not set(measured) & set(corners):
+            cells = [number(row, next(iter(measured.values())))] + ["same"] * (len(corners) - 1)
         predicted = ""
         if row["name"] in PREDICTED:
             key, factor, form = PREDICTED[row["name"]]
@@ -107,7 +110,7 @@ def write(kit, build="build", docs="docs", run=None, schematic_run=None):
     verdict = "verdict not read"
     report_file = run / "report.json"
     if report_file.exists():
-        verdict = json.loads(report_file.read_text()).get("verdict", verdict)
+        verdict = "SIGNOFF " + json.loads(report_file.read_text()).get("verdict", verdict)
         stamp = datetime.fromtimestamp(report_file.stat().st_mtime, timezone.utc)
     else:
         stamp = datetime.fromtimestamp((run / "spec" / "values.csv").stat().st_mtime, timezone.utc)
