@@ -58,3 +58,19 @@ def test_garbled_sizing(tmp_path):
         print(step, done.stderr.strip())
         assert done.returncode != 0 and "not a readable sizing" in done.stderr
     assert written(tmp_path) == ["build/sky130/sizing.json"]
+
+
+def test_clock_gap_outside_its_range(tmp_path):
+    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("clock_gap = 100e-9", "clock_gap = 201e-9")
+    (tmp_path / "gap.toml").write_text(text)
+    done = ken_sizer("size", "gap.toml", "--kit", "sky130", cwd=tmp_path)
+    print(done.stderr.strip())
+    assert done.returncode != 0 and "clock_gap must lie inside" in done.stderr
+    assert written(tmp_path) == []
+
+
+def test_design_description_without_application(tmp_path):
+    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("[application]", "[unused]")
+    (tmp_path / "bare.toml").write_text(text)
+    done = ken_sizer("size", "bare.toml", "--kit", "sky130", cwd=tmp_path)
+    assert done.returncode != 0 and "no [application]" in done.stderr

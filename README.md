@@ -49,7 +49,7 @@ The sizing and the schematics are committed as small views. Sign-off compares th
 | inp, inn | input | bridge outputs |
 | out | output | amplifier output, drives cload |
 | ibias | input | bias reference; the testbench sinks the reference current of the design description from this pin to vss |
-| ph1, ph2 | input | non-overlapping chopping phases at fchop |
+| ph1, ph2 | input | non-overlapping chopping phases at fchop, with a gap of 50 ns to 200 ns between them and on-times that differ by at most 0.2 % of the chop period (design description, [application]) |
 | vdd, vss | supply | |
 
 The first-cut hand calculation is in docs/first-cut-sizing.md, the figures of the last sign-off run in docs/datasheet_sky130.md, the run times in docs/budget.md, and the design-review findings with their tests in docs/review.md.
