@@ -34,10 +34,12 @@ def test_design_description_without_a_role(tmp_path):
 
 
 def test_unknown_kit(tmp_path):
-    done = ken_sizer("size", str(ROOT / "designs" / "chopamp.toml"), "--kit", "nokit", cwd=tmp_path)
-    print(done.stderr.strip())
-    assert done.returncode != 0
-    assert "unknown kit 'nokit'" in done.stderr
+    steps = [("size", str(ROOT / "designs" / "chopamp.toml")), ("schematic",), ("layout",), ("report",)]
+    for step in steps:
+        done = ken_sizer(*step, "--kit", "nokit", cwd=tmp_path)
+        print(step[0], done.stderr.strip())
+        assert done.returncode != 0
+        assert "unknown kit 'nokit'" in done.stderr
     assert written(tmp_path) == []
 
 

@@ -10,18 +10,16 @@ from pathlib import Path
 
 import pytest
 
+from conftest import copy_sizing
 from ken_sizer import circuit, schematic, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 DESCRIPTION = ROOT / "designs" / "chopamp.toml"
 KIT = "sky130"
 
-needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
-
-
-def _sized(build):
-    sizing.size(DESCRIPTION, KIT, build)
-    return sizing.load(KIT, build)
+def _need_xschem():
+    if shutil.which("xschem") is None:
+        pytest.fail("xschem is not on PATH; the schematic tests can't run without it")
 
 
 def _statements(text):
@@ -57,15 +55,15 @@ def _run_cli(build, path_folder):
 
 
 @pytest.fixture(scope="module")
-def written(tmp_path_factory):
+def written(tmp_path_factory, sized_once):
+    _need_xschem()
     build = tmp_path_factory.mktemp("build")
-    data = _sized(build)
+    data = copy_sizing(sized_once, build)
     print(f"writing the {KIT} schematics under {build}")
     paths = schematic.write(KIT, build)
     return build, data, paths
 
 
-@needs_xschem
 def test_writes_every_view(written):
     build, _, paths = written
     names = sorted(path.name for path in paths)
@@ -78,7 +76,6 @@ def test_writes_every_view(written):
     assert sorted(path.name for path in (build / "xschem" / KIT).iterdir()) == names
 
 
-@needs_xschem
 def test_block_netlist_matches_sizing(written):
     build, data, _ = written
     ports, body = _subcircuit((build / "xschem" / KIT / "chopamp.spice").read_text(), "chopamp")
@@ -113,7 +110,6 @@ def test_block_netlist_matches_sizing(written):
     assert set(data["ports"]) <= netlisted
 
 
-@needs_xschem
 def test_testbenches_use_the_reference_current(written):
     build, _, _ = written
     iref = tomllib.loads(DESCRIPTION.read_text())[KIT]["iref"]
@@ -129,7 +125,6 @@ def test_testbenches_use_the_reference_current(written):
         assert not any(line.lower().startswith((".lib", ".temp", ".include")) for line in statements)
 
 
-@needs_xschem
 def test_testbench_decks(written):
     build, _, _ = written
     folder = build / "xschem" / KIT
@@ -143,9 +138,9 @@ def test_testbench_decks(written):
         assert ".param vdd=1.62 cload=10p fchop=50k vcm_ratio=0.3 rbridge=1k" in statements
 
 
-def test_missing_xschem_fails_and_writes_nothing(tmp_path):
+def test_missing_xschem_fails_and_writes_nothing(tmp_path, sized_once):
     build = tmp_path / "build"
-    _sized(build)
+    copy_sizing(sized_once, build)
     result = _run_cli(build, tmp_path / "empty")
     print(result.stderr.strip())
     assert result.returncode != 0
@@ -154,9 +149,9 @@ def test_missing_xschem_fails_and_writes_nothing(tmp_path):
 
 
 @pytest.mark.parametrize("script", ["exit 1", "exit 0"], ids=["failing", "silent"])
-def test_xschem_without_netlist_fails_and_writes_nothing(tmp_path, script):
+def test_xschem_without_netlist_fails_and_writes_nothing(tmp_path, script, sized_once):
     build = tmp_path / "build"
-    _sized(build)
+    copy_sizing(sized_once, build)
     fake = tmp_path / "bin" / "xschem"
     fake.parent.mkdir()
     fake.write_text(f"#!/bin/sh\n{script}\n")

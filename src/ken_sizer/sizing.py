@@ -36,6 +36,7 @@ def size(description, kit, build="build"):
 
 
 def load(kit, build="build"):
+    kits.load(kit)
     path = Path(build) / kit / "sizing.json"
     try:
         data = json.loads(path.read_text())
