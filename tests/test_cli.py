@@ -24,13 +24,19 @@ def test_garbled_design_description(tmp_path):
     assert written(tmp_path) == []
 
 
-def test_design_description_without_a_role(tmp_path):
-    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("mirror = {", "unused = {")
-    (tmp_path / "short.toml").write_text(text)
-    done = ken_sizer("size", "short.toml", "--kit", "sky130", cwd=tmp_path)
+def refused(tmp_path, old, new, message):
+    """Size a copy of the design description with one edit; it must fail with the message and write nothing."""
+    text = (ROOT / "designs" / "chopamp.toml").read_text()
+    assert old in text
+    (tmp_path / "edited.toml").write_text(text.replace(old, new))
+    done = ken_sizer("size", "edited.toml", "--kit", "sky130", cwd=tmp_path)
     print(done.stderr.strip())
-    assert done.returncode != 0 and "mirror needs a positive w and l" in done.stderr
+    assert done.returncode != 0 and message in done.stderr
     assert written(tmp_path) == []
+
+
+def test_design_description_without_a_role(tmp_path):
+    refused(tmp_path, "mirror = {", "unused = {", "mirror needs a positive w and l")
 
 
 def test_unknown_kit(tmp_path):
@@ -63,16 +69,8 @@ def test_garbled_sizing(tmp_path):
 
 
 def test_clock_gap_outside_its_range(tmp_path):
-    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("clock_gap = 100e-9", "clock_gap = 201e-9")
-    (tmp_path / "gap.toml").write_text(text)
-    done = ken_sizer("size", "gap.toml", "--kit", "sky130", cwd=tmp_path)
-    print(done.stderr.strip())
-    assert done.returncode != 0 and "clock_gap must lie inside" in done.stderr
-    assert written(tmp_path) == []
+    refused(tmp_path, "clock_gap = 100e-9", "clock_gap = 201e-9", "clock_gap must lie inside")
 
 
 def test_design_description_without_application(tmp_path):
-    text = (ROOT / "designs" / "chopamp.toml").read_text().replace("[application]", "[unused]")
-    (tmp_path / "bare.toml").write_text(text)
-    done = ken_sizer("size", "bare.toml", "--kit", "sky130", cwd=tmp_path)
-    assert done.returncode != 0 and "no [application]" in done.stderr
+    refused(tmp_path, "[application]", "[unused]", "no [application]")

@@ -177,11 +177,16 @@ def _testbench(data, title, elements, deck):
     return sheet.render()
 
 
-def ac_bench(data):
-    elements = [
+def _supplies(data):
+    return [
         ("vsource", "Vdd", "{vdd}", "vdd", "0"),
         ("vsource", "Vss", "0", "vss", "0"),
         ("isource", "Iref", _number(data["iref"]), "ibias", "vss"),
+    ]
+
+
+def ac_bench(data):
+    elements = _supplies(data) + [
         ("vsource", "Vph1", "{vdd}", "ph1", "0"),
         ("vsource", "Vph2", "0", "ph2", "0"),
         ("vsource", "Vcm", "{vcm_ratio*vdd}", "vcm", "0"),
@@ -210,10 +215,7 @@ def op_bench(data):
     application = data["application"]
     gap = _number(application["clock_gap"])
     width = f"{{0.5/fchop-{gap}-10n}}"
-    elements = [
-        ("vsource", "Vdd", "{vdd}", "vdd", "0"),
-        ("vsource", "Vss", "0", "vss", "0"),
-        ("isource", "Iref", _number(data["iref"]), "ibias", "vss"),
+    elements = _supplies(data) + [
         ("vsource", "Vph1", f"PULSE(0 {{vdd}} {gap} 5n 5n {width} {{1/fchop}})", "ph1", "0"),
         ("vsource", "Vph2", f"PULSE(0 {{vdd}} {{0.5/fchop+{gap}}} 5n 5n {width} {{1/fchop}})", "ph2", "0"),
         ("vsource", "Vbridge", "{2*vcm_ratio*vdd}", "bridge", "0"),
