@@ -1,6 +1,6 @@
 # First-cut sizing of the SKY130 block
 
-The first-cut sizes in designs/chopamp.toml come from a hand calculation at the typical corner (tt, 27 C, 1.62 V, cload 10 pF, input common mode 0.3 vdd = 0.486 V). Every device figure below is a direct ngspice operating point of the chosen device with the kit's combined library, biased alone at the point it has in the amplifier. No square-law constant is used. `ken-sizer size designs/chopamp.toml --kit sky130` repeats these operating points, checks each step and writes the figures to build/sky130/predictions.md. The numbers here are from that run at the commit that added this page.
+The first-cut sizes in designs/chopamp.toml come from a hand calculation at the typical corner (tt, 27 C, 1.62 V, cload 10 pF, input common mode 0.3 vdd = 0.486 V). Every device figure below is a direct ngspice operating point of the chosen device with the kit's combined library, biased alone at the point it has in the amplifier. No square-law constant is used. `ken-sizer size designs/chopamp.toml --kit sky130` repeats these operating points, checks each step and writes the figures to build/sky130/predictions.md. The numbers here are from that run on 2026-12-25, at commit 8f2f412.
 
 The method is the six-step procedure for the two-stage op-amp of "Low Power Low Voltage Amplifier for Removal of Offset and Noise" (Section 4.1.1), with the choppers and the SKY130 headroom added.
 
@@ -24,7 +24,7 @@ The reference current of 3 uA is a value of the design description. The testbenc
 
 ## Noise sets the first-stage current
 
-The specification allows 60 nV/rtHz at the 50 kHz chopping frequency with the choppers held. The pair runs in weak inversion, where each device's thermal current noise is close to 2 q ID, so the pair alone gives about sqrt(4 q ID) / (gm/ID) per root hertz. At 1.5 uA per device and gm/ID = 17.4 (operating point of a 50 / 1 device) that is 37 nV/rtHz before the mirror and the flicker noise are added. A trial at that current gave 83 nV/rtHz on the schematic, dominated by the flicker noise of a short mirror. The pair current was therefore doubled and the mirror made long and narrow (2 / 8), which lowers gm3 / gm1 and raises the mirror's gate area. The schematic then gives 41 nV/rtHz at 50 kHz (an ngspice `.noise` run at tt on the first-cut netlist). The noise bench of the specification is not built yet, so this figure is not a sign-off figure.
+The specification allows 60 nV/rtHz at the 50 kHz chopping frequency with the choppers held. The pair runs in weak inversion, where each device's thermal current noise is close to 2 q ID, so the pair alone gives about sqrt(4 q / ID) / (gm/ID) at the input. At 1.5 uA per device and gm/ID = 17.4 (operating point of a 50 / 1 device) that is 37 nV/rtHz before the mirror and the flicker noise are added. A trial at that current gave 83 nV/rtHz on the schematic, dominated by the flicker noise of a short mirror. The pair current was therefore doubled and the mirror made long and narrow (2 / 8), which lowers gm3 / gm1 and raises the mirror's gate area. The schematic then gives 41 nV/rtHz at 50 kHz, from an ngspice `.noise` run at tt of the first-cut netlist in the ac bench's configuration (choppers held in phase 1) on 2026-12-25. The noise bench of the specification is not built yet, so this figure is not a sign-off figure.
 
 ## The six steps
 
