@@ -44,8 +44,9 @@ def amplifier(spec, tmp_path_factory):
         "xdut inp inn out ibias ph1 ph2 vdd vss chopamp",
         ".control", "op",
         f"let gm1 = @m.xdut.xm1.m{pmos}[gm]", f"let i5 = @m.xdut.xm5.m{pmos}[id]",
-        "let vsg1 = v(xdut.tail) - v(xdut.g1)", "print gm1 i5 vsg1",
-        "ac dec 40 1k 100meg", "meas ac ugf_hz when vdb(out)=0",
+        "let vsg1 = v(xdut.tail) - v(xdut.g1)", "let idd = -i(vdd)", "print gm1 i5 vsg1 idd",
+        "ac dec 40 0.1 100meg", "meas ac ugf_hz when vdb(out)=0", "meas ac gain_db find vdb(out) at=1",
+        "let phase = 180/pi*cph(v(out))", "meas ac phase_ugf find phase when vdb(out)=0",
         ".endc", ".end", ""])
     print("running the amplifier at tt")
     return spice.run(deck, kits.load("sky130").spiceinit(), tmp_path_factory.mktemp("amplifier"))
@@ -68,6 +69,17 @@ def test_hand_figures_against_amplifier(hand, amplifier):
     seen = amplifier["gm1"] / (2 * math.pi * amplifier["ugf_hz"])
     print(f"Cc {figures['cc']:.3e} against {seen:.3e} from the unity-gain frequency")
     assert close(figures["cc"], seen, 0.25)
+
+
+def test_predictions_against_amplifier(hand, amplifier):
+    _, figures = hand
+    margin = 180 + amplifier["phase_ugf"]
+    print(f"gain {figures['gain_db']:.1f} dB against {amplifier['gain_db']:.1f} dB")
+    assert abs(figures["gain_db"] - amplifier["gain_db"]) < 3
+    print(f"phase margin {figures['pm_deg']:.1f} deg against {margin:.1f} deg")
+    assert abs(figures["pm_deg"] - margin) < 8
+    print(f"supply current {figures['idd']:.3e} A against {amplifier['idd']:.3e} A")
+    assert close(figures["idd"], amplifier["idd"], 0.1)
 
 
 def test_every_step_holds_at_tt(hand):
