@@ -14,11 +14,11 @@ class SpiceError(RuntimeError):
     pass
 
 
-def run(deck, init, folder=None, limit=200):
+def run(deck, init, folder=None):
     """Run one deck in batch mode in a folder of its own and return {printed name: value}.
 
-    ngspice runs on one thread. A run that prints an error, a non-numeric value
-    or ends early raises SpiceError; the time limit is only a guard against a hang.
+    ngspice runs on one thread, bounded by its own iteration counts. A run that
+    prints an error or no figure raises SpiceError.
     """
     if not shutil.which("ngspice"):
         raise SpiceError("ngspice is not on PATH")
@@ -28,11 +28,8 @@ def run(deck, init, folder=None, limit=200):
     (folder / "deck.sp").write_text(deck)
 
     # start ngspice with no inherited thread count
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=limit, env={"PATH": _path(), "OMP_NUM_THREADS": "1", "HOME": str(folder)})
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish in {limit} s in {folder}") from None
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                          env={"PATH": _path(), "OMP_NUM_THREADS": "1", "HOME": str(folder)})
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small", text):
@@ -40,7 +37,7 @@ def run(deck, init, folder=None, limit=200):
     values = {}
     for name, value in PRINTED.findall(text):
         values[name.lower()] = float(value)
-    if "end of batch" in text.lower() and not values:
+    if not values:
         raise SpiceError(f"ngspice printed no figure in {folder}")
     return values
 
