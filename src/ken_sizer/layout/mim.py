@@ -37,6 +37,16 @@ def _on_grid(value, rules):
     return int(round(value / rules.GRID)) * rules.GRID
 
 
+def extent(parts, columns, rules):
+    """Width and length of the bottom plate for pieces in rows of columns, and the end of the first row's metal 4."""
+    columns = min(columns, parts.count)
+    rows = math.ceil(parts.count / columns)
+    edge = rules.CAPM_MET3_ENCLOSURE
+    width = columns * (parts.width + rules.CAPM_SPACE) - rules.CAPM_SPACE + 2 * edge
+    length = rows * (parts.length + rules.CAPM_SPACE) - rules.CAPM_SPACE + 2 * edge
+    return width, length, width - edge
+
+
 def draw_mim(layout, name, parts, columns, rules):
     """Pieces in rows of columns on one bottom plate, top plates joined on metal 4 through via 3."""
     sheet = Sheet(layout, name, rules)

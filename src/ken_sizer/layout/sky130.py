@@ -83,6 +83,7 @@ VIA2_ENCLOSURE = 0.04         # via2.4
 VIA2_END = 0.085              # via2.5
 MET3_VIA2_ENCLOSURE = 0.065   # m3.4
 MET3_SPACE = 0.3              # m3.2
+MET3_WIDE_SPACE = 0.4         # m3.3c, m3.3d, beside metal 3 over 3 um wide
 MET3_AREA = 0.24              # m3.6
 
 # via 3 and metal 4
@@ -90,6 +91,7 @@ VIA3 = 0.2                    # via3.1
 VIA3_SPACE = 0.2              # via3.2
 MET3_VIA3_END = 0.09          # via3.5
 MET4_VIA3_ENCLOSURE = 0.065   # m4.3
+MET4_SPACE = 0.3              # m4.2
 
 # MIM capacitor, sky130_fd_pr__cap_mim_m3_1
 CAPM_WIDTH = 1.0              # capm.1
