@@ -1,5 +1,6 @@
 # Layout generator tests
 
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -7,7 +8,7 @@ import pytest
 
 from ken_sizer import layout, sizing
 from ken_sizer.circuit import Device
-from ken_sizer.layout import mim, mos
+from ken_sizer.layout import block, mim, mos
 from ken_sizer.layout.draw import LayoutError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -114,23 +115,69 @@ def test_mim_pieces(width, length, count):
     assert all(max(piece.bbox().width(), piece.bbox().height()) <= RULES.CAPM_MAX_SIDE for piece in capm.each())
 
 
-def test_write_labels_every_port(tmp_path):
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)
-    path = layout.write("sky130", tmp_path)
-    read = db.Layout()
-    read.read(str(path))
-    top = read.top_cell()
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    build = tmp_path_factory.mktemp("sized")
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build)
+    return build
+
+
+def pinned_labels(top, drawing):
+    """Port names whose text sits on a pin shape over drawn metal in the top cell, by metal."""
     pinned = {}
     for metal, (number, datatype) in RULES.LABELS.items():
-        drawing = db.Region(top.shapes(read.layer(*RULES.LAYERS[metal])))
-        pins = db.Region(top.shapes(read.layer(*RULES.PINS[metal]))) & drawing
-        for shape in top.shapes(read.layer(number, datatype)).each(db.Shapes.STexts):
+        metal_region = db.Region(top.shapes(drawing.layer(*RULES.LAYERS[metal])))
+        pins = db.Region(top.shapes(drawing.layer(*RULES.PINS[metal]))) & metal_region
+        for shape in top.shapes(drawing.layer(number, datatype)).each(db.Shapes.STexts):
             spot = db.Region(db.Box(shape.text.x - 1, shape.text.y - 1, shape.text.x + 1, shape.text.y + 1))
             if not pins.interacting(spot).is_empty():
                 pinned[shape.text.string] = metal
+    return pinned
+
+
+def aspect(box):
+    return max(box.width(), box.height()) / min(box.width(), box.height())
+
+
+def test_write_labels_every_port(sized):
+    path = layout.write("sky130", sized)
+    read = db.Layout()
+    read.read(str(path))
+    pinned = pinned_labels(read.top_cell(), read)
     print("pins:", pinned)
-    assert sorted(pinned) == sorted(sizing.load("sky130", tmp_path)["ports"])
+    assert sorted(pinned) == sorted(sizing.load("sky130", sized)["ports"])
     assert not list(path.parent.glob(".*"))
+
+
+def test_block_is_compact(sized):
+    drawing, top, _ = layout.build_layout("sky130", sized)
+    box = top.dbbox()
+    print(f"block: {box.width():.1f} x {box.height():.1f} um, {box.area():.0f} um2, aspect {aspect(box):.2f}")
+    assert aspect(box) <= block.MAX_ASPECT
+    assert sorted(pinned_labels(top, drawing)) == sorted(sizing.load("sky130", sized)["ports"])
+
+    # no riser or capacitor crosses the pair
+    [pair] = [instance.bbox() for instance in top.each_inst() if instance.cell.name.endswith("_pair")]
+    above = db.Region(top.begin_shapes_rec(drawing.layer(*RULES.LAYERS["met4"])))
+    above += db.Region(top.begin_shapes_rec(drawing.layer(*RULES.LAYERS["capm"])))
+    assert (above & db.Region(pair)).is_empty()
+
+
+@pytest.mark.parametrize("changes", [
+    {"C1": {"mult": 1}},
+    {"C1": {"mult": 5}},
+    {"M1": {"nf": 10, "w": 100.0}, "M2": {"nf": 10, "w": 100.0}, "M7": {"nf": 64, "w": 320.0}},
+], ids=["one_mim", "five_mims", "other_fingers"])
+def test_other_sizes_stay_compact(sized, changes):
+    data = sizing.load("sky130", sized)
+    data["devices"] = [replace(device, **changes.get(device.name, {})) for device in data["devices"]]
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    top, _ = block.draw(drawing, data, RULES)
+    box = top.cell.dbbox()
+    print(f"{', '.join(changes)}: {box.width():.1f} x {box.height():.1f} um, aspect {aspect(box):.2f}")
+    assert aspect(box) <= block.MAX_ASPECT
+    assert sorted(pinned_labels(top.cell, drawing)) == sorted(data["ports"])
 
 
 def test_failed_write_leaves_no_file(tmp_path, monkeypatch):

@@ -6,8 +6,11 @@ from dataclasses import dataclass
 from . import mim, mos
 from .draw import LayoutError, Pin, Sheet, nm
 
-# Plans longer than this on one side are set aside while a squarer one exists.
+# A plan whose long side exceeds the short one by more than this is set aside while a squarer one exists.
 MAX_ASPECT = 2.0
+
+# Groups outside the pair's row are tried in every order up to this many.
+PERMUTED = 3
 
 
 @dataclass
@@ -285,21 +288,25 @@ def floorplan(rows, parts, columns, top_net, bottom_net, rules):
 def choose(groups, cells, parts, top_net, bottom_net, rules):
     """The smallest floor plan within MAX_ASPECT, or the squarest if none is.
 
-    The pair's row is kept whole; the other groups may share rows in any order, and the
-    capacitor may take any number of pieces to a row.
+    The pair's row stays whole and at the bottom, so no riser crosses it. The other groups
+    may join it or share rows above in any order, and the capacitor may take any number of
+    pieces to a row.
     """
-    units = [[cell for group, cell in zip(groups, cells) if group.core]]
-    units += [[cell] for group, cell in zip(groups, cells) if not group.core]
-    units = [unit for unit in units if unit]
+    core = [cell for group, cell in zip(groups, cells) if group.core]
+    rest = [cell for group, cell in zip(groups, cells) if not group.core]
+
+    # try orders only while they are few, and the narrowest capacitor for each count of rows
+    orders = itertools.permutations(rest) if len(rest) <= PERMUTED else [rest]
+    widths = sorted({-(-parts.count // rows) for rows in range(1, parts.count + 1)})
     best = None
-    for order in itertools.permutations(units):
-        for breaks in itertools.product((False, True), repeat=len(order) - 1):
-            rows = [list(order[0])]
-            for unit, new_row in zip(order[1:], breaks):
+    for order in orders:
+        for breaks in itertools.product((False, True), repeat=len(order)):
+            rows = [list(core)]
+            for cell, new_row in zip(order, breaks):
                 if new_row:
                     rows.append([])
-                rows[-1] += unit
-            for columns in range(1, parts.count + 1):
+                rows[-1].append(cell)
+            for columns in widths:
                 plan = floorplan(rows, parts, columns, top_net, bottom_net, rules)
                 key = (max(plan.aspect(), MAX_ASPECT), plan.area())
                 if best is None or key < best[0]:

@@ -41,8 +41,6 @@ class Drawn:
     kind: str = ""
     body: str = ""
     rows: list = field(default_factory=list)
-    offset: int = 0             # where the block places it
-    join_well: bool = False     # its well merges with the one to its left
 
 
 def drawn_fingers(device, rules):
