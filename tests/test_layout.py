@@ -179,6 +179,11 @@ def test_other_sizes_stay_compact(sized, changes):
     assert aspect(box) <= block.MAX_ASPECT
     assert sorted(pinned_labels(top.cell, drawing)) == sorted(data["ports"])
 
+    # every vertex is on the manufacturing grid
+    for name, layer in RULES.LAYERS.items():
+        shapes = db.Region(top.cell.begin_shapes_rec(drawing.layer(*layer)))
+        assert shapes.grid_check(RULES.GRID, RULES.GRID).is_empty(), name
+
 
 def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
     sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)

@@ -19,7 +19,7 @@ class Group:
     kind: str
     body: str
     plans: list
-    core: bool = False     # one of the pair's row, which stays whole
+    core: bool = False     # in the pair's row, which is never split
 
 
 @dataclass
@@ -236,8 +236,8 @@ def floorplan(rows, parts, columns, top_net, bottom_net, rules):
         for index in riser.channels:
             low, high = spans[index].get(riser.net, (riser.x, riser.x))
             spans[index][riser.net] = (min(low, riser.x - via3_reach), max(high, riser.x + via3_reach))
-    shortest = -(-rules.MET3_AREA // (2 * via_half))
-    spans = [{net: (low, max(high, low + shortest + rules.GRID)) for net, (low, high) in channel.items()} for channel in spans]
+    shortest = rules.snap_up(-(-rules.MET3_AREA // (2 * via_half)) + rules.GRID)
+    spans = [{net: (low, max(high, low + shortest)) for net, (low, high) in channel.items()} for channel in spans]
 
     # stack the rows, each under its own channel
     places, joins, pins, tracks = [], [], [], []
