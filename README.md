@@ -56,6 +56,6 @@ The first-cut hand calculation is in docs/first-cut-sizing.md, the figures of th
 
 ## Layout
 
-The layout generator draws every device itself and places them in rows. The input pair with its dummies, the choppers on both sides of it and the mirror share the bottom row. The other devices are grouped by kind and body, and the groups are placed in that row or in rows above it. Each row has a channel of metal 3 tracks above it, which its pins reach on metal 2, and metal 4 joins the tracks of a net on different channels. Nothing but the pair's own wiring lies over the bottom row. The Miller capacitor is an array of MIM pieces above the last channel.
+The layout generator draws every device itself and places them in rows. The input pair with its dummies, the choppers on both sides of it and the mirror share the bottom row. The other devices are grouped by kind and body, and the groups are placed in that row or in rows above it. Each row has a channel of metal 3 tracks above it, which its pins reach on metal 2, and metal 4 joins the tracks of a net on different channels. No metal 4 crosses the bottom row. The Miller capacitor is an array of MIM pieces above the last channel.
 
 The generator tries each split of the groups into rows and each width of the capacitor array, and keeps the plan with the smallest bounding box whose long side is at most twice the short one. Sizes, finger counts and the capacitor's multiplicity all come from the sizing, so the floor plan follows them.
