@@ -68,9 +68,17 @@ def test_garbled_sizing(tmp_path):
     assert written(tmp_path) == ["build/sky130/sizing.json"]
 
 
-def test_clock_gap_outside_its_range(tmp_path):
+def test_clock_gap_above_its_range(tmp_path):
     refused(tmp_path, "clock_gap = 100e-9", "clock_gap = 201e-9", "clock_gap must lie inside")
+
+
+def test_clock_gap_below_its_range(tmp_path):
+    refused(tmp_path, "clock_gap = 100e-9", "clock_gap = 49e-9", "clock_gap must lie inside")
 
 
 def test_design_description_without_application(tmp_path):
     refused(tmp_path, "[application]", "[unused]", "no [application]")
+
+
+def test_garbled_clock_gap_range(tmp_path):
+    refused(tmp_path, "clock_gap_range = [50e-9, 200e-9]", 'clock_gap_range = "wide"', "clock_gap_range must be [least, greatest]")

@@ -48,7 +48,9 @@ def load(path, kit):
     for key in ("closed_loop_gain", "clock_gap", "phase_asymmetry"):
         if not isinstance(application.get(key), (int, float)) or application[key] <= 0:
             raise DesignError(f"{path}: [application] {key} must be a positive number")
-    low, high = application.get("clock_gap_range", [0, 0])
-    if not 0 < low <= application["clock_gap"] <= high:
+    span = application.get("clock_gap_range")
+    if not (isinstance(span, list) and len(span) == 2 and all(isinstance(end, (int, float)) for end in span)):
+        raise DesignError(f"{path}: [application] clock_gap_range must be [least, greatest] in s, not {span!r}")
+    if not 0 < span[0] <= application["clock_gap"] <= span[1]:
         raise DesignError(f"{path}: [application] clock_gap must lie inside clock_gap_range")
     return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, "application": application, **section}

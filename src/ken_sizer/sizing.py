@@ -26,7 +26,7 @@ def size(description, kit, build="build"):
         "limits": spec["limits"],
         "devices": [device.as_dict() for device in devices],
     }
-    # check the first cut before anything is written
+    # run the first-cut operating points before anything is written
     steps, figures = firstcut.run(spec, build)
     target = Path(build) / kit / "sizing.json"
     files.write_json(target, sizing)

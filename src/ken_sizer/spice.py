@@ -1,5 +1,6 @@
 # ngspice runs
 
+import os
 import re
 import shutil
 import subprocess
@@ -29,7 +30,7 @@ def run(deck, init, folder=None):
 
     # start ngspice with no inherited thread count
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env={"PATH": _path(), "OMP_NUM_THREADS": "1", "HOME": str(folder)})
+                          env={"PATH": os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin"), "OMP_NUM_THREADS": "1", "HOME": str(folder)})
     text = done.stdout + done.stderr
     (folder / "run.log").write_text(text)
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|no such vector|singular matrix|timestep too small", text):
@@ -47,8 +48,3 @@ def _first_error(text):
         if re.search(r"(?i)error|fatal|singular|too small|no such", line):
             return line.strip()
     return text.strip().splitlines()[-1] if text.strip() else "no output"
-
-
-def _path():
-    import os
-    return os.environ.get("PATH", "/usr/local/bin:/usr/bin:/bin")
