@@ -8,7 +8,7 @@ Ripple at a real bridge gain
 
 The plan left the closed-loop gain of the offset bench free. At a gain near 100, which a bridge giving about 1 mV needs, the loop settles slower than a half chop period, and the triangular ripple from the pair and mirror offset can reach the output's limits. A clipped ripple no longer averages out, so the mean output moves.
 
-The design description now states the application's closed-loop gain (100), and the op bench uses it. A shortest run on the SKY130 first cut (tt, 5 mV planted in series with one gate of the pair, inside the input chopper, closed-loop gain 100, 400 us transient) gave an output between 0.353 V and 0.626 V around 0.486 V, with a mean of 0.4883 V, so nothing clipped there. At gain 10 the same run gave 0.437 V to 0.536 V. The SG13G2 block, where the case was stated at a 0.324 V common mode, is not built. The sizer's rule that keeps the 3-sigma ripple inside the output swing at every corner and crossing, and the offset bench at this gain, are listed in signoff/pending.
+The design description now states the application's closed-loop gain (100), and the op bench uses it. A shortest run on the SKY130 first cut on 2026-12-25 (ngspice, tt, 5 mV planted in series with one gate of the pair, inside the input chopper, closed-loop gain 100, 400 us transient) gave an output between 0.353 V and 0.626 V around 0.486 V, with a mean of 0.4883 V, so nothing clipped there. At gain 10 the same run gave 0.437 V to 0.536 V. The SG13G2 block, where the case was stated at a 0.324 V common mode, is not built. The sizer's rule that keeps the 3-sigma ripple inside the output swing at every corner and crossing, and the offset bench at this gain, are listed in signoff/pending.
 
 Chopping clock asymmetry and gap
 --------------------------------
