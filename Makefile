@@ -35,12 +35,13 @@ schematic: setup
 layout: setup
 	$(KS) layout --kit $(KIT)
 
+TESTBENCHES := ac noise op offset yield rejection
+
 # copy the xschem testbench netlists as the plain decks of sign-off
 benches:
-	@test -f $(XSCHEM)/tb_ac.spice || { echo "no $(XSCHEM)/tb_ac.spice; run make schematic first" >&2; exit 1; }
+	@for bench in $(TESTBENCHES); do test -f $(XSCHEM)/tb_$$bench.spice || { echo "no $(XSCHEM)/tb_$$bench.spice; run make schematic first" >&2; exit 1; }; done
 	mkdir -p $(BENCHES)
-	cp $(XSCHEM)/tb_ac.spice $(BENCHES)/ac.spice
-	cp $(XSCHEM)/tb_op.spice $(BENCHES)/op.spice
+	for bench in $(TESTBENCHES); do cp $(XSCHEM)/tb_$$bench.spice $(BENCHES)/$$bench.spice; done
 
 signoff: all
 	signoff run signoff/chopamp_$(KIT).toml

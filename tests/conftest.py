@@ -36,3 +36,15 @@ def copy_sizing(source, build):
     shutil.copytree(Path(source) / "sky130", Path(build) / "sky130", dirs_exist_ok=True,
                     ignore=shutil.ignore_patterns("firstcut"))
     return sizing.load("sky130", build)
+
+
+@pytest.fixture(scope="session")
+def drawn_once(tmp_path_factory, sized_once):
+    """One set of schematics and testbench netlists for the session, from the session's sizing."""
+    from ken_sizer import schematic
+    need("xschem")
+    build = tmp_path_factory.mktemp("drawn")
+    copy_sizing(sized_once, build)
+    print("writing the schematics and testbenches once for the session")
+    schematic.write("sky130", build)
+    return build

@@ -53,4 +53,11 @@ def load(path, kit):
         raise DesignError(f"{path}: [application] clock_gap_range must be [least, greatest] in s, not {span!r}")
     if not 0 < span[0] <= application["clock_gap"] <= span[1]:
         raise DesignError(f"{path}: [application] clock_gap must lie inside clock_gap_range")
+    clock = application.get("bench_clock")
+    if not (isinstance(clock, dict) and all(isinstance(clock.get(key), (int, float)) for key in ("gap", "asymmetry"))):
+        raise DesignError(f"{path}: [application] bench_clock must hold a gap in s and an asymmetry, not {clock!r}")
+    if not span[0] <= clock["gap"] <= span[1]:
+        raise DesignError(f"{path}: [application] the bench clock's gap must lie inside clock_gap_range")
+    if abs(clock["asymmetry"]) > application["phase_asymmetry"]:
+        raise DesignError(f"{path}: [application] the bench clock's asymmetry must not exceed phase_asymmetry")
     return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, "application": application, **section}

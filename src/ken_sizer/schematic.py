@@ -4,12 +4,13 @@ import os
 import shutil
 import subprocess
 import tempfile
+import tomllib
 from pathlib import Path
 
 from . import files, kits, sizing
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2"
-TESTBENCHES = ("tb_ac", "tb_op")
+TESTBENCHES = ("tb_ac", "tb_noise", "tb_op", "tb_offset", "tb_yield", "tb_rejection")
 PORT_SYMBOLS = {"out": "devices/opin.sym", "vdd": "devices/iopin.sym", "vss": "devices/iopin.sym"}
 
 # pin points of each symbol, as drawn at rotation 0
@@ -169,7 +170,8 @@ def _testbench(data, title, elements, deck):
     # place the sources and passives in a row
     for index, (symbol, name, value, plus, minus) in enumerate(elements):
         x, y = -400 + 160 * index, 300
-        sheet.instance(f"devices/{symbol}.sym", x, y, f'name={name} value="{_quote(value)}"')
+        key = "VOL" if symbol == "vsource_arith" else "value"
+        sheet.instance(f"devices/{symbol}.sym", x, y, f'name={name} {key}="{_quote(value)}"')
         sheet.pins(x, y, TWO_PINS, {"p": plus, "m": minus})
 
     sheet.instance("devices/code_shown.sym", -400, 460,
@@ -185,63 +187,227 @@ def _supplies(data):
     ]
 
 
-def ac_bench(data):
-    elements = _supplies(data) + [
-        ("vsource", "Vph1", "{vdd}", "ph1", "0"),
-        ("vsource", "Vph2", "0", "ph2", "0"),
-        ("vsource", "Vcm", "{vcm_ratio*vdd}", "vcm", "0"),
-        ("vsource", "Vin", "dc 0 ac 1", "inp", "vcm"),
-        ("res", "Rfb", "1G", "out", "inn"),
-        ("capa", "Cfb", "1", "inn", "vcm"),
+def _phases(data):
+    """Non-overlapping phases, ph1 on at t = 0 so the operating point is phase 1 in closed loop.
+
+    The on-times differ by asym of the period and are separated by gap, each
+    measured at half swing. With hold = 1 both sources are flat, ph1 high.
+    """
+    on1 = "(0.5/fchop-gap+asym/(2*fchop))"
+    on2 = "(0.5/fchop-gap-asym/(2*fchop))"
+    return [
+        ("vsource", "Vph1", f"PULSE({{vdd}} {{hold*vdd}} {{{on1}-2.5n}} 5n 5n {{1/fchop-{on1}-5n}} {{1/fchop}})", "ph1", "0"),
+        ("vsource", "Vph2", f"PULSE(0 {{(1-hold)*vdd}} {{{on1}+gap-2.5n}} 5n 5n {{{on2}-5n}} {{1/fchop}})", "ph2", "0"),
+    ]
+
+
+def _bridge(data, excitation="{2*vcm_ratio*vdd}"):
+    """Balanced bridge, inp straight from one arm, inn from the other through the gain network.
+
+    With open = 1 the gain network opens into a DC loop through 1 GOhm, inn is held
+    to the bridge by 1 F, and the loop gain is the amplifier's open-loop gain. With
+    open = 0 the loop closes at the closed-loop gain of the application. The bench
+    resistors are noiseless, so the noise figure is the amplifier's own.
+    """
+    gain = data["application"]["closed_loop_gain"]
+    feedback = f"(9.5k+rbridge/2)*{_number(gain - 1)}"
+    return [
+        ("vsource", "Vbridge", excitation, "bridge", "0"),
+        ("res", "Rb1", "{rbridge} noisy=0", "bridge", "bp"),
+        ("res", "Rb2", "{rbridge} noisy=0", "bp", "0"),
+        ("vsource", "Vin", "dc 0 ac 1", "inp", "bp"),
+        ("res", "Rb3", "{rbridge} noisy=0", "bridge", "bn"),
+        ("res", "Rb4", "{rbridge} noisy=0", "bn", "0"),
+        ("res", "Rg", "{open ? 1e15 : 9.5k} noisy=0", "bn", "inn"),
+        ("res", "Rf", f"{{open ? 1e9 : {feedback}}} noisy=0", "out", "inn"),
+        ("capa", "Cfb", "{open ? 1 : 1e-18}", "inn", "bn"),
         ("capa", "Cload", "{cload}", "out", "0"),
     ]
-    deck = "\n".join([
+
+
+def _parameters(data, hold):
+    """Deck parameters; hold = 1 holds the phases and opens the gain network."""
+    application = data["application"]
+    clock = application["bench_clock"]
+    return [
         DEFAULTS,
-        ".control",
-        "ac dec 20 0.1 1G",
-        "meas ac gain_db find vdb(out) at=1",
-        "meas ac ugf_hz when vdb(out)=0 fall=1",
-        "let phase_deg = 180/pi*cph(v(out))",
-        "meas ac phase_ugf find phase_deg at=$&ugf_hz",
-        "let pm_deg = 180 + phase_ugf",
-        "print pm_deg",
-        ".endc",
-    ])
-    return _testbench(data, "tb_ac: open loop, choppers held in phase 1", elements, deck)
+        f".param hold={hold} open={hold} gap={_number(clock['gap'])} asym={_number(clock['asymmetry'])}",
+        ".csparam fchop_hz={fchop}",
+        f".csparam window_start={{{SETTLE}/fchop}}",
+        f".csparam window_stop={{{SETTLE + MEASURE}/fchop}}",
+        ".csparam vcm_bridge={vcm_ratio*vdd}",
+    ]
+
+
+# Closed-loop transient: settle, then average whole chop periods
+SETTLE = 8
+MEASURE = 6
+
+AC_LINES = [
+    "ac dec 20 0.1 1G",
+    "let gain_db = -1e30",
+    "let ugf_hz = -1e30",
+    "let phase_ugf = -1e30",
+    "meas ac gain_db find vdb(out) at=1",
+    "meas ac ugf_hz when vdb(out)=0 fall=1",
+    "let phase_deg = 180/pi*cph(v(out))",
+    "meas ac phase_ugf find phase_deg at=$&ugf_hz",
+    "let pm_deg = 180 + phase_ugf",
+    "print gain_db pm_deg",
+]
+
+NOISE_LINES = [
+    "noise v(out) Vin lin 1 $&fchop_hz $&fchop_hz",
+    "let vn_fchop = inoise_spectrum",
+    "print vn_fchop",
+]
+
+
+def _transient_lines(data):
+    gain = _number(data["application"]["closed_loop_gain"])
+    return [
+        "tran 20n $&window_stop",
+        "let out_mean = 1e30",
+        "let idd_mean = -1e30",
+        "meas tran out_mean avg v(out) from=$&window_start to=$&window_stop",
+        "meas tran out_max max v(out) from=$&window_start to=$&window_stop",
+        "meas tran out_min min v(out) from=$&window_start to=$&window_stop",
+        "meas tran idd_mean avg i(Vdd) from=$&window_start to=$&window_stop",
+        f"let vos = (out_mean - vcm_bridge)/{gain}",
+        "let idd = -idd_mean",
+    ]
+
+
+# figures that the yield deck measures, by the analysis that gives them
+YIELD_FIGURES = {"gain_db": "ac", "pm_deg": "ac", "vn_fchop": "noise", "vos": "tran", "idd": "tran"}
+
+
+def binding_rows(limits_path):
+    """Rows of the limits file that every yield sample must hold."""
+    path = Path(limits_path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SchematicError(f"{path}: no limits file for the yield bench") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SchematicError(f"{path}: not a readable limits file: {error}") from None
+    rows = []
+    for row in limits.get("spec", []):
+        if row.get("stretch") or row.get("figure", "").startswith("yield."):
+            continue
+        figure = row.get("figure", "").split(".", 1)[-1]
+        if figure not in YIELD_FIGURES:
+            raise SchematicError(f"{path}: the yield deck measures no {row.get('figure')!r} for the row {row.get('name')!r}")
+        bounds = {key: row[key] for key in ("min", "max") if key in row}
+        if not bounds or not all(isinstance(value, (int, float)) for value in bounds.values()):
+            raise SchematicError(f"{path}: the row {row.get('name')!r} has no numeric min or max")
+        rows.append((row["name"], figure, bounds))
+    if not rows:
+        raise SchematicError(f"{path}: no binding row for the yield bench")
+    return rows
+
+
+def judge_lines(rows, analysis):
+    """Control lines that set ok_ANALYSIS to 1 only when every figure of that analysis is inside its limits.
+
+    A comparison with NaN is false, and each measured value starts at a value
+    outside its limits, so a missing or garbled figure fails the sample.
+    """
+    terms = ["1"]
+    for _, figure, bounds in rows:
+        if YIELD_FIGURES[figure] != analysis:
+            continue
+        if "min" in bounds:
+            terms.append(f"({figure} ge {bounds['min']!r})")
+        if "max" in bounds:
+            terms.append(f"({figure} le {bounds['max']!r})")
+    return [f"let ok_{analysis} = {' and '.join(terms)}", f"set ok_{analysis} = \"$&ok_{analysis}\""]
+
+
+def _deck(data, hold, control):
+    return "\n".join(_parameters(data, hold) + [".control"] + control + [".endc"])
+
+
+def ac_bench(data):
+    elements = _supplies(data) + _phases(data) + _bridge(data)
+    return _testbench(data, "tb_ac: open loop, choppers held in phase 1", elements, _deck(data, 1, AC_LINES))
+
+
+def noise_bench(data):
+    elements = _supplies(data) + _phases(data) + _bridge(data)
+    return _testbench(data, "tb_noise: input-referred noise at fchop, choppers held in phase 1", elements,
+                      _deck(data, 1, NOISE_LINES))
 
 
 def op_bench(data):
-    # Leave a gap between the phases, so that no switch pair of a chopper conducts at once.
-    application = data["application"]
-    gap = _number(application["clock_gap"])
-    width = f"{{0.5/fchop-{gap}-10n}}"
-    elements = _supplies(data) + [
-        ("vsource", "Vph1", f"PULSE(0 {{vdd}} {gap} 5n 5n {width} {{1/fchop}})", "ph1", "0"),
-        ("vsource", "Vph2", f"PULSE(0 {{vdd}} {{0.5/fchop+{gap}}} 5n 5n {width} {{1/fchop}})", "ph2", "0"),
-        ("vsource", "Vbridge", "{2*vcm_ratio*vdd}", "bridge", "0"),
-        ("res", "Rb1", "{rbridge}", "bridge", "inp"),
-        ("res", "Rb2", "{rbridge}", "inp", "0"),
-        ("res", "Rb3", "{rbridge}", "bridge", "bn"),
-        ("res", "Rb4", "{rbridge}", "bn", "0"),
-        ("res", "Rg", "9.5k", "bn", "inn"),
-        ("res", "Rf", f"{{{_number(application['closed_loop_gain'] - 1)}*(9.5k+rbridge/2)}}", "out", "inn"),
-        ("capa", "Cload", "{cload}", "out", "0"),
+    elements = _supplies(data) + _phases(data) + _bridge(data)
+    control = _transient_lines(data) + ["print idd"]
+    return _testbench(data, "tb_op: supply current, closed loop, choppers running", elements, _deck(data, 0, control))
+
+
+def offset_bench(data):
+    elements = _supplies(data) + _phases(data) + _bridge(data)
+    control = _transient_lines(data) + ["print vos out_max out_min"]
+    return _testbench(data, "tb_offset: residual offset, closed loop, choppers running", elements, _deck(data, 0, control))
+
+
+def yield_bench(data):
+    # One DUT on one mismatch sample: alterparam and reset keep its mismatch between the analyses.
+    rows = binding_rows(data["limits"])
+    elements = _supplies(data) + _phases(data) + _bridge(data)
+    control = (AC_LINES + judge_lines(rows, "ac") + NOISE_LINES + judge_lines(rows, "noise")
+               + ["alterparam hold=0", "alterparam open=0", "reset"] + _transient_lines(data) + ["print vos idd"]
+               + judge_lines(rows, "tran")
+               + ["let pass = $ok_ac and $ok_noise and $ok_tran", "print pass"])
+    return _testbench(data, "tb_yield: every binding row on one mismatch sample", elements, _deck(data, 1, control))
+
+
+# Rejection steps, each held for SETTLE + REJECT_MEASURE periods
+REJECT_MEASURE = 4
+SUPPLY_STEP = 0.1
+COMMON_STEP = 0.02
+
+
+def rejection_bench(data):
+    """Supply step, then common-mode steps down and up, with the choppers running.
+
+    The phases follow the supply, as a clock from the same supply would.
+    """
+    window = SETTLE + REJECT_MEASURE
+    edges = [f"{{{window * index}/fchop}}" for index in (1, 2, 3)]
+    supply = (f"PWL(0 {{vdd}} {edges[0]} {{vdd}} {{{window}/fchop+1u}} {{vdd+{SUPPLY_STEP}}} "
+              f"{edges[1]} {{vdd+{SUPPLY_STEP}}} {{{2 * window}/fchop+1u}} {{vdd}})")
+    excitation = (f"PWL(0 {{2*vcm_ratio*vdd}} {edges[1]} {{2*vcm_ratio*vdd}} "
+                  f"{{{2 * window}/fchop+1u}} {{2*(vcm_ratio*vdd-{COMMON_STEP})}} "
+                  f"{edges[2]} {{2*(vcm_ratio*vdd-{COMMON_STEP})}} {{{3 * window}/fchop+1u}} {{2*(vcm_ratio*vdd+{COMMON_STEP})}})")
+    supplies = [("vsource", "Vdd", supply, "vdd", "0")] + _supplies(data)[1:]
+    clocks = [(symbol, "Vc" + name[-1], value.replace("{vdd}", "1").replace("*vdd", ""), "c" + plus[-1], minus)
+              for symbol, name, value, plus, minus in _phases(data)]
+    followers = [("vsource_arith", "Eph1", "v(vdd)*v(c1)", "ph1", "0"),
+                 ("vsource_arith", "Eph2", "v(vdd)*v(c2)", "ph2", "0")]
+    elements = supplies + clocks + followers + _bridge(data, excitation)
+
+    gain = _number(data["application"]["closed_loop_gain"])
+    names = ["base", "supply", "low", "high"]
+    control = ["tran 20n $&reject_stop"]
+    control += [f"meas tran out_{name} avg v(out) from=$&reject_{name}_start to=$&reject_{name}_stop" for name in names]
+    control += [
+        f"let vos_base = (out_base - vcm_bridge)/{gain}",
+        f"let vos_supply = (out_supply - vcm_bridge)/{gain}",
+        f"let vos_low = (out_low - vcm_bridge + {COMMON_STEP})/{gain}",
+        f"let vos_high = (out_high - vcm_bridge - {COMMON_STEP})/{gain}",
+        f"let psr = (vos_supply - vos_base)/{SUPPLY_STEP}",
+        f"let cmr = (vos_high - vos_low)/{2 * COMMON_STEP}",
+        "let psrr_db = -20*log10(abs(psr))",
+        "let cmrr_db = -20*log10(abs(cmr))",
+        "print psr cmr psrr_db cmrr_db",
     ]
-    # Pass the averaging window in as .csparam vectors, because .meas results and .param
-    # values cannot be read inside .control.
-    deck = "\n".join([
-        DEFAULTS,
-        ".csparam window_start={4/fchop}",
-        ".csparam window_stop={10/fchop}",
-        ".tran 20n {10/fchop}",
-        ".control",
-        "run",
-        "meas tran idd_mean avg i(Vdd) from=$&window_start to=$&window_stop",
-        "let idd = -idd_mean",
-        "print idd",
-        ".endc",
-    ])
-    return _testbench(data, "tb_op: closed loop, choppers running", elements, deck)
+    windows = [f".csparam reject_stop={{{4 * window}/fchop}}"]
+    for index, name in enumerate(names):
+        windows += [f".csparam reject_{name}_start={{{index * window + SETTLE}/fchop}}",
+                    f".csparam reject_{name}_stop={{{(index + 1) * window}/fchop}}"]
+    deck = "\n".join(_parameters(data, 0) + windows + [".control"] + control + [".endc"])
+    return _testbench(data, "tb_rejection: supply and common-mode steps, choppers running", elements, deck)
 
 
 def _netlist(stage, name, module, subcircuit):
@@ -299,7 +465,11 @@ def write(kit, build="build"):
         f"{cell}.sch": block_schematic(data, module),
         f"{cell}.sym": block_symbol(data),
         "tb_ac.sch": ac_bench(data),
+        "tb_noise.sch": noise_bench(data),
         "tb_op.sch": op_bench(data),
+        "tb_offset.sch": offset_bench(data),
+        "tb_yield.sch": yield_bench(data),
+        "tb_rejection.sch": rejection_bench(data),
     }
 
     # Netlist in a stage folder and move the files only when every netlist is made,
