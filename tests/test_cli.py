@@ -3,6 +3,8 @@
 import subprocess
 import sys
 
+import pytest
+
 from conftest import ROOT
 
 
@@ -82,3 +84,18 @@ def test_design_description_without_application(tmp_path):
 
 def test_garbled_clock_gap_range(tmp_path):
     refused(tmp_path, "clock_gap_range = [50e-9, 200e-9]", 'clock_gap_range = "wide"', "clock_gap_range must be [least, greatest]")
+
+
+BENCH_CLOCK = "bench_clock = { gap = 50e-9, asymmetry = 0.002 }"
+
+
+@pytest.mark.parametrize("new, message", [
+    ("bench_clock = { gap = 49e-9, asymmetry = 0.002 }", "gap must lie inside clock_gap_range"),
+    ("bench_clock = { gap = 201e-9, asymmetry = 0.002 }", "gap must lie inside clock_gap_range"),
+    ("bench_clock = { gap = 50e-9, asymmetry = 0.0021 }", "asymmetry must not exceed phase_asymmetry"),
+    ("bench_clock = { gap = 50e-9, asymmetry = -0.0021 }", "asymmetry must not exceed phase_asymmetry"),
+    ('bench_clock = { gap = "short", asymmetry = 0.002 }', "bench_clock must hold a gap"),
+    ("", "bench_clock must hold a gap"),
+])
+def test_bench_clock_outside_the_description(tmp_path, new, message):
+    refused(tmp_path, BENCH_CLOCK, new, message)
