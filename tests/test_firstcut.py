@@ -45,6 +45,7 @@ def amplifier(spec, tmp_path_factory):
         ".control", "op",
         f"let gm1 = @m.xdut.xm1.m{pmos}[gm]", f"let i5 = @m.xdut.xm5.m{pmos}[id]",
         "let vsg1 = v(xdut.tail) - v(xdut.g1)", "let idd = -i(vdd)", "print gm1 i5 vsg1 idd",
+        "let o1 = v(xdut.o1)", "let gate3 = v(xdut.gm)", "let output = v(out)", "print o1 gate3 output",
         "ac dec 40 0.1 100meg", "meas ac ugf_hz when vdb(out)=0", "meas ac gain_db find vdb(out) at=1",
         "let phase = 180/pi*cph(v(out))", "meas ac phase_ugf find phase when vdb(out)=0",
         ".endc", ".end", ""])
@@ -80,6 +81,36 @@ def test_predictions_against_amplifier(hand, amplifier):
     assert abs(figures["pm_deg"] - margin) < 8
     print(f"supply current {figures['idd']:.3e} A against {amplifier['idd']:.3e} A")
     assert close(figures["idd"], amplifier["idd"], 0.1)
+
+
+def test_balance_of_the_second_stage_against_amplifier(hand, amplifier, spec):
+    # with phase 1 held, o1 balances M6 against M7 and the mirror gate carries half the tail current
+    _, figures = hand
+    shown = figures["offset"]["figures"]
+    corner = firstcut.typical_corner(spec["limits"])
+    vcm = corner["vdd"] * corner["params"]["vcm_ratio"]
+    print(f"output {amplifier['output']:.4f} V against the common mode {vcm:.4f} V")
+    assert abs(amplifier["output"] - vcm) < 5e-3
+    measured = amplifier["o1"] - amplifier["gate3"]
+    print(f"o1 shift {shown['o1_shift'] * 1e3:.2f} mV against {measured * 1e3:.2f} mV in the amplifier")
+    assert abs(shown["o1_shift"] - measured) < 1e-3
+
+
+def test_offset_predictions(hand):
+    _, figures = hand
+    for case in ("offset", "offset_half_pair"):
+        band = figures[case]
+        for name, part in band["terms"].items():
+            print(f"{case} {name}: {part['mean'] * 1e6:+.2f} uV, sigma {part['sigma'] * 1e6:.2f} uV")
+        print(f"{case}: {band['low'] * 1e6:+.1f} to {band['high'] * 1e6:+.1f} uV")
+        assert list(band["terms"]) == ["second_stage", "switching", "injection", "duty_cycle", "pair_dependent"]
+        assert band["sigma"] > 0 and band["low"] < band["mean"] < band["high"]
+
+    # halving the pair raises the unchopped spread and leaves A1 about where it was
+    built, halved = figures["offset"]["figures"], figures["offset_half_pair"]["figures"]
+    assert halved["unchopped_sigma"] > built["unchopped_sigma"]
+    assert abs(math.log10(halved["a1"] / built["a1"])) < 0.1
+    assert figures["mismatch"]["seed"] == 1 and figures["mismatch"]["copies"] == 100
 
 
 def test_every_step_holds_at_tt(hand):

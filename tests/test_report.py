@@ -6,7 +6,11 @@ from conftest import ROOT
 from ken_sizer import report
 
 LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
-PREDICTIONS = {"gain_db": 88.7, "pm_deg": 83.1, "idd": 32.85e-6}
+PREDICTIONS = {
+    "gain_db": 88.7, "pm_deg": 83.1, "idd": 32.85e-6,
+    "offset": {"mean": 26.1e-6, "sigma": 7.8e-6, "low": 2.7e-6, "high": 49.5e-6},
+    "offset_half_pair": {"mean": 23.6e-6, "sigma": 7.3e-6, "low": 1.7e-6, "high": 45.5e-6},
+}
 
 
 def table(tmp_path, text):
@@ -56,3 +60,33 @@ def test_layout_figure_shown_once(tmp_path):
     line = next(line for line in text.splitlines() if line.startswith("| area"))
     print(line)
     assert "| 11241 | same |" in line and "at most 20000" in line
+
+
+def test_offset_predictions_beside_the_measured_row(tmp_path):
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\noffset,tt,4.4e-05,V,layout\n"))
+    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
+    row = next(line for line in text.splitlines() if line.startswith("| offset |"))
+    print(row)
+    assert row.split(" | ")[3] == "44.0"
+    assert row.endswith("| 2.7 to 49.5 |")
+    built = next(line for line in text.splitlines() if line.startswith("| as built |"))
+    halved = next(line for line in text.splitlines() if line.startswith("| input pair's width halved"))
+    print(built)
+    print(halved)
+    assert built == "| as built | 26.1 | 7.8 | 2.7 to 49.5 |"
+    assert halved.endswith("| 23.6 | 7.3 | 1.7 to 45.5 |")
+
+
+@pytest.mark.parametrize("case, change", [
+    ("offset", None), ("offset_half_pair", None), ("offset", {"high": float("nan")}), ("offset_half_pair", {"sigma": "7.3"}),
+])
+def test_missing_or_garbled_offset_prediction_fails(tmp_path, case, change):
+    print(f"{case}: {'missing' if change is None else change}")
+    predictions = dict(PREDICTIONS)
+    if change is None:
+        del predictions[case]
+    else:
+        predictions[case] = dict(predictions[case], **change)
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\ngain,tt,88.4,dB,layout\n"))
+    with pytest.raises(report.ReportError, match=f"{case} band"):
+        report.datasheet("sky130", LIMITS, values, predictions, "a test run")

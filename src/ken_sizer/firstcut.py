@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kits, spice
+from . import kits, residual, spice
 
 
 class FirstCutError(ValueError):
@@ -53,19 +53,32 @@ def deck(spec, corner, module):
         f"iref nb 0 {iref}",
         _mos("m8", "nb", "nb", "vdd", "vdd", pmos, sizes["bias"]),
         "e5 t5 0 s1 0 1",
-        _mos("m5", "t5", "nb", "vdd", "vdd", pmos, sizes["tail"]),
-        _mos("m7", "cm", "nb", "vdd", "vdd", pmos, sizes["load"]),
+        "vm5 d5 t5 0",
+        _mos("m5", "d5", "nb", "vdd", "vdd", pmos, sizes["tail"]),
+        "vm7 d7 cm 0",
+        _mos("m7", "d7", "nb", "vdd", "vdd", pmos, sizes["load"]),
 
         # pair at half the tail current, drain at the mirror diode
         f"i1 0 s1 {half}",
         "e1 d1 0 g3 0 1",
         _mos("m1", "d1", "cm", "s1", "s1", pair, sizes["pair"]),
+        f"i1h 0 s1h {half}",
+        _mos("m1h", "d1", "cm", "s1h", "s1h", pair, dict(sizes["pair"], w=sizes["pair"]["w"] / 2)),
 
         # mirror diode and the second stage at its gate voltage
         f"i3 vdd g3 {half}",
         _mos("m3", "g3", "g3", "0", "0", nmos, sizes["mirror"]),
         "e6 g6 0 g3 0 1",
         _mos("m6", "cm", "g6", "0", "0", nmos, sizes["second"]),
+
+        # mirror diode at half the tail current M5 delivers
+        "f3 vdd g3t vm5 0.5",
+        _mos("m3t", "g3t", "g3t", "0", "0", nmos, sizes["mirror"]),
+
+        # second stage at the current M7 delivers, drain held at the output's level by its gate
+        "f6 vdd d6 vm7 1",
+        "e6t g6t 0 d6 cm 1e4",
+        _mos("m6t", "d6", "g6t", "0", "0", nmos, sizes["second"]),
 
         # nulling resistor and a closed output switch, 1 mV across each
         "er rs 0 cm 0 1",
@@ -86,9 +99,13 @@ def deck(spec, corner, module):
         ".control",
         "op",
     ]
-    probes = {"m1": (pair, ["gm", "gds", "vdsat"]), "m3": (nmos, ["gm", "gds", "vdsat"]),
-              "m5": (pmos, ["id", "vdsat"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
-              "m7": (pmos, ["id", "gds"]), "m8": (pmos, ["id"])}
+    drain = ["cdd", "capbd", "cgdo"]
+    probes = {"m1": (pair, ["gm", "gds", "vdsat"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
+              "m3": (nmos, ["gm", "gds", "vdsat"] + drain),
+              "m5": (pmos, ["id", "vdsat", "gm"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
+              "m7": (pmos, ["id", "gds", "gm"]), "m8": (pmos, ["id"]),
+              "mson": (nmos, ["vth"] + drain), "msop": (pmos, drain),
+              "msin": (nmos, ["vth", "qd", "qs"]), "msip": (pmos, ["qd", "qs"])}
     for device, (model, names) in probes.items():
         for name in names:
             lines.append(f"let {device}_{name} = @m.x{device}.m{model}[{name}]")
@@ -99,7 +116,9 @@ def deck(spec, corner, module):
         "let rz = 1m / abs(i(vr))",
         "let ron_out = 1m / abs(i(vso))",
         "let ron_in = 1m / abs(i(vsi))",
-        "print vsg1 vgs3 rz ron_out ron_in",
+        "let vgs3_at_half_i5 = v(g3t)",
+        "let vgs6_at_i7 = v(g6t)",
+        "print vsg1 vgs3 rz ron_out ron_in vgs3_at_half_i5 vgs6_at_i7",
         "ac lin 1 1e6 1e6",
         "let cc = mag(i(vcc)) / (2 * pi * 1e6)",
         "print cc",
@@ -173,12 +192,25 @@ def headroom(corner, op):
 
 def run(spec, build="build"):
     every = corners(spec["limits"])
+    corner = typical_corner(spec["limits"])
+
+    # share the workers with the mismatch run at tt
     with ThreadPoolExecutor(WORKERS) as pool:
-        ops = list(pool.map(lambda corner: operating_points(spec, corner, build), every))
-    typical = next(op for corner, op in zip(every, ops) if corner["name"] == "tt")
-    steps, figures = calculate(spec, typical_corner(spec["limits"]), typical, spec["slew_rate"])
-    figures["headroom"] = {corner["name"]: dict(zip(("vsd5", "vdsat5", "vsd1", "vdsat1"), headroom(corner, op)))
-                           for corner, op in zip(every, ops)}
+        mismatch = pool.submit(residual.spreads, spec, corner, build)
+        ops = list(pool.map(lambda each: operating_points(spec, each, build), every))
+        mismatch = mismatch.result()
+
+    typical = next(op for each, op in zip(every, ops) if each["name"] == "tt")
+    steps, figures = calculate(spec, corner, typical, spec["slew_rate"])
+    figures["headroom"] = {each["name"]: dict(zip(("vsd5", "vdsat5", "vsd1", "vdsat1"), headroom(each, op)))
+                           for each, op in zip(every, ops)}
+
+    # predict the offset row as built and with the pair halved
+    try:
+        figures.update(residual.predict(spec, corner, typical, mismatch))
+    except residual.ResidualError as error:
+        raise FirstCutError(f"offset prediction: {error}") from None
+    figures["mismatch"] = mismatch
     return steps, figures
 
 
@@ -194,4 +226,5 @@ def report(spec, steps, figures):
               "| Corner | VSD5 (V) | VDSsat5 (V) | Tail margin (V) | VSD1 (V) | VDSsat1 (V) |", "|---|---|---|---|---|---|"]
     for name, room in figures["headroom"].items():
         lines.append(f"| {name} | {room['vsd5']:.3f} | {room['vdsat5']:.3f} | {room['vsd5'] - room['vdsat5']:+.3f} | {room['vsd1']:.3f} | {room['vdsat1']:.3f} |")
+    lines += [""] + residual.report(spec, figures)
     return "\n".join(lines) + "\n"

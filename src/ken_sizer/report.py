@@ -2,6 +2,7 @@
 
 import csv
 import json
+import math
 import subprocess
 import tomllib
 from datetime import datetime, timezone
@@ -10,6 +11,7 @@ from pathlib import Path
 from . import files, kits
 
 PREDICTED = {"gain": ("gain_db", 1, "{:.1f}"), "phase_margin": ("pm_deg", 1, "{:.1f}"), "supply_current": ("idd", 1e6, "{:.2f} uA")}
+OFFSET_CASES = [("offset", "as built"), ("offset_half_pair", "input pair's width halved (planted fault)")]
 
 
 class ReportError(ValueError):
@@ -65,8 +67,24 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+def offset_bands(predictions):
+    """{case: band} of the predicted offset row, each with a finite mean, sigma, low and high."""
+    found = {}
+    for key, _ in OFFSET_CASES:
+        band = predictions.get(key)
+        if not isinstance(band, dict):
+            raise ReportError(f"the predictions hold no {key} band; run ken-sizer size again")
+        for name in ("mean", "sigma", "low", "high"):
+            value = band.get(name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ReportError(f"the predicted {key} band has {name} = {value!r}, not a finite number")
+        found[key] = band
+    return found
+
+
 def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
     limits = tomllib.loads(Path(limits_path).read_text())
+    bands = offset_bands(predictions)
     corners = [corner["name"] for corner in limits["corner"]]
     layout = values.get("layout", {})
     lines = [f"# Datasheet of the {kit.upper() if kit == 'sky130' else kit} chopped amplifier", "",
@@ -85,8 +103,18 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
         if row["name"] in PREDICTED:
             key, factor, form = PREDICTED[row["name"]]
             predicted = form.format(predictions[key] * factor).split()[0]
+        if row["name"] == "offset":
+            predicted = f"{number(row, bands['offset']['low'])} to {number(row, bands['offset']['high'])}"
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {unit_text(row)} | " + " | ".join(cells) + f" | {predicted} |")
+    offset = next((row for row in limits["spec"] if row["name"] == "offset"), {"unit": "V"})
+    lines += ["", "Predicted 3-sigma band of the offset row at tt, from the five residual terms of the sizing step. "
+              "The measured row above is the sign-off figure of the block as built.", "",
+              "| Case | Mean (uV) | Sigma (uV) | 3-sigma band (uV) |", "|---|---|---|---|"]
+    for key, title in OFFSET_CASES:
+        band = bands[key]
+        lines.append(f"| {title} | {number(offset, band['mean'])} | {number(offset, band['sigma'])} | "
+                     f"{number(offset, band['low'])} to {number(offset, band['high'])} |")
     if schematic:
         lines += ["", "Schematic against extracted netlist at tt:", "", "| Row | Schematic | Extracted | Difference |", "|---|---|---|---|"]
         plain = schematic.get("schematic", {})

@@ -26,8 +26,9 @@ def size(description, kit, build="build"):
         "limits": spec["limits"],
         "devices": [device.as_dict() for device in devices],
     }
-    # run the first-cut operating points before anything is written
+    # run the first-cut operating points and the offset prediction before anything is written
     steps, figures = firstcut.run(spec, build)
+
     target = Path(build) / kit / "sizing.json"
     files.write_json(target, sizing)
     files.write_json(Path(build) / kit / "predictions.json", figures)

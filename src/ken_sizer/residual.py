@@ -1,0 +1,384 @@
+# Residual chopped offset
+
+import math
+import statistics
+import tomllib
+from pathlib import Path
+
+from . import kits, spice
+
+SEED = 1
+COPIES = 100
+
+# Testbench facts the design description does not hold yet: the phases' rise and
+# fall time and the resistor Rg between the bridge and inn.
+CLOCK_EDGE = 5e-9
+GAIN_RESISTOR = 9.5e3
+
+PMOS_ROLES = ["pair", "pair_half", "bias", "tail", "load"]
+NMOS_ROLES = ["mirror", "second"]
+SWITCH_ROLES = {"switch_in_n": "nmos", "switch_in_p": "pmos"}
+
+TERMS = ["second_stage", "switching", "injection", "duty_cycle", "pair_dependent"]
+TITLES = {"second_stage": "second stage", "switching": "output-chopper switching", "injection": "input-chopper injection",
+          "duty_cycle": "duty cycle", "pair_dependent": "pair-dependent"}
+
+
+class ResidualError(ValueError):
+    pass
+
+
+def figure(table, name, source="the operating point"):
+    if name not in table:
+        raise ResidualError(f"{source} has no {name}")
+    value = table[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ResidualError(f"{source} gives {name} = {value!r}, not a finite number")
+    return float(value)
+
+
+def positive(table, name, source="the operating point"):
+    value = figure(table, name, source)
+    if value <= 0:
+        raise ResidualError(f"{source} gives {name} = {value!r}, not a positive number")
+    return value
+
+
+def spread(mismatch, role):
+    if not isinstance(mismatch.get("sigma_vgs"), dict):
+        raise ResidualError("the mismatch run has no sigma_vgs")
+    return positive(mismatch["sigma_vgs"], role, "the mismatch run")
+
+
+def sizes(spec):
+    first = spec["first_cut"]
+    found = {role: first[role] for role in PMOS_ROLES + NMOS_ROLES + list(SWITCH_ROLES) if role != "pair_half"}
+    found["pair_half"] = dict(first["pair"], w=first["pair"]["w"] / 2)
+    return found
+
+
+def _ratio(one, other):
+    return (one["w"] / one["l"]) / (other["w"] / other["l"])
+
+
+def _instance(name, d, g, s, b, model, size):
+    return f"x{name} {d} {g} {s} {b} {model} W={size['w']:g} L={size['l']:g} nf={size.get('nf', 1)}"
+
+
+def deck(spec, corner, module):
+    """Copies of each role, every copy drawing its own mismatch from the kit."""
+    first, every = spec["first_cut"], sizes(spec)
+    vdd, vcm, iref = corner["vdd"], corner["vdd"] * corner["params"]["vcm_ratio"], spec["iref"]
+    tail = iref * _ratio(first["tail"], first["bias"])
+    load = iref * _ratio(first["load"], first["bias"])
+    currents = {"pair": tail / 2, "pair_half": tail / 2, "mirror": tail / 2, "bias": iref, "tail": tail,
+                "load": load, "second": load}
+    models = {"pair": spec["pair"], "pair_half": spec["pair"], "nmos": spec["nmos"], "pmos": spec["pmos"]}
+
+    # The kit's own mismatch section sets MC_MM_SWITCH=1; a .param ahead of the plain
+    # corner section is overridden by that section's own MC_MM_SWITCH=0.
+    lines = [
+        "* residual offset, mismatch of each role",
+        f".option seed={SEED}",
+        module.corner_lib(corner["process"] + "_mm"),
+        f".temp {corner['temp']}",
+        f"vdd vdd 0 {vdd}",
+        f"vcm cm 0 {vcm}",
+    ]
+
+    # diode-tied copies at the first-cut current
+    for role in PMOS_ROLES + NMOS_ROLES:
+        model = models.get(role, spec["pmos"] if role in PMOS_ROLES else spec["nmos"])
+        for copy in range(COPIES):
+            node = f"{role}_{copy}"
+            if role in PMOS_ROLES:
+                lines += [_instance(node, node, node, "vdd", "vdd", model, every[role]), f"i{node} {node} 0 {currents[role]}"]
+            else:
+                lines += [_instance(node, node, node, "0", "0", model, every[role]), f"i{node} vdd {node} {currents[role]}"]
+
+    # closed input switches at the common mode
+    for role, kind in SWITCH_ROLES.items():
+        gate, body = ("vdd", "0") if kind == "nmos" else ("0", "vdd")
+        for copy in range(COPIES):
+            lines.append(_instance(f"{role}_{copy}", "cm", gate, "cm", body, models[kind], every[role]))
+
+    lines += [".control", "set numdgt=10", "op"]
+    for role in PMOS_ROLES + NMOS_ROLES:
+        lines.append("print " + " ".join(f"v({role}_{copy})" for copy in range(COPIES)))
+    for role, kind in SWITCH_ROLES.items():
+        device = f"m{models[kind]}"
+        for copy in range(COPIES):
+            instance = f"@m.x{role}_{copy}.{device}"
+            lines.append(f"let q_{role}_{copy} = {instance}[qd] + {instance}[qs]")
+        lines.append("print " + " ".join(f"q_{role}_{copy}" for copy in range(COPIES)))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spreads(spec, corner, build="build"):
+    """Sigma of VGS of each role and of the input switches' channel charge, from one run."""
+    module = kits.load(spec["kit"])
+    folder = Path(build) / spec["kit"] / "firstcut" / "mismatch"
+    printed = spice.run(deck(spec, corner, module), module.spiceinit(), folder)
+    return read_spreads(printed, corner, folder)
+
+
+def read_spreads(printed, corner, folder):
+    vdd = corner["vdd"]
+    found = {"run": str(folder), "seed": SEED, "copies": COPIES, "corner": corner["name"],
+             "sigma_vgs": {}, "mean_vgs": {}, "switch_charge": {}}
+
+    # gather the copies of each role
+    for role in PMOS_ROLES + NMOS_ROLES + list(SWITCH_ROLES):
+        if role in SWITCH_ROLES:
+            names = [f"q_{role}_{copy}" for copy in range(COPIES)]
+        else:
+            names = [f"v({role}_{copy})" for copy in range(COPIES)]
+        values = [printed[name] for name in names if name in printed and math.isfinite(printed[name])]
+        if len(values) != COPIES:
+            raise ResidualError(f"the mismatch run in {folder} gave {len(values)} of {COPIES} copies of {role}")
+        if role in SWITCH_ROLES:
+            found["switch_charge"][role] = {"mean": abs(statistics.fmean(values)), "sigma": statistics.stdev(values)}
+            continue
+        if role in PMOS_ROLES:
+            values = [vdd - value for value in values]
+        found["sigma_vgs"][role] = statistics.stdev(values)
+        found["mean_vgs"][role] = statistics.fmean(values)
+
+    # refuse a run without mismatch
+    flat = [role for role, sigma in found["sigma_vgs"].items() if sigma <= 0]
+    flat += [role for role, charge in found["switch_charge"].items() if charge["sigma"] <= 0]
+    if flat:
+        raise ResidualError(f"the mismatch run in {folder} shows no spread for {', '.join(flat)}; is the kit's mismatch switched on?")
+    return found
+
+
+def conditions(spec, corner):
+    params = corner["params"]
+    application = spec["application"]
+    vdd = positive(corner, "vdd", "the corner")
+    return {
+        "fchop": positive(params, "fchop", "the corner"),
+        "vdd": vdd,
+        "vcm": vdd * positive(params, "vcm_ratio", "the corner"),
+        "rbridge": positive(params, "rbridge", "the corner"),
+        "closed_loop_gain": positive(application, "closed_loop_gain", "[application]"),
+        "phase_asymmetry": positive(application, "phase_asymmetry", "[application]"),
+    }
+
+
+def first_stage_gain(op):
+    return positive(op, "m1_gm") / (positive(op, "m1_gds") + positive(op, "m3_gds"))
+
+
+def balance_shift(op):
+    """o1 above the mirror gate that balances M6 against M7's current."""
+    return figure(op, "vgs6_at_i7") - positive(op, "vgs3_at_half_i5")
+
+
+def o1_spread(op, mismatch):
+    """Sigma of the o1 shift from M6, M7 and the bias mirror.
+
+    M8 moves I7 and I5 in the same direction, so its two paths subtract.
+    """
+    load = positive(op, "m7_gm") / positive(op, "m6_gm")
+    tail = positive(op, "m5_gm") / (2 * positive(op, "m3_gm"))
+    return math.sqrt(spread(mismatch, "second") ** 2 + (load * spread(mismatch, "load")) ** 2
+                     + ((load - tail) * spread(mismatch, "bias")) ** 2 + (tail * spread(mismatch, "tail")) ** 2)
+
+
+def drain_capacitance(op, device):
+    return positive(op, f"{device}_cdd") + positive(op, f"{device}_capbd") + positive(op, f"{device}_cgdo")
+
+
+def node_capacitance(op):
+    """Capacitance of one swapped drain node: pair drain, mirror drain and two output switches."""
+    switches = drain_capacitance(op, "mson") + drain_capacitance(op, "msop")
+    return drain_capacitance(op, "m1") + drain_capacitance(op, "m3") + 2 * switches
+
+
+def unchopped_spread(op, mismatch):
+    """Sigma of the pair and mirror offset before chopping, at the input."""
+    mirror = positive(op, "m3_gm") / positive(op, "m1_gm") * spread(mismatch, "mirror")
+    return math.sqrt(2 * spread(mismatch, "pair") ** 2 + 2 * mirror ** 2)
+
+
+def input_resistances(terms):
+    """Source resistance at inp and at inn in the closed-loop testbench."""
+    arm = terms["rbridge"] / 2
+    gain = terms["closed_loop_gain"]
+    branch = arm + GAIN_RESISTOR
+    return arm, branch * (gain - 1) / gain
+
+
+def second_stage(op, mismatch, terms):
+    gain = first_stage_gain(op)
+    return {"mean": balance_shift(op) / gain, "sigma": o1_spread(op, mismatch) / gain}
+
+
+def switching(op, mismatch, terms):
+    scale = 2 * terms["fchop"] * node_capacitance(op) / positive(op, "m1_gm")
+    return {"mean": scale * balance_shift(op), "sigma": scale * o1_spread(op, mismatch)}
+
+
+def injection(op, mismatch, terms):
+    """Charge left on the pair gates at each edge, drained through unequal source resistances.
+
+    Half of each switch's channel charge is taken to reach the pin at an edge. The
+    NMOS and PMOS charges are of opposite carriers, so they subtract in the mean and
+    add in power in the spread; the two switches of one pin differ by sqrt 2 of one.
+    """
+    charges = mismatch.get("switch_charge", {})
+    nmos = abs(figure(op, "msin_qd") + figure(op, "msin_qs"))
+    pmos = abs(figure(op, "msip_qd") + figure(op, "msip_qs"))
+    spread_n = positive(charges.get("switch_in_n", {}), "sigma", "the mismatch run's switch_in_n charge")
+    spread_p = positive(charges.get("switch_in_p", {}), "sigma", "the mismatch run's switch_in_p charge")
+    edge = (nmos - pmos) / 2
+    difference = math.sqrt(2) * math.hypot(spread_n, spread_p) / 2
+    plus, minus = input_resistances(terms)
+    rate = 2 * terms["fchop"]
+    return {"mean": rate * (plus - minus) * edge, "sigma": rate * math.hypot(plus, minus) * difference}
+
+
+def duty_cycle(op, mismatch, terms):
+    return {"mean": 0.0, "sigma": terms["phase_asymmetry"] * unchopped_spread(op, mismatch)}
+
+
+def settling(op):
+    return node_capacitance(op) / positive(op, "m3_gm")
+
+
+def skew(op, terms):
+    """Time between the turn-off of the output and the input chopper on one clock edge.
+
+    The NMOS of each chopper turns off as its gate falls through the passed node
+    plus its threshold; the PMOS devices have no drive at these nodes.
+    """
+    vdd = terms["vdd"]
+    output_level = min(positive(op, "vgs3") + positive(op, "mson_vth"), vdd)
+    input_level = min(terms["vcm"] + positive(op, "msin_vth"), vdd)
+    return CLOCK_EDGE * abs(output_level - input_level) / vdd
+
+
+def pair_dependent(op, mismatch, terms):
+    window = settling(op) + skew(op, terms)
+    return {"mean": 0.0, "sigma": 2 * terms["fchop"] * window * unchopped_spread(op, mismatch)}
+
+
+FORMS = {"second_stage": second_stage, "switching": switching, "injection": injection,
+         "duty_cycle": duty_cycle, "pair_dependent": pair_dependent}
+
+
+def combine(parts):
+    mean = math.fsum(part["mean"] for part in parts)
+    sigma = math.sqrt(math.fsum(part["sigma"] ** 2 for part in parts))
+    return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+def offset_limits(limits_path):
+    try:
+        rows = tomllib.loads(Path(limits_path).read_text()).get("spec", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
+        raise ResidualError(f"{limits_path}: no readable limits file: {error}") from None
+    row = next((row for row in rows if row.get("name") == "offset"), None)
+    if row is None:
+        raise ResidualError(f"{limits_path}: no offset row")
+    return figure(row, "min", f"{limits_path}: the offset row"), figure(row, "max", f"{limits_path}: the offset row")
+
+
+def inside(band, limits):
+    least, greatest = limits
+    return least <= band["low"] and band["high"] <= greatest
+
+
+def halved_pair(op, mismatch):
+    """The operating point and spreads with the input pair's width halved at the same length."""
+    changed = dict(op)
+    for name in ("gm", "gds", "cdd", "capbd", "cgdo"):
+        changed[f"m1_{name}"] = figure(op, f"m1h_{name}")
+    roles = dict(mismatch["sigma_vgs"], pair=spread(mismatch, "pair_half"))
+    return changed, dict(mismatch, sigma_vgs=roles)
+
+
+def band(op, mismatch, terms, limits):
+    parts = {name: FORMS[name](op, mismatch, terms) for name in TERMS}
+    plus, minus = input_resistances(terms)
+    result = combine(list(parts.values()))
+    result["inside"] = inside(result, limits)
+    result["terms"] = parts
+    result["figures"] = {
+        "a1": first_stage_gain(op), "o1_shift": balance_shift(op), "o1_sigma": o1_spread(op, mismatch),
+        "node_capacitance": node_capacitance(op), "settling": settling(op), "skew": skew(op, terms),
+        "unchopped_sigma": unchopped_spread(op, mismatch), "r_inp": plus, "r_inn": minus,
+    }
+    return result
+
+
+def predict(spec, corner, op, mismatch):
+    """Predicted 3-sigma band of the offset row as built and with the pair halved."""
+    terms = conditions(spec, corner)
+    limits = offset_limits(spec["limits"])
+    for role in PMOS_ROLES + NMOS_ROLES:
+        spread(mismatch, role)
+    built = band(op, mismatch, terms, limits)
+    halved = band(*halved_pair(op, mismatch), terms, limits)
+    return {"offset": built, "offset_half_pair": halved}
+
+
+def report(spec, figures):
+    """Lines of predictions.md for the offset row."""
+    built, halved, mismatch = figures["offset"], figures["offset_half_pair"], figures["mismatch"]
+    least, greatest = offset_limits(spec["limits"])
+    micro = 1e6
+    lines = ["## Residual offset at tt", "",
+             f"The offset row asks for the 3-sigma band of the chopped input-referred offset to lie within "
+             f"{least * micro:.0f} uV to {greatest * micro:.0f} uV. The prediction sums the systematic parts of five "
+             "terms as the mean and the random parts in power as sigma. The second column set halves the input pair's "
+             "width at the same length, the planted fault of the offset row.", "",
+             "| Term | Mean (uV) | Sigma (uV) | Mean, pair halved (uV) | Sigma, pair halved (uV) |", "|---|---|---|---|---|"]
+    for name in TERMS:
+        one, other = built["terms"][name], halved["terms"][name]
+        lines.append(f"| {TITLES[name]} | {one['mean'] * micro:+.2f} | {one['sigma'] * micro:.2f} | "
+                     f"{other['mean'] * micro:+.2f} | {other['sigma'] * micro:.2f} |")
+    lines.append(f"| total | {built['mean'] * micro:+.2f} | {built['sigma'] * micro:.2f} | "
+                 f"{halved['mean'] * micro:+.2f} | {halved['sigma'] * micro:.2f} |")
+    lines += ["", "| Case | 3-sigma band (uV) | Inside the limits |", "|---|---|---|",
+              f"| as built | {built['low'] * micro:+.1f} to {built['high'] * micro:+.1f} | {'yes' if built['inside'] else 'no'} |",
+              f"| pair halved | {halved['low'] * micro:+.1f} to {halved['high'] * micro:+.1f} | {'yes' if halved['inside'] else 'no'} |"]
+
+    # figures behind the terms
+    shown = built["figures"]
+    lines += ["", "| Figure | As built | Pair halved |", "|---|---|---|"]
+    rows = [("A1 (dB)", "a1", lambda value: f"{20 * math.log10(value):.1f}"),
+            ("o1 shift VGS6(I7) - VGS3 (mV)", "o1_shift", lambda value: f"{value * 1e3:+.2f}"),
+            ("sigma of the o1 shift (mV)", "o1_sigma", lambda value: f"{value * 1e3:.2f}"),
+            ("swapped node capacitance (fF)", "node_capacitance", lambda value: f"{value * 1e15:.1f}"),
+            ("settling C/gm3 (ns)", "settling", lambda value: f"{value * 1e9:.2f}"),
+            ("chopper skew (ns)", "skew", lambda value: f"{value * 1e9:.2f}"),
+            ("unchopped sigma (uV)", "unchopped_sigma", lambda value: f"{value * micro:.0f}"),
+            ("source resistance at inp (kOhm)", "r_inp", lambda value: f"{value / 1e3:.2f}"),
+            ("source resistance at inn (kOhm)", "r_inn", lambda value: f"{value / 1e3:.2f}")]
+    for title, key, form in rows:
+        lines.append(f"| {title} | {form(shown[key])} | {form(halved['figures'][key])} |")
+
+    # spreads of the mismatch run
+    every = sizes(spec)
+    lines += ["", f"Sigma of VGS of each role, and of the input switches' channel charge, over {mismatch['copies']} copies "
+              f"in one ngspice run with the kit's mismatch models at {mismatch['corner']}, seed {mismatch['seed']} "
+              f"({mismatch['run']}):", "",
+              "| Role | W / L (um) | Mean VGS (V) | Sigma |", "|---|---|---|---|"]
+    for role, sigma in mismatch["sigma_vgs"].items():
+        lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | {mismatch['mean_vgs'][role]:.4f} | {sigma * 1e3:.3f} mV |")
+    for role, charge in mismatch["switch_charge"].items():
+        lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | | {charge['sigma'] * 1e18:.1f} aC of {charge['mean'] * 1e18:.0f} aC |")
+
+    # assumptions a reader can't see in the figures
+    lines += ["", f"The chopper skew is the time between the NMOS turn-off of the output chopper (VGS3 plus its threshold, "
+              f"or vdd if that is higher) and of the input chopper (vcm plus its threshold) on a {CLOCK_EDGE * 1e9:g} ns "
+              "clock edge of the testbench. The PMOS switches have almost no drive at these nodes, so the NMOS devices "
+              "set the edges. The settling and skew windows are counted in full at every edge, which bounds the "
+              "pair-dependent term from above, since equal windows in both phases cancel. The duty-cycle term takes the "
+              "greatest phase asymmetry of the design description. Half of each input switch's channel charge is taken "
+              f"to leave at an edge, and inn sees Rg = {GAIN_RESISTOR / 1e3:g} kOhm of the testbench in series with its "
+              "bridge arms."]
+    return lines
