@@ -4,7 +4,8 @@ KIT ?= sky130
 DESIGN ?= designs/chopamp.toml
 PYTHON ?= python3
 VENV := .venv
-KS := $(VENV)/bin/ken-sizer
+# run the package from this tree's src, so that a patched copy of the project runs its own code
+KS := PYTHONPATH=src $(VENV)/bin/python -m ken_sizer.cli
 SIZING := build/$(KIT)/sizing.json
 XSCHEM := build/xschem/$(KIT)
 GDS := build/gds/$(KIT)/chopamp.gds
