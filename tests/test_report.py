@@ -63,11 +63,13 @@ def test_layout_figure_shown_once(tmp_path):
 
 
 def test_offset_predictions_beside_the_measured_row(tmp_path):
-    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\noffset,tt,4.4e-05,V,layout\n"))
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\n"
+                                      "offset,\"tt, 3sigma of 50 samples\",4.4e-05,V,layout\n"
+                                      "offset,\"tt, 3sigma of 50 samples\",-1.4e-05,V,layout\n"))
     text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
     row = next(line for line in text.splitlines() if line.startswith("| offset |"))
     print(row)
-    assert row.split(" | ")[3] == "44.0"
+    assert row.split(" | ")[3:5] == ["-14.0 to 44.0 (3sigma of 50 samples)", "not run"]
     assert row.endswith("| 2.7 to 49.5 |")
     built = next(line for line in text.splitlines() if line.startswith("| as built |"))
     halved = next(line for line in text.splitlines() if line.startswith("| input pair's width halved"))

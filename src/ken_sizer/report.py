@@ -19,7 +19,11 @@ class ReportError(ValueError):
 
 
 def read_values(path):
-    """{row: {corner: value}} of the layout's figures in a sign-off values table."""
+    """{netlist: {row: {where: [values]}}} of a sign-off values table.
+
+    A row over mismatch samples gives two values at one place, the least and the
+    greatest of its band.
+    """
     path = Path(path)
     if not path.exists():
         raise ReportError(f"{path}: no values of a sign-off run; run signoff first")
@@ -33,7 +37,7 @@ def read_values(path):
                 value = float(entry["value"])
             except (TypeError, ValueError):
                 raise ReportError(f"{path}:{line}: the value {entry['value']!r} is not a number") from None
-            found.setdefault(entry["netlist"], {}).setdefault(entry["row"], {})[entry["where"]] = value
+            found.setdefault(entry["netlist"], {}).setdefault(entry["row"], {}).setdefault(entry["where"], []).append(value)
     return found
 
 
@@ -82,6 +86,27 @@ def offset_bands(predictions):
     return found
 
 
+def at_corner(measured, corner):
+    """Values measured at a corner, whether the place is the corner alone or the corner and a statistic."""
+    return [value for where, values in measured.items() if where.split(",")[0].strip() == corner for value in values]
+
+
+def figure_text(row, values):
+    if len(values) == 1:
+        return number(row, values[0])
+    return f"{number(row, min(values))} to {number(row, max(values))}"
+
+
+def cell(row, measured, corner):
+    values = at_corner(measured, corner)
+    if not values:
+        return "not run"
+    text = figure_text(row, values)
+    if "samples" in row:
+        text += f" ({row.get('statistic', 'every sample')} of {row['samples']} samples)"
+    return text
+
+
 def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
     limits = tomllib.loads(Path(limits_path).read_text())
     bands = offset_bands(predictions)
@@ -95,10 +120,10 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in limits["spec"]:
         measured = layout.get(row["name"], {})
-        cells = [number(row, measured[corner]) if corner in measured else "not run" for corner in corners]
+        cells = [cell(row, measured, corner) for corner in corners]
         # show a figure of the layout itself, such as its area, once
-        if measured and not set(measured) & set(corners):
-            cells = [number(row, next(iter(measured.values())))] + ["same"] * (len(corners) - 1)
+        if measured and all(text == "not run" for text in cells):
+            cells = [figure_text(row, next(iter(measured.values())))] + ["same"] * (len(corners) - 1)
         predicted = ""
         if row["name"] in PREDICTED:
             key, factor, form = PREDICTED[row["name"]]
@@ -107,6 +132,8 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
             predicted = f"{number(row, bands['offset']['low'])} to {number(row, bands['offset']['high'])}"
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {unit_text(row)} | " + " | ".join(cells) + f" | {predicted} |")
+    lines += ["", "The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset "
+              "and yield rows at the other corners, from a study outside CI."]
     offset = next((row for row in limits["spec"] if row["name"] == "offset"), {"unit": "V"})
     lines += ["", "Predicted 3-sigma band of the offset row at tt, from the five residual terms of the sizing step. "
               "The measured row above is the sign-off figure of the block as built.", "",
@@ -119,8 +146,9 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
         lines += ["", "Schematic against extracted netlist at tt:", "", "| Row | Schematic | Extracted | Difference |", "|---|---|---|---|"]
         plain = schematic.get("schematic", {})
         for row in limits["spec"]:
-            if row["name"] in plain and "tt" in plain[row["name"]] and "tt" in layout.get(row["name"], {}):
-                before, after = plain[row["name"]]["tt"], layout[row["name"]]["tt"]
+            before, after = at_corner(plain.get(row["name"], {}), "tt"), at_corner(layout.get(row["name"], {}), "tt")
+            if len(before) == 1 and len(after) == 1:
+                before, after = before[0], after[0]
                 lines.append(f"| {row['name']} | {scaled(row, before)} | {scaled(row, after)} | {scaled(row, after - before)} |")
     lines.append("")
     return "\n".join(lines)

@@ -2,7 +2,7 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp, places the input pair and its mirror between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block with first-cut sizes. The table-driven sizer, the remaining benches and the SG13G2 block are not built yet, and signoff/pending lists each open item.
+This release holds the SKY130 block with first-cut sizes and every bench of the specification. The table-driven sizer, the tables and the SG13G2 block are not built yet, and signoff/pending lists each open item.
 
 ## Quick start
 
@@ -33,7 +33,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md and predictions.json |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
-| Benches | `make benches` | build/benches/sky130/, the sign-off decks |
+| Benches | `make benches` | build/benches/sky130/, the sign-off decks (ac, noise, op, offset, yield, rejection) |
 | Sign-off | `make signoff` | build/signoff/chopamp_sky130/ and spec/ |
 | Report | `make report` | docs/datasheet_sky130.md |
 | Views | `make views` | copies the built sizing and schematics over designs/sky130/ and xschem/sky130/ |
@@ -53,6 +53,35 @@ The sizing and the schematics are committed as small views. Sign-off compares th
 | vdd, vss | supply | |
 
 The first-cut hand calculation is in docs/first-cut-sizing.md, the figures of the last sign-off run in docs/datasheet_sky130.md, the run times in docs/budget.md, and the design-review findings with their tests in docs/review.md.
+
+## Testbenches
+
+Every testbench is an xschem schematic that `ken-sizer schematic` writes and netlists, and `make benches` copies the netlists to the plain ngspice decks of sign-off. They share one bridge network, so a figure of one bench can be compared with the same figure of another. A balanced bridge of four rbridge arms drives inp directly and inn through a 9.5 kOhm resistor, and the feedback resistor sets the closed-loop gain of the design description (100). Two deck parameters switch the configuration. With hold = 1 the phases stand still with ph1 high, and with open = 1 the gain network opens into a DC loop through 1 GOhm while 1 F holds inn to the bridge, so the analyses see the open-loop amplifier. The bench resistors are noiseless, so the noise figure is the amplifier's own.
+
+| Bench | Figures | Method |
+|---|---|---|
+| ac | gain_db, pm_deg | `.ac` from 0.1 Hz to 1 GHz, hold = 1, open = 1 |
+| noise | vn_fchop | `.noise` at fchop referred to the input source, hold = 1, open = 1 |
+| op | idd | mean supply current over whole chop periods in the closed loop, choppers running |
+| offset | vos, out_max, out_min | the same transient, mean output over chop periods 8 to 14 less the bridge's common mode, divided by the closed-loop gain |
+| yield | pass | ac, noise and the transient on one DUT in turn, switched by alterparam and reset, which keep the sample's mismatch; pass is 1 only when every binding row of the limits file holds |
+| rejection | psrr_db, cmrr_db | one transient with a 0.1 V supply step, then common-mode steps of -20 mV and +20 mV, each settled for 8 periods and averaged over 4 |
+
+The closed-loop benches run at the worst clock that the description allows (`bench_clock`: the 50 ns gap and ph1 on 0.2 % of the period longer than ph2), which docs/clock_sky130.md shows. The yield deck takes its limits from the limits file when it is generated. Each measured value starts outside its limits, so a measure that fails leaves the sample failed, and a comparison with NaN is false.
+
+tests/test_benches.py checks each measurement against a known answer on the schematic: a DC source in series with inp is read back with its sign, a pair offset planted inside the input chopper is removed with the choppers running and seen with them held, a series resistor adds 4kTR to the noise, a known share of the supply or common-mode step coupled into the input is read back, and a behavioural two-pole amplifier gives its known gain, phase margin and offset.
+
+## Studies
+
+The studies run outside CI, each with `signoff sim` into its own folder under build/studies/, and their figures are in docs/. The scripts in studies/ repeat them.
+
+| Study | Script | Document |
+|---|---|---|
+| Bench clock at each end of its ranges | studies/clock.sh | docs/clock_sky130.md |
+| Every bench at the crossings (tt, ss, ff, sf, fs at -40 C and 125 C) | studies/crossings.sh | docs/crossings_sky130.md |
+| Offset and yield with 50 samples at every locked corner | studies/offset_corners.sh | docs/offset_corners_sky130.md |
+
+The planted fault tests/faults/half_input_area.patch halves the input pair's width at the same length in the sizing step. Sign-off plants it in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row. The sizer predicts the offset band with and without it (build/sky130/predictions.md).
 
 ## Layout
 
