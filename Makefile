@@ -49,8 +49,8 @@ signoff: all
 
 # compare with the schematic at tt, then write the datasheet
 report: setup
-	signoff sim signoff/chopamp_$(KIT).toml ac op --corner tt --schematic
-	$(KS) report --kit $(KIT) --schematic-run build/signoff/chopamp_$(KIT).sim.ac+op
+	signoff sim signoff/chopamp_$(KIT).toml ac noise op --corner tt --schematic
+	$(KS) report --kit $(KIT) --schematic-run build/signoff/chopamp_$(KIT).sim.ac+noise+op
 
 # copy the built views over the committed ones, for a commit
 views:

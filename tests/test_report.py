@@ -66,7 +66,8 @@ def test_offset_predictions_beside_the_measured_row(tmp_path):
     values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\n"
                                       "offset,\"tt, 3sigma of 50 samples\",4.4e-05,V,layout\n"
                                       "offset,\"tt, 3sigma of 50 samples\",-1.4e-05,V,layout\n"))
-    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
+    fault = {"low": -20e-6, "high": 34e-6}
+    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run", fault=fault)
     row = next(line for line in text.splitlines() if line.startswith("| offset |"))
     print(row)
     assert row.split(" | ")[3:5] == ["-14.0 to 44.0 (3sigma of 50 samples)", "not run"]
@@ -75,8 +76,36 @@ def test_offset_predictions_beside_the_measured_row(tmp_path):
     halved = next(line for line in text.splitlines() if line.startswith("| input pair's width halved"))
     print(built)
     print(halved)
-    assert built == "| as built | 26.1 | 7.8 | 2.7 to 49.5 |"
-    assert halved.endswith("| 23.6 | 7.3 | 1.7 to 45.5 |")
+    assert built == "| as built | 26.1 | 7.8 | 2.7 to 49.5 | -14.0 to 44.0 |"
+    assert halved.endswith("| 23.6 | 7.3 | 1.7 to 45.5 | -20.0 to 34.0 |")
+
+
+def sample_runs(folder, values):
+    for index, value in enumerate(values, 1):
+        run = folder / f"tt_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"out_mean = 0.48\nvos = {value}\nidd = 3.3e-05\n")
+    return folder
+
+
+@pytest.mark.parametrize("values", [[10e-6, 20e-6, 30e-6], [30e-6, 10e-6, 20e-6]], ids=["rising", "falling"])
+def test_fault_band_from_sample_runs(tmp_path, values):
+    # mean 20 uV and sample sigma 10 uV, so the band is -10 uV to 50 uV in either order
+    band = report.sample_band(sample_runs(tmp_path / "offset", values))
+    print(band)
+    assert band["samples"] == 3
+    assert band["mean"] == pytest.approx(20e-6) and band["sigma"] == pytest.approx(10e-6)
+    assert (band["low"], band["high"]) == (pytest.approx(-10e-6), pytest.approx(50e-6))
+
+
+@pytest.mark.parametrize("values, message", [
+    ([], "0 sample runs"), ([10e-6], "1 sample runs"), ([10e-6, "nan"], "not finite"), ([10e-6, "12u"], "not a number"),
+    ([10e-6, "11e-6\nvos = 12e-6"], "2 lines"),
+])
+def test_fault_band_refuses_missing_or_garbled_runs(tmp_path, values, message):
+    folder = sample_runs(tmp_path / "offset", values)
+    with pytest.raises(report.ReportError, match=message):
+        report.sample_band(folder)
 
 
 @pytest.mark.parametrize("case, change", [

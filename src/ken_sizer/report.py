@@ -3,6 +3,8 @@
 import csv
 import json
 import math
+import re
+import statistics
 import subprocess
 import tomllib
 from datetime import datetime, timezone
@@ -71,6 +73,32 @@ def commit():
     return done.stdout.strip() if done.returncode == 0 else "unknown"
 
 
+FAULT = "half_input_area"
+PRINTED_VOS = re.compile(r"^vos = (\S+)$", re.M)
+
+
+def sample_band(folder, corner="tt"):
+    """Mean, sigma and 3-sigma band of vos over the sample runs of an offset bench folder."""
+    folder = Path(folder)
+    logs = sorted(folder.glob(f"{corner}_sample_*/run.log"))
+    if len(logs) < 2:
+        raise ReportError(f"{folder}: {len(logs)} sample runs at {corner}; a band needs at least 2")
+    found = []
+    for log in logs:
+        printed = PRINTED_VOS.findall(log.read_text(errors="replace"))
+        if len(printed) != 1:
+            raise ReportError(f"{log}: {len(printed)} lines 'vos = number', not one")
+        try:
+            value = float(printed[0])
+        except ValueError:
+            raise ReportError(f"{log}: vos = {printed[0]!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ReportError(f"{log}: vos = {printed[0]!r} is not finite")
+        found.append(value)
+    mean, sigma = statistics.mean(found), statistics.stdev(found)
+    return {"samples": len(found), "mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
 def offset_bands(predictions):
     """{case: band} of the predicted offset row, each with a finite mean, sigma, low and high."""
     found = {}
@@ -107,7 +135,7 @@ def cell(row, measured, corner):
     return text
 
 
-def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
+def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, fault=None):
     limits = tomllib.loads(Path(limits_path).read_text())
     bands = offset_bands(predictions)
     corners = [corner["name"] for corner in limits["corner"]]
@@ -135,13 +163,19 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None):
     lines += ["", "The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset "
               "and yield rows at the other corners, from a study outside CI."]
     offset = next((row for row in limits["spec"] if row["name"] == "offset"), {"unit": "V"})
-    lines += ["", "Predicted 3-sigma band of the offset row at tt, from the five residual terms of the sizing step. "
-              "The measured row above is the sign-off figure of the block as built.", "",
-              "| Case | Mean (uV) | Sigma (uV) | 3-sigma band (uV) |", "|---|---|---|---|"]
+    measured = {"offset": at_corner(layout.get("offset", {}), "tt"), "offset_half_pair": []}
+    if fault:
+        measured["offset_half_pair"] = [fault["low"], fault["high"]]
+    lines += ["", "Predicted 3-sigma band of the offset row at tt, from the five residual terms of the sizing step, "
+              "beside the band that sign-off measured. The halved pair is measured by sign-off's fault run "
+              f"({FAULT}, 50 samples on the rebuilt block).", "",
+              "| Case | Predicted mean (uV) | Predicted sigma (uV) | Predicted band (uV) | Measured band (uV) |",
+              "|---|---|---|---|---|"]
     for key, title in OFFSET_CASES:
         band = bands[key]
+        seen = figure_text(offset, measured[key]) if measured[key] else "not run"
         lines.append(f"| {title} | {number(offset, band['mean'])} | {number(offset, band['sigma'])} | "
-                     f"{number(offset, band['low'])} to {number(offset, band['high'])} |")
+                     f"{number(offset, band['low'])} to {number(offset, band['high'])} | {seen} |")
     if schematic:
         lines += ["", "Schematic against extracted netlist at tt:", "", "| Row | Schematic | Extracted | Difference |", "|---|---|---|---|"]
         plain = schematic.get("schematic", {})
@@ -173,5 +207,6 @@ def write(kit, build="build", docs="docs", run=None, schematic_run=None):
     run_name = f"`signoff run signoff/chopamp_{kit}.toml` of {stamp:%Y-%m-%d %H:%M} UTC at commit {commit()}, {verdict}"
     sizing_limits = json.loads((Path(build) / kit / "sizing.json").read_text())["limits"]
     target = Path(docs) / f"datasheet_{kit}.md"
-    files.write_text(target, datasheet(kit, sizing_limits, values, predictions, run_name, schematic))
+    fault = sample_band(run / "faults" / FAULT / "run" / "spec" / "offset")
+    files.write_text(target, datasheet(kit, sizing_limits, values, predictions, run_name, schematic, fault))
     return target

@@ -7,11 +7,23 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
 | DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | The first-cut run prints the tail and pair headroom at every locked corner (build/sky130/predictions.md), and tests/test_firstcut.py checks that each is positive. The crossings need the tables | open, with the tables and the Miller sizer (steps 2 and 3 of the plan) |
 | DR-3 | SG13G2 edges at 1.08 V | The pair's VSD is printed and tested at every locked SKY130 corner, and the on-resistance of both switch kinds at tt from direct operating points (predictions.json). The SG13G2 block and the per-corner switch check are not built | open, with the sizer and the SG13G2 block (steps 3 and 5) |
-| DR-4 | The planted half-area fault is unlikely to move the chopped offset | The fault and its prediction come with the offset bench; signoff/pending names the fault as a comment line | open, with the offset bench (step 4) |
+| DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
-| DR-6 | A yield deck with several DUT instances judges several dies | The yield bench is not built | open, with the yield bench (step 4) |
+| DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
 | DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The first cut counts cgg6 as C1 and the pole of the nulling device. The datasheet prints the predicted phase margin beside the extracted one at every corner, and the schematic against the extracted figure at tt | covered at tt; Cc at each corner's capacitor setting comes with the sizer (step 3) |
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The ngspice runner of the first cut fails on an error line, a non-zero exit or a run with no printed figure. The tables and their grid checks are not built | open, with the tables (step 2) |
-| DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of the ac and op benches on the extracted netlist and of the whole CI run. The mismatch benches are not built | open, with the mismatch benches (step 4) |
+| DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
 | DR-10 | ngspice start-up on SKY130 | docs/budget.md holds the measured start-up with the combined library. The table step is not built | open, with the tables (step 2) |
-| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The first cut balances M6 against M3 (I6 = 23.8 uA against I7 = 24.0 uA at tt) and prints A1 (48.0 dB at tt). The residual model and the offset bench are not built | open, with the sizer and the offset bench (steps 3 and 4) |
+| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizing step prints each of the five residual terms at tt, with A1 and the o1 shift (build/sky130/predictions.md), and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the offset row that sign-off measured (predicted +2.6 to +49.5 uV, measured -2.0 to +52.3 uV at tt) | covered at tt; every corner and crossing comes with the sizer (step 3) |
+| DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md runs every bench at the fourteen crossings on the extracted netlist (studies/crossings.sh). The offset at sf and -40 C is 135.9 uV at the bench clock and 127.9 uV at the nominal clock, and the phase margin at ss and -40 C with low passives is 53.6 deg. Both misses stand in signoff/pending as comment lines | open: the sizer mends them (step 3), and each then becomes a corner of signoff/chopamp_sky130.toml |
+| DR-13 | The half-area fault is not caught by the chopped offset row | Sign-off's fault run gives -11.2 to +44.5 uV at tt with the pair halved, against -2.0 to +52.3 uV as built. studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
+
+## Second review of the plan
+
+The cases of the second review (doc/design_review.rst) are listed with the test or run that covers them.
+
+| Case | Finding | Test or run | Status |
+|---|---|---|---|
+| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. With 50 samples at every locked corner the output stayed between 0.435 V and 0.546 V, 112 mV peak to peak at most (docs/offset_corners_sky130.md). The sizer's rule that keeps the 3-sigma ripple inside the output swing is not built | open, listed in signoff/pending (the sizer, step 3) |
+| 2 | The chopping clock has no symmetry or gap limits, so ideal bench phases hide a main offset term | The design description holds the gap range and the greatest asymmetry, and the closed-loop benches run at the worst end of both (`bench_clock`), which docs/clock_sky130.md shows at every corner and with 50 samples at tt. tests/test_cli.py refuses a bench clock outside the ranges. The duty-cycle term of the residual model takes the greatest asymmetry | covered |
+| 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner (studies/offset_corners.sh). Every corner is inside (the widest band is +0.6 to +73.0 uV at ss_hot) and every sample passes the yield deck. The same study at the crossings is not run, and is listed in signoff/pending | covered at the locked corners; open at the crossings |
