@@ -5,6 +5,11 @@ cd "$(dirname "$0")/.."
 root=$(pwd)
 copy=build/studies/fault_copy
 
+# run the block as built at the same settings, for comparison
+echo "fault_attempts: as built, offset, 50 samples at tt, sf and ss_hot, asymmetry -0.002"
+signoff sim signoff/chopamp_sky130.toml offset --corner tt,sf,ss_hot --samples 50 \
+    --at asym=-0.002 --out build/studies/fault_attempts_built -j 4 || true
+
 # build a patched copy of the committed tree with this tree's environment
 echo "fault_attempts: patched copy in $copy"
 rm -rf "$copy"

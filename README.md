@@ -80,6 +80,7 @@ The studies run outside CI, each with `signoff sim` into its own folder under bu
 | Bench clock at each end of its ranges | studies/clock.sh | docs/clock_sky130.md |
 | Every bench at the crossings (tt, ss, ff, sf, fs at -40 C and 125 C) | studies/crossings.sh | docs/crossings_sky130.md |
 | Offset and yield with 50 samples at every locked corner | studies/offset_corners.sh | docs/offset_corners_sky130.md |
+| Offset of the block with the half-area fault, at more corners and the other clock asymmetry | studies/fault_attempts.sh | docs/fault_sky130.md |
 
 The planted fault tests/faults/half_input_area.patch halves the input pair's width at the same length in the sizing step. Sign-off plants it in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row. The sizer predicts the offset band with and without it (build/sky130/predictions.md).
 

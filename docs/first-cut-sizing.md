@@ -24,7 +24,7 @@ The reference current of 3 uA is a value of the design description. The testbenc
 
 ## Noise sets the first-stage current
 
-The specification allows 60 nV/rtHz at the 50 kHz chopping frequency with the choppers held. The pair runs in weak inversion, where each device's thermal current noise is close to 2 q ID, so the pair alone gives about sqrt(4 q / ID) / (gm/ID) at the input. At 1.5 uA per device and gm/ID = 17.4 (operating point of a 50 / 1 device) that is 37 nV/rtHz before the mirror and the flicker noise are added. A trial at that current gave 83 nV/rtHz on the schematic, dominated by the flicker noise of a short mirror. The pair current was therefore doubled and the mirror made long and narrow (2 / 8), which lowers gm3 / gm1 and raises the mirror's gate area. The schematic then gives 41 nV/rtHz at 50 kHz, from an ngspice `.noise` run at tt of the first-cut netlist in the ac bench's configuration (choppers held in phase 1) on 2026-12-25. The noise bench of the specification is not built yet, so this figure is not a sign-off figure.
+The specification allows 60 nV/rtHz at the 50 kHz chopping frequency with the choppers held. The pair runs in weak inversion, where each device's thermal current noise is close to 2 q ID, so the pair alone gives about sqrt(4 q / ID) / (gm/ID) at the input. At 1.5 uA per device and gm/ID = 17.4 (operating point of a 50 / 1 device) that is 37 nV/rtHz before the mirror and the flicker noise are added. A trial at that current gave 83 nV/rtHz on the schematic, dominated by the flicker noise of a short mirror. The pair current was therefore doubled and the mirror made long and narrow (2 / 8), which lowers gm3 / gm1 and raises the mirror's gate area. The schematic then gives 41 nV/rtHz at 50 kHz, from an ngspice `.noise` run at tt of the first-cut netlist in the ac bench's configuration (choppers held in phase 1) on 2026-12-25. The noise bench of the specification, built since, gives 40.9 nV/rtHz at tt on the schematic and on the extracted netlist (docs/datasheet_sky130.md).
 
 ## The six steps
 
@@ -49,7 +49,7 @@ Step 5 is the binding one on SKY130. pfet_01v8 has a threshold near 1 V, and the
 | sf | 0.183 | 0.098 | +0.085 | 0.604 | 0.050 |
 | fs | 0.267 | 0.097 | +0.169 | 0.460 | 0.050 |
 
-At ff_cold the tail keeps only 16 mV above the model's saturation voltage. A pair of 50 / 1 with 1.5 uA per device left 6 mV there, and 80 / 1 with 2.9 uA per device left -5 mV. The crossings (ss at -40 C in particular) are not checked yet, because their tables are not built.
+At ff_cold the tail keeps only 16 mV above the model's saturation voltage. A pair of 50 / 1 with 1.5 uA per device left 6 mV there, and 80 / 1 with 2.9 uA per device left -5 mV. The sizer does not check the crossings yet, because their tables are not built. The benches were run there (docs/crossings_sky130.md), and sf at -40 C leaves the tail 57 mV of VSD.
 
 In step 6 the balance condition sets M6 from M3. M6 carries I7 / I3 = 8.2 times the mirror current at the same length and finger width, so VGS6 equals VGS3 and the first-stage drains sit at the same voltage in both chopping phases. The operating points give I6 = 23.8 uA against I7 = 24.0 uA. A load of 160 / 1 gave 25.9 uA against a wanted 18 uA in an earlier trial, so the load keeps the bias diode's length.
 
