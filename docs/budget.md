@@ -1,26 +1,32 @@
 # Run-time budget
 
-CI must end within 60 minutes on a machine with 2 cores. The times below were measured on 2026-12-25 on this project's machine. The CI run was limited to two cores with `taskset -c 0,1`. The bench times were taken on six other cores (`taskset -c 2-7`), so they are the time of one run, not a share of the machine.
+CI must end within 60 minutes on a machine with 2 cores. The times below were measured on 2026-12-25 on this project's machine. The CI run was limited to two cores with `taskset -c 0,1`. Each bench time was taken with the bench alone on one other core (`taskset -c 2` or `3`), so it is the time of one run, not a share of the machine.
 
 ## CI
 
-| Part | Budget on 2 cores | Measured | Run |
-|---|---|---|---|
-| Tables, both kits | 6 min | not built | |
-| Own tests (`make test`, 53 tests, including the virtual environment) | 5 min | 75 s | `.ci/run` on a clean clone of commit 0cbacbc, 2 cores, empty HOME |
-| Sizing, schematics, layout, benches and `signoff run`, SKY130 | 3 min and 20 min | 34 s | the same run |
-| Whole CI run | 60 min | 109 s | the same run |
+The run was `.ci/run` on a clean clone of commit e45113d with an empty HOME, 2 cores.
+
+| Part | Budget on 2 cores | Measured |
+|---|---|---|
+| Tables, both kits | 6 min | not built |
+| Own tests (`make test`, 138 tests, including the virtual environment) | 5 min | 154 s |
+| Sizing, schematics, layout, benches and `signoff run`, SKY130 (`make signoff`) | 3 min and 20 min | 666 s, in which signoff gives 452 s for spec and 197 s for faults |
+| Whole CI run | 60 min | 820 s |
 
 ## Benches on the extracted netlist
 
-Each time is the wall time of `signoff sim signoff/chopamp_sky130.toml BENCH --corner tt` on the netlist extracted from the layout of commit 0cbacbc, with signoff's own start-up included.
+Each time is the wall time of `signoff sim signoff/chopamp_sky130.toml BENCH --corner tt --samples 0 -j 1` at commit e45113d, with signoff's own start-up and extraction included. Where a bench was timed twice, both times are given.
 
-| Bench | Analysis | Time of one run |
-|---|---|---|
-| ac | `.op` and `.ac` from 0.1 Hz to 1 GHz, 20 points a decade | 1.8 s |
-| op | transient of 10 chop periods (200 us) with 20 ns steps | 6.8 s |
+| Bench | Analysis | Time of one run | Runs in sign-off |
+|---|---|---|---|
+| ac | `.ac` from 0.1 Hz to 1 GHz, 20 points a decade | 2.3 s | 5 corners |
+| noise | `.noise` at fchop | 2.2 s | 5 corners |
+| op | transient of 14 chop periods (280 us), 20 ns steps | 9.4 s, 8.3 s | 5 corners |
+| offset | the same transient | 7.3 s, 8.1 s | 50 samples at tt |
+| yield | `.ac`, `.noise` and the same transient on one sample | 6.6 s, 7.1 s | 50 samples at tt |
+| rejection | transient of 48 chop periods (960 us) | 22.1 s | 5 corners |
 
-`signoff sim signoff/chopamp_sky130.toml ac op --samples 2`, which runs both benches at the five corners and two mismatch samples at tt, took 12.8 s. The noise, offset, yield and rejection benches are not built. The offset transient must stay near the op bench's time, because sign-off will run it about 150 times for each kit.
+Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the half-area fault, about 1,300 s of single-core time. On two cores that is about the 650 s of the spec and faults checks above. The offset, op and yield benches share one closed-loop transient, which settles for 8 chop periods and is averaged over the next 6. The rejection bench holds each of its four steps for 12 periods. The sample counts of the limits file are kept in full. The SG13G2 block will add its own benches, with a faster ngspice start-up.
 
 ## ngspice start-up
 
