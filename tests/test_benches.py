@@ -15,20 +15,8 @@ LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
 BOLTZMANN = 1.380649e-23
 INPUT_SOURCE = "Vin inp bp dc 0 ac 1"
 
-# Behavioural two-pole amplifier with a known offset, on the block's ports. Its output rests
-# at the input common mode of tt, so the finite gain adds no error of its own there.
-TWO_POLE = f"""* behavioural two-pole amplifier
-.subckt chopamp inp inn out ibias ph1 ph2 vdd vss
-Bin 0 n1 I = 1e-3*(v(inp)-v(inn)+37e-6)
-R1 n1 0 1e7
-C1 n1 0 {1 / (2 * math.pi * 1e7 * 100):.6e}
-Gp 0 n2 n1 0 1e-3
-R2 n2 0 1k
-C2 n2 0 {1 / (2 * math.pi * 1e3 * 1.6e6):.6e}
-Vrest rest 0 0.486
-Eout out rest n2 0 1
-.ends chopamp
-"""
+# behavioural two-pole amplifier with a known offset
+TWO_POLE = (ROOT / "tests" / "cases" / "two_pole_chopamp.spice").read_text()
 TWO_POLE_GAIN_DB = 80.0
 
 
