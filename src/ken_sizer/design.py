@@ -5,6 +5,10 @@ from pathlib import Path
 
 from . import kits
 
+# Testbench facts that the offset prediction shares with the benches
+GAIN_RESISTOR = 9.5e3      # ohm, from the bridge to inn in the closed-loop benches
+CLOCK_EDGE = 5e-9          # s, rise and fall time of the phases
+
 ROLES = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "miller",
          "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p", "inverter_n", "inverter_p"]
 

@@ -6,14 +6,10 @@ import tomllib
 from pathlib import Path
 
 from . import kits, spice
+from .design import CLOCK_EDGE, GAIN_RESISTOR
 
 SEED = 1
 COPIES = 100
-
-# Testbench facts the design description does not hold yet: the phases' rise and
-# fall time and the resistor Rg between the bridge and inn.
-CLOCK_EDGE = 5e-9
-GAIN_RESISTOR = 9.5e3
 
 PMOS_ROLES = ["pair", "pair_half", "bias", "tail", "load"]
 NMOS_ROLES = ["mirror", "second"]

@@ -7,7 +7,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from . import files, kits, sizing
+from . import design, files, kits, sizing
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2"
 TESTBENCHES = ("tb_ac", "tb_noise", "tb_op", "tb_offset", "tb_yield", "tb_rejection")
@@ -195,9 +195,10 @@ def _phases(data):
     """
     on1 = "(0.5/fchop-gap+asym/(2*fchop))"
     on2 = "(0.5/fchop-gap-asym/(2*fchop))"
+    edge, half = _number(design.CLOCK_EDGE), _number(design.CLOCK_EDGE / 2)
     return [
-        ("vsource", "Vph1", f"PULSE({{vdd}} {{hold*vdd}} {{{on1}-2.5n}} 5n 5n {{1/fchop-{on1}-5n}} {{1/fchop}})", "ph1", "0"),
-        ("vsource", "Vph2", f"PULSE(0 {{(1-hold)*vdd}} {{{on1}+gap-2.5n}} 5n 5n {{{on2}-5n}} {{1/fchop}})", "ph2", "0"),
+        ("vsource", "Vph1", f"PULSE({{vdd}} {{hold*vdd}} {{{on1}-{half}}} {edge} {edge} {{1/fchop-{on1}-{edge}}} {{1/fchop}})", "ph1", "0"),
+        ("vsource", "Vph2", f"PULSE(0 {{(1-hold)*vdd}} {{{on1}+gap-{half}}} {edge} {edge} {{{on2}-{edge}}} {{1/fchop}})", "ph2", "0"),
     ]
 
 
@@ -210,7 +211,8 @@ def _bridge(data, excitation="{2*vcm_ratio*vdd}"):
     resistors are noiseless, so the noise figure is the amplifier's own.
     """
     gain = data["application"]["closed_loop_gain"]
-    feedback = f"(9.5k+rbridge/2)*{_number(gain - 1)}"
+    resistor = _number(design.GAIN_RESISTOR)
+    feedback = f"({resistor}+rbridge/2)*{_number(gain - 1)}"
     return [
         ("vsource", "Vbridge", excitation, "bridge", "0"),
         ("res", "Rb1", "{rbridge} noisy=0", "bridge", "bp"),
@@ -218,7 +220,7 @@ def _bridge(data, excitation="{2*vcm_ratio*vdd}"):
         ("vsource", "Vin", "dc 0 ac 1", "inp", "bp"),
         ("res", "Rb3", "{rbridge} noisy=0", "bridge", "bn"),
         ("res", "Rb4", "{rbridge} noisy=0", "bn", "0"),
-        ("res", "Rg", "{open ? 1e15 : 9.5k} noisy=0", "bn", "inn"),
+        ("res", "Rg", f"{{open ? 1e15 : {resistor}}} noisy=0", "bn", "inn"),
         ("res", "Rf", f"{{open ? 1e9 : {feedback}}} noisy=0", "out", "inn"),
         ("capa", "Cfb", "{open ? 1 : 1e-18}", "inn", "bn"),
         ("capa", "Cload", "{cload}", "out", "0"),
