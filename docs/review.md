@@ -14,7 +14,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The ngspice runner of the first cut fails on an error line, a non-zero exit or a run with no printed figure. The tables and their grid checks are not built | open, with the tables (step 2) |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
 | DR-10 | ngspice start-up on SKY130 | docs/budget.md holds the measured start-up with the combined library. The table step is not built | open, with the tables (step 2) |
-| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizing step prints each of the five residual terms at tt, with A1 and the o1 shift (build/sky130/predictions.md), and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the offset row that sign-off measured (predicted +2.6 to +49.5 uV, measured -2.0 to +52.3 uV at tt) | covered at tt; every corner and crossing comes with the sizer (step 3) |
+| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizing step prints each of the five residual terms at tt, with A1 and the o1 shift (build/sky130/predictions.md), and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the offset row that sign-off measured (predicted +2.6 to +49.5 uV, measured -2.0 to +52.3 uV at tt in the `signoff run` of commit c050c06 that docs/datasheet_sky130.md names) | covered at tt; every corner and crossing comes with the sizer (step 3) |
 | DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md runs every bench at the fourteen crossings on the extracted netlist (studies/crossings.sh). The offset at sf and -40 C is 135.9 uV at the bench clock and 127.9 uV at the nominal clock, and the phase margin at ss and -40 C with low passives is 53.6 deg. Both misses stand in signoff/pending as comment lines | open: the sizer mends them (step 3), and each then becomes a corner of signoff/chopamp_sky130.toml |
 | DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands. Sign-off's fault run gives -11.2 to +44.5 uV at tt with the pair halved, against -2.0 to +52.3 uV as built (`signoff run` at commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
 
