@@ -11,7 +11,7 @@ XSCHEM := build/xschem/$(KIT)
 GDS := build/gds/$(KIT)/chopamp.gds
 BENCHES := build/benches/$(KIT)
 
-.PHONY: all setup tables size schematic layout benches signoff report views test clean
+.PHONY: all setup tables plots size schematic layout benches signoff report views test clean
 
 all: size schematic layout benches
 
@@ -23,11 +23,20 @@ $(VENV)/.done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-tables:
-	@echo "the tables step is not built yet; signoff/pending lists it" >&2
-	@exit 1
+TABLE_KITS := sky130 sg13g2
+TABLE_SOURCES := $(DESIGN) $(wildcard src/ken_sizer/tables/*.py) $(wildcard src/ken_sizer/kits/*.py)
 
-size: setup
+# extract the device tables of both kits; each kit's index is written last
+tables: $(foreach kit,$(TABLE_KITS),build/tables/$(kit)/index.json)
+
+build/tables/%/index.json: $(TABLE_SOURCES) | setup
+	$(KS) tables --kit $*
+
+# draw the table plots of docs/ from the built tables
+plots: tables
+	$(KS) plot-tables $(foreach kit,$(TABLE_KITS),--kit $(kit))
+
+size: setup tables
 	$(KS) size $(DESIGN) --kit $(KIT)
 
 schematic: setup

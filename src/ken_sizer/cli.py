@@ -4,6 +4,18 @@ import argparse
 import sys
 
 from . import design, firstcut, kits, report, schematic, sizing, spice
+from .tables.store import TableError
+
+
+def _tables(args):
+    from .tables import step
+    step.build(args.kit, args.design, args.build, workers=args.jobs)
+
+
+def _plot(args):
+    from .tables import plots
+    for kit in args.kit:
+        print(f"wrote {plots.write(kit, args.build, args.out)}")
 
 
 def _size(args):
@@ -35,6 +47,17 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder (default build)")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    command = commands.add_parser("tables", help="extract the gm/ID, noise and mismatch tables of a kit into build/tables/KIT")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    command.set_defaults(run=_tables)
+
+    command = commands.add_parser("plot-tables", help="write docs/tables_KIT.png from the built tables")
+    command.add_argument("--kit", required=True, action="append")
+    command.add_argument("--out", default="docs", help="folder of the plots (default docs)")
+    command.set_defaults(run=_plot)
+
     command = commands.add_parser("size", help="write build/KIT/sizing.json from the design description")
     command.add_argument("description")
     command.add_argument("--kit", required=True)
@@ -58,7 +81,7 @@ def main(argv=None):
     try:
         args.run(args)
     except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError,
-            schematic.SchematicError, report.ReportError) as error:
+            schematic.SchematicError, report.ReportError, TableError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2
     return 0

@@ -2,7 +2,7 @@
 
 import importlib
 
-KITS = {"sky130": "sky130"}
+KITS = {"sky130": "sky130", "sg13g2": "sg13g2"}
 
 
 class KitError(ValueError):

@@ -42,3 +42,35 @@ def spiceinit():
 
 def corner_lib(process):
     return f".lib {model_library()} {process}"
+
+
+def mismatch_lib():
+    return corner_lib("tt_mm")
+
+
+def model_files():
+    combined = os.path.join(pdk_root(), "sky130A", "libs.tech", "combined")
+    continuous = os.path.join(combined, "continuous")
+    return [model_library()] + sorted(os.path.join(continuous, name) for name in os.listdir(continuous)
+                                      if name.startswith(("models_fet", "models_global", "parameters_fet")))
+
+
+def instance(name, drain, gate, source, bulk, model, w, l, nf=1):
+    """One device line; sizes in um, as the combined library scales them."""
+    return f"x{name} {drain} {gate} {source} {bulk} {model} w={w:g} l={l:g} nf={nf}"
+
+
+# operating-point names of the BSIM4 device inside each kit subcircuit
+OP_NAMES = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs",
+            "vth": "vth", "vdsat": "vdsat"}
+
+
+def op_vector(name, model, quantity):
+    return f"@m.x{name}.m{model}[{OP_NAMES[quantity]}]"
+
+
+# device tables: lengths in um, body biases in V
+TABLE_LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
+TABLE_VSB = [0.0, 0.25, 0.5]
+FINGER_WIDTH = 5.0
+MAX_L = 8.0

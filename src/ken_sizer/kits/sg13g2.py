@@ -1,0 +1,86 @@
+# SG13G2 kit facts
+
+import os
+
+NAME = "sg13g2"
+SIGNOFF_KIT = "ihp-sg13g2"
+
+# models of each device kind
+MODELS = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "mim": "cap_cmim",
+}
+
+# xschem symbols of the kit, by device kind
+SYMBOLS = {
+    "nmos": "sg13g2_pr/sg13_lv_nmos.sym",
+    "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
+    "mim": "sg13g2_pr/cap_cmim.sym",
+}
+
+# smallest drawn sizes, um
+MIN_L = 0.13
+MIN_W = {"nmos": 0.15, "pmos": 0.15}
+
+
+def pdk_root():
+    return os.environ.get("PDK_ROOT", "/opt/pdk")
+
+
+def _ngspice():
+    return os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+def model_library():
+    return os.path.join(_ngspice(), "models", "cornerMOSlv.lib")
+
+
+def xschemrc():
+    return os.path.join(pdk_root(), "ihp-sg13g2", "libs.tech", "xschem", "xschemrc")
+
+
+def spiceinit():
+    # the kit's MOS models are PSP 103 compiled to OSDI; ngspice loads them before the deck
+    osdi = os.path.join(_ngspice(), "osdi")
+    return ["set ng_nomodcheck", "set num_threads=1",
+            f"osdi '{os.path.join(osdi, 'psp103.osdi')}'", f"osdi '{os.path.join(osdi, 'psp103_nqs.osdi')}'"]
+
+
+def corner_lib(process):
+    # the kit names its mismatch sections mos_tt_mismatch and so on
+    if process.endswith("_mm"):
+        process = process[:-3] + "_mismatch"
+    return f".lib {model_library()} mos_{process}"
+
+
+def mismatch_lib():
+    return corner_lib("tt_mm")
+
+
+def model_files():
+    folder = os.path.join(_ngspice(), "models")
+    return [model_library()] + [os.path.join(folder, name) for name in
+                                ("sg13g2_moslv_mod.lib", "sg13g2_moslv_parm.lib", "sg13g2_moslv_mismatch.lib",
+                                 "sg13g2_moslv_mod_mismatch.lib")] + [os.path.join(_ngspice(), "osdi", "psp103.osdi")]
+
+
+def instance(name, drain, gate, source, bulk, model, w, l, nf=1):
+    """One device line; sizes in um. The kit's w is the total width over ng fingers."""
+    return f"x{name} {drain} {gate} {source} {bulk} {model} w={w:g}u l={l:g}u ng={nf}"
+
+
+# operating-point names of the PSP device inside each kit subcircuit
+OP_NAMES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs",
+            "vth": "vth", "vdsat": "vdss"}
+
+
+def op_vector(name, model, quantity):
+    return f"@n.x{name}.n{model}[{OP_NAMES[quantity]}]"
+
+
+# device tables: lengths in um, body biases in V
+TABLE_LENGTHS = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
+TABLE_VSB = [0.0, 0.2, 0.4]
+FINGER_WIDTH = 2.0
+MAX_L = 8.0

@@ -1,0 +1,311 @@
+# Device table lookup
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .tables import store
+from .tables.gmid import falling_branch
+from .tables.store import TableError
+
+DERIVED = ("gm_id", "gm_gds", "ft", "gmb_gm", "vgs")
+POSITIVE = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "gm_id", "gm_gds", "ft", "gmb_gm")
+NOISE = ("gamma", "flicker")
+NOISE_ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker")
+UNITS = {"length": "um", "vgs": "V", "vds": "V", "vsb": "V", "gm_id": "S/A"}
+
+
+class LookupError(TableError):
+    pass
+
+
+def _pair(value, edge):
+    """Print a value and an edge with just enough digits to tell them apart."""
+    for digits in range(6, 18):
+        shown, limit = f"{value:.{digits}g}", f"{edge:.{digits}g}"
+        if shown != limit:
+            return shown, limit
+    return repr(value), repr(edge)
+
+
+def _weights(t):
+    return np.array([1.0]) if t == 0.0 else np.array([1.0 - t, t])
+
+
+def _lagrange(grid, value):
+    """Start index and weights of the quadratic through the three grid points nearest value."""
+    index = int(np.searchsorted(grid, value, side="right")) - 1
+    if grid[index] == value:
+        return index, np.array([1.0])
+    start = min(max(index - 1 if value - grid[index] < grid[index + 1] - value else index, 0), len(grid) - 3)
+    points = grid[start:start + 3]
+    weights = [np.prod([(value - points[j]) / (points[i] - points[j]) for j in range(3) if j != i]) for i in range(3)]
+    return start, np.array(weights)
+
+
+def _combine(quantity, values, weights):
+    """Contract a block with the weights of each axis, in log space for quantities that stay positive.
+
+    Currents and conductances change exponentially below threshold and with body bias, where a
+    straight line between grid points is several percent off.
+    """
+    logarithmic = quantity in POSITIVE and bool(np.all(values > 0))
+    value = np.log(values) if logarithmic else values
+    for weight in reversed(weights):
+        value = value @ weight
+    return float(np.exp(value)) if logarithmic else float(value)
+
+
+class Device:
+    """One device model at one corner, read from its gm/ID table and, when asked, its noise table."""
+
+    def __init__(self, kit, model, corner, build="build"):
+        folder = Path(build) / "tables" / kit
+        stem = f"{model}_{corner}"
+        header, arrays = store.load(folder, stem, "gmid")
+        self._setup(header, arrays)
+        if header["model"] != model or header["corner"] != corner:
+            raise LookupError(f"{folder / stem}.json: holds {header['model']} at {header['corner']}, "
+                              f"not {model} at {corner}")
+        self._noise = None
+        self._noise_source = (folder, f"{stem}_noise")
+
+    @classmethod
+    def from_arrays(cls, header, arrays, noise=None):
+        """A device from a table held in memory; noise is a (header, arrays) pair or None."""
+        device = cls.__new__(cls)
+        store.check_gmid(header, arrays, "in-memory gm/ID table")
+        device._setup(header, arrays)
+        device._noise = None
+        device._noise_source = None
+        if noise is not None:
+            device._noise = device._check_noise(*noise, "in-memory noise table")
+        return device
+
+    def _setup(self, header, arrays):
+        self.header = header
+        self.model = header["model"]
+        self.corner = header["corner"]
+        self.name = f"{self.model} at {self.corner}"
+        self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in store.AXES}
+        self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in store.QUANTITIES}
+
+    # Noise table
+
+    def noise(self):
+        """The noise table as (header, arrays), read on first use."""
+        if self._noise is None:
+            if self._noise_source is None:
+                raise LookupError(f"{self.name}: no noise table was given")
+            folder, stem = self._noise_source
+            header, arrays = store.load(folder, stem, "noise")
+            self._noise = self._check_noise(header, arrays, f"{folder / stem}.npz")
+        return self._noise
+
+    def _check_noise(self, header, arrays, where):
+        if header.get("kind") != "noise":
+            raise LookupError(f"{where}: a {header.get('kind')} table, not a noise table")
+        if header.get("model") != self.model or header.get("corner") != self.corner:
+            raise LookupError(f"{where}: holds {header.get('model')} at {header.get('corner')}, not {self.name}")
+        grid = header.get("grid", {})
+        if "length" not in arrays:
+            raise LookupError(f"{where}: no length")
+        lengths = np.asarray(arrays["length"], dtype=float)
+        if not np.array_equal(lengths, np.asarray(grid.get("length"), dtype=float)):
+            raise LookupError(f"{where}: the length axis differs from the header's grid")
+        shape = (len(lengths), grid.get("bias"))
+        checked = {"length": lengths}
+        for name in NOISE_ARRAYS:
+            if name not in arrays:
+                raise LookupError(f"{where}: no {name}")
+            values = np.asarray(arrays[name], dtype=float)
+            if values.shape != shape:
+                raise LookupError(f"{where}: {name} holds {values.size} points, the grid {shape}")
+            if not np.isfinite(values).all():
+                raise LookupError(f"{where}: {name} is not finite everywhere")
+            checked[name] = values
+        if (np.diff(lengths) <= 0).any():
+            raise LookupError(f"{where}: the lengths do not rise")
+        if (np.diff(checked["vgs"], axis=1) <= 0).any():
+            raise LookupError(f"{where}: VGS does not rise along the bias points")
+        if (np.diff(checked["gm_id"], axis=1) >= 0).any():
+            raise LookupError(f"{where}: gm/ID does not fall along the bias points")
+        return header, checked
+
+    # Lookup
+
+    def at(self, quantity, length, *, vgs=None, gm_id=None, vds=None, vsb=0.0):
+        """A quantity at (length in um, vgs or gm_id, vds, vsb), per um of width for the *_w ones.
+
+        The noise quantities come from the noise table, which holds a single drain and body bias,
+        so vds and vsb are not used for them.
+        """
+        if quantity not in store.QUANTITIES and quantity not in DERIVED and quantity not in NOISE:
+            known = ", ".join([*store.QUANTITIES, *DERIVED, *NOISE])
+            raise LookupError(f"{self.name}: unknown quantity {quantity!r}; the known ones are {known}")
+        if (vgs is None) == (gm_id is None):
+            given = "both" if vgs is not None else "neither"
+            raise LookupError(f"{quantity} of {self.name}: give exactly one of vgs and gm_id, not {given}")
+        length = self._number(quantity, "length", length)
+        bias = ("vgs", self._number(quantity, "vgs", vgs)) if vgs is not None \
+            else ("gm_id", self._number(quantity, "gm_id", gm_id))
+
+        # Take noise from its own table
+        if quantity in NOISE:
+            return self._noise_at(quantity, length, *bias)
+
+        if vds is None:
+            raise LookupError(f"{quantity} of {self.name}: no vds given")
+        vds = self._number(quantity, "vds", vds)
+        vsb = self._number(quantity, "vsb", vsb)
+        if bias[0] == "gm_id":
+            value = self._at_gm_id(quantity, length, bias[1], vds, vsb)
+        else:
+            value = self._at_vgs(quantity, length, bias[1], vds, vsb)
+        if not math.isfinite(value):
+            raise LookupError(f"{quantity} of {self.name} is not finite at length = {length:g} um, "
+                              f"{bias[0]} = {bias[1]:g} {UNITS[bias[0]]}, vds = {vds:g} V, vsb = {vsb:g} V")
+        return value
+
+    def _number(self, quantity, axis, value):
+        try:
+            number = float(value)
+        except (TypeError, ValueError):
+            raise LookupError(f"{quantity} of {self.name}: {axis} = {value!r} is not a number") from None
+        if math.isnan(number):
+            raise LookupError(f"{quantity} of {self.name}: {axis} is NaN")
+        return number
+
+    def _bracket(self, quantity, axis, grid, value, table="grid"):
+        """Index of the grid point at or below value and the weights of it and the next."""
+        low, high = float(grid[0]), float(grid[-1])
+        unit = UNITS[axis]
+        # Take a value within rounding of an edge as on it, since grids written in steps carry float error.
+        if abs(value - low) <= 1e-9 * max(1.0, abs(low)):
+            value = low
+        if abs(value - high) <= 1e-9 * max(1.0, abs(high)):
+            value = high
+        if value < low:
+            shown, edge = _pair(value, low)
+            raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is below the {table}'s lowest {edge} {unit}")
+        if value > high:
+            shown, edge = _pair(value, high)
+            raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is above the {table}'s highest {edge} {unit}")
+        index = int(np.searchsorted(grid, value, side="right")) - 1
+        if grid[index] == value:
+            return index, _weights(0.0)
+
+        # Weigh lengths in 1/L, in which currents and conductances are nearly straight lines
+        if axis == "length":
+            return index, _weights((1 / grid[index] - 1 / value) / (1 / grid[index] - 1 / grid[index + 1]))
+        return index, _weights((value - grid[index]) / (grid[index + 1] - grid[index]))
+
+    def _block(self, quantity, where):
+        """A quantity on a block of the grid, ratios taken point by point."""
+        arrays = self.arrays
+        if quantity in arrays:
+            return arrays[quantity][where]
+        if quantity == "vgs":
+            return np.broadcast_to(self.axes["vgs"][None, :, None, None], arrays["id_w"].shape)[where]
+        gm = arrays["gm_w"][where]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            if quantity == "gm_id":
+                return gm / arrays["id_w"][where]
+            if quantity == "gm_gds":
+                return gm / arrays["gds_w"][where]
+            if quantity == "ft":
+                return gm / (2 * math.pi * arrays["cgg_w"][where])
+            return arrays["gmb_w"][where] / gm
+
+    def _at_vgs(self, quantity, length, vgs, vds, vsb):
+        blocks, weights = [], []
+        for axis, value in (("length", length), ("vgs", vgs), ("vds", vds), ("vsb", vsb)):
+            index, weight = self._axis(quantity, axis, value)
+            blocks.append(slice(index, index + len(weight)))
+            weights.append(weight)
+        return _combine(quantity, self._block(quantity, tuple(blocks)), weights)
+
+    def _axis(self, quantity, axis, value):
+        """Bracket a value on one axis; the body bias, with its few points, takes a quadratic."""
+        index, weight = self._bracket(quantity, axis, self.axes[axis], value)
+        if axis == "vsb" and len(weight) == 2 and len(self.axes["vsb"]) >= 3:
+            return _lagrange(self.axes["vsb"], value)
+        return index, weight
+
+    def _at_gm_id(self, quantity, length, gm_id, vds, vsb):
+        blocks, weights = [], []
+        for axis, value in (("length", length), ("vds", vds), ("vsb", vsb)):
+            index, weight = self._axis(quantity, axis, value)
+            blocks.append(slice(index, index + len(weight)))
+            weights.append(weight)
+        where = (blocks[0], slice(None), blocks[1], blocks[2])
+        ratio = self._block("gm_id", where)
+        values = self._block(quantity, where)
+
+        # Find the falling branch at each corner
+        corners = np.zeros((ratio.shape[0], ratio.shape[2], ratio.shape[3]))
+        peaks, limits = {}, {}
+        for corner in np.ndindex(corners.shape):
+            column = ratio[corner[0], :, corner[1], corner[2]]
+            peaks[corner] = falling_branch(column)
+            length, vds, vsb = (self.axes[axis][block.start + offset]
+                                for axis, block, offset in zip(("length", "vds", "vsb"), blocks, corner))
+            place = f"length = {length:g} um, vds = {vds:g} V, vsb = {vsb:g} V"
+            limits[place] = (float(column[peaks[corner]:].min()), float(column[peaks[corner]]))
+        self._within(quantity, "gm_id", gm_id, limits, "grid")
+        if quantity == "gm_id":
+            return gm_id
+
+        # Solve VGS on that branch and take the quantity there
+        for corner in np.ndindex(corners.shape):
+            column = ratio[corner[0], :, corner[1], corner[2]]
+            line = values[corner[0], :, corner[1], corner[2]]
+            peak = peaks[corner]
+            index = peak + int(np.argmax(column[peak:] <= gm_id))
+            if index == peak:
+                corners[corner] = line[index]
+            else:
+                share = (column[index - 1] - gm_id) / (column[index - 1] - column[index])
+                ends = line[index - 1:index + 1]
+                if quantity in POSITIVE and np.all(ends > 0):
+                    corners[corner] = np.exp(np.log(ends[0]) + share * (np.log(ends[1]) - np.log(ends[0])))
+                else:
+                    corners[corner] = ends[0] + share * (ends[1] - ends[0])
+
+        return _combine(quantity, corners, weights)
+
+    def _within(self, quantity, axis, value, limits, table):
+        """Refuse a value past the tightest of several (least, greatest) ranges, naming where it binds."""
+        unit = UNITS[axis]
+        place, high = min(((place, high) for place, (low, high) in limits.items()), key=lambda item: item[1])
+        if value > high:
+            shown, edge = _pair(value, high)
+            raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is above the {table}'s greatest "
+                              f"{edge} {unit} at {place}")
+        place, low = max(((place, low) for place, (low, high) in limits.items()), key=lambda item: item[1])
+        if value < low:
+            shown, edge = _pair(value, low)
+            raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is below the {table}'s least "
+                              f"{edge} {unit} at {place}")
+
+    def _noise_at(self, quantity, length, axis, bias):
+        header, arrays = self.noise()
+        index, weight = self._bracket(quantity, "length", arrays["length"], length, "noise table")
+        rows = range(index, index + len(weight))
+
+        # Turn the falling gm/ID axis round
+        columns, lines = {}, {}
+        for row in rows:
+            columns[row], lines[row] = arrays[axis][row], arrays[quantity][row]
+            if axis == "gm_id":
+                columns[row], lines[row] = columns[row][::-1], lines[row][::-1]
+        limits = {f"length = {arrays['length'][row]:g} um": (float(columns[row][0]), float(columns[row][-1]))
+                  for row in rows}
+        self._within(quantity, axis, bias, limits, "noise table")
+
+        value = 0.0
+        for row, share in zip(rows, weight):
+            point, inner = self._bracket(quantity, axis, columns[row], bias, "noise table")
+            value += share * float(lines[row][point:point + len(inner)] @ inner)
+        return value

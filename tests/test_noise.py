@@ -1,0 +1,304 @@
+# Noise tables
+
+import shutil
+import time
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, need
+from ken_sizer import kits, spice
+from ken_sizer.tables import corners, ngspice, noise
+from ken_sizer.tables.store import TableError
+
+DESIGN = ROOT / "designs" / "chopamp.toml"
+BOLTZMANN = 1.380649e-23
+
+# reference devices at tt: (kit, kind, width, length, |VGS|)
+# The gamma devices sit at long table lengths in weak inversion, where flicker adds at most about
+# 1.5 % at 1 MHz. The flicker devices take another width and a length between two table lengths.
+GAMMA_DEVICES = [("sky130", "nmos", 5.0, 8.0, 0.51), ("sky130", "pmos", 5.0, 6.0, 0.75),
+                 ("sg13g2", "nmos", 2.0, 6.0, 0.225), ("sg13g2", "pmos", 2.0, 6.0, 0.365)]
+FLICKER_DEVICES = [("sky130", "nmos", 3.0, 1.2, 0.70), ("sky130", "pmos", 3.0, 1.2, 1.12),
+                   ("sg13g2", "nmos", 3.0, 1.2, 0.35), ("sg13g2", "pmos", 3.0, 1.2, 0.46)]
+GAMMA_TOLERANCE = 0.03
+FLICKER_TOLERANCE = 0.10
+
+
+def typical(kit_name):
+    return next(corner for corner in corners.corners(DESIGN, kit_name, ROOT) if corner["name"] == "tt")
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    """The tt noise tables of both kits, from one deck each, with the wall time of each run."""
+    need("ngspice")
+    found = {}
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.load(kit_name)
+        models = corners.devices(DESIGN, kit_name)
+        corner = typical(kit_name)
+        folder = tmp_path_factory.mktemp(f"noise_{kit_name}")
+        print(f"running the {kit_name} noise deck at tt", flush=True)
+        start = time.monotonic()
+        ngspice.run(folder, noise.deck(kit, models, corner), kit.spiceinit())
+        seconds = time.monotonic() - start
+        print(f"{kit_name} noise deck ran in {seconds:.1f} s", flush=True)
+        found[kit_name] = {header["device"]: (header, arrays)
+                           for stem, header, arrays in noise.collect(folder, kit, models, corner)}
+        found[kit_name]["folder"] = folder
+    return found
+
+
+@pytest.fixture(scope="module")
+def references(tmp_path_factory):
+    """Drain noise at 1 kHz and 1 MHz, gm and ID of the reference devices, one small deck per kit."""
+    need("ngspice")
+    found = {}
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.load(kit_name)
+        models = corners.devices(DESIGN, kit_name)
+        corner = typical(kit_name)
+        devices = [device for device in GAMMA_DEVICES + FLICKER_DEVICES if device[0] == kit_name]
+        lines = [f"* noise references, {kit_name} tt", kit.corner_lib("tt"), f".temp {corner['temp']:g}"]
+        for number, (_, kind, width, length, bias) in enumerate(devices):
+            name = f"r{number}"
+            if kind == "nmos":
+                lines += [f"vg{name} g{name} 0 {bias} ac 1", f"vd{name} d{name} 0 {corner['vdd'] / 2:g}"]
+            else:
+                lines += [f"vg{name} 0 g{name} {bias} ac 1", f"vd{name} 0 d{name} {corner['vdd'] / 2:g}"]
+            lines += [kit.instance(name, f"d{name}", f"g{name}", "0", "0", models[kind], width, length),
+                      f"h{name} o{name} 0 vd{name} 1"]
+        lines += [".control", "op"]
+        for number, (_, kind, *_) in enumerate(devices):
+            name = f"r{number}"
+            lines += [f"let gm{name} = {kit.op_vector(name, models[kind], 'gm')}",
+                      f"let id{name} = abs({kit.op_vector(name, models[kind], 'id')})", f"print gm{name} id{name}"]
+        for number in range(len(devices)):
+            name = f"r{number}"
+            lines += [f"noise v(o{name}) vg{name} dec 3 1k 1meg", "setplot previous",
+                      f"let low{name} = onoise_spectrum[0]^2", f"let high{name} = onoise_spectrum[9]^2",
+                      f"print low{name} high{name}"]
+        lines += [".endc", ".end", ""]
+        print(f"running the {kit_name} reference devices", flush=True)
+        values = spice.run("\n".join(lines), kit.spiceinit(), tmp_path_factory.mktemp(f"reference_{kit_name}"))
+        for number, device in enumerate(devices):
+            found[device] = {key: values[f"{key}r{number}"] for key in ("gm", "id", "low", "high")}
+    return found
+
+
+# Gamma and flicker against single devices
+
+@pytest.mark.parametrize("device", GAMMA_DEVICES, ids=lambda device: f"{device[0]}-{device[1]}")
+def test_gamma_matches_hand_calculation(tables, references, device):
+    kit_name, kind, width, length, bias = device
+    header, arrays = tables[kit_name][kind]
+    reference = references[device]
+    gm_id = reference["gm"] / reference["id"]
+    hand = reference["high"] / (4 * BOLTZMANN * (header["temperature"] + 273.15) * reference["gm"])
+    table = noise.gamma(header, arrays, length, gm_id)
+    print(f"{kit_name} {kind} L = {length:g} um, gm/ID = {gm_id:.2f} S/A: gamma {hand:.4f} by hand, "
+          f"{table:.4f} from the table")
+    assert abs(table - hand) <= GAMMA_TOLERANCE * hand
+
+
+@pytest.mark.parametrize("device", FLICKER_DEVICES, ids=lambda device: f"{device[0]}-{device[1]}")
+def test_flicker_predicts_another_size(tables, references, device):
+    kit_name, kind, width, length, bias = device
+    header, arrays = tables[kit_name][kind]
+    reference = references[device]
+    gm = reference["gm"]
+    gm_id = gm / reference["id"]
+    frequency = header["frequencies"]["flicker_stored"]
+    thermal = 4 * BOLTZMANN * (header["temperature"] + 273.15) * noise.gamma(header, arrays, length, gm_id) / gm
+    predicted = noise.flicker(header, arrays, length, gm_id) / (frequency * width * length) + thermal
+    simulated = reference["low"] / gm ** 2
+    print(f"{kit_name} {kind} W = {width:g} um, L = {length:g} um, gm/ID = {gm_id:.2f} S/A: S_vg(1 kHz) "
+          f"{simulated:.4g} V^2/Hz simulated, {predicted:.4g} V^2/Hz from the table")
+    assert abs(predicted - simulated) <= FLICKER_TOLERANCE * simulated
+
+
+# Table contents
+
+def test_tables_span_the_gm_id_range(tables):
+    for kit_name in ("sky130", "sg13g2"):
+        for kind in ("nmos", "pmos"):
+            header, arrays = tables[kit_name][kind]
+            print(f"{header['model']}: gm/ID {arrays['gm_id'][:, -1].max():.2f} to {arrays['gm_id'][:, 0].min():.2f} "
+                  f"S/A at every length")
+            assert header["kind"] == "noise" and header["grid"]["bias"] == noise.BIAS_POINTS
+            assert arrays["gm_id"][:, 0].min() > 22 and arrays["gm_id"][:, -1].max() < 5
+            assert (np.diff(arrays["vgs"], axis=1) > 0).all()
+
+
+# White level and flicker split
+
+def spectrum(white, flicker_at_1k, slope, excess=0.0):
+    frequency = np.array(noise.FREQUENCIES)
+    return frequency, white + flicker_at_1k * (1e3 / frequency) ** slope + excess * (frequency / 1e9) ** 2
+
+
+def test_white_level_found_under_strong_flicker():
+    frequency, density = spectrum(1e-24, 1e-19, 0.84)
+    white, flicker = noise.white_and_flicker(frequency, density, "case")
+    print(f"white {white:.6g} A^2/Hz, flicker at 1 kHz {flicker[1000.0]:.6g} A^2/Hz")
+    assert white == pytest.approx(1e-24, rel=1e-6)
+    assert flicker[1000.0] == pytest.approx(1e-19, rel=1e-9)
+
+
+def test_white_level_ignores_excess_at_high_frequency():
+    frequency, density = spectrum(1e-24, 1e-23, 1.0, excess=1e-22)
+    white, _ = noise.white_and_flicker(frequency, density, "case")
+    assert white == pytest.approx(1e-24, rel=1e-3)
+
+
+def test_flicker_slope_far_from_one_fails():
+    for slope in (0.6, 1.4):
+        frequency, density = spectrum(1e-24, 1e-20, slope)
+        with pytest.raises(TableError, match=r"case: flicker noise falls as 1/f\^"):
+            noise.white_and_flicker(frequency, density, "case")
+
+
+def test_flicker_slope_just_inside_passes():
+    for slope in (0.72, 1.28):
+        frequency, density = spectrum(1e-24, 1e-20, slope)
+        noise.white_and_flicker(frequency, density, "case")
+
+
+def test_missing_flicker_fails():
+    frequency = np.array(noise.FREQUENCIES)
+    density = np.full(len(frequency), 1e-24)
+    density[:3] = [1.2e-24, 0.9e-24, 1.1e-24]
+    with pytest.raises(TableError, match="case: no flicker noise above the white level"):
+        noise.white_and_flicker(frequency, density, "case")
+
+
+def test_flicker_up_to_the_top_frequency_fails():
+    frequency, density = spectrum(1e-30, 1e-18, 1.0)
+    with pytest.raises(TableError, match="case: flicker noise still exceeds 50% of the density at 1e\\+10 Hz"):
+        noise.white_and_flicker(frequency, density, "case")
+
+
+# Failed and garbled runs
+
+def test_error_in_run_names_the_folder(tmp_path, monkeypatch):
+    need("ngspice")
+    kit = kits.load("sg13g2")
+    monkeypatch.setattr(noise, "GM_ID_LOW", 0.3)
+    folder = tmp_path / "noise_tt"
+    print("running a noise deck whose bias range can't be reached")
+    with pytest.raises(TableError) as error:
+        ngspice.run(folder, noise.deck(kit, corners.devices(DESIGN, "sg13g2"), typical("sg13g2")), kit.spiceinit())
+    print(error.value)
+    assert str(folder) in str(error.value)
+    assert "sg13_lv_nmos at L = 0.13 um does not fall to gm/ID 0.3 S/A" in str(error.value)
+
+
+def test_missing_raw_file_names_the_folder(tmp_path):
+    kit = kits.load("sg13g2")
+    with pytest.raises(TableError, match=f"ngspice wrote no noise.raw in {tmp_path}"):
+        noise.collect(tmp_path, kit, corners.devices(DESIGN, "sg13g2"), typical("sg13g2"))
+
+
+def test_run_stopped_early_fails(tables, tmp_path):
+    folder = tables["sg13g2"]["folder"]
+    data = (folder / "noise.raw").read_bytes()
+    (tmp_path / "noise.raw").write_bytes(data[:data.rfind(b"Title:")])
+    kit = kits.load("sg13g2")
+    with pytest.raises(TableError, match=f"{tmp_path}: 189 plots in noise.raw, .* need 190; the run stopped early"):
+        noise.collect(tmp_path, kit, corners.devices(DESIGN, "sg13g2"), typical("sg13g2"))
+
+
+def test_cut_raw_file_fails(tables, tmp_path):
+    folder = tables["sg13g2"]["folder"]
+    data = (folder / "noise.raw").read_bytes()
+    (tmp_path / "noise.raw").write_bytes(data[:len(data) - 100])
+    kit = kits.load("sg13g2")
+    with pytest.raises(TableError, match=f"fewer than its .* points \\(run in {tmp_path}\\)"):
+        noise.collect(tmp_path, kit, corners.devices(DESIGN, "sg13g2"), typical("sg13g2"))
+
+
+def test_missing_bias_point_fails(tables):
+    header, arrays = tables["sky130"]["nmos"]
+    broken = {**arrays, "gamma": arrays["gamma"][:, 1:]}
+    with pytest.raises(TableError, match=r"here: gamma holds 78 points, the grid 91 \(13, 7\)"):
+        noise.check(header, broken, "here")
+
+
+def test_not_a_number_fails(tables):
+    header, arrays = tables["sky130"]["pmos"]
+    flicker = arrays["flicker"].copy()
+    flicker[4, 2] = np.nan
+    with pytest.raises(TableError, match="here: flicker is not finite and positive at L = 0.5 um, bias point 3"):
+        noise.check(header, {**arrays, "flicker": flicker}, "here")
+
+
+def test_rising_gm_id_fails(tables):
+    header, arrays = tables["sg13g2"]["nmos"]
+    gm_id = arrays["gm_id"].copy()
+    gm_id[0, 3] = gm_id[0, 2] + 0.1
+    with pytest.raises(TableError, match="here: gm/ID does not fall from bias point 3 to 4 at L = 0.13 um"):
+        noise.check(header, {**arrays, "gm_id": gm_id}, "here")
+
+
+# Lookups
+
+def synthetic(tops):
+    """A table linear in length and gm/ID, with the given top gm/ID at each of three lengths."""
+    lengths = np.array([0.5, 1.0, 2.0])
+    gm_id = np.array([np.linspace(top, 5.0, 4) for top in tops])
+    header = {"model": "model", "corner": "tt", "grid": {"length": lengths.tolist(), "bias": 4}}
+    arrays = {"length": lengths, "gm_id": gm_id, "vgs": np.tile([0.3, 0.4, 0.5, 0.6], (3, 1)),
+              "id_w": np.ones((3, 4)), "gamma": 0.5 + 0.01 * gm_id + 0.1 * lengths[:, None],
+              "flicker": 1e-10 * (1 + 0.02 * gm_id) * (1 + lengths[:, None])}
+    return header, arrays
+
+
+def test_lookup_interpolates():
+    header, arrays = synthetic([20.0, 20.0, 20.0])
+    assert noise.gamma(header, arrays, 0.75, 12.0) == pytest.approx(0.5 + 0.12 + 0.075)
+    assert noise.flicker(header, arrays, 1.5, 8.0) == pytest.approx(1e-10 * 1.16 * 2.5)
+    assert noise.gamma(header, arrays, 2.0, 20.0) == pytest.approx(0.5 + 0.2 + 0.2)
+    assert noise.gamma(header, arrays, 0.5, 5.0) == pytest.approx(0.5 + 0.05 + 0.05)
+
+
+def test_lookup_past_length_edges_fails():
+    header, arrays = synthetic([20.0, 20.0, 20.0])
+    with pytest.raises(TableError, match="gamma of model at tt: length = 0.499 um is below the shortest 0.5 um"):
+        noise.gamma(header, arrays, 0.499, 10.0)
+    with pytest.raises(TableError, match="flicker of model at tt: length = 2.001 um is above the longest 2 um"):
+        noise.flicker(header, arrays, 2.001, 10.0)
+
+
+def test_lookup_past_gm_id_edges_fails():
+    header, arrays = synthetic([20.0, 20.0, 20.0])
+    with pytest.raises(TableError, match="gamma of model at tt: gm_id = 20.01 S/A is above the greatest 20 S/A"):
+        noise.gamma(header, arrays, 0.75, 20.01)
+    with pytest.raises(TableError, match="flicker of model at tt: gm_id = 4.99 S/A is below the least 5 S/A"):
+        noise.flicker(header, arrays, 0.75, 4.99)
+
+
+def test_lookup_takes_the_lower_top_of_two_lengths():
+    for tops, short in (([20.0, 18.0, 20.0], "1"), ([18.0, 20.0, 18.0], "0.5")):
+        header, arrays = synthetic(tops)
+        noise.gamma(header, arrays, 0.75, 18.0)
+        with pytest.raises(TableError, match=f"gm_id = 19 S/A is above the greatest 18 S/A of the noise table "
+                                             f"at length = {short} um"):
+            noise.gamma(header, arrays, 0.75, 19.0)
+
+
+def test_lookup_on_real_table_edges(tables):
+    header, arrays = tables["sg13g2"]["pmos"]
+    lengths = arrays["length"]
+    noise.gamma(header, arrays, lengths[0], 10.0)
+    noise.flicker(header, arrays, lengths[-1], 10.0)
+    with pytest.raises(TableError, match="length = 0.1299 um is below the shortest 0.13 um"):
+        noise.gamma(header, arrays, 0.1299, 10.0)
+    with pytest.raises(TableError, match="length = 8.001 um is above the longest 8 um"):
+        noise.flicker(header, arrays, 8.001, 10.0)
+    top = arrays["gm_id"][0, 0]
+    with pytest.raises(TableError, match=f"gamma of sg13_lv_pmos at tt: gm_id = {top + 0.01:g} S/A is above the greatest"):
+        noise.gamma(header, arrays, lengths[0], top + 0.01)
+    bottom = arrays["gm_id"][0, -1]
+    with pytest.raises(TableError, match=f"flicker of sg13_lv_pmos at tt: gm_id = {bottom - 0.01:g} S/A is below the least"):
+        noise.flicker(header, arrays, lengths[0], bottom - 0.01)

@@ -1,0 +1,299 @@
+# gm/ID tables against ngspice
+
+import json
+import math
+import re
+import shutil
+import types
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, need
+
+from ken_sizer import kits, lookup
+from ken_sizer.tables import corners, gmid, ngspice, raw, step, store, width
+
+DESIGN = ROOT / "designs" / "chopamp.toml"
+KITS = ["sky130", "sg13g2"]
+CHECKED = ["tt", "sf_cold"]
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def corner_of(kit, name):
+    return next(corner for corner in corners.corners(DESIGN, kit, ROOT) if corner["name"] == name)
+
+
+def build_gmid(kit, name, folder):
+    module = kits.load(kit)
+    models = corners.devices(DESIGN, kit)
+    corner = corner_of(kit, name)
+    ngspice.run(folder, gmid.deck(module, models, corner), module.spiceinit())
+    axes, found = gmid.collect(folder, module, models, corner)
+    devices = {}
+    for kind, arrays in found.items():
+        header = {"kind": "gmid", "kit": kit, "model": models[kind], "corner": name, "grid": axes}
+        devices[kind] = lookup.Device.from_arrays(header, arrays)
+    print(f"built the gm/ID tables of {kit} at {name}")
+    return devices
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    need("ngspice")
+    jobs = [(kit, name) for kit in KITS for name in CHECKED]
+    folder = tmp_path_factory.mktemp("tables")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        built = pool.map(lambda job: build_gmid(*job, folder / f"{job[0]}_{job[1]}"), jobs)
+        return dict(zip(jobs, built))
+
+
+def direct_op(kit, kind, corner, length, vgs, vds, vsb, folder):
+    """One device of the table's finger width, biased alone at one point."""
+    module = kits.load(kit)
+    model = corners.devices(DESIGN, kit)[kind]
+    sign = 1 if kind == "nmos" else -1
+    lines = [f"* direct operating point, {model}", module.corner_lib(corner["process"]), f".temp {corner['temp']:g}",
+             f"vg g 0 {sign * vgs:g}", f"vd d 0 {sign * vds:g}", f"vb b 0 {-sign * vsb:g}",
+             module.instance("m", "d", "g", "0", "b", model, module.FINGER_WIDTH, length), ".control", "op"]
+    lines += [f"print {module.op_vector('m', model, quantity)}" for quantity in ("id", "gm", "gds", "cgg")]
+    lines += [".endc", ".end"]
+    text = ngspice.run(folder, "\n".join(lines) + "\n", module.spiceinit())
+    values = {}
+    for quantity in ("id", "gm", "gds", "cgg"):
+        vector = re.escape(module.op_vector("m", model, quantity).lower())
+        match = re.search(rf"(?mi)^{vector}\s*=\s*({NUMBER})", text)
+        assert match, f"the direct operating point printed no {quantity}"
+        values[quantity] = abs(float(match.group(1)))
+    return values
+
+
+OFF_GRID = {"sky130": (0.7137, 0.3371, 0.1337), "sg13g2": (0.5637, 0.3371, 0.1337)}
+
+
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("name", CHECKED)
+def test_table_point_against_direct_op(tables, tmp_path, kit, kind, name):
+    vgs, vds, vsb = OFF_GRID[kit]
+    length = 1.0
+    device = tables[(kit, name)][kind]
+    module = kits.load(kit)
+    measured = direct_op(kit, kind, corner_of(kit, name), length, vgs, vds, vsb, tmp_path)
+    for quantity, stored in (("id", "id_w"), ("gm", "gm_w"), ("gds", "gds_w"), ("cgg", "cgg_w")):
+        table = device.at(stored, length, vgs=vgs, vds=vds, vsb=vsb) * module.FINGER_WIDTH
+        error = table / measured[quantity] - 1
+        print(f"{kit} {kind} {name}: {quantity} table {table:.4e}, direct {measured[quantity]:.4e}, error {error:+.2%}")
+        assert abs(error) <= 0.02, f"{quantity} of the table is {error:+.2%} off the direct operating point"
+
+
+# the first-cut block at sf and -40 C
+BLOCK = {"bias": (20.0, 2.0), "tail": (40.0, 2.0), "pair": (160.0, 1.0), "mirror": (2.0, 8.0)}
+
+
+def solve(function, low, high, count=60):
+    """Bisection of a function that changes sign between low and high."""
+    f_low = function(low)
+    assert f_low * function(high) < 0, "no sign change between the ends"
+    for _ in range(count):
+        middle = (low + high) / 2
+        f_middle = function(middle)
+        if f_low * f_middle <= 0:
+            high = middle
+        else:
+            low, f_low = middle, f_middle
+    return (low + high) / 2
+
+
+def headroom_from_tables(nmos, pmos, vdd, vcm, iref):
+    """Tail VSD and pair VSG of the block from the tables, with the tail current at the VSD it gets."""
+    def current(device, size, vgs, vds):
+        return device.at("id_w", size[1], vgs=vgs, vds=vds) * size[0]
+
+    bias_vsg = solve(lambda v: current(pmos, BLOCK["bias"], v, v) - iref, 0.3, vdd)
+
+    def mismatch_of_tail(tail_node):
+        tail_current = current(pmos, BLOCK["tail"], bias_vsg, vdd - tail_node)
+        half = tail_current / 2
+        mirror_vgs = solve(lambda v: current(nmos, BLOCK["mirror"], v, v) - half, 0.2, vdd)
+        pair_vsg = solve(lambda v: current(pmos, BLOCK["pair"], v, tail_node - mirror_vgs) - half, 0.2, vdd)
+        return vcm + pair_vsg - tail_node
+
+    tail_node = solve(mismatch_of_tail, vcm + 0.5, vdd - 0.025)
+    return vdd - tail_node, tail_node - vcm
+
+
+def test_block_headroom_at_sf_cold(tables, drawn_once, tmp_path):
+    corner = corner_of("sky130", "sf_cold")
+    vdd, vcm, iref = corner["vdd"], 0.3 * corner["vdd"], 3e-6
+    tail_vsd, pair_vsg = headroom_from_tables(tables[("sky130", "sf_cold")]["nmos"],
+                                              tables[("sky130", "sf_cold")]["pmos"], vdd, vcm, iref)
+
+    # operating point of the block on its schematic, phases held, loop closed
+    bench = (Path(drawn_once) / "xschem" / "sky130" / "tb_op.spice").read_text()
+    bench = re.sub(r"(?s)\.control.*?\.endc", ".control\nop\nprint v(xdut.tail) v(xdut.g1) v(vdd)\n.endc", bench)
+    bench = bench.replace(".param hold=0", ".param hold=1")
+    module = kits.load("sky130")
+    deck = "* block operating point at sf and -40 C\n" + module.corner_lib("sf") + "\n.temp -40\n" + bench
+    text = ngspice.run(tmp_path, deck, module.spiceinit())
+    printed = {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(v\([\w.]+\))\s*=\s*({NUMBER})", text)}
+    assert {"v(xdut.tail)", "v(xdut.g1)", "v(vdd)"} <= set(printed), f"the block run printed {sorted(printed)}"
+    block_vsd = printed["v(vdd)"] - printed["v(xdut.tail)"]
+    block_vsg = printed["v(xdut.tail)"] - printed["v(xdut.g1)"]
+    print(f"sf -40 C: tail VSD {tail_vsd * 1e3:.1f} mV from the tables, {block_vsd * 1e3:.1f} mV on the schematic")
+    print(f"sf -40 C: pair VSG {pair_vsg * 1e3:.1f} mV from the tables, {block_vsg * 1e3:.1f} mV on the schematic")
+    assert abs(tail_vsd - block_vsd) <= 0.010
+    assert abs(pair_vsg - block_vsg) <= 0.010
+
+
+# finger range
+
+def test_finger_range_stops_just_past_the_tolerance():
+    widths = [1.0, 2.0, 4.0, 5.0, 6.0, 8.0]
+    assert width.finger_range(widths, [0.03, 0.02, 0.019, 0.0, 0.0201, 0.0], 3) == [2.0, 5.0]
+    assert width.finger_range(widths, [0.0, 0.0201, 0.01, 0.0, 0.02, 0.03], 3) == [4.0, 6.0]
+    print("the finger range keeps 2.0 % and stops at 2.01 %, on both sides")
+
+
+def test_finger_spread_takes_the_worst_target():
+    widths = [2.0, 4.0]
+    currents = [np.array([2.0, 4.0]), np.array([4.0 * 1.01, 8.0 * 0.97])]
+    assert width.spread(widths, currents, 0)[1] == pytest.approx(0.03)
+    currents = [np.array([2.0, 4.0]), np.array([4.0 * 0.97, 8.0 * 1.01])]
+    assert width.spread(widths, currents, 0)[1] == pytest.approx(0.03)
+    print("the spread is the worst gm/ID target in either order")
+
+
+def test_falling_branch_skips_the_hump():
+    hump = np.array([25.0, 20.0, 14.0, 15.0, 15.2, 13.0, 9.0, 5.0])
+    assert gmid.falling_branch(hump) == 4
+    assert gmid.falling_branch(np.array([25.0, 20.0, 10.0])) == 0
+    print("the gm/ID branch starts after the last rise")
+
+
+# bad input
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="unknown kit 'nokit'"):
+        step.build("nokit", DESIGN, "unused", root=ROOT)
+    print("an unknown kit is refused by name")
+
+
+def fake_kit(kit, **changes):
+    module = kits.load(kit)
+    copy = types.SimpleNamespace(**{name: getattr(module, name) for name in dir(module) if not name.startswith("__")})
+    for name, value in changes.items():
+        setattr(copy, name, value)
+    return copy
+
+
+@pytest.mark.parametrize("lengths, edge", [([0.1, 1.0], "0.1 um"), ([1.0, 9.0], "9 um")])
+def test_length_outside_the_kit_fails(lengths, edge):
+    module = fake_kit("sky130", TABLE_LENGTHS=lengths)
+    with pytest.raises(store.TableError, match=f"length {edge} is outside"):
+        gmid.grid(module, 1.62)
+    print(f"table lengths {lengths} are refused")
+
+
+def table_pair(tmp_path):
+    axes = {"length": [1.0, 2.0], "vgs": [0.0, 0.5, 1.0], "vds": [0.1, 0.5], "vsb": [0.0]}
+    shape = (2, 3, 2, 1)
+    arrays = {axis: np.array(values) for axis, values in axes.items()}
+    rising = np.broadcast_to(np.array([1e-9, 1e-6, 1e-5])[None, :, None, None], shape).copy()
+    for name in store.QUANTITIES:
+        arrays[name] = rising.copy() if name == "id_w" else np.full(shape, 1e-3)
+    header = {key: "x" for key in store.HEADER_KEYS}
+    header.update({"kind": "gmid", "grid": axes})
+    return header, arrays
+
+
+def test_saved_table_reads_back(tmp_path):
+    header, arrays = table_pair(tmp_path)
+    store.save(tmp_path, "t", header, arrays)
+    loaded, back = store.load(tmp_path, "t", "gmid")
+    assert np.array_equal(back["id_w"], arrays["id_w"])
+    print("a table reads back as written")
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("nan", "gm_w is not finite at length = 2, vgs = 0.5"),
+    ("falling", "ID does not rise with VGS at length = 1, vgs = 0.5"),
+    ("short", "id_w holds 11 points, the grid 12"),
+    ("grid", "the header's grid must list"),
+])
+def test_bad_table_fails(tmp_path, fault, message):
+    header, arrays = table_pair(tmp_path)
+    if fault == "nan":
+        arrays["gm_w"][1, 1, 0, 0] = np.nan
+    if fault == "falling":
+        arrays["id_w"][0, 2, 1, 0] = 1e-7
+    if fault == "short":
+        arrays["id_w"] = arrays["id_w"].reshape(-1)[:-1]
+    if fault == "grid":
+        header["grid"] = {"length": [1.0]}
+    with pytest.raises(store.TableError, match=re.escape(message)):
+        store.check_gmid(header, arrays, "case")
+    print(f"a table with {fault} is refused: {message}")
+
+
+def test_garbled_header_fails(tmp_path):
+    header, arrays = table_pair(tmp_path)
+    store.save(tmp_path, "t", header, arrays)
+    (tmp_path / "t.json").write_text('{"kind": "gmid", "kit": ')
+    with pytest.raises(store.TableError, match="garbled table header"):
+        store.load(tmp_path, "t", "gmid")
+    print("a garbled header is refused")
+
+
+def test_ngspice_error_fails_naming_the_folder(tmp_path):
+    need("ngspice")
+    module = kits.load("sg13g2")
+    deck = "* broken deck\nx1 d g 0 0 no_such_model w=1u l=1u\nvd d 0 1\nvg g 0 1\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(store.TableError, match=re.escape(str(tmp_path))):
+        ngspice.run(tmp_path, deck, module.spiceinit())
+    print("an ngspice run that prints an error fails with its folder named")
+
+
+def test_cut_off_raw_fails(tmp_path):
+    need("ngspice")
+    module = kits.load("sg13g2")
+    models = corners.devices(DESIGN, "sg13g2")
+    corner = corner_of("sg13g2", "tt")
+    ngspice.run(tmp_path, gmid.deck(module, models, corner), module.spiceinit())
+    data = (tmp_path / "gmid.raw").read_bytes()
+
+    # keep the first sweeps only, as a run that stopped early leaves them
+    starts = [match.start() for match in re.finditer(rb"Title:", data)]
+    (tmp_path / "gmid.raw").write_bytes(data[:starts[5]])
+    with pytest.raises(store.TableError, match="5 sweeps in gmid.raw, the grid needs 69; the run stopped early"):
+        gmid.collect(tmp_path, module, models, corner)
+
+    # cut the last sweep in half
+    (tmp_path / "gmid.raw").write_bytes(data[:starts[5] - 1000])
+    with pytest.raises(store.TableError, match="fewer than its 109 points"):
+        gmid.collect(tmp_path, module, models, corner)
+    print("a raw file cut short or cut off is refused")
+
+
+def test_failed_run_leaves_no_table(tmp_path, monkeypatch):
+    need("ngspice")
+    build = tmp_path / "build"
+    kept = build / "tables" / "sg13g2"
+    kept.mkdir(parents=True)
+    (kept / "old.json").write_text("{}")
+    listed = corners.corners(DESIGN, "sg13g2", ROOT)[:2]
+    monkeypatch.setattr(corners, "corners", lambda *args: listed)
+    deck = gmid.deck
+
+    def broken(module, models, corner):
+        text = deck(module, models, corner)
+        return text.replace(".control", "xbad d g 0 0 no_such_model w=1u l=1u\n.control") if corner["name"] == "ss_hot" else text
+
+    monkeypatch.setattr(gmid, "deck", broken)
+    with pytest.raises(store.TableError, match=r"ngspice failed in .*gmid_ss_hot"):
+        step.build("sg13g2", DESIGN, build, kinds=("gmid",), root=ROOT)
+    assert not kept.exists() and not (build / "tables" / ".sg13g2.new").exists()
+    assert (build / "tables" / "runs" / "sg13g2" / "gmid_ss_hot" / "run.log").exists()
+    print("a failed run leaves no table of the kit, and its folder stays for reading")
