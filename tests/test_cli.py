@@ -42,7 +42,8 @@ def test_design_description_without_a_role(tmp_path):
 
 
 def test_unknown_kit(tmp_path):
-    steps = [("size", str(ROOT / "designs" / "chopamp.toml")), ("schematic",), ("layout",), ("report",)]
+    steps = [("size", str(ROOT / "designs" / "chopamp.toml")), ("schematic",), ("layout",), ("report",),
+             ("tables", "--design", str(ROOT / "designs" / "chopamp.toml"))]
     for step in steps:
         done = ken_sizer(*step, "--kit", "nokit", cwd=tmp_path)
         print(step[0], done.stderr.strip())

@@ -14,7 +14,7 @@ import pytest
 from conftest import ROOT, need
 
 from ken_sizer import kits, lookup
-from ken_sizer.tables import corners, gmid, ngspice, raw, step, store, width
+from ken_sizer.tables import corners, gmid, ngspice, plots, raw, step, store, width
 
 DESIGN = ROOT / "designs" / "chopamp.toml"
 KITS = ["sky130", "sg13g2"]
@@ -70,14 +70,17 @@ def direct_op(kit, kind, corner, length, vgs, vds, vsb, folder):
     return values
 
 
-OFF_GRID = {"sky130": (0.7137, 0.3371, 0.1337), "sg13g2": (0.5637, 0.3371, 0.1337)}
+# points between grid lines of VGS, VDS and VSB: near threshold, and in strong inversion near the knee
+OFF_GRID = {"sky130": [(0.7137, 0.3371, 0.1337), (1.0637, 0.1837, 0.3737)],
+            "sg13g2": [(0.5637, 0.3371, 0.1337), (0.7637, 0.1837, 0.3137)]}
 
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("name", CHECKED)
-def test_table_point_against_direct_op(tables, tmp_path, kit, kind, name):
-    vgs, vds, vsb = OFF_GRID[kit]
+@pytest.mark.parametrize("point", [0, 1])
+def test_table_point_against_direct_op(tables, tmp_path, kit, kind, name, point):
+    vgs, vds, vsb = OFF_GRID[kit][point]
     length = 1.0
     device = tables[(kit, name)][kind]
     module = kits.load(kit)
@@ -85,7 +88,7 @@ def test_table_point_against_direct_op(tables, tmp_path, kit, kind, name):
     for quantity, stored in (("id", "id_w"), ("gm", "gm_w"), ("gds", "gds_w"), ("cgg", "cgg_w")):
         table = device.at(stored, length, vgs=vgs, vds=vds, vsb=vsb) * module.FINGER_WIDTH
         error = table / measured[quantity] - 1
-        print(f"{kit} {kind} {name}: {quantity} table {table:.4e}, direct {measured[quantity]:.4e}, error {error:+.2%}")
+        print(f"{kit} {kind} {name} VGS {vgs:g} V: {quantity} table {table:.4e}, direct {measured[quantity]:.4e}, error {error:+.2%}")
         assert abs(error) <= 0.02, f"{quantity} of the table is {error:+.2%} off the direct operating point"
 
 
@@ -297,3 +300,71 @@ def test_failed_run_leaves_no_table(tmp_path, monkeypatch):
     assert not kept.exists() and not (build / "tables" / ".sg13g2.new").exists()
     assert (build / "tables" / "runs" / "sg13g2" / "gmid_ss_hot" / "run.log").exists()
     print("a failed run leaves no table of the kit, and its folder stays for reading")
+
+
+# corners
+
+def write_design(folder, crossings, kit="sky130", limits_kit="sky130"):
+    limits = folder / "limits.toml"
+    limits.write_text(f'kit = "{limits_kit}"\n[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.62\ntemp = 27\n'
+                      f'[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.7\ntemp = 125\n')
+    design = folder / "design.toml"
+    listed = ", ".join(f'"{name}"' for name in crossings)
+    design.write_text(f'crossings = [{listed}]\n[{kit}]\nlimits = "limits.toml"\nnmos = "n"\npmos = "p"\n')
+    return design
+
+
+def test_crossings_follow_the_locked_corners(tmp_path):
+    design = write_design(tmp_path, ["sf_cold", "ff_hot"])
+    found = corners.corners(design, "sky130", tmp_path)
+    assert [corner["name"] for corner in found] == ["tt", "ss_hot", "sf_cold", "ff_hot"]
+    assert found[2] == {"name": "sf_cold", "process": "sf", "temp": -40.0, "vdd": 1.62}
+    print("crossings come after the locked corners, at the least supply of the limits file")
+
+
+@pytest.mark.parametrize("crossings, message", [
+    (["sf_warm"], "crossing 'sf_warm' is not a process"),
+    (["xx_cold"], "crossing 'xx_cold' is not a process"),
+    (["ss_hot_again"], "is not a process"),
+])
+def test_bad_crossing_fails(tmp_path, crossings, message):
+    design = write_design(tmp_path, crossings)
+    with pytest.raises(store.TableError, match=re.escape(message)):
+        corners.corners(design, "sky130", tmp_path)
+    print(f"crossings {crossings} are refused")
+
+
+def test_limits_of_another_kit_fail(tmp_path):
+    design = write_design(tmp_path, [], limits_kit="ihp-sg13g2")
+    with pytest.raises(store.TableError, match="a limits file of kit 'ihp-sg13g2', not sky130"):
+        corners.corners(design, "sky130", tmp_path)
+    print("a limits file of the other kit is refused")
+
+
+def test_missing_section_fails(tmp_path):
+    design = write_design(tmp_path, [], kit="sky130")
+    with pytest.raises(store.TableError, match=r"no section \[sg13g2\]"):
+        corners.devices(design, "sg13g2")
+    print("a design description without the kit's section is refused")
+
+
+# plots
+
+def test_distant_corners_in_both_orders():
+    near = {"tt": {"nmos": 1.0, "pmos": 1.0}, "ss_cold": {"nmos": 0.5, "pmos": 0.6}, "ff_hot": {"nmos": 1.9, "pmos": 1.7}}
+    assert sorted(plots.distant_corners(near)) == ["ff_hot", "ss_cold"]
+    swapped = {"tt": {"nmos": 1.0, "pmos": 1.0}, "ss_cold": {"nmos": 1.9, "pmos": 1.7}, "ff_hot": {"nmos": 0.5, "pmos": 0.6}}
+    assert sorted(plots.distant_corners(swapped)) == ["ff_hot", "ss_cold"]
+    with pytest.raises(store.TableError, match="fewer than two corners"):
+        plots.distant_corners({"tt": {"nmos": 1.0}})
+    print("the two most distant corners are found whichever way round")
+
+
+def test_plot_needs_an_index(tmp_path):
+    with pytest.raises(store.TableError, match="no tables index"):
+        plots.write("sky130", tmp_path, tmp_path)
+    (tmp_path / "tables" / "sky130").mkdir(parents=True)
+    (tmp_path / "tables" / "sky130" / "index.json").write_text("{")
+    with pytest.raises(store.TableError, match="garbled tables index"):
+        plots.write("sky130", tmp_path, tmp_path)
+    print("a plot without a readable index is refused")

@@ -2,11 +2,11 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp, places the input pair and its mirror between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block with first-cut sizes and every bench of the specification. The table-driven sizer, the tables and the SG13G2 block are not built yet, and signoff/pending lists each open item.
+This release holds the SKY130 block with first-cut sizes and every bench of the specification, and the gm/ID, noise and mismatch tables of both kits. The table-driven sizer and the SG13G2 block are not built yet, and signoff/pending lists each open item.
 
 ## Quick start
 
-On a fresh machine of the project's kind (ngspice, xschem, Magic, Netgen, KLayout, $PYTHON_EXE with the klayout module, the kits under $PDK_ROOT and the `signoff` command installed), run the main job, which builds the SKY130 block and signs it off:
+On a fresh machine of the project's kind (ngspice, xschem, Magic, Netgen, KLayout, $PYTHON_EXE with the klayout module, the kits sky130A and ihp-sg13g2 under $PDK_ROOT and the `signoff` command installed), run the main job, which extracts the tables of both kits, builds the SKY130 block and signs it off:
 
 ```
 make signoff
@@ -30,6 +30,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 
 | Step | Command | Writes |
 |---|---|---|
+| Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
 | Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md and predictions.json |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
@@ -37,8 +38,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Sign-off | `make signoff` | build/signoff/chopamp_sky130/ and spec/ |
 | Report | `make report` | docs/datasheet_sky130.md |
 | Views | `make views` | copies the built sizing and schematics over designs/sky130/ and xschem/sky130/ |
-
-The tables step (`make tables`) is not built yet and fails with a message.
+| Plots | `make plots` (`ken-sizer plot-tables --kit sky130 --kit sg13g2`) | docs/tables_sky130.png and docs/tables_sg13g2.png from the built tables |
 
 The sizing and the schematics are committed as small views. Sign-off compares the committed copies with the ones just built, so a change of the sizer or of the design description fails until you run `make views` and commit the new views. GDS, extraction output and waveforms are never committed.
 
@@ -83,6 +83,28 @@ The studies run outside CI, each with `signoff sim` into its own folder under bu
 | Offset of the block with the half-area fault, at more corners and the other clock asymmetry | studies/fault_attempts.sh | docs/fault_sky130.md |
 
 The planted fault tests/faults/half_input_area.patch halves the input pair's width at the same length in the sizing step. Sign-off plants it in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row. The sizer predicts the offset band with and without it (build/sky130/predictions.md).
+
+## Tables
+
+`ken-sizer tables --kit KIT` characterises the two MOS devices of the kit's section of the design description (SKY130: nfet_01v8 and pfet_01v8 of the combined library that sign-off loads; SG13G2: sg13_lv_nmos and sg13_lv_pmos, whose PSP model ngspice loads as OSDI). It covers the locked corners of the kit's limits file and the crossings of the design description, 13 corners in all, each at the minimum supply. The tables are never committed.
+
+| Kind | Deck | Grid | Holds |
+|---|---|---|---|
+| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd and cgs per um of width, VT and VDSsat |
+| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length, VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A or 95 % of the device's peak | gamma and the flicker coefficient B |
+| mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
+
+VT and VDSsat are the models' own operating-point values (BSIM4 vth and vdsat on SKY130, PSP vth and vdss on SG13G2), so none is derived. PMOS values are stored as magnitudes: VSG, VSD, VBS, and a positive current. gamma is the white drain-current noise over 4kTgm. The white level is read where the flicker part, fitted over 10 Hz to 1 kHz and carried upward, is at most half the total, because flicker is still well above the white level at 1 MHz on short devices. B is the input-referred flicker of the form B / (f W L) at 1 kHz, with W and L in um, so its unit is V² um². The flicker of SKY130's NMOS falls as about 1/f^0.84, so B at 50 kHz is about 1.9 times its value at 1 kHz.
+
+Every device is tabled as one finger of a fixed width (5 um on SKY130, 2 um on SG13G2), and a device of the sizer is built from fingers of that width. A separate run at tt finds the range of finger widths whose ID/W at equal gm/ID (5, 10, 15 and 20 S/A) stays within 2 % of the tabled finger at five lengths, and every gm/ID header prints it. On SG13G2 the range is 1.8 um to 2.4 um for sg13_lv_nmos and 1.6 um to 2.4 um for sg13_lv_pmos. Above 10 um sg13_lv_pmos leaves its model's range, and its ID/W at equal gm/ID differs from the tabled finger's by 14 % at 20 um and by 34 % at 40 um. On SKY130 no other width of the ladder stays within 2 % at every length and gm/ID, so the range is the tabled 5 um alone. Ranges per length are in the headers.
+
+ngspice starts once per kit, corner and kind, and once more for the finger widths. Each run has its own folder under build/tables/runs/KIT/ and one thread, and the runs of a kit are spread over a pool of two workers. A run stops on ngspice's own iteration counts. A table is accepted only when it fills its grid, every value is finite and ID rises with VGS. A run that prints an error, writes fewer or more sweeps than the grid, or fails a check stops the step with its folder named. The step then removes every table of the kit, and it writes the kit's folder only when all its runs have passed. Each header names the kit, model, corner, temperature, supply, grid, finger width and range, a SHA-256 of the model files and the generator.
+
+The lookup module (`ken_sizer.lookup.Device`) gives any stored quantity, gm/ID, gm/gds, fT, gmb/gm, VGS, gamma or B at a length, a VGS or a gm/ID, a VDS and a VSB. Currents, conductances, capacitances and their ratios are interpolated in log space, because below threshold they change exponentially with VGS and VSB. The three body biases take the quadratic through them, and lengths are weighed in 1/L. A gm/ID is solved on the top branch of the curve, where gm/ID falls with VGS (short SKY130 PMOS devices have a second hump between 0.4 V and 0.7 V). A lookup outside the grid raises an error that names the quantity, the axis, the edge and both values. Nothing is clamped or extrapolated.
+
+pygmid, a Python port of the gm/ID starter kit, has a sweep and a lookup, and neither is used here. Its lookup fills a point outside the grid with NaN and prints a warning instead of raising (scipy's `interpn` with `bounds_error` off), and its gm/ID inversion starts from the global gm/ID peak, which the SKY130 PMOS hump defeats. Its sweep starts the simulator once per length and body bias for one corner, on a uniform VDS grid. This was read in the source of its Lookup class and sweep script.
+
+tests/test_tables.py compares table points of each device at tt and at sf and -40 C with direct ngspice operating points between grid lines (within 2 %), and the tail's VSD and the pair's VSG of the SKY130 block at sf and -40 C from the tables with the block's operating point on its schematic. tests/test_noise.py and tests/test_mismatch.py check gamma, B and A_VT against separate runs of one device or pair at other sizes.
 
 ## Layout
 

@@ -28,6 +28,17 @@ Each time is the wall time of `signoff sim signoff/chopamp_sky130.toml BENCH --c
 
 Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the half-area fault, about 1,300 s of single-core time. On two cores that is about the 650 s of the spec and faults checks above. The offset, op and yield benches share one closed-loop transient, which settles for 8 chop periods and is averaged over the next 6. The rejection bench holds each of its four steps for 12 periods. The sample counts of the limits file are kept in full. The SG13G2 block will add its own benches, with a faster ngspice start-up.
 
+## Tables
+
+`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The step was run with both kits pinned to two cores (`taskset -c 0,1`, two workers) at commit 55f6d1e, while other tests ran on the machine's other cores.
+
+| Kit | ngspice starts | One gm/ID run | One noise run | Mismatch run | Kit on 2 cores |
+|---|---|---|---|---|---|
+| SKY130 | 28 | 8 s to 10 s | 4 s to 5.5 s | 7.6 s | 151 s |
+| SG13G2 | 28 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 2.9 s | 37 s |
+
+The single-run times are from an unpinned run of the same commit. About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
+
 ## ngspice start-up
 
 A one-transistor operating point with the SKY130 combined library (`ngspice -b`, tt) took 3.8 s, 4.0 s and 4.3 s in three runs. The first-cut step of `ken-sizer size` starts ngspice once for each of the five locked corners, on two workers, and takes 11 s.

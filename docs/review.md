@@ -5,15 +5,15 @@ Each finding of the design review of the plan is listed here with the test or ru
 | ID | Finding | Test or run | Status |
 |---|---|---|---|
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
-| DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | The first-cut run prints the tail and pair headroom at every locked corner (build/sky130/predictions.md), and tests/test_firstcut.py checks that each is positive. Every bench was run at the crossings on the extracted netlist (docs/crossings_sky130.md), which gives the tail's VSD there from the benches' operating points. The sizer's own check at the crossings needs the tables | open, with the tables and the Miller sizer (steps 2 and 3 of the plan) |
+| DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | The first-cut run prints the tail and pair headroom at every locked corner (build/sky130/predictions.md), and tests/test_firstcut.py checks that each is positive. Every bench was run at the crossings on the extracted netlist (docs/crossings_sky130.md). `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description. tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits, and solves the tail's VSD and the pair's VSG of the SKY130 block at sf and -40 C from the tables, with the tail's current taken at the VSD it gets, against the block's operating point on its schematic (65.3 mV and 1.069 V from the tables, 57.2 mV and 1.077 V on the schematic, within 10 mV). The sizer's own printout at the crossings comes with the sizer | open, with the Miller sizer (step 3 of the plan); the tables at the crossings are built |
 | DR-3 | SG13G2 edges at 1.08 V | The pair's VSD is printed and tested at every locked SKY130 corner, and the on-resistance of both switch kinds at tt from direct operating points (predictions.json). The SG13G2 block and the per-corner switch check are not built | open, with the sizer and the SG13G2 block (steps 3 and 5) |
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
 | DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The first cut counts cgg6 as C1 and the pole of the nulling device. The datasheet prints the predicted phase margin beside the extracted one at every corner, and the schematic against the extracted figure at tt | covered at tt; Cc at each corner's capacitor setting comes with the sizer (step 3) |
-| DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The ngspice runner of the first cut fails on an error line, a non-zero exit or a run with no printed figure. The tables and their grid checks are not built | open, with the tables (step 2) |
+| DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The table step samples VDS every 25 mV below 0.4 V and accepts a table only when it fills its grid, every value is finite and ID rises with VGS. tests/test_lookup.py looks up just past each edge of each axis (length, VGS, VDS, VSB and gm/ID, both ends) and checks that the error names the quantity, the axis and the edge, and reads a table one point short, a garbled header and a missing file. tests/test_tables.py refuses a NaN, a falling ID, a short array, a grid-less header, a raw file cut off or cut short, an ngspice run that prints an error (named by its folder), a table length outside the kit's range and the kit nokit, and checks that a failed run leaves no table of the kit. tests/test_noise.py and tests/test_mismatch.py do the same for their tables | covered |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
-| DR-10 | ngspice start-up on SKY130 | docs/budget.md holds the measured start-up with the combined library. The table step is not built | open, with the tables (step 2) |
+| DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID and noise), once for the mismatch deck and once for the finger widths, 28 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
 | DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizing step prints each of the five residual terms at tt, with A1 and the o1 shift (build/sky130/predictions.md), and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the offset row that sign-off measured (predicted +2.6 to +49.5 uV, measured -2.0 to +52.3 uV at tt in the `signoff run` of commit c050c06 that docs/datasheet_sky130.md names) | covered at tt; every corner and crossing comes with the sizer (step 3) |
 | DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md runs every bench at the fourteen crossings on the extracted netlist (studies/crossings.sh). The offset at sf and -40 C is 135.9 uV at the bench clock and 127.9 uV at the nominal clock, and the phase margin at ss and -40 C with low passives is 53.6 deg. Both misses stand in signoff/pending as comment lines | open: the sizer mends them (step 3), and each then becomes a corner of signoff/chopamp_sky130.toml |
 | DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands. Sign-off's fault run gives -11.2 to +44.5 uV at tt with the pair halved, against -2.0 to +52.3 uV as built (`signoff run` at commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
