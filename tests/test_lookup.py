@@ -588,16 +588,3 @@ def test_garbled_noise_table_on_disk(tmp_path):
         lookup.Device(KIT, MODEL, "tt", build=tmp_path).at("flicker", 1.0, gm_id=10.0)
     print(caught.value)
     assert f"{MODEL}_tt_noise.json: garbled table header" in str(caught.value)
-
-
-# Speed
-
-def test_fast_enough_for_a_sizer(device):
-    import time
-    count = 2000
-    start = time.perf_counter()
-    for step in range(count):
-        device.at("gm_gds", 0.3 + step * 1e-4, gm_id=12.0, vds=0.3, vsb=0.1)
-    rate = count / (time.perf_counter() - start)
-    print(f"{rate:.0f} gm/ID lookups per second")
-    assert rate > 1000

@@ -71,8 +71,7 @@ def _reference_deck(module, models, corner):
                               f"i{node} {node} 0 {CURRENTS[kind]:g}"]
                 saves += [f"v({node})"] + [module.op_vector(node, models[kind], q) for q in ("vth", "id", "gm")]
     lines += [".control", "set filetype=binary"]
-    lines += ["save " + " ".join(saves[start:start + mismatch.SAVES_PER_LINE])
-              for start in range(0, len(saves), mismatch.SAVES_PER_LINE)]
+    lines += ngspice.save_lines(saves)
     lines += ["op", "write reference.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

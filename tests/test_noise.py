@@ -249,32 +249,33 @@ def synthetic(tops):
     gm_id = np.array([np.linspace(top, 5.0, 4) for top in tops])
     header = {"model": "model", "corner": "tt", "grid": {"length": lengths.tolist(), "bias": 4}}
     arrays = {"length": lengths, "gm_id": gm_id, "vgs": np.tile([0.3, 0.4, 0.5, 0.6], (3, 1)),
-              "id_w": np.ones((3, 4)), "gamma": 0.5 + 0.01 * gm_id + 0.1 * lengths[:, None],
-              "flicker": 1e-10 * (1 + 0.02 * gm_id) * (1 + lengths[:, None])}
+              "id_w": np.ones((3, 4)), "gamma": 0.5 + 0.01 * gm_id + 0.05 / lengths[:, None],
+              "flicker": 1e-10 * (1 + 0.02 * gm_id) * (1 + 1 / lengths[:, None])}
     return header, arrays
 
 
 def test_lookup_interpolates():
     header, arrays = synthetic([20.0, 20.0, 20.0])
-    assert noise.gamma(header, arrays, 0.75, 12.0) == pytest.approx(0.5 + 0.12 + 0.075)
-    assert noise.flicker(header, arrays, 1.5, 8.0) == pytest.approx(1e-10 * 1.16 * 2.5)
-    assert noise.gamma(header, arrays, 2.0, 20.0) == pytest.approx(0.5 + 0.2 + 0.2)
-    assert noise.gamma(header, arrays, 0.5, 5.0) == pytest.approx(0.5 + 0.05 + 0.05)
+    # lengths are weighed in 1/L, in which the synthetic table is a straight line
+    assert noise.gamma(header, arrays, 0.75, 12.0) == pytest.approx(0.5 + 0.12 + 0.05 / 0.75)
+    assert noise.flicker(header, arrays, 1.5, 8.0) == pytest.approx(1e-10 * 1.16 * (1 + 1 / 1.5))
+    assert noise.gamma(header, arrays, 2.0, 20.0) == pytest.approx(0.5 + 0.2 + 0.025)
+    assert noise.gamma(header, arrays, 0.5, 5.0) == pytest.approx(0.5 + 0.05 + 0.1)
 
 
 def test_lookup_past_length_edges_fails():
     header, arrays = synthetic([20.0, 20.0, 20.0])
-    with pytest.raises(TableError, match="gamma of model at tt: length = 0.499 um is below the shortest 0.5 um"):
+    with pytest.raises(TableError, match="gamma of model at tt: length = 0.499 um is below the noise table's lowest 0.5 um"):
         noise.gamma(header, arrays, 0.499, 10.0)
-    with pytest.raises(TableError, match="flicker of model at tt: length = 2.001 um is above the longest 2 um"):
+    with pytest.raises(TableError, match="flicker of model at tt: length = 2.001 um is above the noise table's highest 2 um"):
         noise.flicker(header, arrays, 2.001, 10.0)
 
 
 def test_lookup_past_gm_id_edges_fails():
     header, arrays = synthetic([20.0, 20.0, 20.0])
-    with pytest.raises(TableError, match="gamma of model at tt: gm_id = 20.01 S/A is above the greatest 20 S/A"):
+    with pytest.raises(TableError, match="gamma of model at tt: gm_id = 20.01 S/A is above the noise table's greatest 20 S/A"):
         noise.gamma(header, arrays, 0.75, 20.01)
-    with pytest.raises(TableError, match="flicker of model at tt: gm_id = 4.99 S/A is below the least 5 S/A"):
+    with pytest.raises(TableError, match="flicker of model at tt: gm_id = 4.99 S/A is below the noise table's least 5 S/A"):
         noise.flicker(header, arrays, 0.75, 4.99)
 
 
@@ -282,7 +283,7 @@ def test_lookup_takes_the_lower_top_of_two_lengths():
     for tops, short in (([20.0, 18.0, 20.0], "1"), ([18.0, 20.0, 18.0], "0.5")):
         header, arrays = synthetic(tops)
         noise.gamma(header, arrays, 0.75, 18.0)
-        with pytest.raises(TableError, match=f"gm_id = 19 S/A is above the greatest 18 S/A of the noise table "
+        with pytest.raises(TableError, match=f"gm_id = 19 S/A is above the noise table's greatest 18 S/A "
                                              f"at length = {short} um"):
             noise.gamma(header, arrays, 0.75, 19.0)
 
@@ -292,13 +293,13 @@ def test_lookup_on_real_table_edges(tables):
     lengths = arrays["length"]
     noise.gamma(header, arrays, lengths[0], 10.0)
     noise.flicker(header, arrays, lengths[-1], 10.0)
-    with pytest.raises(TableError, match="length = 0.1299 um is below the shortest 0.13 um"):
+    with pytest.raises(TableError, match="length = 0.1299 um is below the noise table's lowest 0.13 um"):
         noise.gamma(header, arrays, 0.1299, 10.0)
-    with pytest.raises(TableError, match="length = 8.001 um is above the longest 8 um"):
+    with pytest.raises(TableError, match="length = 8.001 um is above the noise table's highest 8 um"):
         noise.flicker(header, arrays, 8.001, 10.0)
     top = arrays["gm_id"][0, 0]
-    with pytest.raises(TableError, match=f"gamma of sg13_lv_pmos at tt: gm_id = {top + 0.01:g} S/A is above the greatest"):
+    with pytest.raises(TableError, match=f"gamma of sg13_lv_pmos at tt: gm_id = {top + 0.01:g} S/A is above the noise table.s greatest"):
         noise.gamma(header, arrays, lengths[0], top + 0.01)
     bottom = arrays["gm_id"][0, -1]
-    with pytest.raises(TableError, match=f"flicker of sg13_lv_pmos at tt: gm_id = {bottom - 0.01:g} S/A is below the least"):
+    with pytest.raises(TableError, match=f"flicker of sg13_lv_pmos at tt: gm_id = {bottom - 0.01:g} S/A is below the noise table.s least"):
         noise.flicker(header, arrays, lengths[0], bottom - 0.01)

@@ -57,6 +57,14 @@ def _combine(quantity, values, weights):
     return float(np.exp(value)) if logarithmic else float(value)
 
 
+def noise_value(header, arrays, quantity, length, gm_id):
+    """gamma or B of a checked noise table held in memory, by the same rule as Device.at."""
+    device = Device.__new__(Device)
+    device.name = f"{header['model']} at {header['corner']}"
+    device._noise = (header, {name: np.asarray(values, dtype=float) for name, values in arrays.items()})
+    return device._noise_at(quantity, float(length), "gm_id", float(gm_id))
+
+
 class Device:
     """One device model at one corner, read from its gm/ID table and, when asked, its noise table."""
 

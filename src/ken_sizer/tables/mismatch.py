@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import __version__
-from . import raw, store
+from . import ngspice, raw, store
 from .gmid import DEVICES
 from .store import TableError
 
@@ -17,7 +17,6 @@ SEED = 20
 GEOMETRIES = [(2.0, 0.5), (10.0, 4.0)]
 
 QUANTITIES = ("vth", "id", "gm")
-SAVES_PER_LINE = 50
 
 HEADER_KEYS = ["kind", "kit", "model", "device", "corner", "process", "temperature", "supply", "grid", "seed",
                "a_vt_mv_um", "a_beta_pct_um", "sigmas", "model_hash", "generator", "run"]
@@ -57,9 +56,9 @@ def deck(kit_module, models, corner):
                     lines.append(kit_module.instance(name, drain, gate, source, source, models[kind], width, length))
                     saves += [kit_module.op_vector(name, models[kind], quantity) for quantity in QUANTITIES]
 
-    # save in short lines, because ngspice refuses a save with too many arguments
+    # save the operating points of every device
     lines += [".control", "set filetype=binary"]
-    lines += ["save " + " ".join(saves[start:start + SAVES_PER_LINE]) for start in range(0, len(saves), SAVES_PER_LINE)]
+    lines += ngspice.save_lines(saves)
     lines += ["op", "write mismatch.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import raw
+from . import ngspice, raw
 from .store import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -75,7 +75,7 @@ def deck(kit_module, models, corner):
 
     # sweep VGS of every device at once
     saves = [kit_module.op_vector(name, model, quantity) for *_, name, model in devices for quantity in ("gm", "id")]
-    lines += [".control", "set filetype=binary", "save " + " ".join(saves),
+    lines += [".control", "set filetype=binary", *ngspice.save_lines(saves),
               f"dc vgate 0 {corner['vdd'] + VGS_STEP / 10:g} {VGS_STEP:g}", "delete all"]
 
     # find each device's gm/ID range
@@ -249,35 +249,11 @@ def check(header, arrays, where):
 
 def gamma(header, arrays, length, gm_id):
     """Drain thermal noise over 4kT gm at a length (um) and gm/ID (S/A)."""
-    return _lookup("gamma", header, arrays, length, gm_id)
+    from ..lookup import noise_value
+    return noise_value(header, arrays, "gamma", length, gm_id)
 
 
 def flicker(header, arrays, length, gm_id):
     """Flicker coefficient B (V^2 um^2) of S_vg = B / (f W L) at a length (um) and gm/ID (S/A)."""
-    return _lookup("flicker", header, arrays, length, gm_id)
-
-
-def _lookup(quantity, header, arrays, length, gm_id):
-    where = f"{quantity} of {header['model']} at {header['corner']}"
-    lengths = np.asarray(arrays["length"], dtype=float)
-    if not lengths[0] <= length <= lengths[-1]:
-        edge = f"below the shortest {lengths[0]:g} um" if length < lengths[0] else f"above the longest {lengths[-1]:g} um"
-        raise TableError(f"{where}: length = {length:g} um is {edge} of the noise table")
-
-    # bracket the length
-    upper = min(int(np.searchsorted(lengths, length, side="right")), len(lengths) - 1)
-    lower = upper - 1
-    share = (length - lengths[lower]) / (lengths[upper] - lengths[lower])
-    rows = [(row, weight) for row, weight in ((lower, 1 - share), (upper, share)) if weight > 0]
-
-    # interpolate along gm/ID at each length, then in length
-    value = 0.0
-    for row, weight in rows:
-        axis = np.asarray(arrays["gm_id"][row], dtype=float)[::-1]
-        line = np.asarray(arrays[quantity][row], dtype=float)[::-1]
-        if not axis[0] <= gm_id <= axis[-1]:
-            edge = f"below the least {axis[0]:.4g}" if gm_id < axis[0] else f"above the greatest {axis[-1]:.4g}"
-            raise TableError(f"{where}: gm_id = {gm_id:g} S/A is {edge} S/A of the noise table "
-                             f"at length = {lengths[row]:g} um")
-        value += weight * float(np.interp(gm_id, axis, line))
-    return value
+    from ..lookup import noise_value
+    return noise_value(header, arrays, "flicker", length, gm_id)

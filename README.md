@@ -104,6 +104,8 @@ The lookup module (`ken_sizer.lookup.Device`) gives any stored quantity, gm/ID, 
 
 pygmid, a Python port of the gm/ID starter kit, has a sweep and a lookup, and neither is used here. Its lookup fills a point outside the grid with NaN and prints a warning instead of raising (scipy's `interpn` with `bounds_error` off), and its gm/ID inversion starts from the global gm/ID peak, which the SKY130 PMOS hump defeats. Its sweep starts the simulator once per length and body bias for one corner, on a uniform VDS grid. This was read in the source of its Lookup class and sweep script.
 
+docs/tables_sky130.png and docs/tables_sg13g2.png are generated files, drawn by `make plots` (`ken-sizer plot-tables`) from the tables of the build. They show gm/ID against ID/W and gm/gds against gm/ID of both devices at L = 1 um, half the supply and no body bias, at tt and at the two corners whose ID/W at gm/ID = 10 S/A lie furthest apart (ff_cold and ss_hot on both kits). Each caption names the generator and the hash of the model files.
+
 tests/test_tables.py compares table points of each device at tt and at sf and -40 C with direct ngspice operating points between grid lines (within 2 %), and the tail's VSD and the pair's VSG of the SKY130 block at sf and -40 C from the tables with the block's operating point on its schematic. tests/test_noise.py and tests/test_mismatch.py check gamma, B and A_VT against separate runs of one device or pair at other sizes.
 
 ## Layout
