@@ -69,7 +69,7 @@ views:
 	cp $(XSCHEM)/*.sch $(XSCHEM)/*.sym xschem/$(KIT)/
 
 test: setup
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q -n 2 --dist loadfile
 
 clean:
 	rm -rf build spec

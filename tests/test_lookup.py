@@ -524,7 +524,7 @@ def test_noise_table_missing_on_disk(tmp_path):
 
 def short_array(header, arrays):
     arrays["gamma"] = arrays["gamma"][:, :-1]
-    return "gamma holds 28 points, the grid (4, 8)"
+    return "gamma holds 28 points, the grid 32 (4, 8)"
 
 
 def missing_array(header, arrays):
@@ -534,12 +534,12 @@ def missing_array(header, arrays):
 
 def not_finite(header, arrays):
     arrays["flicker"][2, 3] = np.nan
-    return "flicker is not finite everywhere"
+    return "flicker is not finite and positive at L = 1 um, bias point 4"
 
 
 def gm_id_rising(header, arrays):
     arrays["gm_id"][1, 4] = arrays["gm_id"][1, 3] + 1
-    return "gm/ID does not fall along the bias points"
+    return "gm/ID does not fall from bias point 4 to 5 at L = 0.35 um"
 
 
 def vgs_falling(header, arrays):
@@ -588,3 +588,20 @@ def test_garbled_noise_table_on_disk(tmp_path):
         lookup.Device(KIT, MODEL, "tt", build=tmp_path).at("flicker", 1.0, gm_id=10.0)
     print(caught.value)
     assert f"{MODEL}_tt_noise.json: garbled table header" in str(caught.value)
+
+
+# Finger width
+
+def test_finger_inside_the_range(device):
+    header, arrays = gmid_table()
+    header = dict(header, finger_range_um=[4.5, 6.0])
+    ranged = lookup.Device.from_arrays(header, arrays)
+    assert ranged.check_finger(4.5) == 4.5
+    assert ranged.check_finger(6.0) == 6.0
+    for width in (4.49, 6.01):
+        with pytest.raises(lookup.LookupError, match=f"a finger of {width:g} um is outside the range 4.5 to 6 um"):
+            ranged.check_finger(width)
+    del header["finger_range_um"]
+    with pytest.raises(lookup.LookupError, match="holds no finger_range_um"):
+        lookup.Device.from_arrays(header, arrays).check_finger(5.0)
+    print("fingers just past either end of the range are refused")

@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT, need
 from ken_sizer import kits, spice
 from ken_sizer.tables import corners, ngspice, noise
+from ken_sizer.tables.gmid import falling_branch
 from ken_sizer.tables.store import TableError
 
 DESIGN = ROOT / "designs" / "chopamp.toml"
@@ -303,3 +304,91 @@ def test_lookup_on_real_table_edges(tables):
     bottom = arrays["gm_id"][0, -1]
     with pytest.raises(TableError, match=f"flicker of sg13_lv_pmos at tt: gm_id = {bottom - 0.01:g} S/A is below the noise table.s least"):
         noise.flicker(header, arrays, lengths[0], bottom - 0.01)
+
+
+# Table against one device across the SKY130 PMOS hump
+
+HUMP_LENGTH = 1.0
+HUMP_TOLERANCE = 0.10
+HUMP_STEP = 0.001
+
+
+def single_pmos_noise(kit_name, header, goal, folder):
+    """VSG, gm, ID and drain noise spectrum of one table finger biased at a gm/ID on the top branch."""
+    kit = kits.load(kit_name)
+    model = header["model"]
+    gm, current = (kit.op_vector("r", model, quantity) for quantity in ("gm", "id"))
+    lines = [f"* {model} near gm/ID {goal:g} S/A", kit.corner_lib(header["process"]),
+             f".temp {header['temperature']:g}", "vgr 0 gr 0 ac 1", f"vdr 0 dr {header['vds']:g}",
+             kit.instance("r", "dr", "gr", "0", "0", model, kit.FINGER_WIDTH, HUMP_LENGTH), "hr or 0 vdr 1"]
+
+    # sweep VSG finely
+    sweep = lines + [".control", "set filetype=binary", f"save v(gr) {gm} {current}",
+                     f"dc vgr 0 {header['supply'] + HUMP_STEP / 10:g} {HUMP_STEP:g}",
+                     "let vsg = -v(gr)", f"let gmid = {gm} / abs({current})",
+                     "write sweep.raw vsg gmid", ".endc", ".end", ""]
+    print(f"sweeping {model} at L = {HUMP_LENGTH:g} um in {HUMP_STEP * 1e3:g} mV steps", flush=True)
+    ngspice.run(folder / "sweep", "\n".join(sweep), kit.spiceinit())
+    curve = ngspice.plots(folder / "sweep", "sweep.raw")[0]
+    vsg, gm_id = (np.asarray(curve[name], dtype=float) for name in ("v(vsg)", "gmid"))
+
+    # find the goal on the top branch
+    start = falling_branch(gm_id)
+    branch, branch_vsg = gm_id[start:], vsg[start:]
+    print(f"top branch from VSG {branch_vsg[0]:.3f} V at gm/ID {branch[0]:.2f} S/A "
+          f"to {branch_vsg[-1]:.3f} V at {branch[-1]:.2f} S/A", flush=True)
+    if branch[-1] <= goal <= branch[0]:
+        bias = float(np.interp(goal, branch[::-1], branch_vsg[::-1]))
+    else:
+        nearest = 0 if goal > branch[0] else -1
+        bias = float(branch_vsg[nearest])
+        print(f"the top branch does not reach gm/ID {goal:g} S/A, so the device sits at its nearest "
+              f"{branch[nearest]:.2f} S/A", flush=True)
+
+    # take the noise spectrum at that VSG
+    spectrum = lines + [".control", "set filetype=binary", f"alter vgr dc = {bias:.6f}", "op",
+                        f"let gm = {gm}", f"let id = abs({current})", "write noise.raw gm id", "set appendwrite",
+                        f"noise v(or) vgr {noise.SWEEP}", "setplot previous", "let s = onoise_spectrum^2",
+                        "write noise.raw s", ".endc", ".end", ""]
+    print(f"running the noise analysis at VSG {bias:.4f} V", flush=True)
+    ngspice.run(folder / "noise", "\n".join(spectrum), kit.spiceinit())
+    plots = ngspice.plots(folder / "noise", "noise.raw")
+    if len(plots) != 2 or not {"gm", "id"} <= plots[0].keys() or not {"frequency", "s"} <= plots[1].keys():
+        raise TableError(f"{folder / 'noise'}: noise.raw does not hold gm, id and the spectrum s")
+    frequency = np.real(np.asarray(plots[1]["frequency"]))
+    density = np.real(np.asarray(plots[1]["s"]))
+    if len(frequency) != len(noise.FREQUENCIES) or not np.allclose(frequency, noise.FREQUENCIES, rtol=1e-6):
+        raise TableError(f"{folder / 'noise'}: the spectrum does not hold the {len(noise.FREQUENCIES)} frequencies "
+                         f"{noise.FREQUENCIES[0]:g} to {noise.FREQUENCIES[-1]:g} Hz")
+    return bias, float(plots[0]["gm"][0]), float(plots[0]["id"][0]), frequency, density
+
+
+HUMP_MISS = ("at gm/ID 18 S/A (VSG 0.862 V) the table is 23.8 % off in gamma (0.638 against 0.515) and 21.2 % "
+             "off in B (2.24e-10 against 2.84e-10 V^2 um^2), as its points at 19.9 and 16.8 S/A straddle the hump")
+
+
+@pytest.mark.parametrize("goal", [pytest.param(18.0, marks=pytest.mark.xfail(strict=False, reason=HUMP_MISS)), 12.0],
+                         ids=lambda goal: f"gm_id_{goal:g}")
+def test_noise_near_the_pmos_hump(tables, tmp_path, goal):
+    header, arrays = tables["sky130"]["pmos"]
+    width = kits.load("sky130").FINGER_WIDTH
+    bias, gm, current, frequency, density = single_pmos_noise("sky130", header, goal, tmp_path)
+    gm_id = gm / current
+
+    # split the spectrum as the table does
+    where = f"{header['model']} L = {HUMP_LENGTH:g} um, VSG = {bias:.4f} V"
+    white, part = noise.white_and_flicker(frequency, density, where)
+    temperature = header["temperature"] + noise.KELVIN
+    run_gamma = white / (4 * BOLTZMANN * temperature * gm)
+    run_flicker = part[noise.FLICKER_STORED] / gm ** 2 * noise.FLICKER_STORED * width * HUMP_LENGTH
+
+    # compare with the table at the run's gm/ID
+    table_gamma = noise.gamma(header, arrays, HUMP_LENGTH, gm_id)
+    table_flicker = noise.flicker(header, arrays, HUMP_LENGTH, gm_id)
+    gamma_error = abs(table_gamma - run_gamma) / run_gamma
+    flicker_error = abs(table_flicker - run_flicker) / run_flicker
+    print(f"{where}, gm/ID = {gm_id:.3f} S/A: gamma {run_gamma:.4f} run, {table_gamma:.4f} table "
+          f"({gamma_error:.1%} off); B {run_flicker:.4g} run, {table_flicker:.4g} table V^2 um^2 "
+          f"({flicker_error:.1%} off)", flush=True)
+    assert gamma_error <= HUMP_TOLERANCE and flicker_error <= HUMP_TOLERANCE, \
+        f"gamma {gamma_error:.1%} and B {flicker_error:.1%} off at gm/ID {gm_id:.2f} S/A, limit {HUMP_TOLERANCE:.0%}"

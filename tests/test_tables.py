@@ -50,45 +50,65 @@ def tables(tmp_path_factory):
         return dict(zip(jobs, built))
 
 
-def direct_op(kit, kind, corner, length, vgs, vds, vsb, folder):
-    """One device of the table's finger width, biased alone at one point."""
-    module = kits.load(kit)
-    model = corners.devices(DESIGN, kit)[kind]
-    sign = 1 if kind == "nmos" else -1
-    lines = [f"* direct operating point, {model}", module.corner_lib(corner["process"]), f".temp {corner['temp']:g}",
-             f"vg g 0 {sign * vgs:g}", f"vd d 0 {sign * vds:g}", f"vb b 0 {-sign * vsb:g}",
-             module.instance("m", "d", "g", "0", "b", model, module.FINGER_WIDTH, length), ".control", "op"]
-    lines += [f"print {module.op_vector('m', model, quantity)}" for quantity in ("id", "gm", "gds", "cgg")]
-    lines += [".endc", ".end"]
-    text = ngspice.run(folder, "\n".join(lines) + "\n", module.spiceinit())
-    values = {}
-    for quantity in ("id", "gm", "gds", "cgg"):
-        vector = re.escape(module.op_vector("m", model, quantity).lower())
-        match = re.search(rf"(?mi)^{vector}\s*=\s*({NUMBER})", text)
-        assert match, f"the direct operating point printed no {quantity}"
-        values[quantity] = abs(float(match.group(1)))
-    return values
-
-
 # points between grid lines of VGS, VDS and VSB: near threshold, and in strong inversion near the knee
 OFF_GRID = {"sky130": [(0.7137, 0.3371, 0.1337), (1.0637, 0.1837, 0.3737)],
             "sg13g2": [(0.5637, 0.3371, 0.1337), (0.7637, 0.1837, 0.3137)]}
+PRINTED = ("id", "gm", "gds", "cgg")
+
+
+def direct_ops(kit, name, folder):
+    """Both devices at every off-grid point, each biased alone by its own sources, in one run."""
+    module = kits.load(kit)
+    models = corners.devices(DESIGN, kit)
+    corner = corner_of(kit, name)
+    lines = [f"* direct operating points, {kit} {name}", module.corner_lib(corner["process"]),
+             f".temp {corner['temp']:g}"]
+    prints = []
+    for kind, model in models.items():
+        sign = 1 if kind == "nmos" else -1
+        for point, (vgs, vds, vsb) in enumerate(OFF_GRID[kit]):
+            device = f"{kind[0]}{point}"
+            lines += [f"vg{device} g{device} 0 {sign * vgs:g}", f"vd{device} d{device} 0 {sign * vds:g}",
+                      f"vb{device} b{device} 0 {-sign * vsb:g}",
+                      module.instance(device, f"d{device}", f"g{device}", "0", f"b{device}", model,
+                                      module.FINGER_WIDTH, 1.0)]
+            prints += [module.op_vector(device, model, quantity) for quantity in PRINTED]
+    lines += [".control", "op"] + [f"print {vector}" for vector in prints] + [".endc", ".end"]
+    text = ngspice.run(folder, "\n".join(lines) + "\n", module.spiceinit())
+    values = {}
+    for kind, model in models.items():
+        for point in range(len(OFF_GRID[kit])):
+            for quantity in PRINTED:
+                vector = re.escape(module.op_vector(f"{kind[0]}{point}", model, quantity).lower())
+                match = re.search(rf"(?mi)^{vector}\s*=\s*({NUMBER})", text)
+                assert match, f"the direct operating point printed no {quantity} of {kind} point {point}"
+                values[(kind, point, quantity)] = abs(float(match.group(1)))
+    print(f"ran the direct operating points of {kit} at {name}")
+    return values
+
+
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    need("ngspice")
+    jobs = [(kit, name) for kit in KITS for name in CHECKED]
+    folder = tmp_path_factory.mktemp("direct")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(zip(jobs, pool.map(lambda job: direct_ops(*job, folder / f"{job[0]}_{job[1]}"), jobs)))
 
 
 @pytest.mark.parametrize("kit", KITS)
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("name", CHECKED)
 @pytest.mark.parametrize("point", [0, 1])
-def test_table_point_against_direct_op(tables, tmp_path, kit, kind, name, point):
+def test_table_point_against_direct_op(tables, direct, kit, kind, name, point):
     vgs, vds, vsb = OFF_GRID[kit][point]
-    length = 1.0
     device = tables[(kit, name)][kind]
     module = kits.load(kit)
-    measured = direct_op(kit, kind, corner_of(kit, name), length, vgs, vds, vsb, tmp_path)
-    for quantity, stored in (("id", "id_w"), ("gm", "gm_w"), ("gds", "gds_w"), ("cgg", "cgg_w")):
-        table = device.at(stored, length, vgs=vgs, vds=vds, vsb=vsb) * module.FINGER_WIDTH
-        error = table / measured[quantity] - 1
-        print(f"{kit} {kind} {name} VGS {vgs:g} V: {quantity} table {table:.4e}, direct {measured[quantity]:.4e}, error {error:+.2%}")
+    for quantity, stored in zip(PRINTED, ("id_w", "gm_w", "gds_w", "cgg_w")):
+        table = device.at(stored, 1.0, vgs=vgs, vds=vds, vsb=vsb) * module.FINGER_WIDTH
+        measured = direct[(kit, name)][(kind, point, quantity)]
+        error = table / measured - 1
+        print(f"{kit} {kind} {name} VGS {vgs:g} V: {quantity} table {table:.4e}, direct {measured:.4e}, error {error:+.2%}")
         assert abs(error) <= 0.02, f"{quantity} of the table is {error:+.2%} off the direct operating point"
 
 

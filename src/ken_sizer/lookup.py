@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import store
+from .tables import noise, store
 from .tables.gmid import falling_branch
 from .tables.store import TableError
 
@@ -99,6 +99,19 @@ class Device:
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in store.AXES}
         self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in store.QUANTITIES}
 
+    # Finger width
+
+    def check_finger(self, width):
+        """Refuse a finger width (um) outside the range whose current per um matches the table's finger."""
+        span = self.header.get("finger_range_um")
+        if not (isinstance(span, list) and len(span) == 2):
+            raise LookupError(f"{self.name}: the table header holds no finger_range_um")
+        width = self._number("finger", "width", width)
+        if not span[0] - 1e-9 <= width <= span[1] + 1e-9:
+            raise LookupError(f"{self.name}: a finger of {width:g} um is outside the range {span[0]:g} to "
+                              f"{span[1]:g} um whose ID/W stays within 2 % of the table's finger")
+        return width
+
     # Noise table
 
     def noise(self):
@@ -116,29 +129,18 @@ class Device:
             raise LookupError(f"{where}: a {header.get('kind')} table, not a noise table")
         if header.get("model") != self.model or header.get("corner") != self.corner:
             raise LookupError(f"{where}: holds {header.get('model')} at {header.get('corner')}, not {self.name}")
-        grid = header.get("grid", {})
-        if "length" not in arrays:
-            raise LookupError(f"{where}: no length")
+        try:
+            noise.check(header, arrays, where)
+        except TableError as error:
+            raise LookupError(str(error)) from None
+        except (KeyError, TypeError) as error:
+            raise LookupError(f"{where}: garbled noise table: no {error}") from None
         lengths = np.asarray(arrays["length"], dtype=float)
-        if not np.array_equal(lengths, np.asarray(grid.get("length"), dtype=float)):
-            raise LookupError(f"{where}: the length axis differs from the header's grid")
-        shape = (len(lengths), grid.get("bias"))
-        checked = {"length": lengths}
-        for name in NOISE_ARRAYS:
-            if name not in arrays:
-                raise LookupError(f"{where}: no {name}")
-            values = np.asarray(arrays[name], dtype=float)
-            if values.shape != shape:
-                raise LookupError(f"{where}: {name} holds {values.size} points, the grid {shape}")
-            if not np.isfinite(values).all():
-                raise LookupError(f"{where}: {name} is not finite everywhere")
-            checked[name] = values
+        checked = {"length": lengths, **{name: np.asarray(arrays[name], dtype=float) for name in NOISE_ARRAYS}}
         if (np.diff(lengths) <= 0).any():
             raise LookupError(f"{where}: the lengths do not rise")
         if (np.diff(checked["vgs"], axis=1) <= 0).any():
             raise LookupError(f"{where}: VGS does not rise along the bias points")
-        if (np.diff(checked["gm_id"], axis=1) >= 0).any():
-            raise LookupError(f"{where}: gm/ID does not fall along the bias points")
         return header, checked
 
     # Lookup

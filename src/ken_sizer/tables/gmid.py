@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, raw
+from . import ngspice
 from .store import QUANTITIES, TableError, check_gmid
 
 VGS_STEP = 0.01
@@ -87,13 +87,7 @@ def collect(folder, kit_module, models, corner):
     axes = grid(kit_module, corner["vdd"])
     shape = tuple(len(axes[axis]) for axis in ("length", "vgs", "vds", "vsb"))
     folder = Path(folder)
-    path = folder / "gmid.raw"
-    if not path.exists():
-        raise TableError(f"ngspice wrote no gmid.raw in {folder}")
-    try:
-        plots = raw.read(path)
-    except raw.RawError as error:
-        raise TableError(f"{error} (run in {folder})") from None
+    plots = ngspice.plots(folder, "gmid.raw")
     expected = shape[2] * shape[3]
     if len(plots) < expected:
         raise TableError(f"{folder}: {len(plots)} sweeps in gmid.raw, the grid needs {expected}; the run stopped early")

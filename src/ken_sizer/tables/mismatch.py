@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import __version__
-from . import ngspice, raw, store
+from . import ngspice, store
 from .gmid import DEVICES
 from .store import TableError
 
@@ -64,13 +64,7 @@ def deck(kit_module, models, corner):
 
 
 def _read_plot(folder):
-    path = Path(folder) / "mismatch.raw"
-    if not path.exists():
-        raise TableError(f"ngspice wrote no mismatch.raw in {folder}")
-    try:
-        plots = raw.read(path)
-    except raw.RawError as error:
-        raise TableError(f"{error} (run in {folder})") from None
+    plots = ngspice.plots(folder, "mismatch.raw")
     if len(plots) != 1:
         raise TableError(f"{folder}: mismatch.raw holds {len(plots)} plots, not the one operating point")
     return plots[0]

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from . import raw
 from .store import TableError
 
 ERRORS = re.compile(r"(?mi)^.*\b(error|fatal|singular matrix|timestep too small|no such vector|"
@@ -43,3 +44,14 @@ def run(folder, deck, init, log="run.log"):
 def save_lines(vectors, count=50):
     """save commands of a bounded length, because ngspice drops an over-long one with a warning."""
     return ["save " + " ".join(vectors[start:start + count]) for start in range(0, len(vectors), count)]
+
+
+def plots(folder, name):
+    """Every plot of a raw file that a run wrote, or a TableError naming the run."""
+    path = Path(folder) / name
+    if not path.exists():
+        raise TableError(f"ngspice wrote no {name} in {folder}")
+    try:
+        return raw.read(path)
+    except raw.RawError as error:
+        raise TableError(f"{error} (run in {folder})") from None

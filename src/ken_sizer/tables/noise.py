@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, raw
+from . import ngspice
 from .store import TableError
 
 BOLTZMANN = 1.380649e-23
@@ -158,13 +158,7 @@ def white_and_flicker(frequency, density, where):
 def collect(folder, kit_module, models, corner):
     """Noise tables of both devices from the run's raw file, as (stem, header, arrays)."""
     folder = Path(folder)
-    path = folder / "noise.raw"
-    if not path.exists():
-        raise TableError(f"ngspice wrote no noise.raw in {folder}")
-    try:
-        plots = raw.read(path)
-    except raw.RawError as error:
-        raise TableError(f"{error} (run in {folder})") from None
+    plots = ngspice.plots(folder, "noise.raw")
     devices = _devices(kit_module, models)
     expected = 1 + BIAS_POINTS * (1 + len(devices))
     if len(plots) != expected:

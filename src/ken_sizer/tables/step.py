@@ -3,11 +3,12 @@
 import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
+from functools import partial
 from pathlib import Path
 
 from .. import __version__, files, kits
 from . import corners as corner_list
-from . import gmid, ngspice, store, width
+from . import gmid, mismatch, ngspice, noise, store, width
 
 WORKERS = 2
 GENERATOR = f"ken-sizer {__version__} tables"
@@ -37,34 +38,22 @@ def _gmid_job(kit, models, corner, run, staging, fingers, model_hash):
     return stems
 
 
-def _noise_job(kit, models, corner, run, staging, fingers, model_hash):
-    from . import noise
+def _table_job(kind, kit, models, corner, run, staging, fingers, model_hash):
+    """A noise or mismatch run, its tables labelled with the step's generator and finger range."""
+    source = {"noise": noise, "mismatch": mismatch}[kind]
     module = kits.load(kit)
-    ngspice.run(run, noise.deck(module, models, corner), module.spiceinit())
+    ngspice.run(run, source.deck(module, models, corner), module.spiceinit())
     stems = []
-    for stem, header, arrays in noise.collect(Path(run), module, models, corner):
-        full = _base(kit, header.get("model"), "noise", corner, model_hash, run)
-        full.update({key: value for key, value in header.items() if key not in full or key == "model"})
-        full.update({"kind": "noise", "generator": GENERATOR, "model_hash": model_hash, "run": str(run)})
-        full.update(fingers.get(full.get("device"), {}))
-        store.save(staging, stem, full, arrays)
-        stems.append(stem)
-    return stems
-
-
-def _mismatch_job(kit, models, corner, run, staging, fingers, model_hash):
-    from . import mismatch
-    module = kits.load(kit)
-    ngspice.run(run, mismatch.deck(module, models, corner), module.spiceinit())
-    stems = []
-    for stem, header, arrays in mismatch.collect(Path(run), module, models, corner):
+    for stem, header, arrays in source.collect(Path(run), module, models, corner):
         header.update({"generator": GENERATOR, "model_hash": model_hash, "run": str(run)})
+        if kind == "noise":
+            header.update(fingers[header["device"]])
         store.save(staging, stem, header, arrays)
         stems.append(stem)
     return stems
 
 
-JOBS = {"gmid": _gmid_job, "noise": _noise_job, "mismatch": _mismatch_job}
+JOBS = {"gmid": _gmid_job, "noise": partial(_table_job, "noise"), "mismatch": partial(_table_job, "mismatch")}
 
 
 def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKERS, kinds=("gmid", "noise", "mismatch"),

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice, raw
+from . import ngspice
 from .gmid import DEVICES, VGS_STEP, falling_branch
 from .store import TableError
 
@@ -72,13 +72,7 @@ def finger_range(width_list, deviation, reference):
 
 def collect(folder, kit_module, models, corner):
     folder = Path(folder)
-    path = folder / "width.raw"
-    if not path.exists():
-        raise TableError(f"ngspice wrote no width.raw in {folder}")
-    try:
-        plot = raw.read(path)[0]
-    except raw.RawError as error:
-        raise TableError(f"{error} (run in {folder})") from None
+    plot = ngspice.plots(folder, "width.raw")[0]
     targets = np.array(GM_ID)
     found = {}
     for kind in DEVICES:
