@@ -4,14 +4,14 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit e45113d with an empty HOME, 2 cores.
+The run was `.ci/run` on a clean clone of commit 0c043ad with an empty HOME, 2 cores.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits | 6 min | not built |
-| Own tests (`make test`, 138 tests, including the virtual environment) | 5 min | 154 s |
-| Sizing, schematics, layout, benches and `signoff run`, SKY130 (`make signoff`) | 3 min and 20 min | 666 s, in which signoff gives 452 s for spec and 197 s for faults |
-| Whole CI run | 60 min | 820 s |
+| Tables, both kits (`make tables`) | 6 min | 150 s: SKY130 114 s, SG13G2 35 s |
+| Own tests (`make test`, 315 tests on two pytest workers, including the virtual environment) | 5 min | 289 s, of which the tests take 267 s |
+| Sizing, schematics, layout, benches and `signoff run`, SKY130 (`make signoff`) | 3 min and 20 min | 791 s, in which signoff gives 530 s for spec and 237 s for faults |
+| Whole CI run | 60 min | 1230 s |
 
 ## Benches on the extracted netlist
 
@@ -30,14 +30,13 @@ Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the h
 
 ## Tables
 
-`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The step was run with both kits pinned to two cores (`taskset -c 0,1`, two workers) at commit 55f6d1e, while other tests ran on the machine's other cores.
+`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The totals below are from the CI run above (two workers on two cores). The single-run times are from an unpinned run at commit 55f6d1e, with two workers.
 
 | Kit | ngspice starts | One gm/ID run | One noise run | Mismatch run | Kit on 2 cores |
 |---|---|---|---|---|---|
-| SKY130 | 28 | 8 s to 10 s | 4 s to 5.5 s | 7.6 s | 151 s |
-| SG13G2 | 28 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 2.9 s | 37 s |
-
-The single-run times are from an unpinned run of the same commit. About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
+| SKY130 | 28 | 8 s to 10 s | 4 s to 5.5 s | 7.6 s | 114 s |
+| SG13G2 | 28 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 2.9 s | 35 s |
+ About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
 
 ## ngspice start-up
 

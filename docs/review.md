@@ -5,7 +5,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 | ID | Finding | Test or run | Status |
 |---|---|---|---|
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
-| DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | The first-cut run prints the tail and pair headroom at every locked corner (build/sky130/predictions.md), and tests/test_firstcut.py checks that each is positive. Every bench was run at the crossings on the extracted netlist (docs/crossings_sky130.md). `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description. tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits, and solves the tail's VSD and the pair's VSG of the SKY130 block at sf and -40 C from the tables, with the tail's current taken at the VSD it gets, against the block's operating point on its schematic (65.3 mV and 1.069 V from the tables, 57.2 mV and 1.077 V on the schematic, within 10 mV). The sizer's own printout at the crossings comes with the sizer | open, with the Miller sizer (step 3 of the plan); the tables at the crossings are built |
+| DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | The first-cut run prints the tail and pair headroom at every locked corner (build/sky130/predictions.md), and tests/test_firstcut.py checks that each is positive. Every bench was run at the crossings on the extracted netlist (docs/crossings_sky130.md). `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description. tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits, and solves the tail's VSD and the pair's VSG of the SKY130 block at sf and -40 C from the tables, with the tail's current taken at the VSD it gets, against the block's operating point on its schematic (65.3 mV and 1.069 V from the tables, 57.2 mV and 1.077 V on the schematic, within 10 mV, in the test's output at commit 1e34b99). The sizer's own printout at the crossings comes with the sizer | open, with the Miller sizer (step 3 of the plan); the tables at the crossings are built |
 | DR-3 | SG13G2 edges at 1.08 V | The pair's VSD is printed and tested at every locked SKY130 corner, and the on-resistance of both switch kinds at tt from direct operating points (predictions.json). The SG13G2 block and the per-corner switch check are not built | open, with the sizer and the SG13G2 block (steps 3 and 5) |
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
