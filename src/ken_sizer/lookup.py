@@ -259,9 +259,9 @@ class Device:
         for corner in np.ndindex(corners.shape):
             column = ratio[corner[0], :, corner[1], corner[2]]
             peaks[corner] = falling_branch(column)
-            length, vds, vsb = (self.axes[axis][block.start + offset]
-                                for axis, block, offset in zip(("length", "vds", "vsb"), blocks, corner))
-            place = f"length = {length:g} um, vds = {vds:g} V, vsb = {vsb:g} V"
+            at_length, at_vds, at_vsb = (self.axes[axis][block.start + offset]
+                                         for axis, block, offset in zip(("length", "vds", "vsb"), blocks, corner))
+            place = f"length = {at_length:g} um, vds = {at_vds:g} V, vsb = {at_vsb:g} V"
             limits[place] = (float(column[peaks[corner]:].min()), float(column[peaks[corner]]))
         self._within(quantity, "gm_id", gm_id, limits, "grid")
         if quantity == "gm_id":
