@@ -68,7 +68,7 @@ views:
 	cp $(SIZING) designs/$(KIT)/sizing.json
 	cp $(XSCHEM)/*.sch $(XSCHEM)/*.sym xschem/$(KIT)/
 
-test: setup
+test: setup tables
 	$(VENV)/bin/pytest -q -n 2 --dist loadfile
 
 clean:

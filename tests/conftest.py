@@ -20,6 +20,27 @@ def need(tool):
         pytest.fail(f"{tool} is not on PATH; the test can't run without it")
 
 
+def tables():
+    """The build folder that holds the project's tables; the sizer reads them from there."""
+    index = ROOT / "build" / "tables" / "sky130" / "index.json"
+    if not index.exists():
+        pytest.fail(f"{index} is missing; run make tables before the tests")
+    return ROOT / "build"
+
+
+def committed_sizes():
+    """Size of each role in the committed sizing view."""
+    import json
+    from ken_sizer import sizing
+    return sizing.role_sizes(json.loads((ROOT / "designs" / "sky130" / "sizing.json").read_text())["devices"])
+
+
+def link_tables(copy):
+    """Give a copy of the project the project's tables, so that its sizer can run."""
+    (copy / "build").mkdir(exist_ok=True)
+    (copy / "build" / "tables").symlink_to(tables() / "tables")
+
+
 @pytest.fixture(scope="session")
 def sized_once(tmp_path_factory):
     """One sizing run for the session; tests copy it into their own build folders."""
@@ -27,7 +48,7 @@ def sized_once(tmp_path_factory):
     need("ngspice")
     build = tmp_path_factory.mktemp("sized")
     print("sizing the design once for the session")
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build)
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build, tables=tables())
     return build
 
 

@@ -37,8 +37,13 @@ def refused(tmp_path, old, new, message):
     assert written(tmp_path) == []
 
 
-def test_design_description_without_a_role(tmp_path):
-    refused(tmp_path, "mirror = {", "unused = {", "mirror needs a positive w and l")
+def test_design_description_without_a_device(tmp_path):
+    refused(tmp_path, 'mim = "sky130_fd_pr__cap_mim_m3_1"', "", "[sky130] has no mim")
+
+
+def test_design_description_with_sizes(tmp_path):
+    refused(tmp_path, "[sg13g2]", "[sky130.first_cut]\npair = { w = 160.0, l = 1.0, nf = 16 }\n\n[sg13g2]",
+            "holds device sizes")
 
 
 def test_unknown_kit(tmp_path):

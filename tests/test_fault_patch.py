@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, link_tables, need
 
 PATCH = ROOT / "tests" / "faults" / "half_input_area.patch"
 COPIED = ["src", "designs", "signoff", "tests/faults", "pyproject.toml", "Makefile"]
@@ -32,6 +32,7 @@ def faulted(tmp_path_factory):
             shutil.copytree(source, target, ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
         else:
             shutil.copy2(source, target)
+    link_tables(copy)
 
     # apply without fuzz or offset, trying it first
     for extra in (["--dry-run"], []):

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, committed_sizes, need
 from ken_sizer import circuit, design, firstcut, kits, spice
 
 DESCRIPTION = ROOT / "designs" / "chopamp.toml"
@@ -14,6 +14,7 @@ DESCRIPTION = ROOT / "designs" / "chopamp.toml"
 def spec():
     data = design.load(DESCRIPTION, "sky130")
     data["limits"] = str(ROOT / data["limits"])
+    data["sizes"] = committed_sizes()
     return data
 
 
@@ -30,7 +31,7 @@ def amplifier(spec, tmp_path_factory):
     need("ngspice")
     corner = firstcut.typical_corner(spec["limits"])
     models = {key: spec[key] for key in ("nmos", "pmos", "pair", "mim")}
-    devices = circuit.chopamp(spec["first_cut"], models)
+    devices = circuit.chopamp(spec["sizes"], models)
     vdd, params = corner["vdd"], corner["params"]
     pmos = spec["pmos"]
     deck = "\n".join([

@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from conftest import tables
 from ken_sizer import layout, sizing
 from ken_sizer.circuit import Device
 from ken_sizer.layout import block, mim, mos
@@ -118,7 +119,7 @@ def test_mim_pieces(width, length, count):
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("sized")
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build)
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build, tables=tables())
     return build
 
 
@@ -186,7 +187,7 @@ def test_other_sizes_stay_compact(sized, changes):
 
 
 def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)
+    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path, tables=tables())
 
     def broken(source, target):
         raise OSError("disk full")

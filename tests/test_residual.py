@@ -4,8 +4,8 @@ import math
 
 import pytest
 
-from conftest import ROOT, need
-from ken_sizer import design, firstcut, kits, residual
+from conftest import ROOT, committed_sizes, need, tables
+from ken_sizer import design, firstcut, kits, lookup, residual
 
 LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
 
@@ -237,6 +237,8 @@ def test_printout_without_spread_fails():
 
 def test_mismatch_deck():
     spec = design.load(ROOT / "designs" / "chopamp.toml", "sky130")
+    spec["sizes"] = committed_sizes()
+    pair = spec["sizes"]["pair"]
     corner = firstcut.typical_corner(ROOT / spec["limits"])
     text = residual.deck(spec, corner, kits.load("sky130"))
     instances = [line for line in text.splitlines() if line.startswith("x")]
@@ -245,13 +247,15 @@ def test_mismatch_deck():
     assert "tt_mm" in text
     assert len(instances) == residual.COPIES * (len(residual.PMOS_ROLES) + len(residual.NMOS_ROLES) + len(residual.SWITCH_ROLES))
     assert not any(" m=" in line for line in instances)
-    assert sum("xpair_half_" in line and "W=80 L=1 nf=16" in line for line in instances) == residual.COPIES
+    half = f"W={pair['w'] / 2:g} L={pair['l']:g} nf={pair['nf']}"
+    assert sum("xpair_half_" in line and half in line for line in instances) == residual.COPIES
 
 
 # The one test of this file that runs ngspice
 def test_kit_mismatch_run_ngspice(tmp_path):
     need("ngspice")
     spec = design.load(ROOT / "designs" / "chopamp.toml", "sky130")
+    spec["sizes"] = committed_sizes()
     corner = firstcut.typical_corner(ROOT / spec["limits"])
     print(f"running {residual.COPIES} copies of each role with the kit's mismatch at tt")
     found = residual.spreads(spec, corner, tmp_path)
@@ -266,5 +270,9 @@ def test_kit_mismatch_run_ngspice(tmp_path):
     print(f"pair halved against pair: {ratio:.2f}")
     assert 1.1 < ratio < 1.8
 
-    # the diode means sit where the first-cut operating point has them
-    assert found["mean_vgs"]["mirror"] == pytest.approx(0.863, abs=0.01)
+    # the mirror's diode mean sits where the tables put it
+    mirror, tail, bias = (spec["sizes"][role] for role in ("mirror", "tail", "bias"))
+    half = spec["iref"] * (tail["w"] / tail["l"]) / (bias["w"] / bias["l"]) / 2
+    expected = lookup.Device("sky130", spec["nmos"], "tt", tables()).diode_vgs(mirror["l"], half / mirror["w"])
+    print(f"mirror diode: mean {found['mean_vgs']['mirror']:.4f} V, tables {expected:.4f} V")
+    assert found["mean_vgs"]["mirror"] == pytest.approx(expected, abs=0.01)

@@ -13,7 +13,7 @@ import pytest
 
 from conftest import ROOT, need
 
-from ken_sizer import kits, lookup
+from ken_sizer import kits, lookup, sizing
 from ken_sizer.tables import corners, gmid, ngspice, plots, raw, step, store, width
 
 DESIGN = ROOT / "designs" / "chopamp.toml"
@@ -112,8 +112,7 @@ def test_table_point_against_direct_op(tables, direct, kit, kind, name, point):
         assert abs(error) <= 0.02, f"{quantity} of the table is {error:+.2%} off the direct operating point"
 
 
-# the first-cut block at sf and -40 C
-BLOCK = {"bias": (20.0, 2.0), "tail": (40.0, 2.0), "pair": (160.0, 1.0), "mirror": (2.0, 8.0)}
+# the block at sf and -40 C
 
 
 def solve(function, low, high, count=60):
@@ -130,18 +129,21 @@ def solve(function, low, high, count=60):
     return (low + high) / 2
 
 
-def headroom_from_tables(nmos, pmos, vdd, vcm, iref):
-    """Tail VSD and pair VSG of the block from the tables, with the tail current at the VSD it gets."""
+def headroom_from_tables(nmos, pmos, vdd, vcm, iref, block):
+    """Tail VSD and pair VSG of the block from the tables, with the tail current at the VSD it gets.
+
+    block maps the roles bias, tail, pair and mirror to (W, L) in um.
+    """
     def current(device, size, vgs, vds):
         return device.at("id_w", size[1], vgs=vgs, vds=vds) * size[0]
 
-    bias_vsg = solve(lambda v: current(pmos, BLOCK["bias"], v, v) - iref, 0.3, vdd)
+    bias_vsg = solve(lambda v: current(pmos, block["bias"], v, v) - iref, 0.3, vdd)
 
     def mismatch_of_tail(tail_node):
-        tail_current = current(pmos, BLOCK["tail"], bias_vsg, vdd - tail_node)
+        tail_current = current(pmos, block["tail"], bias_vsg, vdd - tail_node)
         half = tail_current / 2
-        mirror_vgs = solve(lambda v: current(nmos, BLOCK["mirror"], v, v) - half, 0.2, vdd)
-        pair_vsg = solve(lambda v: current(pmos, BLOCK["pair"], v, tail_node - mirror_vgs) - half, 0.2, vdd)
+        mirror_vgs = solve(lambda v: current(nmos, block["mirror"], v, v) - half, 0.2, vdd)
+        pair_vsg = solve(lambda v: current(pmos, block["pair"], v, tail_node - mirror_vgs) - half, 0.2, vdd)
         return vcm + pair_vsg - tail_node
 
     tail_node = solve(mismatch_of_tail, vcm + 0.5, vdd - 0.025)
@@ -151,8 +153,10 @@ def headroom_from_tables(nmos, pmos, vdd, vcm, iref):
 def test_block_headroom_at_sf_cold(tables, drawn_once, tmp_path):
     corner = corner_of("sky130", "sf_cold")
     vdd, vcm, iref = corner["vdd"], 0.3 * corner["vdd"], 3e-6
+    drawn = json.loads((Path(drawn_once) / "sky130" / "sizing.json").read_text())["devices"]
+    block = {role: (size["w"], size["l"]) for role, size in sizing.role_sizes(drawn).items()}
     tail_vsd, pair_vsg = headroom_from_tables(tables[("sky130", "sf_cold")]["nmos"],
-                                              tables[("sky130", "sf_cold")]["pmos"], vdd, vcm, iref)
+                                              tables[("sky130", "sf_cold")]["pmos"], vdd, vcm, iref, block)
 
     # operating point of the block on its schematic, phases held, loop closed
     bench = (Path(drawn_once) / "xschem" / "sky130" / "tb_op.spice").read_text()
@@ -338,7 +342,7 @@ def test_crossings_follow_the_locked_corners(tmp_path):
     design = write_design(tmp_path, ["sf_cold", "ff_hot"])
     found = corners.corners(design, "sky130", tmp_path)
     assert [corner["name"] for corner in found] == ["tt", "ss_hot", "sf_cold", "ff_hot"]
-    assert found[2] == {"name": "sf_cold", "process": "sf", "temp": -40.0, "vdd": 1.62}
+    assert found[2] == {"name": "sf_cold", "process": "sf", "temp": -40.0, "vdd": 1.62, "cap": "nominal"}
     print("crossings come after the locked corners, at the least supply of the limits file")
 
 

@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, link_tables, need
 
 
 def tracked(root):
@@ -30,6 +30,7 @@ def copy(tmp_path_factory):
     for name in tracked(ROOT):
         (folder / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy2(ROOT / name, folder / name)
+    link_tables(folder)
     return folder
 
 

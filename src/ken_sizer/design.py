@@ -29,20 +29,14 @@ def load(path, kit):
     if kit not in data:
         raise DesignError(f"{path}: no section [{kit}] for the kit {kit}")
     section = data[kit]
-    for key in ("limits", "iref", "pair", "nmos", "pmos", "mim", "first_cut"):
+    for key in ("limits", "iref", "pair", "nmos", "pmos", "mim"):
         if key not in section:
             raise DesignError(f"{path}: [{kit}] has no {key}")
     iref = section["iref"]
     if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
         raise DesignError(f"{path}: [{kit}] iref must be a current in A between 0 and 1 mA, not {iref!r}")
-    sizes = section["first_cut"]
-    for role in ROLES:
-        size = sizes.get(role)
-        if not isinstance(size, dict) or not all(isinstance(size.get(key), (int, float)) and size[key] > 0 for key in ("w", "l")):
-            raise DesignError(f"{path}: [{kit}.first_cut] {role} needs a positive w and l in um")
-        nf = size.get("nf", 1)
-        if not isinstance(nf, int) or nf < 1:
-            raise DesignError(f"{path}: [{kit}.first_cut] {role} has a finger count {nf!r}")
+    if "first_cut" in section or "sizes" in section:
+        raise DesignError(f"{path}: [{kit}] holds device sizes; the sizer chooses them from the tables")
     slew_rate = data.get("slew_rate")
     if not isinstance(slew_rate, (int, float)) or slew_rate <= 0:
         raise DesignError(f"{path}: slew_rate must be a positive rate in V/s, not {slew_rate!r}")
@@ -64,4 +58,16 @@ def load(path, kit):
         raise DesignError(f"{path}: [application] the bench clock's gap must lie inside clock_gap_range")
     if abs(clock["asymmetry"]) > application["phase_asymmetry"]:
         raise DesignError(f"{path}: [application] the bench clock's asymmetry must not exceed phase_asymmetry")
-    return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, "application": application, **section}
+    return {"cell": data.get("cell", "chopamp"), "kit": kit, "slew_rate": slew_rate, "application": application,
+            "crossings": data.get("crossings", []), **section}
+
+
+def check_sizes(sizes, where):
+    """Refuse a sizing without a positive width and length and a whole finger count for every role."""
+    for role in ROLES:
+        size = sizes.get(role)
+        if not isinstance(size, dict) or not all(isinstance(size.get(key), (int, float)) and size[key] > 0 for key in ("w", "l")):
+            raise DesignError(f"{where}: {role} needs a positive w and l in um")
+        nf = size.get("nf", 1)
+        if not isinstance(nf, int) or nf < 1:
+            raise DesignError(f"{where}: {role} has a finger count {nf!r}")

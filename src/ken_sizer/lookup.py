@@ -99,6 +99,39 @@ class Device:
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in store.AXES}
         self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in store.QUANTITIES}
 
+    # Columns over the VGS grid
+
+    def column(self, quantity, length, vds, vsb=0.0):
+        """A stored quantity or ratio over the whole VGS grid at one length, VDS and VSB."""
+        blocks, weights = [], []
+        for axis, value in (("length", length), ("vds", vds), ("vsb", vsb)):
+            index, weight = self._axis(quantity, axis, self._number(quantity, axis, value))
+            blocks.append(slice(index, index + len(weight)))
+            weights.append(weight)
+        values = self._block(quantity, (blocks[0], slice(None), blocks[1], blocks[2]))
+        logarithmic = quantity in POSITIVE and bool(np.all(values > 0))
+        values = np.log(values) if logarithmic else values
+        values = np.einsum("ivjk,i,j,k->v", values, *weights)
+        return np.exp(values) if logarithmic else values
+
+    def vgs_at_current(self, length, id_w, vds, vsb=0.0):
+        """The VGS at which the device carries id_w (A/um) at one length, VDS and VSB."""
+        current = self.column("id_w", length, vds, vsb)
+        target = self._number("vgs", "id_w", id_w)
+        if not current[0] <= target <= current[-1]:
+            edge = "below the least" if target < current[0] else "above the greatest"
+            limit = current[0] if target < current[0] else current[-1]
+            raise LookupError(f"vgs of {self.name}: id_w = {target:.4g} A/um is {edge} {limit:.4g} A/um of the grid "
+                              f"at length = {length:g} um, vds = {vds:g} V, vsb = {vsb:g} V")
+        return float(np.interp(np.log(target), np.log(current), self.axes["vgs"]))
+
+    def diode_vgs(self, length, id_w, vsb=0.0, passes=6):
+        """VGS of a diode-connected device (VDS = VGS) carrying id_w, by a few fixed-point passes."""
+        vgs = self.vgs_at_current(length, id_w, float(self.axes["vds"][-1]) / 2, vsb)
+        for _ in range(passes):
+            vgs = self.vgs_at_current(length, id_w, vgs, vsb)
+        return vgs
+
     # Finger width
 
     def check_finger(self, width):

@@ -47,7 +47,7 @@ def spread(mismatch, role):
 
 
 def sizes(spec):
-    first = spec["first_cut"]
+    first = spec["sizes"]
     found = {role: first[role] for role in PMOS_ROLES + NMOS_ROLES + list(SWITCH_ROLES) if role != "pair_half"}
     found["pair_half"] = dict(first["pair"], w=first["pair"]["w"] / 2)
     return found
@@ -63,7 +63,7 @@ def _instance(name, d, g, s, b, model, size):
 
 def deck(spec, corner, module):
     """Copies of each role, every copy drawing its own mismatch from the kit."""
-    first, every = spec["first_cut"], sizes(spec)
+    first, every = spec["sizes"], sizes(spec)
     vdd, vcm, iref = corner["vdd"], corner["vdd"] * corner["params"]["vcm_ratio"], spec["iref"]
     tail = iref * _ratio(first["tail"], first["bias"])
     load = iref * _ratio(first["load"], first["bias"])

@@ -1,22 +1,29 @@
-# First-cut sizing
+# Sizing
 
 import json
 from pathlib import Path
 
-from . import circuit, design, files, firstcut, kits
+from . import circuit, design, files, firstcut, kits, miller
 
 
 class SizingError(ValueError):
     pass
 
 
-def size(description, kit, build="build"):
+def size(description, kit, build="build", tables=None):
+    """Size the block from the tables under tables (default build), then check it with ngspice."""
     spec = design.load(description, kit)
     module = kits.load(kit)
+    try:
+        chosen = miller.size(spec, description, tables or build)
+    except miller.MillerError as error:
+        raise SizingError(str(error)) from None
+    spec["sizes"] = chosen["sizes"]
+    design.check_sizes(spec["sizes"], "the sizer's output")
     models = {"nmos": spec["nmos"], "pmos": spec["pmos"], "pair": spec["pair"], "mim": spec["mim"]}
-    devices = circuit.chopamp(spec["first_cut"], models)
+    devices = circuit.chopamp(spec["sizes"], models)
     sizing = {
-        "generator": "ken-sizer size (first-cut sizes of the design description)",
+        "generator": "ken-sizer size (Miller sizing from the tables, six steps at every corner and crossing)",
         "cell": spec["cell"],
         "kit": kit,
         "signoff_kit": module.SIGNOFF_KIT,
@@ -26,13 +33,14 @@ def size(description, kit, build="build"):
         "limits": spec["limits"],
         "devices": [device.as_dict() for device in devices],
     }
-    # run the first-cut operating points and the offset prediction before anything is written
+    # check the chosen sizes at direct operating points and predict the offset before anything is written
     steps, figures = firstcut.run(spec, build)
 
     target = Path(build) / kit / "sizing.json"
     files.write_json(target, sizing)
     files.write_json(Path(build) / kit / "predictions.json", figures)
-    files.write_text(Path(build) / kit / "predictions.md", firstcut.report(spec, steps, figures))
+    files.write_json(Path(build) / kit / "corners.json", miller.summary(chosen))
+    files.write_text(Path(build) / kit / "predictions.md", miller.report(spec, chosen) + "\n" + firstcut.report(spec, steps, figures))
     return target
 
 
@@ -49,3 +57,16 @@ def load(kit, build="build"):
         raise SizingError(f"{path}: not a sizing of the kit {kit}")
     data["devices"] = [circuit.Device.from_dict(device) for device in data["devices"]]
     return data
+
+
+def role_sizes(devices):
+    """Size of each role, {w, l, nf} in um (the Miller capacitor: w, l and mult), from a device list."""
+    found = {}
+    for device in devices:
+        device = device if isinstance(device, dict) else device.as_dict()
+        if device["role"] in found:
+            continue
+        size = {"w": device["w"], "l": device["l"]}
+        size.update({"mult": device["mult"]} if device["kind"] == "mim" else {"nf": device["nf"]})
+        found[device["role"]] = size
+    return found

@@ -84,3 +84,22 @@ TABLE_LENGTHS = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0
 TABLE_VSB = [0.0, 0.2, 0.4]
 FINGER_WIDTH = 2.0
 MAX_L = 8.0
+
+
+# Miller capacitor pieces, um, and the kit's cap_cmim: area capacitance per setting (cornerCAP.lib)
+MILLER_SIDE = 30.0
+MIM_SETTINGS = {"low": 0.9 * 1.5e-15, "nominal": 1.5e-15, "high": 1.1 * 1.5e-15, "bcs": 0.9 * 1.5e-15,
+                "wcs": 1.1 * 1.5e-15}
+
+
+def mim_capacitance(w, l, setting="nominal"):
+    return MIM_SETTINGS[setting] * w * l
+
+
+# devices the sizer does not size from the tables, um
+NULLING_LENGTH = 2.0
+FIXED_SIZES = {
+    "switch_in_n": {"w": 1.0, "l": 0.13, "nf": 1}, "switch_in_p": {"w": 1.0, "l": 0.13, "nf": 1},
+    "switch_out_n": {"w": 1.0, "l": 0.13, "nf": 1}, "switch_out_p": {"w": 1.0, "l": 0.13, "nf": 1},
+    "inverter_n": {"w": 0.3, "l": 0.13, "nf": 1}, "inverter_p": {"w": 0.6, "l": 0.13, "nf": 1},
+}

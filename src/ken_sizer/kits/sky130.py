@@ -74,3 +74,22 @@ TABLE_LENGTHS = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0
 TABLE_VSB = [0.0, 0.25, 0.5]
 FINGER_WIDTH = 5.0
 MAX_L = 8.0
+
+
+# Miller capacitor pieces, um, and the kit's cap_mim_m3_1: area capacitance and edge growth per setting
+MILLER_SIDE = 38.0
+MIM_SETTINGS = {"low": (1.78e-15, 0.055), "nominal": (2.0e-15, 0.15), "high": (2.23e-15, 0.245)}
+
+
+def mim_capacitance(w, l, setting="nominal"):
+    area, grow = MIM_SETTINGS[setting]
+    return area * (w + grow) * (l + grow)
+
+
+# devices the sizer does not size from the tables, um
+NULLING_LENGTH = 2.0
+FIXED_SIZES = {
+    "switch_in_n": {"w": 1.0, "l": 0.15, "nf": 1}, "switch_in_p": {"w": 1.0, "l": 0.15, "nf": 1},
+    "switch_out_n": {"w": 1.0, "l": 0.15, "nf": 1}, "switch_out_p": {"w": 1.0, "l": 0.15, "nf": 1},
+    "inverter_n": {"w": 0.42, "l": 0.15, "nf": 1}, "inverter_p": {"w": 1.0, "l": 0.15, "nf": 1},
+}

@@ -47,7 +47,7 @@ def corners(design_path, kit, root="."):
     for corner in limits.get("corner", []):
         try:
             found.append({"name": corner["name"], "process": corner["process"], "temp": float(corner["temp"]),
-                          "vdd": float(corner["vdd"])})
+                          "vdd": float(corner["vdd"]), "cap": corner.get("cap", "nominal")})
         except (KeyError, TypeError, ValueError):
             raise TableError(f"{section['limits']}: a corner without name, process, temp and vdd: {corner!r}") from None
     if not found:
@@ -63,6 +63,6 @@ def corners(design_path, kit, root="."):
             continue
         if any(c["process"] == process and c["temp"] == TEMPERATURES[end] for c in found):
             raise TableError(f"{design_path}: crossing {name} repeats a locked corner")
-        found.append({"name": name, "process": process, "temp": float(TEMPERATURES[end]), "vdd": supply})
+        found.append({"name": name, "process": process, "temp": float(TEMPERATURES[end]), "vdd": supply, "cap": "nominal"})
         names.add(name)
     return found

@@ -1,0 +1,350 @@
+# Miller sizer checks
+
+import json
+import math
+import re
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from conftest import ROOT, need, tables
+from ken_sizer import design, kits, miller, sizing
+from ken_sizer.tables import corners, ngspice
+
+KIT = "sky130"
+DESIGN = ROOT / "designs" / "chopamp.toml"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+UNSET = -1e29
+
+# A rebuild of the tables removes the kit's folder for a moment before the new one is moved in.
+TABLE_TRIES = 30
+TABLE_PAUSE = 10
+
+
+@pytest.fixture(scope="session", autouse=True)
+def tables_in_place():
+    index = ROOT / "build" / "tables" / KIT / "index.json"
+    for _ in range(TABLE_TRIES):
+        if index.exists():
+            return
+        print(f"waiting {TABLE_PAUSE} s for {index}, which a rebuild of the tables has taken away")
+        time.sleep(TABLE_PAUSE)
+    tables()
+
+
+def edited(text, pattern, new):
+    changed, count = re.subn(pattern, new, text)
+    assert count, f"the text has no {pattern!r} to replace"
+    return changed
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return design.load(DESIGN, KIT)
+
+
+@pytest.fixture(scope="module")
+def chosen(spec):
+    print("choosing the Miller sizes from the tables")
+    return miller.size(spec, DESIGN, tables(), ROOT)
+
+
+@pytest.fixture(scope="module")
+def typical(spec, chosen):
+    """The chosen sizes evaluated at tt, with the conditions of the limits file."""
+    rows, corner = miller._limits(ROOT / spec["limits"])
+    params = corner["params"]
+    conditions = dict(params, phase_asymmetry=spec["application"]["phase_asymmetry"])
+    point = miller.Corner(KIT, {"nmos": spec["nmos"], "pmos": spec["pmos"]},
+                          {"name": "tt", "process": "tt", "temp": corner["temp"], "vdd": corner["vdd"]},
+                          conditions, tables())
+    headers = {kind: miller._mismatch_header(tables(), KIT, spec[kind]) for kind in ("nmos", "pmos")}
+    figures = miller.evaluate(point, chosen["sizes"], spec["iref"], headers)
+    searched = next(item for item in chosen["figures"] if item["corner"] == "tt")
+    assert figures == searched, "evaluate at tt differs from the figures the search kept"
+    return {"point": point, "figures": figures, "rows": rows, "sizes": chosen["sizes"], "iref": spec["iref"],
+            "slew_rate": spec["slew_rate"], "vdd": corner["vdd"], "vcm": params["vcm_ratio"] * corner["vdd"],
+            "cload": params["cload"]}
+
+
+def margin(typical, step, start):
+    """Margin of the one inequality of a step whose text begins with start."""
+    found = [item for item in miller.inequalities(typical["figures"], typical["sizes"], typical["rows"],
+                                                  typical["cload"], typical["slew_rate"])
+             if item[0] == step and item[1].startswith(start)]
+    assert len(found) == 1, f"step {step} has {len(found)} inequalities beginning {start!r}"
+    return found[0][2]
+
+
+def show(what, hand, sized, unit, scale=1.0):
+    print(f"{what}: hand {hand * scale:.6g} {unit}, sizer {sized * scale:.6g} {unit}")
+
+
+# check the six steps at tt by hand
+
+def test_step1_miller_capacitor(typical):
+    figures, sizes = typical["figures"], typical["sizes"]
+    module = kits.load(KIT)
+    area, grow = module.MIM_SETTINGS["low"]
+    miller_size = sizes["miller"]
+    hand = miller_size["mult"] * area * (miller_size["w"] + grow) * (miller_size["l"] + grow)
+    floor = 0.22 * typical["cload"]
+    show("step 1 Cc at the low setting", hand, figures["cc_low"], "pF", 1e12)
+    show("step 1 margin over 0.22 CL", hand - floor, margin(typical, "1", "Cc") * 1e-12, "pF", 1e12)
+    assert figures["cc_low"] == pytest.approx(hand, rel=1e-9)
+
+    # tt takes the nominal setting for its gain-bandwidth and phase margin
+    area, grow = module.MIM_SETTINGS["nominal"]
+    nominal = miller_size["mult"] * area * (miller_size["w"] + grow) * (miller_size["l"] + grow)
+    show("step 1 Cc at the nominal setting", nominal, figures["cc"], "pF", 1e12)
+    assert figures["cc"] == pytest.approx(nominal, rel=1e-9)
+    assert margin(typical, "1", "Cc") == pytest.approx((hand - floor) * 1e12, rel=1e-9)
+    assert hand >= floor
+
+
+def test_step2_tail_current(typical):
+    figures, sizes = typical["figures"], typical["sizes"]
+    tail, bias = sizes["tail"], sizes["bias"]
+    hand = typical["iref"] * (tail["w"] / tail["l"]) / (bias["w"] / bias["l"])
+    show("step 2 I5", hand, figures["i5"], "uA", 1e6)
+    assert figures["i5"] == pytest.approx(hand, rel=0.10)
+
+    # try slew rates just inside and just past what I5 allows
+    edge = figures["i5"] / figures["cc_high"]
+    for rate, sign in ((edge * (1 - 1e-6), 1), (edge * (1 + 1e-6), -1)):
+        found = miller.inequalities(figures, typical["sizes"], typical["rows"], typical["cload"], rate)
+        step2 = next(item for item in found if item[0] == "2")
+        print(f"step 2 at {rate:.6g} V/s: margin {step2[2]:+.3g} uA")
+        assert math.copysign(1, step2[2]) == sign
+
+
+def test_step3_pair_headroom(typical):
+    figures, sizes, point = typical["figures"], typical["sizes"], typical["point"]
+    pair, mirror = sizes["pair"], sizes["mirror"]
+    hand = typical["vcm"] + figures["vsg1"] - figures["vgs3"]
+    vdsat1 = point.pmos.at("vdsat", pair["l"], vgs=figures["vsg1"], vds=figures["vsd1"])
+    show("step 3 VSD1", hand, figures["vsd1"], "mV", 1e3)
+    show("step 3 VDSsat1", vdsat1, figures["vdsat1"], "mV", 1e3)
+    assert figures["vsd1"] == pytest.approx(hand, abs=1e-6)
+    assert figures["vdsat1"] == pytest.approx(vdsat1, rel=1e-6)
+
+    # check that the pair and the mirror diode carry half of I5
+    half = figures["i5"] / 2
+    pair_current = point.pmos.at("id_w", pair["l"], vgs=figures["vsg1"], vds=figures["vsd1"]) * pair["w"]
+    mirror_current = point.nmos.at("id_w", mirror["l"], vgs=figures["vgs3"], vds=figures["vgs3"]) * mirror["w"]
+    show("step 3 pair current", half, pair_current, "uA", 1e6)
+    show("step 3 mirror current", half, mirror_current, "uA", 1e6)
+    assert pair_current == pytest.approx(half, rel=0.01)
+    assert mirror_current == pytest.approx(half, rel=0.01)
+    assert margin(typical, "3", "VSD1") == pytest.approx((hand - vdsat1) * 1e3, abs=1e-3)
+
+
+def test_step4_bandwidth_and_first_gain(typical):
+    figures, sizes, point = typical["figures"], typical["sizes"], typical["point"]
+    pair, mirror = sizes["pair"], sizes["mirror"]
+    gm1 = point.pmos.at("gm_w", pair["l"], vgs=figures["vsg1"], vds=figures["vsd1"]) * pair["w"]
+    gds1 = point.pmos.at("gds_w", pair["l"], vgs=figures["vsg1"], vds=figures["vsd1"]) * pair["w"]
+    gds3 = point.nmos.at("gds_w", mirror["l"], vgs=figures["vgs3"], vds=figures["vgs3"]) * mirror["w"]
+    bandwidth = gm1 / (2 * math.pi * figures["cc"])
+    first_gain = 20 * math.log10(gm1 / (gds1 + gds3))
+    show("step 4 gm1", gm1, figures["gm1"], "uS", 1e6)
+    show("step 4 GB", bandwidth, figures["gb_hz"], "MHz", 1e-6)
+    show("step 4 A1", first_gain, figures["a1_db"], "dB")
+    assert figures["gm1"] == pytest.approx(gm1, rel=1e-6)
+    assert figures["gb_hz"] == pytest.approx(bandwidth, rel=1e-6)
+    assert figures["a1_db"] == pytest.approx(first_gain, abs=0.01)
+
+
+def test_step5_tail_headroom(typical):
+    figures, sizes, point = typical["figures"], typical["sizes"], typical["point"]
+    hand = typical["vdd"] - typical["vcm"] - figures["vsg1"]
+    vdsat5 = point.pmos.at("vdsat", sizes["tail"]["l"], vgs=figures["vsg8"], vds=figures["vsd5"])
+    show("step 5 VSD5", hand, figures["vsd5"], "mV", 1e3)
+    show("step 5 VDSsat5", vdsat5, figures["vdsat5"], "mV", 1e3)
+    assert figures["vsd5"] == pytest.approx(hand, abs=1e-6)
+    assert figures["vdsat5"] == pytest.approx(vdsat5, rel=1e-6)
+    assert margin(typical, "5", "VSD5") == pytest.approx((hand - vdsat5) * 1e3, abs=1e-3)
+
+
+def test_step6_second_stage_and_phase_margin(typical):
+    figures = typical["figures"]
+    gm1, gm6, c1, rz, cc, cload = (figures["gm1"], figures["gm6"], figures["c1"], figures["rz"], figures["cc"],
+                                   typical["cload"])
+    floor = 2.2 * gm1 * cload / figures["cc_low"]
+    show("step 6 gm6 floor 2.2 gm1 CL/Cc", floor, figures["gm6"], "uS", 1e6)
+    assert figures["gm6"] >= floor
+    assert margin(typical, "6", "gm6") == pytest.approx((figures["gm6"] - floor) * 1e6, rel=1e-6)
+
+    # place the poles and the zero
+    bandwidth = gm1 / (2 * math.pi * cc)
+    second_pole = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6))
+    third_pole = 1 / (2 * math.pi * rz * c1)
+    phase = 90 - math.degrees(math.atan(bandwidth / second_pole)) - math.degrees(math.atan(bandwidth / third_pole))
+    phase += math.degrees(math.atan(bandwidth / zero))
+    print(f"step 6 p2 {second_pole / 1e6:.4g} MHz, zero {zero / 1e6:+.4g} MHz (positive is left half plane), "
+          f"p3 {third_pole / 1e6:.4g} MHz")
+    show("step 6 p2", second_pole, figures["p2_hz"], "MHz", 1e-6)
+    show("step 6 phase margin", phase, figures["pm_deg"], "deg")
+    assert figures["p2_hz"] == pytest.approx(second_pole, rel=1e-6)
+    assert figures["pm_deg"] == pytest.approx(phase, abs=0.1)
+
+
+# pick the worst corner, miss a target
+
+def test_worst_corner_in_both_orders(typical):
+    base = typical["figures"]
+    first = dict(base, corner="first", vsd1=base["vsd1"] - 0.1, pm_low_deg=base["pm_low_deg"] + 5)
+    second = dict(base, corner="second", vsd1=base["vsd1"] + 0.1, pm_low_deg=base["pm_low_deg"] - 5)
+    for order in ([first, second], [second, first]):
+        worst = miller._worst(order, typical["sizes"], typical["rows"], typical["cload"], typical["slew_rate"])
+        headroom = next(item for item in worst if item["step"] == "3")
+        phase = next(item for item in worst if item["rule"].startswith("phase margin"))
+        print(f"order {[item['corner'] for item in order]}: step 3 worst at {headroom['corner']}, "
+              f"phase margin worst at {phase['corner']}")
+        assert headroom["corner"] == "first"
+        assert headroom["margin"] == pytest.approx((first["vsd1"] - first["vdsat1"]) * 1e3)
+        assert phase["corner"] == "second"
+        assert phase["margin"] == pytest.approx(second["pm_low_deg"] - typical["rows"]["phase_margin"]["min"]
+                                                - miller.PHASE_MARGIN_RESERVE)
+
+
+@pytest.fixture
+def unmet(tmp_path):
+    """The design description with a slew rate that needs milliamperes of tail current."""
+    text = DESIGN.read_text()
+    text = edited(text, r"(?m)^slew_rate = \S+", "slew_rate = 1e9")
+    text = edited(text, r'(?m)^limits = "([^"]+)"', lambda match: f'limits = "{ROOT / match.group(1)}"')
+    path = tmp_path / "chopamp.toml"
+    path.write_text(text)
+    return path
+
+
+def test_unmet_slew_rate_fails_naming_step_and_corner(unmet, tmp_path, monkeypatch):
+    spec = design.load(unmet, KIT)
+    assert spec["slew_rate"] == 1e9
+
+    # keep the sizer's own error, because sizing.size hands it on as a SizingError
+    raised = []
+    search = miller.size
+
+    def kept(*arguments, **options):
+        try:
+            return search(*arguments, **options)
+        except Exception as error:
+            raised.append(error)
+            raise
+
+    monkeypatch.setattr(miller, "size", kept)
+    build = tmp_path / "build"
+    with pytest.raises(sizing.SizingError, match="step 2") as refused:
+        sizing.size(unmet, KIT, build, tables=tables())
+    print(f"sizing.size refused: {refused.value}")
+    assert len(raised) == 1 and isinstance(raised[0], miller.MillerError), f"miller.size raised {raised!r}"
+    names = "|".join(corner["name"] for corner in corners.corners(unmet, KIT))
+    assert re.search(rf"step 2: I5 >= SR Cc at the high cap setting at ({names})\b", str(raised[0])), \
+        f"the sizer's error names no step 2 corner: {raised[0]}"
+    assert not (build / KIT / "sizing.json").exists()
+    assert not (build / KIT / "corners.json").exists()
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("missing", "no readable limits file"),
+    ("garbled", "no readable limits file"),
+    ("no gain row", "no gain row"),
+    ("no tt corner", "no tt corner"),
+])
+def test_bad_limits_file_fails(spec, tmp_path, fault, message):
+    path = tmp_path / "limits.toml"
+    text = (ROOT / spec["limits"]).read_text()
+    if fault == "garbled":
+        path.write_text(text + "\n[[corner]\n")
+    if fault == "no gain row":
+        path.write_text(edited(text, r'(?m)^name = "gain"$', 'name = "dc_gain"'))
+    if fault == "no tt corner":
+        path.write_text(edited(text, r'(?m)^name = "tt"$', 'name = "typical"'))
+    with pytest.raises(miller.MillerError, match=re.escape(message)):
+        miller._limits(path)
+    print(f"a limits file with {fault} is refused: {message}")
+
+
+# compare the predictions with ngspice
+
+@pytest.fixture(scope="module")
+def simulated(drawn_once, spec, tmp_path_factory):
+    """Figures that the ac and noise benches print at tt."""
+    need("ngspice")
+    module = kits.load(KIT)
+    _, corner = miller._limits(ROOT / spec["limits"])
+    folder = tmp_path_factory.mktemp("miller_benches")
+
+    def run(bench):
+        text = (Path(drawn_once) / "xschem" / KIT / f"tb_{bench}.spice").read_text()
+
+        # print the unity-gain frequency, which the ac bench only measures
+        if bench == "ac":
+            text = edited(text, r"(?m)^print gain_db pm_deg$", "print gain_db ugf_hz pm_deg")
+        deck = f"* {bench} bench at tt\n{module.corner_lib('tt')}\n.temp {corner['temp']:g}\n{text}"
+        print(f"running the {bench} bench at tt")
+        log = ngspice.run(folder / bench, deck, module.spiceinit())
+        return {name.lower(): float(value) for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", log)}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ac, noise = pool.map(run, ["ac", "noise"])
+    return {**ac, **noise}
+
+
+@pytest.fixture(scope="module")
+def predicted(sized_once):
+    summary = json.loads((Path(sized_once) / KIT / "corners.json").read_text())
+    return next(item for item in summary["corners"] if item["corner"] == "tt")
+
+
+# (prediction, bench figure, unit, scale, tolerance, relative)
+COMPARISONS = {
+    "gain": ("gain_db", "gain_db", "dB", 1.0, 3.0, False),
+    "gain-bandwidth": ("gb_hz", "ugf_hz", "MHz", 1e-6, 0.15, True),
+    "phase margin": ("pm_deg", "pm_deg", "deg", 1.0, 5.0, False),
+    "noise at fchop": ("noise", "vn_fchop", "nV/rtHz", 1e9, 0.15, True),
+}
+
+
+@pytest.mark.parametrize("figure", [
+    "gain",
+    "gain-bandwidth",
+    "phase margin",
+    "noise at fchop",
+])
+def test_prediction_against_ngspice(simulated, predicted, figure):
+    key, measured_key, unit, scale, tolerance, relative = COMPARISONS[figure]
+    assert measured_key in simulated, f"the bench printed no {measured_key}; it printed {sorted(simulated)}"
+    measured = simulated[measured_key]
+    assert measured > UNSET, f"the bench measured no {measured_key}"
+    prediction = predicted[key]
+    error = prediction / measured - 1 if relative else prediction - measured
+    shown = f"{error:+.1%}" if relative else f"{error:+.2f} {unit}"
+    print(f"{figure} at tt: sizer {prediction * scale:.4g} {unit}, ngspice {measured * scale:.4g} {unit}, error {shown}")
+    assert abs(error) <= tolerance
+
+
+# repeat the sizing, refuse drawn sizes
+
+def test_two_runs_give_identical_sizes(chosen, sized_once):
+    # compare with the session's sizing, whose own miller.size run is kept in corners.json
+    earlier = json.loads((Path(sized_once) / KIT / "corners.json").read_text())
+    assert chosen["sizes"] == earlier["sizes"]
+    assert chosen["worst"] == earlier["worst"]
+    print(f"both runs chose the same sizes of {len(chosen['sizes'])} roles and the same worst corners")
+
+
+@pytest.mark.parametrize("section", ["first_cut", "sizes"])
+def test_description_with_sizes_is_refused(tmp_path, section):
+    text = edited(DESIGN.read_text(), r"(?m)^\[sg13g2\]$",
+                  f"[sky130.{section}]\npair = {{ w = 160.0, l = 1.0, nf = 16 }}\n\n[sg13g2]")
+    path = tmp_path / "chopamp.toml"
+    path.write_text(text)
+    with pytest.raises(design.DesignError, match=re.escape("holds device sizes; the sizer chooses them from the tables")):
+        design.load(path, KIT)
+    print(f"a description with [sky130.{section}] is refused")

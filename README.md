@@ -2,7 +2,7 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp, places the input pair and its mirror between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block with first-cut sizes and every bench of the specification, and the gm/ID, noise and mismatch tables of both kits. The table-driven sizer and the SG13G2 block are not built yet, and signoff/pending lists each open item.
+This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. The SG13G2 block is not built yet, and signoff/pending lists each open item.
 
 ## Quick start
 
@@ -31,7 +31,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Step | Command | Writes |
 |---|---|---|
 | Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
-| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md and predictions.json |
+| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md, predictions.json and corners.json |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
 | Benches | `make benches` | build/benches/sky130/, the sign-off decks (ac, noise, op, offset, yield, rejection) |
@@ -52,7 +52,7 @@ The sizing and the schematics are committed as small views. Sign-off compares th
 | ph1, ph2 | input | non-overlapping chopping phases at fchop, with a gap of 50 ns to 200 ns between them and on-times that differ by at most 0.2 % of the chop period (design description, [application]) |
 | vdd, vss | supply | |
 
-The first-cut hand calculation is in docs/first-cut-sizing.md, the figures of the last sign-off run in docs/datasheet_sky130.md, the run times in docs/budget.md, and the design-review findings with their tests in docs/review.md.
+The sizer is described below, the hand calculation of the first block is in docs/first-cut-sizing.md, the figures of the last sign-off run in docs/datasheet_sky130.md, the run times in docs/budget.md, and the design-review findings with their tests in docs/review.md.
 
 ## Testbenches
 
@@ -83,6 +83,23 @@ The studies run outside CI, each with `signoff sim` into its own folder under bu
 | Offset of the block with the half-area fault, at more corners and the other clock asymmetry | studies/fault_attempts.sh | docs/fault_sky130.md |
 
 The planted fault tests/faults/half_input_area.patch halves the input pair's width at the same length in the sizing step. Sign-off plants it in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row. The sizer predicts the offset band with and without it (build/sky130/predictions.md).
+
+## Sizing
+
+`ken-sizer size` sizes the two-stage Miller amplifier from the tables alone, and no ngspice run is part of the choice. The design description names the device of each role and the reference current, but no size. Every table-sized device is built from fingers of the tables' finger width, and the sizer tries each combination of the input pair's length and finger count, the mirror's length and finger count, the tail and load ratios to the bias diode and the number of Miller capacitor pieces. The second stage takes the mirror's length, and its finger count follows from the balance equation (VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2)). The nulling device is sized for twice 1/gm6 at tt. The switches and inverters keep the kit's fixed sizes.
+
+For each candidate the sizer solves the bias network at every locked corner and every crossing: the bias diode at the reference current, the tail's current at the VSD it actually gets, the pair's VSG at half of it, and the mirror diode. It then evaluates the six steps and the predictions there, and drops the candidate at its first failing inequality. It keeps the candidate with the least gate and capacitor area.
+
+| Step | Inequality at every corner and crossing |
+|---|---|
+| 1 | Cc at the low cap setting at least 0.22 CL |
+| 2 | I5 at least SR Cc at the high cap setting |
+| 3 | VSD1 = vcm + VSG1 - VGS3 at least VDSsat1 |
+| 4 | the predicted offset band within 60 % of the offset limit, and the noise at fchop within 85 % of its limit |
+| 5 | VSD5 = vdd - vcm - VSG1 at least VDSsat5 |
+| 6 | gm6 at least 2.2 gm1 CL/Cc, the phase margin 10 deg above its limit, the gain 6 dB above its limit, and the supply current within its limit |
+
+The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV. The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as about 1/f^0.84, so the noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
 ## Tables
 
