@@ -104,7 +104,7 @@ def evaluate(point, sizes, iref, mismatch_headers):
     cload, fchop = conditions["cload"], conditions["fchop"]
     width = {role: size["w"] for role, size in sizes.items()}
     length = {role: size["l"] for role, size in sizes.items()}
-    found = {"corner": point.name}
+    found = {"corner": point.name, "process": point.corner["process"], "temp": point.corner["temp"]}
 
     # bias diode and the tail at the VSD it gets
     vsg8 = p.diode_vgs(length["bias"], iref / width["bias"])

@@ -135,16 +135,60 @@ def cell(row, measured, corner):
     return text
 
 
-def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, fault=None):
+SIZER_ROWS = {"gain": ("gain_db", 1.0, "dB"), "phase_margin": ("pm_deg", 1.0, "deg"),
+              "supply_current": ("idd", 1e6, "uA"), "noise": ("noise", 1e9, "nV/rtHz")}
+
+
+def table_corner(corner, figures):
+    """The sizer's figures of a sign-off corner: the table corner of its process and temperature.
+
+    A corner with the low cap setting takes the phase margin at that setting.
+    """
+    for item in figures:
+        if item.get("process") == corner["process"] and item.get("temp") == corner["temp"]:
+            found = dict(item)
+            if corner.get("cap") == "low":
+                found["pm_deg"] = item["pm_low_deg"]
+            return found
+    return None
+
+
+def sizer_lines(limits, config_corners, layout, sizer):
+    """Each sizer prediction beside the sign-off figure at every corner, with its error."""
+    lines = ["", "Predictions of the sizer from the tables (build/sky130/predictions.md) beside sign-off, at every corner "
+             "of the run. Each cell gives the prediction, the sign-off figure and the error of the prediction.", "",
+             "| Row | " + " | ".join(corner["name"] for corner in config_corners) + " |",
+             "|---|" + "---|" * len(config_corners)]
+    for row in limits["spec"]:
+        if row["name"] not in SIZER_ROWS:
+            continue
+        key, factor, unit = SIZER_ROWS[row["name"]]
+        cells = []
+        for corner in config_corners:
+            measured = at_corner(layout.get(row["name"], {}), corner["name"])
+            predicted = table_corner(corner, sizer)
+            if len(measured) != 1 or predicted is None:
+                cells.append("not run")
+                continue
+            guess, seen = predicted[key] * factor, measured[0] * factor
+            error = f"{guess - seen:+.1f} {unit}" if unit in ("dB", "deg") else f"{guess / seen - 1:+.0%}"
+            cells.append(f"{guess:.1f} / {seen:.1f} ({error})")
+        lines.append(f"| {row['name']} ({unit}) | " + " | ".join(cells) + " |")
+    return lines
+
+
+def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, fault=None, config_corners=None,
+              sizer=None):
     limits = tomllib.loads(Path(limits_path).read_text())
     bands = offset_bands(predictions)
-    corners = [corner["name"] for corner in limits["corner"]]
+    config_corners = config_corners or limits["corner"]
+    corners = [corner["name"] for corner in config_corners]
     layout = values.get("layout", {})
     lines = [f"# Datasheet of the {kit.upper() if kit == 'sky130' else kit} chopped amplifier", "",
              "Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. "
-             "The first-cut column is the hand prediction at tt from docs/first-cut-sizing.md.", "",
+             "The last column is the prediction at tt of the sizing step's operating-point check.", "",
              f"Run: {run_name}.", "",
-             "| Row | Limit | Unit | " + " | ".join(corners) + " | First cut (tt) |",
+             "| Row | Limit | Unit | " + " | ".join(corners) + " | Predicted (tt) |",
              "|---|---|---|" + "---|" * len(corners) + "---|"]
     for row in limits["spec"]:
         measured = layout.get(row["name"], {})
@@ -161,7 +205,9 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, f
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {unit_text(row)} | " + " | ".join(cells) + f" | {predicted} |")
     lines += ["", "The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset "
-              "and yield rows at the other corners, from a study outside CI."]
+              "and yield rows at the other corners of the first-cut block, from a study outside CI."]
+    if sizer:
+        lines += sizer_lines(limits, config_corners, layout, sizer)
     offset = next((row for row in limits["spec"] if row["name"] == "offset"), {"unit": "V"})
     measured = {"offset": at_corner(layout.get("offset", {}), "tt"), "offset_half_pair": []}
     if fault:
@@ -208,5 +254,10 @@ def write(kit, build="build", docs="docs", run=None, schematic_run=None):
     sizing_limits = json.loads((Path(build) / kit / "sizing.json").read_text())["limits"]
     target = Path(docs) / f"datasheet_{kit}.md"
     fault = sample_band(run / "faults" / FAULT / "run" / "spec" / "offset")
-    files.write_text(target, datasheet(kit, sizing_limits, values, predictions, run_name, schematic, fault))
+    config = tomllib.loads(Path(f"signoff/chopamp_{kit}.toml").read_text()) if Path(f"signoff/chopamp_{kit}.toml").exists() else {}
+    config_corners = tomllib.loads(Path(sizing_limits).read_text())["corner"] + config.get("corner", [])
+    sizer_file = Path(build) / kit / "corners.json"
+    sizer = json.loads(sizer_file.read_text())["corners"] if sizer_file.exists() else None
+    files.write_text(target, datasheet(kit, sizing_limits, values, predictions, run_name, schematic, fault,
+                                       config_corners, sizer))
     return target
