@@ -1,7 +1,9 @@
 # ken-sizer command
 
 import argparse
+import json
 import sys
+import time
 
 from . import design, firstcut, kits, report, schematic, sizing, spice
 from .tables.store import TableError
@@ -19,8 +21,11 @@ def _plot(args):
 
 
 def _size(args):
+    start = time.monotonic()
     path = sizing.size(args.description, args.kit, args.build)
-    print(f"wrote {path}")
+    sizer = json.loads((path.parent / "corners.json").read_text())
+    print(f"wrote {path} in {time.monotonic() - start:.1f} s, of which the sizer took {sizer['seconds']:g} s "
+          f"for {sizer['tried']} candidates at every corner and crossing")
 
 
 def _schematic(args):

@@ -1,5 +1,7 @@
 # Crossings of the SKY130 chopped amplifier
 
+This study was run on the first-cut block. The block sized from the tables meets both misses below, and the two crossings are corners of signoff/chopamp_sky130.toml (docs/datasheet_sky130.md). Its own run at all fourteen crossings is at the end of this page.
+
 The SKY130 chopped amplifier is signed off at five locked corners (tt, ss_hot, ff_cold, sf and fs), all at the minimum supply of 1.62 V. The specification's ranges also allow every process corner at either end of the temperature range, and the resistors and capacitors at either end against the transistors. This study runs every bench once at those crossings on the netlist extracted from the layout, without mismatch, and compares each figure with its row in signoff/chopamp_sky130.limits.toml.
 
 ## Runs
@@ -85,3 +87,27 @@ signoff sim signoff/chopamp_sky130.toml offset --corner tt,ss_hot,sf \
 ## Phase margin at ss and -40 C with low passives
 
 With resistors and capacitors low, the Miller capacitor is at its smallest. The unity-gain frequency rises from 624 kHz (passives high) to 745 kHz against the same slow, cold output stage, and the phase margin falls from 62.3 deg to 53.6 deg. No locked corner combines slow transistors with low passives, because ss_hot carries them high.
+
+## The block sized from the tables
+
+The same crossings were run on the extracted netlist of the block that `ken-sizer size` chose (pair 320/0.75 um, commit e091a4e), with the ac, noise and offset benches and no mismatch: `signoff sim signoff/chopamp_sky130.toml ac noise offset --corner tt,ss_hot,ff_cold,sf,fs --samples 0 --at temp=-40,125`, and the four passive crossings of studies/crossings_sky130.toml. Every row holds at every crossing.
+
+| Crossing | Gain (dB) | Phase margin (deg) | Offset (uV) |
+|---|---|---|---|
+| tt, -40 C | 91.98 | 73.19 | 46.4 |
+| tt, 125 C | 87.85 | 77.71 | 43.3 |
+| ss, -40 C | 92.09 | 71.46 | 50.9 |
+| ss, 125 C | 87.91 | 82.16 | 45.1 |
+| ff, -40 C | 91.86 | 70.50 | 41.0 |
+| ff, 125 C | 87.78 | 72.87 | 40.3 |
+| sf, -40 C | 92.20 | 74.10 | 57.0 |
+| sf, 125 C | 88.63 | 76.47 | 40.6 |
+| fs, -40 C | 91.68 | 64.52 | 44.4 |
+| fs, 125 C | 86.75 | 78.96 | 45.8 |
+| ss, -40 C, res and cap low | 92.09 | 63.75 | 50.8 |
+| ss, 125 C, res and cap low | 87.91 | 74.52 | 45.0 |
+| ff, -40 C, res and cap high | 91.85 | 76.57 | 41.1 |
+| ff, 125 C, res and cap high | 87.78 | 80.00 | 40.3 |
+
+Noise lies between 36.3 and 46.1 nV/rtHz. The offset is about 28 uV higher than on the schematic (14.9 uV at tt), which the sizer does not predict and signoff/pending lists.
+

@@ -1,6 +1,8 @@
 # First-cut sizing of the SKY130 block
 
-The first-cut sizes in designs/chopamp.toml come from a hand calculation at the typical corner (tt, 27 C, 1.62 V, cload 10 pF, input common mode 0.3 vdd = 0.486 V). Every device figure below is a direct ngspice operating point of the chosen device with the kit's combined library, biased alone at the point it has in the amplifier. No square-law constant is used. `ken-sizer size designs/chopamp.toml --kit sky130` repeats these operating points, checks each step and writes the figures to build/sky130/predictions.md. The numbers here are from that run on 2026-12-25, at commit 8f2f412.
+This page records the first block, whose sizes were typed into the design description. The block is now sized by `ken-sizer size` from the tables (see the README), and the description holds no size. The first cut missed the offset row at sf and -40 C, which docs/crossings_sky130.md shows.
+
+The first-cut sizes came from a hand calculation at the typical corner (tt, 27 C, 1.62 V, cload 10 pF, input common mode 0.3 vdd = 0.486 V). Every device figure below is a direct ngspice operating point of the chosen device with the kit's combined library, biased alone at the point it has in the amplifier. No square-law constant is used. `ken-sizer size designs/chopamp.toml --kit sky130` repeats these operating points, checks each step and writes the figures to build/sky130/predictions.md. The numbers here are from that run on 2026-12-25, at commit 8f2f412.
 
 The method is the six-step procedure for the two-stage op-amp of "Low Power Low Voltage Amplifier for Removal of Offset and Noise" (Section 4.1.1), with the choppers and the SKY130 headroom added.
 
