@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,21 +16,6 @@ KIT = "sky130"
 DESIGN = ROOT / "designs" / "chopamp.toml"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 UNSET = -1e29
-
-# A rebuild of the tables removes the kit's folder for a moment before the new one is moved in.
-TABLE_TRIES = 30
-TABLE_PAUSE = 10
-
-
-@pytest.fixture(scope="session", autouse=True)
-def tables_in_place():
-    index = ROOT / "build" / "tables" / KIT / "index.json"
-    for _ in range(TABLE_TRIES):
-        if index.exists():
-            return
-        print(f"waiting {TABLE_PAUSE} s for {index}, which a rebuild of the tables has taken away")
-        time.sleep(TABLE_PAUSE)
-    tables()
 
 
 def edited(text, pattern, new):
