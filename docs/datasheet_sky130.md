@@ -2,7 +2,7 @@
 
 Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. The last column is the prediction at tt of the sizing step's operating-point check.
 
-Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 09:35 UTC at commit e091a4e, SIGNOFF FAIL.
+Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 10:02 UTC at commit d012f56, SIGNOFF OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | sf | fs | sf_cold | ss_cold_rc_low | Predicted (tt) |
 |---|---|---|---|---|---|---|---|---|---|---|
