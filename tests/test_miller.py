@@ -332,3 +332,18 @@ def test_description_with_sizes_is_refused(tmp_path, section):
     with pytest.raises(design.DesignError, match=re.escape("holds device sizes; the sizer chooses them from the tables")):
         design.load(path, KIT)
     print(f"a description with [sky130.{section}] is refused")
+
+
+def test_sg13g2_prints_its_binding_inequality(tmp_path):
+    index = ROOT / "build" / "tables" / "sg13g2" / "index.json"
+    if not index.exists():
+        pytest.fail(f"{index} is missing; run make tables before the tests")
+    print("sizing SG13G2 at 1.08 V from its tables")
+    with pytest.raises(sizing.SizingError, match=r"no Miller sizing of the \d+ candidates meets every corner; "
+                                                 r"most often binding: step \d: .* at \w+"):
+        sizing.size(DESIGN, "sg13g2", tmp_path, tables=ROOT / "build")
+    written = (tmp_path / "sg13g2" / "predictions.md").read_text()
+    print(written.splitlines()[4])
+    assert "No candidate meets every inequality" in written
+    assert "| sf |" in written and "| sf_cold |" in written
+    assert not (tmp_path / "sg13g2" / "sizing.json").exists()

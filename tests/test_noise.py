@@ -127,7 +127,7 @@ def test_tables_span_the_gm_id_range(tables):
             header, arrays = tables[kit_name][kind]
             print(f"{header['model']}: gm/ID {arrays['gm_id'][:, -1].max():.2f} to {arrays['gm_id'][:, 0].min():.2f} "
                   f"S/A at every length")
-            assert header["kind"] == "noise" and header["grid"]["bias"] == noise.BIAS_POINTS
+            assert header["kind"] == "noise" and header["grid"]["bias"] == noise.bias_points(kits.load(kit_name))[0]
             assert arrays["gm_id"][:, 0].min() > 22 and arrays["gm_id"][:, -1].max() < 5
             assert (np.diff(arrays["vgs"], axis=1) > 0).all()
 
@@ -206,7 +206,8 @@ def test_run_stopped_early_fails(tables, tmp_path):
     data = (folder / "noise.raw").read_bytes()
     (tmp_path / "noise.raw").write_bytes(data[:data.rfind(b"Title:")])
     kit = kits.load("sg13g2")
-    with pytest.raises(TableError, match=f"{tmp_path}: 189 plots in noise.raw, .* need 190; the run stopped early"):
+    expected = 1 + noise.bias_points(kit)[0] * (1 + 2 * len(kit.TABLE_LENGTHS))
+    with pytest.raises(TableError, match=f"{tmp_path}: {expected - 1} plots in noise.raw, .* need {expected}; the run stopped early"):
         noise.collect(tmp_path, kit, corners.devices(DESIGN, "sg13g2"), typical("sg13g2"))
 
 

@@ -17,7 +17,10 @@ def size(description, kit, build="build", tables=None):
     try:
         chosen = miller.size(spec, description, tables or build)
     except miller.MillerError as error:
-        raise SizingError(str(error)) from None
+        # print the nearest candidate's figures, so the binding inequality can be read at every corner
+        if error.nearest:
+            files.write_text(Path(build) / kit / "predictions.md", miller.report(spec, error.nearest))
+        raise SizingError(f"{error}; no sizing written") from None
     spec["sizes"] = chosen["sizes"]
     design.check_sizes(spec["sizes"], "the sizer's output")
     models = {"nmos": spec["nmos"], "pmos": spec["pmos"], "pair": spec["pair"], "mim": spec["mim"]}

@@ -103,3 +103,11 @@ FIXED_SIZES = {
     "switch_out_n": {"w": 1.0, "l": 0.13, "nf": 1}, "switch_out_p": {"w": 1.0, "l": 0.13, "nf": 1},
     "inverter_n": {"w": 0.3, "l": 0.13, "nf": 1}, "inverter_p": {"w": 0.6, "l": 0.13, "nf": 1},
 }
+
+# the sizer's search where it differs from the common one: a smaller capacitor per piece and 1.08 V
+SEARCH = {"pair_lengths": [0.5, 1.0, 2.0, 4.0], "pair_fingers": [16, 32, 64, 128], "miller_pieces": [3, 5, 8],
+          "load_ratios": [6, 8, 12]}
+
+# noise tables: the pair runs near gm/ID 34 S/A at the cold corners, so the bias points reach further
+NOISE_BIAS_POINTS = 9
+NOISE_GM_ID_HIGH = 40.0

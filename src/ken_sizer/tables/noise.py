@@ -11,7 +11,7 @@ BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 DEVICES = ("nmos", "pmos")
 
-# bias points per length, spread evenly in gm/ID between these ends
+# bias points per length, spread evenly in gm/ID between these ends; a kit may name its own count and top
 BIAS_POINTS = 7
 GM_ID_LOW = 4.5
 GM_ID_HIGH = 23.0
@@ -43,6 +43,11 @@ ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker")
 UNITS = {"vgs": "V", "gm_id": "S/A", "id_w": "A/um", "gamma": "1", "flicker": "V^2 um^2"}
 
 
+def bias_points(kit_module):
+    """Count of bias points per length and the greatest gm/ID they reach for, of the kit or the default."""
+    return getattr(kit_module, "NOISE_BIAS_POINTS", BIAS_POINTS), getattr(kit_module, "NOISE_GM_ID_HIGH", GM_ID_HIGH)
+
+
 def _name(kind, index):
     return f"{kind[0]}{index}"
 
@@ -61,6 +66,7 @@ def deck(kit_module, models, corner):
     width = kit_module.FINGER_WIDTH
     drain = corner["vdd"] / 2
     devices = _devices(kit_module, models)
+    count, high = bias_points(kit_module)
     lines = [f"* noise tables, {kit_module.NAME} {corner['name']}", kit_module.corner_lib(corner["process"]),
              f".temp {corner['temp']:g}", "vgate gn 0 0", "egate gp 0 gn 0 -1"]
 
@@ -83,7 +89,7 @@ def deck(kit_module, models, corner):
         gm, current = (kit_module.op_vector(name, model, quantity) for quantity in ("gm", "id"))
         lines += [f"let gmid{name} = {gm} / abs({current})",
                   f"let top{name} = {PEAK_SHARE} * vecmax(gmid{name})",
-                  f"if top{name} > {GM_ID_HIGH}", f"let top{name} = {GM_ID_HIGH}", "end",
+                  f"if top{name} > {high}", f"let top{name} = {high}", "end",
                   f"if vecmin(gmid{name}) > {GM_ID_LOW}",
                   f"echo error: {model} at L = {length:g} um does not fall to gm/ID {GM_ID_LOW:g} S/A by VGS "
                   f"{corner['vdd']:g} V", "end"]
@@ -92,7 +98,7 @@ def deck(kit_module, models, corner):
     lines += ["write noise.raw " + " ".join(f"gmid{name}" for *_, name, model in devices), "set appendwrite"]
 
     # step the gates from the top of the gm/ID range down
-    shares = " ".join(f"{1 - step / (BIAS_POINTS - 1):.6g}" for step in range(BIAS_POINTS))
+    shares = " ".join(f"{1 - step / (count - 1):.6g}" for step in range(count))
     lines.append(f"foreach share {shares}")
     lines.append("setplot dc1")
     for kind, index, length, name, model in devices:
@@ -160,19 +166,20 @@ def collect(folder, kit_module, models, corner):
     folder = Path(folder)
     plots = ngspice.plots(folder, "noise.raw")
     devices = _devices(kit_module, models)
-    expected = 1 + BIAS_POINTS * (1 + len(devices))
+    count, _ = bias_points(kit_module)
+    expected = 1 + count * (1 + len(devices))
     if len(plots) != expected:
-        raise TableError(f"{folder}: {len(plots)} plots in noise.raw, the sweep and {BIAS_POINTS} bias points of "
+        raise TableError(f"{folder}: {len(plots)} plots in noise.raw, the sweep and {count} bias points of "
                          f"{len(devices)} devices need {expected}; the run stopped early")
 
     lengths = np.array(kit_module.TABLE_LENGTHS, dtype=float)
     width = kit_module.FINGER_WIDTH
     temperature = corner["temp"] + KELVIN
-    shape = (len(lengths), BIAS_POINTS)
+    shape = (len(lengths), count)
     found = {kind: {name: np.full(shape, np.nan) for name in ARRAYS} for kind in DEVICES}
 
     # read each bias point of each device
-    for point in range(BIAS_POINTS):
+    for point in range(count):
         first = 1 + point * (1 + len(devices))
         bias = plots[first]
         for offset, (kind, index, length, name, model) in enumerate(devices):
@@ -207,7 +214,7 @@ def collect(folder, kit_module, models, corner):
         arrays = {"length": lengths, **found[kind]}
         header = {"kind": "noise", "kit": kit_module.NAME, "model": models[kind], "device": kind,
                   "corner": corner["name"], "process": corner["process"], "temperature": corner["temp"],
-                  "supply": corner["vdd"], "grid": {"length": lengths.tolist(), "bias": BIAS_POINTS},
+                  "supply": corner["vdd"], "grid": {"length": lengths.tolist(), "bias": count},
                   "vds": corner["vdd"] / 2, "vsb": 0.0,
                   "frequencies": {"flicker": FLICKER_FREQUENCIES, "flicker_stored": FLICKER_STORED,
                                   "thermal": THERMAL_FREQUENCIES},

@@ -101,6 +101,8 @@ For each candidate the sizer solves the bias network at every locked corner and 
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV. The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as about 1/f^0.84, so the noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
+Where no candidate meets every inequality, `ken-sizer size` writes no sizing and exits with the inequalities that bound most candidates and where. It still writes predictions.md for the candidate that passed the most corners before it failed, so every margin can be read. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`). The first-stage gain stays between 28 dB and 37 dB there, so the offset band, gm6 and the gain bind, and the composite-cascode variant is to take it up. Its noise tables reach gm/ID 40 S/A with nine bias points, because its pair runs near 34 S/A at the cold corners.
+
 ## Tables
 
 `ken-sizer tables --kit KIT` characterises the two MOS devices of the kit's section of the design description (SKY130: nfet_01v8 and pfet_01v8 of the combined library that sign-off loads; SG13G2: sg13_lv_nmos and sg13_lv_pmos, whose PSP model ngspice loads as OSDI). It covers the locked corners of the kit's limits file and the crossings of the design description, 13 corners in all, each at the minimum supply. The tables are never committed.
@@ -108,7 +110,7 @@ The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, incl
 | Kind | Deck | Grid | Holds |
 |---|---|---|---|
 | gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd and cgs per um of width, VT and VDSsat |
-| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length, VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A or 95 % of the device's peak | gamma and the flicker coefficient B |
+| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 9), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak | gamma and the flicker coefficient B |
 | mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
 
 VT and VDSsat are the models' own operating-point values (BSIM4 vth and vdsat on SKY130, PSP vth and vdss on SG13G2), so none is derived. PMOS values are stored as magnitudes: VSG, VSD, VBS, and a positive current. gamma is the white drain-current noise over 4kTgm. The white level is read where the flicker part, fitted over 10 Hz to 1 kHz and carried upward, is at most half the total, because flicker is still well above the white level at 1 MHz on short devices. B is the input-referred flicker of the form B / (f W L) at 1 kHz, with W and L in um, so its unit is V² um². The flicker of SKY130's NMOS falls as about 1/f^0.84, so B at 50 kHz is about 1.9 times its value at 1 kHz.
