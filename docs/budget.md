@@ -4,16 +4,23 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit 0c043ad with an empty HOME, 2 cores.
+The run was `.ci/run` on a clean clone of commit 7d66a34 with an empty HOME, alone on 2 cores.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`) | 6 min | 150 s: SKY130 114 s, SG13G2 35 s |
-| Own tests (`make test`, 315 tests on two pytest workers, including the virtual environment) | 5 min | 289 s, of which the tests take 267 s |
-| Sizing, schematics, layout, benches and `signoff run`, SKY130 (`make signoff`) | 3 min and 20 min | 791 s, in which signoff gives 530 s for spec and 237 s for faults |
-| Whole CI run | 60 min | 1230 s |
+| Tables, both kits (`make tables`) | 6 min | 130 s: SKY130 80 s, SG13G2 30 s |
+| Own tests (`make test`, 336 tests on two pytest workers, including the virtual environment) | 5 min | 259 s, of which the tests take 258 s |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | 29 s, of which `ken-sizer size` takes 26.4 s (the sizer 4.8 s, the operating-point check the rest) |
+| `signoff run`, SKY130 | 20 min | 1724 s: 1265 s for spec and 459 s for faults, over its budget |
+| Whole CI run | 60 min | 2142 s |
+
+Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The SG13G2 sizer, which CI does not run because no sizing meets its corners, took 6.9 s for 960 candidates in a run at commit 4ec0aa5.
+
+Before the block was resized, the run of commit 0c043ad took 1230 s in all, with 530 s for spec and 237 s for faults.
 
 ## Benches on the extracted netlist
+
+On the block sized from the tables, the times of single runs in the CI run of 7d66a34 were: ac 4 s, noise 1 s, op 24 s, offset 17 s and 19 s, yield 17 s and 15 s, and rejection 64 s and 63 s. Two runs shared the two cores, and the times are read from the run folders' file times. The table below is from the first-cut block.
 
 Each time is the wall time of `signoff sim signoff/chopamp_sky130.toml BENCH --corner tt --samples 0 -j 1` at commit e45113d, with signoff's own start-up and extraction included. Where a bench was timed twice, both times are given.
 
