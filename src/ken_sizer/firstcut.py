@@ -5,7 +5,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kits, residual, spice
+from . import kits, miller, residual, spice
 
 
 class FirstCutError(ValueError):
@@ -145,13 +145,8 @@ def calculate(spec, corner, op, slew_rate):
 
     # poles and the zero, C1 counted as cgg6
     c1 = op["m6_cgg"]
-    gb = gm1 / (2 * math.pi * cc)
-    p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
     rz = op["rz"]
-    zero = 1 / (2 * math.pi * cc * (1 / gm6 - rz)) if abs(1 / gm6 - rz) > 1e-12 else math.inf
-    p3 = 1 / (2 * math.pi * rz * c1)
-    phase = 90 - math.degrees(math.atan(gb / p2)) - math.degrees(math.atan(gb / p3))
-    phase += math.degrees(math.atan(gb / abs(zero))) * (1 if zero < 0 else -1)
+    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz)
 
     steps = [
         ("1", "Miller capacitor", f"Cc = {cc * 1e12:.3g} pF = {cc / cload:.2f} CL", cc / cload >= 0.22),

@@ -163,8 +163,8 @@ def evaluate(point, sizes, iref, mismatch_headers):
     cc = capacitance(point.kit, sizes["miller"]["mult"], point.cap)
     a1, a2 = gm1 / (gds1 + gds3), gm6 / (gds6 + gds7)
     c1 = cgg6 + abs(cgd1) + abs(cgd3)
-    gb, p2, phase = _phase(gm1, gm6, c1, cc, cload, rz)
-    phase_low = _phase(gm1, gm6, c1, cc_low, cload, rz)[2]
+    gb, p2, phase = phase_margin(gm1, gm6, c1, cc, cload, rz)
+    phase_low = phase_margin(gm1, gm6, c1, cc_low, cload, rz)[2]
 
     # noise at fchop with the choppers held, pair and mirror of both sides
     gm_id1, gm_id3 = gm1 / (i5 / 2), gm3 / (i5 / 2)
@@ -203,7 +203,7 @@ def evaluate(point, sizes, iref, mismatch_headers):
     return found
 
 
-def _phase(gm1, gm6, c1, cc, cload, rz):
+def phase_margin(gm1, gm6, c1, cc, cload, rz):
     """Gain-bandwidth, second pole and phase margin with the nulling resistor's zero and pole (Hz, Hz, deg)."""
     gb = gm1 / (2 * math.pi * cc)
     p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
