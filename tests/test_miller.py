@@ -40,7 +40,8 @@ def typical(spec, chosen):
     """The chosen sizes evaluated at tt, with the conditions of the limits file."""
     rows, corner = miller._limits(ROOT / spec["limits"])
     params = corner["params"]
-    conditions = dict(params, phase_asymmetry=spec["application"]["phase_asymmetry"])
+    conditions = dict(params, phase_asymmetry=spec["application"]["phase_asymmetry"],
+                      closed_loop_gain=spec["application"]["closed_loop_gain"])
     point = miller.Corner(KIT, {"nmos": spec["nmos"], "pmos": spec["pmos"]},
                           {"name": "tt", "process": "tt", "temp": corner["temp"], "vdd": corner["vdd"]},
                           conditions, tables())
@@ -50,7 +51,8 @@ def typical(spec, chosen):
     assert figures == searched, "evaluate at tt differs from the figures the search kept"
     return {"point": point, "figures": figures, "rows": rows, "sizes": chosen["sizes"], "iref": spec["iref"],
             "slew_rate": spec["slew_rate"], "vdd": corner["vdd"], "vcm": params["vcm_ratio"] * corner["vdd"],
-            "cload": params["cload"]}
+            "cload": params["cload"], "fchop": params["fchop"], "rbridge": params["rbridge"],
+            "gain": spec["application"]["closed_loop_gain"]}
 
 
 def margin(typical, step, start):
@@ -170,10 +172,103 @@ def test_step6_second_stage_and_phase_margin(typical):
     phase += math.degrees(math.atan(bandwidth / zero))
     print(f"step 6 p2 {second_pole / 1e6:.4g} MHz, zero {zero / 1e6:+.4g} MHz (positive is left half plane), "
           f"p3 {third_pole / 1e6:.4g} MHz")
+
+    # add the mirror's pole and zero through the closed output switch, and the switch into o1
+    switches, sizes = typical["point"].switches, typical["sizes"]
+    outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
+    c_switch = switches.capacitance(*outputs, figures["vgs3"])
+    c_drain = figures["drain_capacitance"] + c_switch
+    c_gate = 2 * figures["cgg3"] + c_switch
+    omega = 2 * math.pi * bandwidth
+    r_diode, r_o1 = switches.resistance(*outputs, figures["vgs3"]), switches.resistance(*outputs, figures["vgs6"])
+    real, imaginary = figures["gm3"] - omega ** 2 * r_diode * c_drain * c_gate, omega * (c_drain + c_gate)
+    mirror = math.degrees(math.atan2(-figures["gm3"] * imaginary, real ** 2 + imaginary ** 2 + figures["gm3"] * real))
+    switch = -math.degrees(math.atan(omega * r_o1 * c_drain))
+    print(f"step 6 mirror {mirror:+.2f} deg with C {c_drain * 1e15:.0f} fF and {c_gate * 1e15:.0f} fF, "
+          f"switch {switch:+.2f} deg through {r_o1 / 1e3:.1f} kOhm")
+    phase += mirror + switch
     show("step 6 p2", second_pole, figures["p2_hz"], "MHz", 1e-6)
     show("step 6 phase margin", phase, figures["pm_deg"], "deg")
     assert figures["p2_hz"] == pytest.approx(second_pole, rel=1e-6)
     assert figures["pm_deg"] == pytest.approx(phase, abs=0.1)
+    assert -10 < mirror < 0 and -10 < switch < 0
+
+
+def test_mirror_pole_alone_against_its_single_pole_form():
+    # with no switch resistance the mirror is one pole at gm3 / C and a zero at twice it
+    gm3, c_drain, c_gate = 30e-6, 100e-15, 400e-15
+    pole = gm3 / (2 * math.pi * (c_drain + c_gate))
+    base = miller.phase_margin(50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3)
+    added = miller.phase_margin(50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3, (gm3, c_drain, c_gate, 0.0))
+    hand = -math.degrees(math.atan(base[0] / pole)) + math.degrees(math.atan(base[0] / (2 * pole)))
+    print(f"mirror pole {pole / 1e6:.3f} MHz at GB {base[0] / 1e6:.3f} MHz: {added[2] - base[2]:+.3f} deg, hand {hand:+.3f} deg")
+    assert added[2] - base[2] == pytest.approx(hand, abs=1e-6)
+
+
+def test_input_switch_noise_and_ripple_by_hand(typical):
+    figures, sizes = typical["figures"], typical["sizes"]
+    switches = typical["point"].switches
+    ron = switches.resistance(sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"], typical["vcm"])
+    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * miller.BOLTZMANN * 300.15 * ron)
+    show("input switch Ron", ron, figures["ron_in"], "kOhm", 1e-3)
+    show("noise with the input switches", hand, figures["noise"], "nV/rtHz", 1e9)
+    assert figures["ron_in"] == pytest.approx(ron, rel=1e-9)
+    assert figures["noise"] == pytest.approx(hand, rel=1e-6)
+
+    # triangle of the 3-sigma unchopped offset through the closed loop
+    gain, fchop = typical["gain"], typical["fchop"]
+    tau = gain / (2 * math.pi * figures["gb_hz"])
+    ripple = 2 * gain * 3 * figures["unchopped_sigma"] * math.tanh(1 / (4 * fchop * tau))
+    show("ripple peak to peak", ripple, figures["ripple"], "mV", 1e3)
+    assert figures["ripple"] == pytest.approx(ripple, rel=1e-9)
+    drift = gain * max(abs(figures["offset_low"]), abs(figures["offset_high"]))
+    top = typical["vdd"] - figures["vdsat7"] - (figures["vout"] + drift + ripple / 2)
+    bottom = figures["vout"] - drift - ripple / 2 - figures["vdsat6"]
+    show("swing margin", min(top, bottom), figures["swing_margin"], "mV", 1e3)
+    assert figures["swing_margin"] == pytest.approx(min(top, bottom), rel=1e-9)
+
+
+class Stub:
+    """Switches whose resistance at every node is set per NMOS width, for the choice of widths."""
+
+    def __init__(self, resistances):
+        self.resistances = resistances
+
+    def resistance(self, width_n, width_p, node):
+        return self.resistances[width_n]
+
+    def capacitance(self, width_n, width_p, node):
+        return 1e-15 * width_n
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_least_switch_width_that_holds(typical, order, monkeypatch):
+    module = kits.load(KIT)
+    widths = module.SWITCH_WIDTHS
+    found, limit = typical["figures"], typical["rows"]["noise"]["max"] * miller.NOISE_SHARE
+
+    # the noise limit leaves room for a resistance between those of the second and third widths
+    room = limit ** 2 - found["noise_amplifier"] ** 2
+    allowed = room / (2 * 4 * miller.BOLTZMANN * found["temperature"])
+    values = [allowed * 4, allowed * 1.05, allowed * 0.95, allowed * 0.5] + [allowed * 0.1] * (len(widths) - 4)
+    if order == "falling":
+        values = [allowed * 0.95, allowed * 1.05] + [allowed * 0.1] * (len(widths) - 2)
+    point = typical["point"]
+    monkeypatch.setattr(point, "switches", Stub(dict(zip(widths, values))))
+    chosen, failure = miller.choose_switches(module, [point], [found], typical["sizes"], typical["rows"])
+    expected = widths[2] if order == "rising" else widths[0]
+    print(f"{order}: chose {chosen and chosen['switch_in_n']['w']} um, failure {failure}")
+    assert failure is None and chosen["switch_in_n"]["w"] == expected and chosen["switch_in_p"]["w"] == expected
+
+
+def test_no_switch_width_holds_names_rule_and_corner(typical, monkeypatch):
+    module = kits.load(KIT)
+    point = typical["point"]
+    monkeypatch.setattr(point, "switches", Stub(dict.fromkeys(module.SWITCH_WIDTHS, 1e9)))
+    chosen, failure = miller.choose_switches(module, [point], [typical["figures"]], typical["sizes"], typical["rows"])
+    print(f"no width: {failure}")
+    assert chosen is None
+    assert failure.startswith("step 4: noise at fchop") and " at tt, input switches of " in failure
 
 
 # pick the worst corner, miss a target
@@ -311,6 +406,58 @@ def test_prediction_against_ngspice(simulated, predicted, figure):
     shown = f"{error:+.1%}" if relative else f"{error:+.2f} {unit}"
     print(f"{figure} at tt: sizer {prediction * scale:.4g} {unit}, ngspice {measured * scale:.4g} {unit}, error {shown}")
     assert abs(error) <= tolerance
+
+
+def test_offset_sigma_against_ngspice(predicted, sized_once):
+    # the operating-point check draws 100 copies of each role with the kit's mismatch models at tt
+    checked = json.loads((Path(sized_once) / KIT / "predictions.json").read_text())["offset"]
+    simulated = checked["figures"]["unchopped_sigma"]
+    error = predicted["unchopped_sigma"] / simulated - 1
+    print(f"unchopped offset sigma at tt: sizer {predicted['unchopped_sigma'] * 1e6:.0f} uV, "
+          f"ngspice copies {simulated * 1e6:.0f} uV, error {error:+.1%}")
+    assert abs(error) <= 0.30
+
+    # the sizer's residual sigma holds the second stage over A1 and the duty-cycle term
+    terms = checked["terms"]
+    simulated = math.hypot(terms["second_stage"]["sigma"], terms["duty_cycle"]["sigma"])
+    error = predicted["offset_sigma"] / simulated - 1
+    print(f"residual offset sigma at tt: sizer {predicted['offset_sigma'] * 1e6:.2f} uV, "
+          f"ngspice copies {simulated * 1e6:.2f} uV, error {error:+.1%}")
+    assert abs(error) <= 0.30
+
+
+def test_switch_resistance_against_ngspice(predicted, sized_once):
+    # the operating-point check holds 1 mV across each closed gate at vcm and at VGS3
+    checked = json.loads((Path(sized_once) / KIT / "predictions.json").read_text())
+    for name, simulated in (("ron_in", "ron_in"), ("ron_diode", "ron_out")):
+        error = predicted[name] / checked[simulated] - 1
+        print(f"{name} at tt: sizer {predicted[name] / 1e3:.3f} kOhm, ngspice {checked[simulated] / 1e3:.3f} kOhm, "
+              f"error {error:+.1%}")
+        assert abs(error) <= 0.05
+
+
+PLANTED = 2e-3
+
+
+def test_ripple_against_ngspice(drawn_once, predicted, spec, tmp_path):
+    """A step planted in series with one gate of the pair, inside the input chopper, at the closed-loop gain."""
+    need("ngspice")
+    module = kits.load(KIT)
+    _, corner = miller._limits(ROOT / spec["limits"])
+    text = (Path(drawn_once) / "xschem" / KIT / "tb_offset.spice").read_text()
+    text = edited(text, r"(?m)^XM1 da g1 tail tail", f"Vplant g1p g1 {PLANTED:g}\nXM1 da g1p tail tail")
+    deck = f"* offset bench at tt with a planted offset\n{module.corner_lib('tt')}\n.temp {corner['temp']:g}\n{text}"
+    print(f"running the offset bench at tt with {PLANTED * 1e3:g} mV planted")
+    log = ngspice.run(tmp_path / "ripple", deck, module.spiceinit())
+    printed = {name: float(value) for name, value in re.findall(rf"(?m)^(out_max|out_min) = ({NUMBER})\s*$", log)}
+    assert set(printed) == {"out_max", "out_min"}, f"the bench printed {printed}"
+    measured = printed["out_max"] - printed["out_min"]
+
+    # scale the sizer's 3-sigma ripple to the planted step
+    hand = predicted["ripple"] * PLANTED / (3 * predicted["unchopped_sigma"])
+    error = hand / measured - 1
+    print(f"ripple at tt: sizer {hand * 1e3:.1f} mV p-p, ngspice {measured * 1e3:.1f} mV p-p, error {error:+.1%}")
+    assert abs(error) <= 0.20
 
 
 # repeat the sizing, refuse drawn sizes

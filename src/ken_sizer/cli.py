@@ -47,6 +47,17 @@ def _report(args):
     print(f"wrote {report.write(args.kit, args.build, run=args.folder, schematic_run=args.schematic_run)}")
 
 
+def _square_law(args):
+    from . import squarelaw
+    start = time.monotonic()
+    try:
+        path, _ = squarelaw.write(args.kit, args.build, args.out, args.design)
+    except squarelaw.SquareLawError as error:
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(f"wrote {path} in {time.monotonic() - start:.1f} s")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ken-sizer", description="Sizes a chopped bridge-sensor amplifier and writes its views.")
     parser.add_argument("--build", default="build", help="build folder (default build)")
@@ -81,6 +92,12 @@ def main(argv=None):
     command.add_argument("--run", dest="folder", help="sign-off folder (default build/signoff/chopamp_KIT)")
     command.add_argument("--schematic-run", help="folder of a signoff sim --schematic run, for the schematic column")
     command.set_defaults(run=_report)
+
+    command = commands.add_parser("square-law", help="write the square-law first cut at tt beside the table sizing")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out", required=True, help="page to write, for example docs/sizing_sky130.md")
+    command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
+    command.set_defaults(run=_square_law)
 
     args = parser.parse_args(argv)
     try:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .tables import noise, store
+from . import kits
+from .tables import noise, store, switch
 from .tables.gmid import falling_branch
 from .tables.store import TableError
 
@@ -352,3 +353,66 @@ class Device:
             point, inner = self._bracket(quantity, axis, columns[row], bias, "noise table")
             value += share * float(lines[row][point:point + len(inner)] @ inner)
         return value
+
+
+class Switch:
+    """Closed transmission gates of one kit at one corner, read from the switch tables of both devices."""
+
+    def __init__(self, kit, models, corner, build="build"):
+        kits.load(kit)
+        folder = Path(build) / "tables" / kit
+        self.corner = corner
+        self.tables = {}
+        for kind in ("nmos", "pmos"):
+            stem = f"{models[kind]}_{corner}_switch"
+            header, arrays = store.load(folder, stem, "switch")
+            switch.check(header, arrays, f"{folder / stem}.npz")
+            if header["model"] != models[kind] or header["corner"] != corner:
+                raise LookupError(f"{folder / stem}.json: holds {header['model']} at {header['corner']}, "
+                                  f"not {models[kind]} at {corner}")
+            self.tables[kind] = {name: np.asarray(values, dtype=float) for name, values in arrays.items()}
+        self.name = f"the switches at {corner}"
+
+    def _value(self, quantity, kind, width, node):
+        table = self.tables[kind]
+        try:
+            width, node = float(width), float(node)
+        except (TypeError, ValueError):
+            raise LookupError(f"{quantity} of {self.name}: width {width!r} or node {node!r} is not a number") from None
+        grid = table["node"]
+        if not grid[0] - 1e-9 <= node <= grid[-1] + 1e-9 or math.isnan(node):
+            raise LookupError(f"{quantity} of the {kind} switch at {self.corner}: node {node:g} V is outside the "
+                              f"table's {grid[0]:g} to {grid[-1]:g} V")
+        if quantity == "c_drain_w":
+            return float(np.interp(node, grid, table[quantity]))
+        found = np.nonzero(np.abs(table["width"] - width) <= 1e-9)[0]
+        if not len(found):
+            shown = ", ".join(f"{value:g}" for value in table["width"])
+            raise LookupError(f"{quantity} of the {kind} switch at {self.corner}: width {width:g} um is not one of "
+                              f"the table's widths ({shown} um)")
+        return float(np.interp(node, grid, table[quantity][found[0]]))
+
+    def resistance(self, width_n, width_p, node):
+        """On-resistance of an NMOS and a PMOS in parallel passing node (ohm)."""
+        conductance = self._value("g_on", "nmos", width_n, node) + self._value("g_on", "pmos", width_p, node)
+        if conductance <= 0:
+            raise LookupError(f"{self.name}: no conductance at node {node:g} V")
+        return 1 / conductance
+
+    def capacitance(self, width_n, width_p, node):
+        """Gate capacitance of both closed devices passing node (F)."""
+        return self._value("cgg", "nmos", width_n, node) + self._value("cgg", "pmos", width_p, node)
+
+    def drain_capacitance(self, kind, width, level):
+        """Drain junction and overlap capacitance of a multi-finger device of width um (F).
+
+        level is the drain voltage of an NMOS with its body at ground, or the supply less the
+        body-to-drain voltage of a PMOS, as the table holds them.
+        """
+        try:
+            width = float(width)
+        except (TypeError, ValueError):
+            raise LookupError(f"drain capacitance of the {kind} at {self.corner}: width {width!r} is not a number") from None
+        if not width > 0:
+            raise LookupError(f"drain capacitance of the {kind} at {self.corner}: width {width:g} um is not positive")
+        return self._value("c_drain_w", kind, width, level) * width

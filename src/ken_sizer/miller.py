@@ -1,5 +1,6 @@
 # Miller sizing from the tables
 
+import cmath
 import itertools
 import json
 import math
@@ -8,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from . import kits, lookup
+from .design import GAIN_RESISTOR
 from .tables import corners as corner_list
 from .tables import mismatch
 from .tables.store import TableError
@@ -35,6 +37,9 @@ OFFSET_SHARE = 0.6          # share of the offset limit that the second-stage an
 # netlist showed 36.8 mV, so each corner's o1 shift is taken 1.3 times as large.
 O1_FACTOR = 1.3
 SLEW_SHARE = 1.0
+
+# A swapped node must settle within half a chop period to this many time constants.
+SETTLE_CONSTANTS = 10
 
 # The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as 1/f^0.84, so the mirror's
 # flicker at fchop is under-read; the noise prediction must stay below 85 % of the limit.
@@ -90,6 +95,7 @@ class Corner:
         self.kit = kits.load(kit)
         self.pmos = lookup.Device(kit, models["pmos"], corner["name"], build)
         self.nmos = lookup.Device(kit, models["nmos"], corner["name"], build)
+        self.switches = lookup.Switch(kit, models, corner["name"], build)
         self.vdd = corner["vdd"]
         self.temperature = corner["temp"] + 273.15
         self.conditions = conditions
@@ -101,7 +107,14 @@ def capacitance(kit_module, pieces, setting):
 
 
 def evaluate(point, sizes, iref, mismatch_headers):
-    """Operating point and predictions of one candidate at one corner, from the tables alone."""
+    """Operating point and predictions of one candidate with its switches at one corner, from the tables alone."""
+    found = amplifier(point, sizes, iref, mismatch_headers)
+    found.update(switched(point, found, sizes))
+    return found
+
+
+def amplifier(point, sizes, iref, mismatch_headers):
+    """Figures of one candidate at one corner that do not depend on the switches."""
     p, n, vdd = point.pmos, point.nmos, point.vdd
     conditions = point.conditions
     vcm = vdd * conditions["vcm_ratio"]
@@ -157,14 +170,13 @@ def evaluate(point, sizes, iref, mismatch_headers):
     on = n.at("id_w", length["nulling"], vgs=vdd - vout, vds=0.025, vsb=vout) * width["nulling"]
     rz = 0.025 / on
 
-    # gains, poles and phase margin at the corner's cap setting, and at the low setting for step 6
+    # gains, and the Miller capacitor at the corner's cap setting and at both ends
     cc_low = capacitance(point.kit, sizes["miller"]["mult"], "low")
     cc_high = capacitance(point.kit, sizes["miller"]["mult"], "high")
     cc = capacitance(point.kit, sizes["miller"]["mult"], point.cap)
     a1, a2 = gm1 / (gds1 + gds3), gm6 / (gds6 + gds7)
     c1 = cgg6 + abs(cgd1) + abs(cgd3)
-    gb, p2, phase = phase_margin(gm1, gm6, c1, cc, cload, rz)
-    phase_low = phase_margin(gm1, gm6, c1, cc_low, cload, rz)[2]
+    gb = gm1 / (2 * math.pi * cc)
 
     # noise at fchop with the choppers held, pair and mirror of both sides
     gm_id1, gm_id3 = gm1 / (i5 / 2), gm3 / (i5 / 2)
@@ -192,19 +204,72 @@ def evaluate(point, sizes, iref, mismatch_headers):
     mean = O1_FACTOR * shift / a1
     sigma = math.hypot(o1_sigma / a1, conditions["phase_asymmetry"] * unchopped)
 
+    # chopping ripple at the closed-loop gain: the 3-sigma unchopped offset, integrated over each half period
+    gain = conditions["closed_loop_gain"]
+    loop = 1 / (2 * math.pi * gb / gain)
+    ripple = 2 * gain * 3 * unchopped * math.tanh(1 / (4 * fchop * loop))
+    vdsat6 = n.at("vdsat", length["second"], vgs=vgs6, vds=vout)
+    vdsat7 = p.at("vdsat", length["load"], vgs=vsg8, vds=vdd - vout)
+    drift = gain * max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
+    swing = min(vout - drift - ripple / 2 - vdsat6, vdd - vdsat7 - (vout + drift + ripple / 2))
+
     found.update({
         "vsg8": vsg8, "i5": i5, "i7": i7, "vsg1": vsg1, "vgs3": vgs3, "vgs6": vgs6, "vsd1": vsd1, "vsd5": vsd5,
         "vdsat1": vdsat1, "vdsat5": vdsat5, "gm1": gm1, "gm3": gm3, "gm6": gm6, "c1": c1, "rz": rz,
         "cc": cc, "cc_low": cc_low, "cc_high": cc_high, "a1_db": 20 * math.log10(a1), "gain_db": 20 * math.log10(a1 * a2),
-        "gb_hz": gb, "p2_hz": p2, "pm_deg": phase, "pm_low_deg": phase_low, "idd": iref + i5 + i7, "noise": noise,
+        "gb_hz": gb, "idd": iref + i5 + i7, "noise_amplifier": noise,
         "o1_shift": shift, "offset_mean": mean, "offset_sigma": sigma,
         "offset_low": mean - 3 * sigma, "offset_high": mean + 3 * sigma, "unchopped_sigma": unchopped,
+        "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": vdsat6, "vdsat7": vdsat7,
+        "vcm": vcm, "cload": cload, "fchop": fchop, "temperature": point.temperature,
+        "cgg1": p.at("cgg_w", length["pair"], vgs=vsg1, vds=vsd1) * width["pair"],
+        "cgg3": n.at("cgg_w", length["mirror"], vgs=vgs3, vds=vgs3) * width["mirror"],
+        "drain_capacitance": abs(cgd1) + abs(cgd3) + point.switches.drain_capacitance("pmos", width["pair"], vdd - vsd1)
+        + point.switches.drain_capacitance("nmos", width["mirror"], vgs3),
+        "source_resistance": (conditions["rbridge"] / 2 + GAIN_RESISTOR) * (gain - 1) / gain,
     })
     return found
 
 
-def phase_margin(gm1, gm6, c1, cc, cload, rz):
-    """Gain-bandwidth, second pole and phase margin with the nulling resistor's zero and pole (Hz, Hz, deg)."""
+def switched(point, found, sizes):
+    """Switch resistances and the figures that they change: noise, phase margin and settling.
+
+    Each swapped node carries one closed and one open switch, counted together as the gate
+    capacitance of one closed gate. The drain junctions are not in the tables.
+    """
+    switches = point.switches
+    inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
+    outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
+    ron_in = switches.resistance(*inputs, found["vcm"])
+    ron_diode = switches.resistance(*outputs, found["vgs3"])
+    ron_o1 = switches.resistance(*outputs, found["vgs6"])
+    c_switch = switches.capacitance(*outputs, found["vgs3"])
+    c_drain = found["drain_capacitance"] + c_switch
+    c_gate = 2 * found["cgg3"] + c_switch
+    c_input = found["cgg1"] + switches.capacitance(*inputs, found["vcm"])
+
+    # the two closed input switches add their thermal noise at the pair's gates
+    noise = math.sqrt(found["noise_amplifier"] ** 2 + 2 * 4 * BOLTZMANN * found["temperature"] * ron_in)
+
+    # phase margin with the mirror's pole and zero and the pole of the switch into o1
+    mirror = (found["gm3"], c_drain, c_gate, ron_diode)
+    common = (found["gm1"], found["gm6"], found["c1"])
+    _, p2, phase = phase_margin(*common, found["cc"], found["cload"], found["rz"], mirror, (ron_o1, c_drain))
+    phase_low = phase_margin(*common, found["cc_low"], found["cload"], found["rz"], mirror, (ron_o1, c_drain))[2]
+    return {
+        "ron_in": ron_in, "ron_diode": ron_diode, "ron_o1": ron_o1, "noise": noise, "p2_hz": p2,
+        "pm_deg": phase, "pm_low_deg": phase_low, "half_period": 1 / (2 * found["fchop"]),
+        "settle_input": (found["source_resistance"] + ron_in) * c_input,
+        "settle_node": (ron_diode + 1 / found["gm3"]) * (c_drain + c_gate),
+    }
+
+
+def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None):
+    """Gain-bandwidth, second pole and phase margin with the nulling resistor's zero and pole (Hz, Hz, deg).
+
+    mirror is (gm3, drain capacitance, gate-line capacitance, switch resistance between them) and adds the
+    mirror's pole and zero; switch is (resistance, drain capacitance) of the switch into o1 and adds its pole.
+    """
     gb = gm1 / (2 * math.pi * cc)
     p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
     resistance = 1 / gm6 - rz
@@ -212,11 +277,24 @@ def phase_margin(gm1, gm6, c1, cc, cload, rz):
     p3 = 1 / (2 * math.pi * rz * c1)
     phase = 90 - math.degrees(math.atan(gb / p2)) - math.degrees(math.atan(gb / p3))
     phase += math.degrees(math.atan(gb / abs(zero))) * (1 if zero < 0 else -1)
+    omega = 2j * math.pi * gb
+    if mirror:
+        gm3, c_drain, c_gate, resistance = mirror
+        path = gm3 / (gm3 + omega * (c_drain + c_gate) + omega ** 2 * resistance * c_drain * c_gate)
+        phase += math.degrees(cmath.phase((1 + path) / 2))
+    if switch:
+        resistance, c_drain = switch
+        phase -= math.degrees(math.atan(abs(omega) * resistance * c_drain))
     return gb, p2, phase
 
 
 def inequalities(figures, sizes, rows, cload, slew_rate):
     """Each step's inequality at one corner as (step, text, margin, unit); a negative margin fails."""
+    return amplifier_inequalities(figures, rows, cload, slew_rate) + switch_inequalities(figures, rows)
+
+
+def amplifier_inequalities(figures, rows, cload, slew_rate):
+    """The inequalities that the switches do not change."""
     offset_limit = min(abs(rows["offset"]["min"]), abs(rows["offset"]["max"])) * OFFSET_SHARE
     return [
         ("1", "Cc at the low cap setting >= 0.22 CL", (figures["cc_low"] - 0.22 * cload) * 1e12, "pF"),
@@ -224,15 +302,62 @@ def inequalities(figures, sizes, rows, cload, slew_rate):
         ("3", "VSD1 = vcm + VSG1 - VGS3 >= VDSsat1", (figures["vsd1"] - figures["vdsat1"] - HEADROOM_MARGIN) * 1e3, "mV"),
         ("4", f"residual offset band within {OFFSET_SHARE:.0%} of the limit",
          (offset_limit - max(abs(figures["offset_low"]), abs(figures["offset_high"]))) * 1e6, "uV"),
-        ("4", f"noise at fchop <= {NOISE_SHARE:.0%} of the limit", (NOISE_SHARE * rows["noise"]["max"] - figures["noise"]) * 1e9, "nV/rtHz"),
         ("5", "VSD5 = vdd - vcm - VSG1 >= VDSsat5", (figures["vsd5"] - figures["vdsat5"] - HEADROOM_MARGIN) * 1e3, "mV"),
         ("6", f"gm6 >= {POLE_FACTOR} gm1 CL/Cc at the low cap setting",
          (figures["gm6"] - POLE_FACTOR * figures["gm1"] * cload / figures["cc_low"]) * 1e6, "uS"),
-        ("6", f"phase margin at the low cap setting >= limit + {PHASE_MARGIN_RESERVE:g} deg",
-         figures["pm_low_deg"] - rows["phase_margin"]["min"] - PHASE_MARGIN_RESERVE, "deg"),
         ("6", f"gain >= limit + {GAIN_RESERVE:g} dB", figures["gain_db"] - rows["gain"]["min"] - GAIN_RESERVE, "dB"),
         ("6", "supply current <= limit", (rows["supply_current"]["max"] - figures["idd"]) * 1e6, "uA"),
+        ("out", "3-sigma ripple and offset at the closed-loop gain inside the output swing", figures["swing_margin"] * 1e3, "mV"),
     ]
+
+
+# inequalities that each kind of switch changes, by the start of their text
+SWITCH_RULES = {"in": ("noise at fchop", "input node settles"), "out": ("phase margin", "swapped node settles")}
+
+
+def switch_inequalities(figures, rows):
+    """The inequalities that the switches change."""
+    half = figures["half_period"]
+    return [
+        ("4", f"noise at fchop <= {NOISE_SHARE:.0%} of the limit, input switches counted",
+         (NOISE_SHARE * rows["noise"]["max"] - figures["noise"]) * 1e9, "nV/rtHz"),
+        ("6", f"phase margin at the low cap setting >= limit + {PHASE_MARGIN_RESERVE:g} deg",
+         figures["pm_low_deg"] - rows["phase_margin"]["min"] - PHASE_MARGIN_RESERVE, "deg"),
+        ("sw", f"input node settles: {SETTLE_CONSTANTS} (Rs + Ron) Cin <= T/2",
+         (half - SETTLE_CONSTANTS * figures["settle_input"]) * 1e9, "ns"),
+        ("sw", f"swapped node settles: {SETTLE_CONSTANTS} (Ron + 1/gm3) C <= T/2",
+         (half - SETTLE_CONSTANTS * figures["settle_node"]) * 1e9, "ns"),
+    ]
+
+
+def choose_switches(module, points, figures, sizes, rows):
+    """Least width of each chopper whose inequalities hold at every corner; (sizes, None) or (None, failure).
+
+    Both devices of a gate take the same width, so their overlap charges cancel on complementary clocks.
+    """
+    chosen = dict(sizes)
+    for kind in ("in", "out"):
+        failure = None
+        for width in module.SWITCH_WIDTHS:
+            device = {"w": width, "l": module.SWITCH_LENGTH, "nf": 1}
+            trial = dict(chosen, **{f"switch_{kind}_n": device, f"switch_{kind}_p": device})
+            if kind == "in":
+                least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
+                trial.update(switch_out_n=least, switch_out_p=least)
+            failure = None
+            for point, found in zip(points, figures):
+                extra = switched(point, found, trial)
+                failing = [(step, rule) for step, rule, margin, _ in switch_inequalities(dict(found, **extra), rows)
+                           if margin < 0 and rule.startswith(SWITCH_RULES[kind])]
+                if failing:
+                    failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}, {kind}put switches of {width:g} um"
+                    break
+            if failure is None:
+                chosen = trial
+                break
+        if failure:
+            return None, failure
+    return chosen, None
 
 
 def candidates(kit_module):
@@ -274,7 +399,8 @@ def size(spec, design_path, build="build", root="."):
     module = kits.load(kit)
     rows, typical = _limits(Path(root) / spec["limits"])
     models = {"nmos": spec["nmos"], "pmos": spec["pmos"]}
-    conditions = dict(typical["params"], phase_asymmetry=spec["application"]["phase_asymmetry"])
+    conditions = dict(typical["params"], phase_asymmetry=spec["application"]["phase_asymmetry"],
+                      closed_loop_gain=spec["application"]["closed_loop_gain"])
     try:
         every = corner_list.corners(design_path, kit, root)
         points = [Corner(kit, models, corner, conditions, build) for corner in every]
@@ -303,22 +429,31 @@ def size(spec, design_path, build="build", root="."):
         figures, failure = [], None
         for point in points:
             try:
-                found = evaluate(point, sizes, spec["iref"], headers)
+                found = amplifier(point, sizes, spec["iref"], headers)
             except (MillerError, TableError) as error:
                 failure = f"no operating point at {point.name}: {str(error).split(' = ')[0]}"
                 break
-            failing = [(step, rule) for step, rule, margin, _ in inequalities(found, sizes, rows, cload, spec["slew_rate"])
+            failing = [(step, rule) for step, rule, margin, _ in amplifier_inequalities(found, rows, cload, spec["slew_rate"])
                        if margin < 0]
             if failing:
                 failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}"
                 break
             figures.append(found)
+
+        # size the switches of a candidate that holds at every corner
+        if not failure:
+            try:
+                switches, failure = choose_switches(module, points, figures, sizes, rows)
+            except TableError as error:
+                switches, failure = None, f"no switch resistance: {error}"
         if failure:
-            reasons[failure] = reasons.get(failure, 0) + 1
+            reasons[failure.split(", ")[0]] = reasons.get(failure.split(", ")[0], 0) + 1
             rank = (len(figures), -area(sizes))
             if nearest is None or rank > nearest[0]:
                 nearest = (rank, sizes, failure)
             continue
+        sizes = switches
+        figures = [dict(found, **switched(point, found, sizes)) for point, found in zip(points, figures)]
         best = {"sizes": sizes, "figures": figures, "worst": _worst(figures, sizes, rows, cload, spec["slew_rate"])}
     if best is None:
         summary = "; ".join(f"{key} ({count} candidates)" for key, count in sorted(reasons.items(), key=lambda item: -item[1])[:3])
@@ -334,6 +469,9 @@ def _nearest(nearest, points, spec, headers, rows, cload, tried, start):
     if nearest is None:
         return None
     _, sizes, failure = nearest
+    module = points[0].kit
+    least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
+    sizes = {**{f"switch_{kind}_{device}": least for kind in ("in", "out") for device in ("n", "p")}, **sizes}
     figures = []
     for point in points:
         try:
@@ -362,7 +500,7 @@ def _nulling(points, sizes, iref, headers):
     module = typical.kit
     trial = dict(sizes, nulling={"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1})
     try:
-        figures = evaluate(typical, trial, iref, headers)
+        figures = amplifier(typical, trial, iref, headers)
     except (MillerError, TableError):
         return trial
     target = 2 / figures["gm6"]
@@ -381,7 +519,8 @@ def _mismatch_header(build, kit, model):
         raise MillerError(f"{path}: garbled mismatch table: {error}") from None
 
 
-ROLES_SHOWN = ["pair", "mirror", "bias", "tail", "load", "second", "nulling"]
+ROLES_SHOWN = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "switch_in_n", "switch_in_p",
+               "switch_out_n", "switch_out_p"]
 
 
 def summary(chosen):
@@ -417,4 +556,16 @@ def report(spec, chosen):
                      f"| {item['vsd1'] * 1e3:.0f} | {item['a1_db']:.1f} | {item['gain_db']:.1f} | {item['gb_hz'] / 1e6:.2f} "
                      f"| {item['pm_deg']:.1f} | {item['idd'] * 1e6:.1f} | {item['noise'] * 1e9:.1f} "
                      f"| {item['o1_shift'] * 1e3:+.1f} | {item['offset_low'] * 1e6:+.1f} to {item['offset_high'] * 1e6:+.1f} |")
+    lines += ["", "Switches and output ripple at every corner and crossing. The input switches pass vcm and the output "
+              "switches VGS3 on the mirror's side and VGS6 on the side of o1. The ripple is the peak-to-peak triangle "
+              "of the 3-sigma unchopped offset at the closed-loop gain, and the swing margin is what is left between "
+              "it, with the offset band at that gain, and VDSsat of M6 and M7:", "",
+              "| Corner | Ron in (kOhm) | Ron at VGS3 (kOhm) | Ron at VGS6 (kOhm) | Input settling (ns) | Node settling (ns) "
+              "| Noise without switches (nV/rtHz) | Unchopped sigma (uV) | Ripple (mV p-p) | Swing margin (mV) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for item in sorted(chosen["figures"], key=lambda figures: figures["corner"]):
+        lines.append(f"| {item['corner']} | {item['ron_in'] / 1e3:.2f} | {item['ron_diode'] / 1e3:.1f} | {item['ron_o1'] / 1e3:.1f} "
+                     f"| {item['settle_input'] * 1e9:.1f} | {item['settle_node'] * 1e9:.1f} "
+                     f"| {item['noise_amplifier'] * 1e9:.1f} | {item['unchopped_sigma'] * 1e6:.0f} | {item['ripple'] * 1e3:.1f} "
+                     f"| {item['swing_margin'] * 1e3:.0f} |")
     return "\n".join(lines) + "\n"

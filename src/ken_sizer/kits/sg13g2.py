@@ -96,11 +96,13 @@ def mim_capacitance(w, l, setting="nominal"):
     return MIM_SETTINGS[setting] * w * l
 
 
+# switches: one length, and the widths that the switch tables hold and the sizer picks from, um
+SWITCH_LENGTH = 0.13
+SWITCH_WIDTHS = [0.15, 0.3, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+
 # devices the sizer does not size from the tables, um
 NULLING_LENGTH = 2.0
 FIXED_SIZES = {
-    "switch_in_n": {"w": 1.0, "l": 0.13, "nf": 1}, "switch_in_p": {"w": 1.0, "l": 0.13, "nf": 1},
-    "switch_out_n": {"w": 1.0, "l": 0.13, "nf": 1}, "switch_out_p": {"w": 1.0, "l": 0.13, "nf": 1},
     "inverter_n": {"w": 0.3, "l": 0.13, "nf": 1}, "inverter_p": {"w": 0.6, "l": 0.13, "nf": 1},
 }
 

@@ -86,10 +86,12 @@ def mim_capacitance(w, l, setting="nominal"):
     return area * (w + grow) * (l + grow)
 
 
+# switches: one length, and the widths that the switch tables hold and the sizer picks from, um
+SWITCH_LENGTH = 0.15
+SWITCH_WIDTHS = [0.42, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+
 # devices the sizer does not size from the tables, um
 NULLING_LENGTH = 2.0
 FIXED_SIZES = {
-    "switch_in_n": {"w": 1.0, "l": 0.15, "nf": 1}, "switch_in_p": {"w": 1.0, "l": 0.15, "nf": 1},
-    "switch_out_n": {"w": 1.0, "l": 0.15, "nf": 1}, "switch_out_p": {"w": 1.0, "l": 0.15, "nf": 1},
     "inverter_n": {"w": 0.42, "l": 0.15, "nf": 1}, "inverter_p": {"w": 1.0, "l": 0.15, "nf": 1},
 }

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from .. import __version__, files, kits
 from . import corners as corner_list
-from . import gmid, mismatch, ngspice, noise, store, width
+from . import gmid, mismatch, ngspice, noise, store, switch, width
 
 WORKERS = 2
 GENERATOR = f"ken-sizer {__version__} tables"
@@ -39,8 +39,8 @@ def _gmid_job(kit, models, corner, run, staging, fingers, model_hash):
 
 
 def _table_job(kind, kit, models, corner, run, staging, fingers, model_hash):
-    """A noise or mismatch run, its tables labelled with the step's generator and finger range."""
-    source = {"noise": noise, "mismatch": mismatch}[kind]
+    """A noise, switch or mismatch run, its tables labelled with the step's generator and finger range."""
+    source = {"noise": noise, "switch": switch, "mismatch": mismatch}[kind]
     module = kits.load(kit)
     ngspice.run(run, source.deck(module, models, corner), module.spiceinit())
     stems = []
@@ -53,10 +53,12 @@ def _table_job(kind, kit, models, corner, run, staging, fingers, model_hash):
     return stems
 
 
-JOBS = {"gmid": _gmid_job, "noise": partial(_table_job, "noise"), "mismatch": partial(_table_job, "mismatch")}
+JOBS = {"gmid": _gmid_job, "noise": partial(_table_job, "noise"), "switch": partial(_table_job, "switch"),
+        "mismatch": partial(_table_job, "mismatch")}
 
 
-def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKERS, kinds=("gmid", "noise", "mismatch"),
+def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKERS,
+          kinds=("gmid", "noise", "switch", "mismatch"),
           root="."):
     """Extract every table of one kit; on any failure no table of the kit is left behind."""
     module = kits.load(kit)

@@ -86,9 +86,9 @@ The planted fault tests/faults/half_input_area.patch halves the input pair's wid
 
 ## Sizing
 
-`ken-sizer size` sizes the two-stage Miller amplifier from the tables alone, and no ngspice run is part of the choice. The design description names the device of each role and the reference current, but no size. Every table-sized device is built from fingers of the tables' finger width, and the sizer tries each combination of the input pair's length and finger count, the mirror's length and finger count, the tail and load ratios to the bias diode and the number of Miller capacitor pieces. The second stage takes the mirror's length, and its finger count follows from the balance equation (VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2)). The nulling device is sized for twice 1/gm6 at tt. The switches and inverters keep the kit's fixed sizes.
+`ken-sizer size` sizes the two-stage Miller amplifier from the tables alone, and no ngspice run is part of the choice. The design description names the device of each role and the reference current, but no size. Every table-sized device is built from fingers of the tables' finger width, and the sizer tries each combination of the input pair's length and finger count, the mirror's length and finger count, the tail and load ratios to the bias diode and the number of Miller capacitor pieces. The second stage takes the mirror's length, and its finger count follows from the balance equation (VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2)). The nulling device is sized for twice 1/gm6 at tt. The phase inverters keep the kit's fixed sizes.
 
-For each candidate the sizer solves the bias network at every locked corner and every crossing: the bias diode at the reference current, the tail's current at the VSD it actually gets, the pair's VSG at half of it, and the mirror diode. It then evaluates the six steps and the predictions there, and drops the candidate at its first failing inequality. It keeps the candidate with the least gate and capacitor area.
+For each candidate the sizer solves the bias network at every locked corner and every crossing: the bias diode at the reference current, the tail's current at the VSD it actually gets, the pair's VSG at half of it, and the mirror diode. It then evaluates the six steps and the predictions there, and drops the candidate at its first failing inequality. It keeps the candidate with the least gate and capacitor area, and then sizes its switches.
 
 | Step | Inequality at every corner and crossing |
 |---|---|
@@ -98,6 +98,12 @@ For each candidate the sizer solves the bias network at every locked corner and 
 | 4 | the predicted offset band within 60 % of the offset limit, and the noise at fchop within 85 % of its limit |
 | 5 | VSD5 = vdd - vcm - VSG1 at least VDSsat5 |
 | 6 | gm6 at least 2.2 gm1 CL/Cc, the phase margin 10 deg above its limit, the gain 6 dB above its limit, and the supply current within its limit |
+| out | the 3-sigma chopping ripple at the closed-loop gain of the design description, with the offset band at that gain, inside the output swing |
+| sw | the input nodes and the swapped drain nodes settle within half a chop period to 10 time constants |
+
+Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4. The output switches set the phase margin of step 6 in two places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive. At ss and -40 C a 0.42 um gate there has 1.2 MOhm, so the phase margin sets the output switches at 1.5 um and the noise leaves the input switches at the kit's least width of 0.42 um.
+
+The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.5 mV).
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as about 1/f^0.84, so the noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
@@ -112,6 +118,7 @@ Where no candidate meets every inequality, `ken-sizer size` writes no sizing and
 | gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd and cgs per um of width, VT and VDSsat |
 | noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 9), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak | gamma and the flicker coefficient B |
 | mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
+| switch | one per corner: closed NMOS and PMOS gates (gate at the supply or ground, body at ground or the supply) with the source swept over the passed node and the drain 2 mV above it, and an open device of two 5 um fingers (SG13G2: 2 um) per kind at 1 MHz | the kit's switch widths (SKY130: 0.42 um to 4 um, SG13G2: 0.15 um to 4 um) at its least length, node from 0 to the supply in 20 mV steps | on-conductance and gate capacitance per width, drain junction and overlap capacitance per um of width |
 
 VT and VDSsat are the models' own operating-point values (BSIM4 vth and vdsat on SKY130, PSP vth and vdss on SG13G2), so none is derived. PMOS values are stored as magnitudes: VSG, VSD, VBS, and a positive current. gamma is the white drain-current noise over 4kTgm. The white level is read where the flicker part, fitted over 10 Hz to 1 kHz and carried upward, is at most half the total, because flicker is still well above the white level at 1 MHz on short devices. B is the input-referred flicker of the form B / (f W L) at 1 kHz, with W and L in um, so its unit is V² um². The flicker of SKY130's NMOS falls as about 1/f^0.84, so B at 50 kHz is about 1.9 times its value at 1 kHz.
 
