@@ -486,11 +486,31 @@ def test_sg13g2_prints_its_binding_inequality(tmp_path):
     if not index.exists():
         pytest.fail(f"{index} is missing; run make tables before the tests")
     print("sizing SG13G2 at 1.08 V from its tables")
-    with pytest.raises(sizing.SizingError, match=r"no Miller sizing of the \d+ candidates meets every corner; "
-                                                 r"most often binding: step \d: .* at \w+"):
+    with pytest.raises(sizing.NoSizing, match=r"no Miller sizing of the \d+ candidates meets every corner; "
+                                              r"most often binding: step \d: .* at \w+"):
         sizing.size(DESIGN, "sg13g2", tmp_path, tables=ROOT / "build")
     written = (tmp_path / "sg13g2" / "predictions.md").read_text()
     print(written.splitlines()[4])
     assert "No candidate meets every inequality" in written
     assert "| sf |" in written and "| sf_cold |" in written
     assert not (tmp_path / "sg13g2" / "sizing.json").exists()
+
+    # print every corner's switch resistances
+    table = written[written.index("| Corner | Ron in"):].splitlines()
+    assert len([line for line in table if line.startswith("| ") and not line.startswith("| Corner")]) == 13
+
+
+def test_size_command_exits_3_when_nothing_meets(monkeypatch):
+    from ken_sizer import cli
+
+    def refuse(*arguments, **options):
+        raise sizing.NoSizing("no Miller sizing of the 1 candidates meets every corner; no sizing written")
+
+    def fail(*arguments, **options):
+        raise sizing.SizingError("build/sky130/sizing.json: not a readable sizing")
+
+    for stand_in, status in ((refuse, cli.NO_SIZING), (fail, 2)):
+        monkeypatch.setattr(sizing, "size", stand_in)
+        found = cli.main(["size", str(DESIGN), "--kit", KIT])
+        print(f"{stand_in.__name__}: exit status {found}")
+        assert found == status

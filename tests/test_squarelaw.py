@@ -1,16 +1,14 @@
 # Square-law first cut
 
 import math
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from conftest import ROOT, need, tables
-from ken_sizer import lookup, squarelaw
+from ken_sizer import design, files, lookup, miller, squarelaw
 from ken_sizer.tables import store
 
 PMOS = "sky130_fd_pr__pfet_01v8"
@@ -18,12 +16,14 @@ NMOS = "sky130_fd_pr__nfet_01v8"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory, sized_once):
-    """A build folder with the project's tables and the session's table sizing."""
+def built(tmp_path_factory):
+    """A build folder with the project's tables and the sizer's corners.json, as `ken-sizer size` writes it."""
     build = tmp_path_factory.mktemp("squarelaw")
     (build / "tables").symlink_to(tables() / "tables")
-    (build / "sky130").mkdir()
-    shutil.copy(Path(sized_once) / "sky130" / "corners.json", build / "sky130" / "corners.json")
+    description = ROOT / "designs" / "chopamp.toml"
+    print("choosing the Miller sizes from the tables")
+    chosen = miller.size(design.load(description, "sky130"), description, tables(), ROOT)
+    files.write_json(build / "sky130" / "corners.json", miller.summary(chosen))
     return build
 
 

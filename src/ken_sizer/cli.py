@@ -58,6 +58,10 @@ def _square_law(args):
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
 
 
+# exit status of a size run that finds no sizing, apart from every other error's 2
+NO_SIZING = 3
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ken-sizer", description="Sizes a chopped bridge-sensor amplifier and writes its views.")
     parser.add_argument("--build", default="build", help="build folder (default build)")
@@ -102,6 +106,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
+    except sizing.NoSizing as error:
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        return NO_SIZING
     except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError,
             schematic.SchematicError, report.ReportError, TableError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)

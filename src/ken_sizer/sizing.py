@@ -20,7 +20,7 @@ def size(description, kit, build="build", tables=None):
         # print the nearest candidate's figures, so the binding inequality can be read at every corner
         if error.nearest:
             files.write_text(Path(build) / kit / "predictions.md", miller.report(spec, error.nearest))
-        raise SizingError(f"{error}; no sizing written") from None
+        raise NoSizing(f"{error}; no sizing written") from None
     spec["sizes"] = chosen["sizes"]
     design.check_sizes(spec["sizes"], "the sizer's output")
     models = {"nmos": spec["nmos"], "pmos": spec["pmos"], "pair": spec["pair"], "mim": spec["mim"]}
@@ -73,3 +73,7 @@ def role_sizes(devices):
         size.update({"mult": device["mult"]} if device["kind"] == "mim" else {"nf": device["nf"]})
         found[device["role"]] = size
     return found
+
+
+class NoSizing(SizingError):
+    """The sizer found no candidate that meets every corner; only the nearest one's predictions are written."""

@@ -2,18 +2,18 @@
 
 Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. The last column is the prediction at tt of the sizing step's operating-point check.
 
-Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 10:02 UTC at commit d012f56, SIGNOFF OPEN.
+Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 13:20 UTC at commit e49ba90, SIGNOFF OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | sf | fs | sf_cold | ss_cold_rc_low | Predicted (tt) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain | at least 70 | dB | 90.72 | 87.91 | 91.86 | 91.12 | 90.21 | 92.2 | 92.09 | 90.9 |
-| phase_margin | at least 55 | deg | 76.06 | 82.16 | 70.5 | 75.26 | 76.02 | 74.1 | 63.75 | 77.8 |
+| gain | at least 70 | dB | 90.72 | 87.77 | 91.86 | 91.12 | 90.21 | 92.2 | 92.09 | 90.9 |
+| phase_margin | at least 55 | deg | 75.31 | 80.28 | 69.92 | 74.67 | 74.89 | 73.58 | 66.01 | 77.8 |
 | supply_current | at most 60.00 | uA | 32.89 | 33.03 | 32.75 | 32.85 | 32.93 | 32.54 | 32.69 | 32.89 |
-| noise | at most 60.0 | nV/rtHz | 41.2 | 46.1 | 36.3 | 41.1 | 41.3 | 36.9 | 36.7 |  |
-| offset | at least -100.0 and at most 100.0 | uV | 17.3 to 69.8 (3sigma of 50 samples) | not run | not run | not run | not run | not run | not run | -1.8 to 35.8 |
+| noise | at most 60.0 | nV/rtHz | 42.5 | 48.9 | 37.1 | 42.0 | 43.7 | 37.6 | 38.6 |  |
+| offset | at least -100.0 and at most 100.0 | uV | 19.2 to 73.3 (3sigma of 50 samples) | not run | not run | not run | not run | not run | not run | -1.7 to 35.9 |
 | yield | at least 0.95 |  | 1 (mean of 50 samples) | not run | not run | not run | not run | not run | not run |  |
-| psrr (stretch) | at least 80 | dB | 88.69 | 99.42 | 82.26 | 89.14 | 90.16 | 73.62 | 79.34 |  |
-| cmrr (stretch) | at least 90 | dB | 91.75 | 92.74 | 78.87 | 87.44 | 98.62 | 64.19 | 72.57 |  |
+| psrr (stretch) | at least 80 | dB | 93.88 | 109.4 | 84.85 | 92.08 | 101.5 | 74.4 | 81.46 |  |
+| cmrr (stretch) | at least 90 | dB | 105 | 88.22 | 80.22 | 92.43 | 92.43 | 64.41 | 73.72 |  |
 | area (stretch) | at most 20000 | um2 | 17747 | same | same | same | same | same | same |  |
 
 The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset and yield rows at the other corners of the first-cut block, from a study outside CI.
@@ -22,23 +22,23 @@ Predictions of the sizer from the tables (build/sky130/predictions.md) beside si
 
 | Row | tt | ss_hot | ff_cold | sf | fs | sf_cold | ss_cold_rc_low |
 |---|---|---|---|---|---|---|---|
-| gain (dB) | 90.8 / 90.7 (+0.1 dB) | 87.8 / 87.9 (-0.1 dB) | 92.0 / 91.9 (+0.2 dB) | 91.2 / 91.1 (+0.1 dB) | 90.3 / 90.2 (+0.1 dB) | 92.4 / 92.2 (+0.2 dB) | 92.3 / 92.1 (+0.2 dB) |
-| phase_margin (deg) | 77.8 / 76.1 (+1.7 deg) | 83.0 / 82.2 (+0.8 deg) | 72.7 / 70.5 (+2.2 deg) | 76.6 / 75.3 (+1.4 deg) | 79.0 / 76.0 (+3.0 deg) | 75.9 / 74.1 (+1.8 deg) | 74.3 / 63.7 (+10.5 deg) |
+| gain (dB) | 90.8 / 90.7 (+0.1 dB) | 87.8 / 87.8 (+0.0 dB) | 92.0 / 91.9 (+0.2 dB) | 91.2 / 91.1 (+0.1 dB) | 90.3 / 90.2 (+0.1 dB) | 92.4 / 92.2 (+0.2 dB) | 92.3 / 92.1 (+0.2 dB) |
+| phase_margin (deg) | 74.4 / 75.3 (-0.9 deg) | 79.5 / 80.3 (-0.7 deg) | 69.1 / 69.9 (-0.8 deg) | 73.4 / 74.7 (-1.3 deg) | 75.4 / 74.9 (+0.5 deg) | 72.8 / 73.6 (-0.8 deg) | 68.9 / 66.0 (+2.9 deg) |
 | supply_current (uA) | 32.9 / 32.9 (-0%) | 33.0 / 33.0 (-0%) | 32.7 / 32.8 (-0%) | 32.8 / 32.9 (-0%) | 32.9 / 32.9 (-0%) | 32.5 / 32.5 (-0%) | 32.7 / 32.7 (-0%) |
-| noise (nV/rtHz) | 38.0 / 41.2 (-8%) | 42.4 / 46.1 (-8%) | 33.6 / 36.3 (-7%) | 38.1 / 41.1 (-7%) | 37.9 / 41.3 (-8%) | 34.3 / 36.9 (-7%) | 33.7 / 36.7 (-8%) |
+| noise (nV/rtHz) | 40.5 / 42.5 (-5%) | 47.3 / 48.9 (-3%) | 35.1 / 37.1 (-5%) | 39.9 / 42.0 (-5%) | 42.0 / 43.7 (-4%) | 35.7 / 37.6 (-5%) | 37.0 / 38.6 (-4%) |
 
 Predicted 3-sigma band of the offset row at tt, from the five residual terms of the sizing step, beside the band that sign-off measured. The halved pair is measured by sign-off's fault run (half_input_area, 50 samples on the rebuilt block).
 
 | Case | Predicted mean (uV) | Predicted sigma (uV) | Predicted band (uV) | Measured band (uV) |
 |---|---|---|---|---|
-| as built | 17.0 | 6.3 | -1.8 to 35.8 | 17.3 to 69.8 |
-| input pair's width halved (planted fault) | 17.0 | 6.5 | -2.4 to 36.4 | 14.5 to 66.0 |
+| as built | 17.1 | 6.3 | -1.7 to 35.9 | 19.2 to 73.3 |
+| input pair's width halved (planted fault) | 17.1 | 6.5 | -2.3 to 36.5 | 17.9 to 70.6 |
 
 Schematic against extracted netlist at tt:
 
 | Row | Schematic | Extracted | Difference |
 |---|---|---|---|
-| gain | 90.72 dB | 90.72 dB | -0.00298 dB |
-| phase_margin | 76.93 deg | 76.06 deg | -0.8616 deg |
+| gain | 90.72 dB | 90.72 dB | -0.00276 dB |
+| phase_margin | 76.01 deg | 75.31 deg | -0.6979 deg |
 | supply_current | 32.89 uA | 32.89 uA | 0.01 uA |
-| noise | 41.2 nV/rtHz | 41.2 nV/rtHz | -0.0 nV/rtHz |
+| noise | 42.6 nV/rtHz | 42.5 nV/rtHz | -0.1 nV/rtHz |

@@ -6,17 +6,17 @@ Each finding of the design review of the plan is listed here with the test or ru
 |---|---|---|---|
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
 | DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description, and tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits. The sizer (`ken-sizer size`) solves the bias network and evaluates every inequality of the six steps at all thirteen, with the tail's current at the VSD it gets, and build/sky130/predictions.md prints each inequality at its worst corner and the figures of every corner. tests/test_tables.py solves the tail's VSD and the pair's VSG of the drawn block at sf and -40 C from the tables against the block's operating point on its schematic (within 10 mV; 65.3 mV and 1.069 V against 57.2 mV and 1.077 V for the first-cut block at commit 1e34b99). tests/test_miller.py checks each step against a hand calculation at tt. The two crossings where the first cut missed a row are corners of signoff/chopamp_sky130.toml | covered |
-| DR-3 | SG13G2 edges at 1.08 V | The sizer prints the pair's VSD (step 3) at every SKY130 corner and crossing. The on-resistance of both switch kinds is read at tt by the operating-point check (predictions.json). The per-corner switch sizing from the tables and the SG13G2 sizing are not built (signoff/pending) | open, with the switch sizing and the SG13G2 block |
+| DR-3 | SG13G2 edges at 1.08 V | `make tables` adds a switch table per kit and corner (on-resistance of both devices of every switch width over the passed node, and the drain junction and overlap capacitance per um), and the sizer sizes both choppers from it at every corner and crossing: the input switches by the noise they add, the output switches by the phase margin, since they pass VGS3 where the PMOS is off. build/sky130/predictions.md and build/sg13g2/predictions.md print each switch's resistance at every corner, and the pair's VSD (step 3). tests/test_switch.py checks the tables against direct operating points of both kits (resistance within 0.3 %, pair drain capacitance within 3.3 %), and tests/test_miller.py checks the sizer's resistances against the operating-point check at tt (within 1.3 %) and the choice of the least width in both orders. The SG13G2 block is not built, because no Miller sizing meets its corners (signoff/pending) | covered for the switches of both kits; open with the SG13G2 block |
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
-| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting, counts cgg6 and the drain overlap capacitances in C1 and the pole of the nulling device, and keeps the phase margin 10 deg above its limit at the low cap setting at every corner. The datasheet prints the sizer's phase margin beside sign-off's at every corner (within 3.0 deg at the locked corners and sf_cold, 10.5 deg optimistic at ss_cold_rc_low, sign-off run of commit e091a4e), and tests/test_miller.py compares it with ngspice on the schematic at tt (within 5 deg) | covered; the 10.5 deg at ss_cold_rc_low is inside the reserve |
+| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -1.6 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: -1.3 to +0.5 deg at the locked corners and sf_cold, and +2.9 deg at ss_cold_rc_low, where it was +10.5 deg before the switches were counted (sign-off runs of commits e49ba90 and e091a4e) | covered |
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The table step samples VDS every 25 mV below 0.4 V and accepts a table only when it fills its grid, every value is finite and ID rises with VGS. tests/test_lookup.py looks up just past each edge of each axis (length, VGS, VDS, VSB and gm/ID, both ends) and checks that the error names the quantity, the axis and the edge, and reads a table one point short, a garbled header and a missing file. tests/test_tables.py refuses a NaN, a falling ID, a short array, a grid-less header, a raw file cut off or cut short, an ngspice run that prints an error (named by its folder), a table length outside the kit's range and the kit nokit, and checks that a failed run leaves no table of the kit. tests/test_noise.py and tests/test_mismatch.py do the same for their tables | covered |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
-| DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID and noise), once for the mismatch deck and once for the finger widths, 28 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
-| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.8 to +35.8 uV, measured +17.3 to +69.8 uV at tt, sign-off run of commit e091a4e). The layout adds about 28 uV that no term predicts (signoff/pending) | covered, with the layout term open |
-| DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md holds the first cut's misses at the crossings. The block sized from the tables meets them, and both are corners of signoff/chopamp_sky130.toml: sf_cold, where the project's row offset_crossings holds the offset with no mismatch (57.0 uV extracted), and ss_cold_rc_low (phase margin 63.7 deg, offset 50.8 uV); sign-off run of commit e091a4e and `signoff sim ... offset --samples 0` at the same commit | covered |
-| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables sign-off's fault run gives +14.5 to +66.0 uV at tt with the pair halved, against +17.3 to +69.8 uV as built (`signoff run` at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
+| DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID, noise and switch), once for the mismatch deck and once for the finger widths, 41 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
+| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.7 to +35.9 uV, measured +19.2 to +73.3 uV at tt, sign-off run of commit e49ba90). The layout adds about 28 uV that no term predicts (signoff/pending) | covered, with the layout term open |
+| DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md holds the first cut's misses at the crossings. The block sized from the tables meets them, and both are corners of signoff/chopamp_sky130.toml: sf_cold, where the project's row offset_crossings holds the offset with no mismatch (60.0 uV extracted), and ss_cold_rc_low (phase margin 66.0 deg, offset 52.1 uV); sign-off run of commit e49ba90 and `signoff sim ... offset --samples 0` at the same commit | covered |
+| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized, sign-off's fault run gives +17.9 to +70.6 uV at tt with the pair halved, against +19.2 to +73.3 uV as built (`signoff run` at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
 
 ## Second review of the plan
 
@@ -24,6 +24,6 @@ The cases of the second review (doc/design_review.rst) are listed with the test 
 
 | Case | Finding | Test or run | Status |
 |---|---|---|---|
-| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. With 50 samples at every locked corner the output stayed between 0.435 V and 0.546 V, 112 mV peak to peak at most (docs/offset_corners_sky130.md). The sizer's rule that keeps the 3-sigma ripple inside the output swing is not built | open, listed in signoff/pending |
+| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. The sizer holds the 3-sigma ripple of the unchopped offset at that gain, with the offset band at that gain, inside the output swing (VDSsat of M6 and M7) at every corner and crossing, and prints it (build/sky130/predictions.md; 99 mV to 155 mV peak to peak on SKY130 with at least 188 mV to spare, and outside the swing at every corner for the nearest SG13G2 candidate). tests/test_miller.py checks the rule by hand and the ripple against ngspice on the schematic at tt with 2 mV planted at one gate (119.2 mV predicted, 116.5 mV simulated). docs/offset_corners_sky130.md sets the sizer's ripple beside that of 50 mismatch samples at each corner | covered on SKY130; SG13G2 is not built |
 | 2 | The chopping clock has no symmetry or gap limits, so ideal bench phases hide a main offset term | The design description holds the gap range and the greatest asymmetry, and the closed-loop benches run at the worst end of both (`bench_clock`), which docs/clock_sky130.md shows at every corner and with 50 samples at tt. tests/test_cli.py refuses a bench clock outside the ranges. The duty-cycle term of the residual model takes the greatest asymmetry | covered |
 | 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner (studies/offset_corners.sh). Every corner is inside (the widest band is +0.6 to +73.0 uV at ss_hot) and every sample passes the yield deck. The same study at the crossings is not run, and is listed in signoff/pending | covered at the locked corners; open at the crossings |
