@@ -196,3 +196,29 @@ def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
     with pytest.raises(OSError):
         layout.write("sky130", tmp_path)
     assert not list((tmp_path / "gds" / "sky130").iterdir())
+
+
+def test_clock_tracks_lowest_with_a_supply_track_above():
+    spans = {"da": (10, 80), "ph2b": (5, 90), "g1": (0, 5), "vss": (50, 60), "ph1": (0, 100), "db": (12, 85)}
+    tracks = block.pack_tracks(spans, 0, 10, 1)
+    level = {track.net: track.y // 10 for track in tracks}
+    reach = next(track for track in tracks if track.net == "vss")
+    print(f"tracks by level: {sorted(level.items(), key=lambda item: item[1])}, vss from {reach.x0} to {reach.x1}")
+    assert {level["ph1"], level["ph2b"]} == {0, 1}
+    assert level["vss"] == 2 and (reach.x0, reach.x1) == (0, 100)
+    assert min(level[net] for net in ("da", "db", "g1")) == 3
+    assert level["g1"] == level["da"] == 3 and level["db"] == 4
+
+
+def test_tracks_without_clocks_are_packed_as_before():
+    spans = {"vss": (50, 60), "da": (10, 80), "db": (0, 5)}
+    tracks = block.pack_tracks(spans, 100, 10, 1)
+    print([(track.net, track.y, track.x0, track.x1) for track in tracks])
+    assert [(track.net, track.y) for track in tracks] == [("db", 100), ("da", 100), ("vss", 110)]
+    assert next(track for track in tracks if track.net == "vss").x0 == 50
+
+
+def test_clocks_with_no_supply_in_the_channel_get_no_shield():
+    tracks = block.pack_tracks({"ph1": (0, 50), "out": (10, 20)}, 0, 10, 1)
+    print([(track.net, track.y) for track in tracks])
+    assert [(track.net, track.y) for track in tracks] == [("ph1", 0), ("out", 10)]

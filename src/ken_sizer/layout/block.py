@@ -12,6 +12,11 @@ MAX_ASPECT = 2.0
 # Groups outside the pair's row are tried in every order up to this many.
 PERMUTED = 3
 
+# Clock tracks take the lowest tracks of a channel, and a supply track runs between them and the
+# signal tracks. A clock beside one drain of the pair alone moved the offset by 29 uV at tt.
+CLOCKS = ("ph1", "ph1b", "ph2", "ph2b")
+SHIELDS = ("vss", "vdd")
+
 
 @dataclass
 class Group:
@@ -142,17 +147,32 @@ class Plan:
 
 
 def pack_tracks(spans, first_y, pitch, space):
-    """Nets on metal 3 tracks, left-edge first; nets whose spans do not meet share a track."""
-    ends, tracks = [], []
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-        for index, end in enumerate(ends):
-            if end + space <= x0:
-                ends[index] = x1
-                break
-        else:
-            index = len(ends)
-            ends.append(x1)
-        tracks.append(Track(net, first_y + index * pitch, x0, x1))
+    """Nets on metal 3 tracks: the clocks lowest, then a supply track over their whole reach, then the rest.
+
+    Each band is packed left-edge first, and nets whose spans do not meet share a track.
+    """
+    clocks = {net: span for net, span in spans.items() if net in CLOCKS}
+    shield = next((net for net in SHIELDS if net in spans), None) if clocks else None
+    bands = [clocks]
+    if shield:
+        low, high = spans[shield]
+        reach = (min([low] + [start for start, _ in clocks.values()]), max([high] + [end for _, end in clocks.values()]))
+        bands.append({shield: reach})
+    bands.append({net: span for net, span in spans.items() if net not in clocks and net != shield})
+
+    tracks, base = [], 0
+    for band in bands:
+        ends = []
+        for net, (x0, x1) in sorted(band.items(), key=lambda item: (item[1][0], item[0])):
+            for index, end in enumerate(ends):
+                if end + space <= x0:
+                    ends[index] = x1
+                    break
+            else:
+                index = len(ends)
+                ends.append(x1)
+            tracks.append(Track(net, first_y + (base + index) * pitch, x0, x1))
+        base += len(ends)
     return tracks
 
 
