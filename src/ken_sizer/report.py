@@ -205,7 +205,7 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, f
         stretch = " (stretch)" if row.get("stretch") else ""
         lines.append(f"| {row['name']}{stretch} | {limit_text(row)} | {unit_text(row)} | " + " | ".join(cells) + f" | {predicted} |")
     lines += ["", "The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset "
-              "and yield rows at the other corners of the first-cut block, from a study outside CI."]
+              "and yield rows with 50 samples at the other locked corners and the crossing corners, from a study outside CI."]
     if sizer:
         lines += sizer_lines(limits, config_corners, layout, sizer)
     offset = next((row for row in limits["spec"] if row["name"] == "offset"), {"unit": "V"})

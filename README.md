@@ -79,7 +79,8 @@ The studies run outside CI, each with `signoff sim` into its own folder under bu
 |---|---|---|
 | Bench clock at each end of its ranges | studies/clock.sh | docs/clock_sky130.md |
 | Every bench at the crossings (tt, ss, ff, sf, fs at -40 C and 125 C) | studies/crossings.sh | docs/crossings_sky130.md |
-| Offset and yield with 50 samples at every locked corner | studies/offset_corners.sh | docs/offset_corners_sky130.md |
+| Offset and yield with 50 samples at every locked corner and crossing corner, with the sizer's ripple beside the samples' (studies/offset_summary.py) | studies/offset_corners.sh | docs/offset_corners_sky130.md |
+| Layout share of the offset: which extracted couplings move it, before and after the clock tracks were shielded | no script kept; `signoff sim` commands in the document | docs/layout_offset_sky130.md |
 | Offset of the block with the half-area fault, at more corners and the other clock asymmetry | studies/fault_attempts.sh | docs/fault_sky130.md |
 
 The planted fault tests/faults/half_input_area.patch halves the input pair's width at the same length in the sizing step. Sign-off plants it in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row. The sizer predicts the offset band with and without it (build/sky130/predictions.md).
@@ -139,5 +140,7 @@ One case is a listed miss, marked xfail so that it does not fail CI. Near the fl
 ## Layout
 
 The layout generator draws every device itself and places them in rows. The input pair with its dummies, the choppers on both sides of it and the mirror share the bottom row. The other devices are grouped by kind and body, and the groups are placed in that row or in rows above it. Each row has a channel of metal 3 tracks above it, which its pins reach on metal 2, and metal 4 joins the tracks of a net on different channels. No metal 4 crosses the bottom row. The Miller capacitor is an array of MIM pieces above the last channel.
+
+In each channel the four clock lines (ph1, ph1b, ph2 and ph2b) take the lowest tracks, and a supply track (vss, or vdd where the channel has no vss) runs over their whole reach between them and the signal tracks. Without it the router put ph2b on the track next to the pair's drain da for about 150 um, 16.2 fF against 3.2 fF to db. Each clock edge then left an unequal charge on the two drains, which the output chopper moves into o1 twice a period, so the chopped offset at tt with no mismatch was 45.9 uV on the extracted netlist against 17.0 uV on the schematic. With the shield track it is 17.6 uV at tt and 34.5 uV at sf_cold, against 60.0 uV before (`signoff sim signoff/chopamp_sky130.toml offset --samples 0` at commit e361c8b and e49ba90).
 
 The generator tries each split of the groups into rows and each width of the capacitor array, and keeps the plan with the smallest bounding box whose long side is at most twice the short one. Sizes, finger counts and the capacitor's multiplicity all come from the sizing, so the floor plan follows them.
