@@ -101,10 +101,10 @@ def deck(spec, corner, module):
     ]
     drain = ["cdd", "capbd", "cgdo"]
     probes = {"m1": (pair, ["gm", "gds", "vdsat"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
-              "m3": (nmos, ["gm", "gds", "vdsat"] + drain),
+              "m3": (nmos, ["gm", "gds", "vdsat", "cgg"] + drain),
               "m5": (pmos, ["id", "vdsat", "gm"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
               "m7": (pmos, ["id", "gds", "gm"]), "m8": (pmos, ["id"]),
-              "mson": (nmos, ["vth"] + drain), "msop": (pmos, drain),
+              "mson": (nmos, ["vth", "cgg"] + drain), "msop": (pmos, ["cgg"] + drain),
               "msin": (nmos, ["vth", "qd", "qs"]), "msip": (pmos, ["qd", "qs"])}
     for device, (model, names) in probes.items():
         for name in names:
@@ -143,10 +143,13 @@ def calculate(spec, corner, op, slew_rate):
     a1 = gm1 / (op["m1_gds"] + op["m3_gds"])
     a2 = gm6 / (op["m6_gds"] + op["m7_gds"])
 
-    # poles and the zero, C1 counted as cgg6
+    # poles and the zero, C1 counted as cgg6, with the mirror's pole and zero and the switch into o1
     c1 = op["m6_cgg"]
     rz = op["rz"]
-    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz)
+    c_drain = residual.node_capacitance(op)
+    c_gate = 2 * op["m3_cgg"] + op["mson_cgg"] + op["msop_cgg"]
+    mirror = (op["m3_gm"], c_drain, c_gate, op["ron_out"])
+    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz, mirror, (op["ron_out"], c_drain))
 
     steps = [
         ("1", "Miller capacitor", f"Cc = {cc * 1e12:.3g} pF = {cc / cload:.2f} CL", cc / cload >= 0.22),
