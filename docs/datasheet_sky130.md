@@ -2,21 +2,21 @@
 
 Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. The last column is the prediction at tt of the sizing step's operating-point check.
 
-Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 13:20 UTC at commit e49ba90, SIGNOFF OPEN.
+Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 13:50 UTC at commit 387b3dc, SIGNOFF OPEN.
 
 | Row | Limit | Unit | tt | ss_hot | ff_cold | sf | fs | sf_cold | ss_cold_rc_low | Predicted (tt) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | gain | at least 70 | dB | 90.72 | 87.77 | 91.86 | 91.12 | 90.21 | 92.2 | 92.09 | 90.9 |
-| phase_margin | at least 55 | deg | 75.31 | 80.28 | 69.92 | 74.67 | 74.89 | 73.58 | 66.01 | 77.8 |
-| supply_current | at most 60.00 | uA | 32.89 | 33.03 | 32.75 | 32.85 | 32.93 | 32.54 | 32.69 | 32.89 |
+| phase_margin | at least 55 | deg | 75.31 | 80.28 | 69.92 | 74.67 | 74.89 | 73.58 | 66.02 | 74.3 |
+| supply_current | at most 60.00 | uA | 32.90 | 33.03 | 32.75 | 32.85 | 32.94 | 32.54 | 32.69 | 32.89 |
 | noise | at most 60.0 | nV/rtHz | 42.5 | 48.9 | 37.1 | 42.0 | 43.7 | 37.6 | 38.6 |  |
-| offset | at least -100.0 and at most 100.0 | uV | 19.2 to 73.3 (3sigma of 50 samples) | not run | not run | not run | not run | not run | not run | -1.7 to 35.9 |
+| offset | at least -100.0 and at most 100.0 | uV | -7.6 to 44.6 (3sigma of 50 samples) | not run | not run | not run | not run | not run | not run | -1.7 to 35.9 |
 | yield | at least 0.95 |  | 1 (mean of 50 samples) | not run | not run | not run | not run | not run | not run |  |
-| psrr (stretch) | at least 80 | dB | 93.88 | 109.4 | 84.85 | 92.08 | 101.5 | 74.4 | 81.46 |  |
-| cmrr (stretch) | at least 90 | dB | 105 | 88.22 | 80.22 | 92.43 | 92.43 | 64.41 | 73.72 |  |
+| psrr (stretch) | at least 80 | dB | 88.73 | 91.83 | 83.14 | 87.9 | 91.47 | 74.14 | 80.11 |  |
+| cmrr (stretch) | at least 90 | dB | 98.34 | 90.72 | 79.88 | 90.1 | 101.3 | 64.82 | 73.74 |  |
 | area (stretch) | at most 20000 | um2 | 17747 | same | same | same | same | same | same |  |
 
-The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset and yield rows at the other corners of the first-cut block, from a study outside CI.
+The rows over mismatch samples run at tt in sign-off. docs/offset_corners_sky130.md holds the offset and yield rows with 50 samples at the other locked corners and the crossing corners, from a study outside CI.
 
 Predictions of the sizer from the tables (build/sky130/predictions.md) beside sign-off, at every corner of the run. Each cell gives the prediction, the sign-off figure and the error of the prediction.
 
@@ -31,14 +31,14 @@ Predicted 3-sigma band of the offset row at tt, from the five residual terms of 
 
 | Case | Predicted mean (uV) | Predicted sigma (uV) | Predicted band (uV) | Measured band (uV) |
 |---|---|---|---|---|
-| as built | 17.1 | 6.3 | -1.7 to 35.9 | 19.2 to 73.3 |
-| input pair's width halved (planted fault) | 17.1 | 6.5 | -2.3 to 36.5 | 17.9 to 70.6 |
+| as built | 17.1 | 6.3 | -1.7 to 35.9 | -7.6 to 44.6 |
+| input pair's width halved (planted fault) | 17.1 | 6.5 | -2.3 to 36.5 | -6.3 to 43.6 |
 
 Schematic against extracted netlist at tt:
 
 | Row | Schematic | Extracted | Difference |
 |---|---|---|---|
 | gain | 90.72 dB | 90.72 dB | -0.00276 dB |
-| phase_margin | 76.01 deg | 75.31 deg | -0.6979 deg |
-| supply_current | 32.89 uA | 32.89 uA | 0.01 uA |
+| phase_margin | 76.01 deg | 75.31 deg | -0.6983 deg |
+| supply_current | 32.89 uA | 32.90 uA | 0.01 uA |
 | noise | 42.6 nV/rtHz | 42.5 nV/rtHz | -0.1 nV/rtHz |
