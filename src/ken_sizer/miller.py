@@ -235,7 +235,8 @@ def switched(point, found, sizes):
     """Switch resistances and the figures that they change: noise, phase margin and settling.
 
     Each swapped node carries one closed and one open switch, counted together as the gate
-    capacitance of one closed gate. The drain junctions are not in the tables.
+    capacitance of one closed gate. The drain node also holds the junctions and overlaps of the
+    pair and the mirror, from the switch tables, and their intrinsic cgd.
     """
     switches = point.switches
     inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
