@@ -111,3 +111,26 @@ The same crossings were run on the extracted netlist of the block that `ken-size
 
 Noise lies between 36.3 and 46.1 nV/rtHz. The offset is about 28 uV higher than on the schematic (14.9 uV at tt), which the sizer does not predict and signoff/pending lists.
 
+
+## The block with sized switches and shielded clock tracks
+
+The sizer now sizes the switches (input 0.42 um, output 1.5 um) and the layout shields the clock tracks. The same crossings were run on the extracted netlist of commit 387b3dc with studies/crossings_sized.sh (ac, noise and offset, no mismatch). Every row holds at every crossing, and the phase margin is least at ss, -40 C with low passives, which sign-off holds as the corner ss_cold_rc_low.
+
+| Crossing | Gain (dB) | Phase margin (deg) | Noise (nV/rtHz) | Offset (uV) |
+|---|---|---|---|---|
+| tt, -40 C | 91.98 | 73.11 | 38 | 24.6 |
+| tt, 125 C | 87.72 | 76.39 | 47 | 16.6 |
+| ss, -40 C | 92.09 | 73.51 | 39 | 28.2 |
+| ss, 125 C | 87.77 | 80.28 | 49 | 18.5 |
+| ff, -40 C | 91.86 | 69.92 | 37 | 20.7 |
+| ff, 125 C | 87.65 | 71.80 | 47 | 14.8 |
+| sf, -40 C | 92.20 | 73.58 | 38 | 34.5 |
+| sf, 125 C | 88.50 | 75.47 | 47 | 13.8 |
+| fs, -40 C | 91.68 | 67.35 | 39 | 22.5 |
+| fs, 125 C | 86.62 | 77.00 | 49 | 19.1 |
+| ss, -40 C, res and cap low | 92.09 | 66.02 | 39 | 28.2 |
+| ss, 125 C, res and cap low | 87.77 | 72.35 | 49 | 18.5 |
+| ff, -40 C, res and cap high | 91.85 | 76.10 | 37 | 20.7 |
+| ff, 125 C, res and cap high | 87.65 | 79.03 | 47 | 14.8 |
+
+The ss rows at -40 C and 125 C take the passives of the locked corner ss_hot (res and cap high). The offset was read from the offset bench's run logs, because the passive crossings have no offset row of their own.
