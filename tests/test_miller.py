@@ -10,7 +10,7 @@ import pytest
 
 from conftest import ROOT, need, tables
 from ken_sizer import design, kits, miller, sizing
-from ken_sizer.tables import corners, ngspice
+from ken_sizer.tables import corners, mismatch, ngspice
 
 KIT = "sky130"
 DESIGN = ROOT / "designs" / "chopamp.toml"
@@ -184,14 +184,21 @@ def test_step6_second_stage_and_phase_margin(typical):
     real, imaginary = figures["gm3"] - omega ** 2 * r_diode * c_drain * c_gate, omega * (c_drain + c_gate)
     mirror = math.degrees(math.atan2(-figures["gm3"] * imaginary, real ** 2 + imaginary ** 2 + figures["gm3"] * real))
     switch = -math.degrees(math.atan(omega * r_o1 * c_drain))
+
+    # add the driven gate's pole through the bridge arm and the closed input switch
+    inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
+    r_input = typical["rbridge"] / 2 + switches.resistance(*inputs, typical["vcm"])
+    c_input = figures["cgg1"] + switches.capacitance(*inputs, typical["vcm"])
+    gate = -math.degrees(math.atan(omega * r_input * c_input))
     print(f"step 6 mirror {mirror:+.2f} deg with C {c_drain * 1e15:.0f} fF and {c_gate * 1e15:.0f} fF, "
-          f"switch {switch:+.2f} deg through {r_o1 / 1e3:.1f} kOhm")
-    phase += mirror + switch
+          f"switch {switch:+.2f} deg through {r_o1 / 1e3:.1f} kOhm, input {gate:+.2f} deg through "
+          f"{r_input / 1e3:.2f} kOhm and {c_input * 1e12:.2f} pF")
+    phase += mirror + switch + gate
     show("step 6 p2", second_pole, figures["p2_hz"], "MHz", 1e-6)
     show("step 6 phase margin", phase, figures["pm_deg"], "deg")
     assert figures["p2_hz"] == pytest.approx(second_pole, rel=1e-6)
     assert figures["pm_deg"] == pytest.approx(phase, abs=0.1)
-    assert -10 < mirror < 0 and -10 < switch < 0
+    assert -10 < mirror < 0 and -10 < switch < 0 and -10 < gate < 0
 
 
 def test_mirror_pole_alone_against_its_single_pole_form():
@@ -215,6 +222,15 @@ def test_input_switch_noise_and_ripple_by_hand(typical):
     assert figures["ron_in"] == pytest.approx(ron, rel=1e-9)
     assert figures["noise"] == pytest.approx(hand, rel=1e-6)
 
+    # read the 3-sigma switch with its threshold raised by three of its own sigma
+    headers = {kind: miller._mismatch_header(tables(), KIT, design.load(DESIGN, KIT)[kind]) for kind in ("nmos", "pmos")}
+    shifts = [3 * mismatch.switch_sigma_vt(headers[kind], sizes[f"switch_in_{kind[0]}"]["w"]) for kind in ("nmos", "pmos")]
+    slow = switches.resistance(sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"], typical["vcm"], *shifts)
+    show("input switch Ron, 3 sigma slow", slow, figures["ron_in_3sigma"], "kOhm", 1e-3)
+    assert figures["ron_in_3sigma"] == pytest.approx(slow, rel=1e-9) and slow > ron
+    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * miller.BOLTZMANN * 300.15 * slow)
+    assert figures["noise_3sigma"] == pytest.approx(hand, rel=1e-6)
+
     # triangle of the 3-sigma unchopped offset through the closed loop
     gain, fchop = typical["gain"], typical["fchop"]
     tau = gain / (2 * math.pi * figures["gb_hz"])
@@ -234,7 +250,7 @@ class Stub:
     def __init__(self, resistances):
         self.resistances = resistances
 
-    def resistance(self, width_n, width_p, node):
+    def resistance(self, width_n, width_p, node, shift_n=0.0, shift_p=0.0):
         return self.resistances[width_n]
 
     def capacitance(self, width_n, width_p, node):
@@ -245,7 +261,9 @@ class Stub:
 def test_least_switch_width_that_holds(typical, order, monkeypatch):
     module = kits.load(KIT)
     widths = module.SWITCH_WIDTHS
-    found, limit = typical["figures"], typical["rows"]["noise"]["max"] * miller.NOISE_SHARE
+
+    # take the gate capacitance away, so that the noise alone sets the input switches
+    found, limit = dict(typical["figures"], cgg1=1e-18), typical["rows"]["noise"]["max"] * miller.NOISE_SHARE
 
     # the noise limit leaves room for a resistance between those of the second and third widths
     room = limit ** 2 - found["noise_amplifier"] ** 2
@@ -275,8 +293,8 @@ def test_no_switch_width_holds_names_rule_and_corner(typical, monkeypatch):
 
 def test_worst_corner_in_both_orders(typical):
     base = typical["figures"]
-    first = dict(base, corner="first", vsd1=base["vsd1"] - 0.1, pm_low_deg=base["pm_low_deg"] + 5)
-    second = dict(base, corner="second", vsd1=base["vsd1"] + 0.1, pm_low_deg=base["pm_low_deg"] - 5)
+    first = dict(base, corner="first", vsd1=base["vsd1"] - 0.1, pm_low_3sigma_deg=base["pm_low_3sigma_deg"] + 5)
+    second = dict(base, corner="second", vsd1=base["vsd1"] + 0.1, pm_low_3sigma_deg=base["pm_low_3sigma_deg"] - 5)
     for order in ([first, second], [second, first]):
         worst = miller._worst(order, typical["sizes"], typical["rows"], typical["cload"], typical["slew_rate"])
         headroom = next(item for item in worst if item["step"] == "3")
@@ -286,7 +304,7 @@ def test_worst_corner_in_both_orders(typical):
         assert headroom["corner"] == "first"
         assert headroom["margin"] == pytest.approx((first["vsd1"] - first["vdsat1"]) * 1e3)
         assert phase["corner"] == "second"
-        assert phase["margin"] == pytest.approx(second["pm_low_deg"] - typical["rows"]["phase_margin"]["min"]
+        assert phase["margin"] == pytest.approx(second["pm_low_3sigma_deg"] - typical["rows"]["phase_margin"]["min"]
                                                 - miller.PHASE_MARGIN_RESERVE)
 
 

@@ -302,3 +302,30 @@ def test_sigma_vgs_refuses_bad_arguments(w, l, gm_id, name):
 def test_sigma_vgs_refuses_a_header_without_a_vt():
     with pytest.raises(TableError, match="mismatch table of example: header a_vt_mv_um is None"):
         mismatch.sigma_vgs({"model": "example", "a_beta_pct_um": 1.0}, 4.0, 1.0, 10.0)
+
+
+def test_switch_sigma_by_hand_and_refusals():
+    header = {"model": "m", "switch_sigma_vt_mv": 50.0, "switch_geometry": [0.42, 0.15]}
+    found = mismatch.switch_sigma_vt(header, 1.68)
+    print(f"switch sigma at 1.68 um: {found * 1e3:.2f} mV, by hand 25.00 mV")
+    assert found == pytest.approx(25e-3, rel=1e-12)
+    for width in (0.0, -1.0, float("nan")):
+        with pytest.raises(TableError, match="width is"):
+            mismatch.switch_sigma_vt(header, width)
+    with pytest.raises(TableError, match="switch_sigma_vt_mv is None"):
+        mismatch.switch_sigma_vt({"model": "m", "switch_geometry": [0.42, 0.15]}, 1.0)
+    with pytest.raises(TableError, match="switch_geometry is"):
+        mismatch.switch_sigma_vt({"model": "m", "switch_sigma_vt_mv": 50.0, "switch_geometry": [0.42]}, 1.0)
+
+
+def test_switch_sigma_from_its_own_pairs(tables):
+    # the least switch is drawn apart from the Pelgrom fit, which reads the SKY130 nfet 2.7 times low there
+    kit, _, found = tables
+    module = kits.load(kit)
+    for _, header, _ in found:
+        width, length = header["switch_geometry"]
+        line = header["a_vt_mv_um"] / math.sqrt(width * length)
+        print(f"{kit}: {header['model']} least switch {width:g}/{length:g} um: sigma VT {header['switch_sigma_vt_mv']:.1f} mV, "
+              f"Pelgrom line {line:.1f} mV")
+        assert [width, length] == [module.SWITCH_WIDTHS[0], module.SWITCH_LENGTH]
+        assert 5 < header["switch_sigma_vt_mv"] < 200

@@ -355,3 +355,17 @@ def test_pair_drain_capacitance_against_direct_op(direct, kit_name):
     print(f"{kit_name} pair drain: {shown} = {measured * 1e15:.2f} fF direct, {table * 1e15:.2f} fF from the table "
           f"at level {level:.2f} V ({error:+.2%})")
     assert abs(error) <= DRAIN_TOLERANCE
+
+
+def test_threshold_shift_reads_each_device_at_its_own_node(switches):
+    # a raised NMOS threshold reads as a higher node, a raised PMOS threshold as a lower one
+    table_n, table_p = switches.tables["nmos"], switches.tables["pmos"]
+    index = list(table_n["width"]).index(1.0)
+    grid = table_n["node"]
+    hand = 1 / (np.interp(0.6, grid, table_n["g_on"][index]) + np.interp(0.5, grid, table_p["g_on"][index]))
+    found = switches.resistance(1.0, 1.0, 0.55, 0.05, 0.05)
+    print(f"1 um gate at 0.55 V with both thresholds 50 mV high: {found:.1f} ohm, by hand {hand:.1f} ohm")
+    assert found == pytest.approx(hand, rel=1e-12)
+    assert switches.resistance(1.0, 1.0, 0.55, 0.05, 0.0) > switches.resistance(1.0, 1.0, 0.55)
+    with pytest.raises(lookup.LookupError, match="node 1.67 V is outside"):
+        switches.resistance(1.0, 1.0, 1.62, 0.05, 0.0)

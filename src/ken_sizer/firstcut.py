@@ -100,7 +100,7 @@ def deck(spec, corner, module):
         "op",
     ]
     drain = ["cdd", "capbd", "cgdo"]
-    probes = {"m1": (pair, ["gm", "gds", "vdsat"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
+    probes = {"m1": (pair, ["gm", "gds", "vdsat", "cgg"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
               "m3": (nmos, ["gm", "gds", "vdsat", "cgg"] + drain),
               "m5": (pmos, ["id", "vdsat", "gm"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
               "m7": (pmos, ["id", "gds", "gm"]), "m8": (pmos, ["id"]),
@@ -149,7 +149,8 @@ def calculate(spec, corner, op, slew_rate):
     c_drain = residual.node_capacitance(op)
     c_gate = 2 * op["m3_cgg"] + op["mson_cgg"] + op["msop_cgg"]
     mirror = (op["m3_gm"], c_drain, c_gate, op["ron_out"])
-    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz, mirror, (op["ron_out"], c_drain))
+    inputs = (params["rbridge"] / 2 + op["ron_in"], op["m1_cgg"])
+    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz, mirror, (op["ron_out"], c_drain), inputs)
 
     steps = [
         ("1", "Miller capacitor", f"Cc = {cc * 1e12:.3g} pF = {cc / cload:.2f} CL", cc / cload >= 0.22),

@@ -392,9 +392,15 @@ class Switch:
                               f"the table's widths ({shown} um)")
         return float(np.interp(node, grid, table[quantity][found[0]]))
 
-    def resistance(self, width_n, width_p, node):
-        """On-resistance of an NMOS and a PMOS in parallel passing node (ohm)."""
-        conductance = self._value("g_on", "nmos", width_n, node) + self._value("g_on", "pmos", width_p, node)
+    def resistance(self, width_n, width_p, node, shift_n=0.0, shift_p=0.0):
+        """On-resistance of an NMOS and a PMOS in parallel passing node (ohm).
+
+        A threshold raised by shift_n on the NMOS takes away as much gate drive as the node rising
+        by it, and one raised by shift_p on the PMOS as much as the node falling by it, so each is
+        read there; the change of body effect over the shift is left out.
+        """
+        conductance = self._value("g_on", "nmos", width_n, node + shift_n) \
+            + self._value("g_on", "pmos", width_p, node - shift_p)
         if conductance <= 0:
             raise LookupError(f"{self.name}: no conductance at node {node:g} V")
         return 1 / conductance

@@ -227,6 +227,8 @@ def amplifier(point, sizes, iref, mismatch_headers):
         "drain_capacitance": abs(cgd1) + abs(cgd3) + point.switches.drain_capacitance("pmos", width["pair"], vdd - vsd1)
         + point.switches.drain_capacitance("nmos", width["mirror"], vgs3),
         "source_resistance": (conditions["rbridge"] / 2 + GAIN_RESISTOR) * (gain - 1) / gain,
+        "bridge_resistance": conditions["rbridge"] / 2,
+        "switch_mismatch": {kind: mismatch_headers[kind] for kind in ("nmos", "pmos")},
     })
     return found
 
@@ -236,40 +238,56 @@ def switched(point, found, sizes):
 
     Each swapped node carries one closed and one open switch, counted together as the gate
     capacitance of one closed gate. The drain node also holds the junctions and overlaps of the
-    pair and the mirror, from the switch tables, and their intrinsic cgd.
+    pair and the mirror, from the switch tables, and their intrinsic cgd. The phase margin and the
+    noise that the inequalities hold are taken again with every switch's threshold 3 sigma high,
+    because a least-size switch at ss and -40 C has little gate drive left.
     """
     switches = point.switches
     inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
     outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
-    ron_in = switches.resistance(*inputs, found["vcm"])
-    ron_diode = switches.resistance(*outputs, found["vgs3"])
-    ron_o1 = switches.resistance(*outputs, found["vgs6"])
     c_switch = switches.capacitance(*outputs, found["vgs3"])
     c_drain = found["drain_capacitance"] + c_switch
     c_gate = 2 * found["cgg3"] + c_switch
     c_input = found["cgg1"] + switches.capacitance(*inputs, found["vcm"])
-
-    # the two closed input switches add their thermal noise at the pair's gates
-    noise = math.sqrt(found["noise_amplifier"] ** 2 + 2 * 4 * BOLTZMANN * found["temperature"] * ron_in)
-
-    # phase margin with the mirror's pole and zero and the pole of the switch into o1
-    mirror = (found["gm3"], c_drain, c_gate, ron_diode)
     common = (found["gm1"], found["gm6"], found["c1"])
-    _, p2, phase = phase_margin(*common, found["cc"], found["cload"], found["rz"], mirror, (ron_o1, c_drain))
-    phase_low = phase_margin(*common, found["cc_low"], found["cload"], found["rz"], mirror, (ron_o1, c_drain))[2]
+
+    def spread(widths):
+        return [3 * mismatch.switch_sigma_vt(found["switch_mismatch"][kind], width)
+                for kind, width in zip(("nmos", "pmos"), widths)]
+
+    def figures(shift_in, shift_out):
+        ron_in = switches.resistance(*inputs, found["vcm"], *shift_in)
+        ron_diode = switches.resistance(*outputs, found["vgs3"], *shift_out)
+        ron_o1 = switches.resistance(*outputs, found["vgs6"], *shift_out)
+
+        # the two closed input switches add their thermal noise at the pair's gates
+        noise = math.sqrt(found["noise_amplifier"] ** 2 + 2 * 4 * BOLTZMANN * found["temperature"] * ron_in)
+
+        # phase margin with the input pole, the mirror's pole and zero, and the pole of the switch into o1
+        extra = ((found["gm3"], c_drain, c_gate, ron_diode), (ron_o1, c_drain),
+                 (found["bridge_resistance"] + ron_in, c_input))
+        _, p2, phase = phase_margin(*common, found["cc"], found["cload"], found["rz"], *extra)
+        phase_low = phase_margin(*common, found["cc_low"], found["cload"], found["rz"], *extra)[2]
+        return ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low
+
+    ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low = figures((0.0, 0.0), (0.0, 0.0))
+    ron_in_3s, ron_diode_3s, _, noise_3s, _, _, phase_low_3s = figures(spread(inputs), spread(outputs))
     return {
         "ron_in": ron_in, "ron_diode": ron_diode, "ron_o1": ron_o1, "noise": noise, "p2_hz": p2,
         "pm_deg": phase, "pm_low_deg": phase_low, "half_period": 1 / (2 * found["fchop"]),
-        "settle_input": (found["source_resistance"] + ron_in) * c_input,
-        "settle_node": (ron_diode + 1 / found["gm3"]) * (c_drain + c_gate),
+        "ron_in_3sigma": ron_in_3s, "ron_diode_3sigma": ron_diode_3s, "noise_3sigma": noise_3s,
+        "pm_low_3sigma_deg": phase_low_3s,
+        "settle_input": (found["source_resistance"] + ron_in_3s) * c_input,
+        "settle_node": (ron_diode_3s + 1 / found["gm3"]) * (c_drain + c_gate),
     }
 
 
-def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None):
+def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None, inputs=None):
     """Gain-bandwidth, second pole and phase margin with the nulling resistor's zero and pole (Hz, Hz, deg).
 
     mirror is (gm3, drain capacitance, gate-line capacitance, switch resistance between them) and adds the
-    mirror's pole and zero; switch is (resistance, drain capacitance) of the switch into o1 and adds its pole.
+    mirror's pole and zero; switch is (resistance, drain capacitance) of the switch into o1 and adds its pole;
+    inputs is (source and switch resistance, gate capacitance) of the driven input and adds its pole.
     """
     gb = gm1 / (2 * math.pi * cc)
     p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
@@ -283,9 +301,10 @@ def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None):
         gm3, c_drain, c_gate, resistance = mirror
         path = gm3 / (gm3 + omega * (c_drain + c_gate) + omega ** 2 * resistance * c_drain * c_gate)
         phase += math.degrees(cmath.phase((1 + path) / 2))
-    if switch:
-        resistance, c_drain = switch
-        phase -= math.degrees(math.atan(abs(omega) * resistance * c_drain))
+    for pole in (switch, inputs):
+        if pole:
+            resistance, capacitance = pole
+            phase -= math.degrees(math.atan(abs(omega) * resistance * capacitance))
     return gb, p2, phase
 
 
@@ -313,17 +332,18 @@ def amplifier_inequalities(figures, rows, cload, slew_rate):
 
 
 # inequalities that each kind of switch changes, by the start of their text
-SWITCH_RULES = {"in": ("noise at fchop", "input node settles"), "out": ("phase margin", "swapped node settles")}
+SWITCH_RULES = {"in": ("noise at fchop", "phase margin", "input node settles"),
+                "out": ("phase margin", "swapped node settles")}
 
 
 def switch_inequalities(figures, rows):
     """The inequalities that the switches change."""
     half = figures["half_period"]
     return [
-        ("4", f"noise at fchop <= {NOISE_SHARE:.0%} of the limit, input switches counted",
-         (NOISE_SHARE * rows["noise"]["max"] - figures["noise"]) * 1e9, "nV/rtHz"),
-        ("6", f"phase margin at the low cap setting >= limit + {PHASE_MARGIN_RESERVE:g} deg",
-         figures["pm_low_deg"] - rows["phase_margin"]["min"] - PHASE_MARGIN_RESERVE, "deg"),
+        ("4", f"noise at fchop <= {NOISE_SHARE:.0%} of the limit, input switches counted 3 sigma slow",
+         (NOISE_SHARE * rows["noise"]["max"] - figures["noise_3sigma"]) * 1e9, "nV/rtHz"),
+        ("6", f"phase margin at the low cap setting, switches 3 sigma slow, >= limit + {PHASE_MARGIN_RESERVE:g} deg",
+         figures["pm_low_3sigma_deg"] - rows["phase_margin"]["min"] - PHASE_MARGIN_RESERVE, "deg"),
         ("sw", f"input node settles: {SETTLE_CONSTANTS} (Rs + Ron) Cin <= T/2",
          (half - SETTLE_CONSTANTS * figures["settle_input"]) * 1e9, "ns"),
         ("sw", f"swapped node settles: {SETTLE_CONSTANTS} (Ron + 1/gm3) C <= T/2",
@@ -342,9 +362,10 @@ def choose_switches(module, points, figures, sizes, rows):
         for width in module.SWITCH_WIDTHS:
             device = {"w": width, "l": module.SWITCH_LENGTH, "nf": 1}
             trial = dict(chosen, **{f"switch_{kind}_n": device, f"switch_{kind}_p": device})
+            # hold the output switches at their widest while the inputs are chosen, since both set the phase margin
             if kind == "in":
-                least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
-                trial.update(switch_out_n=least, switch_out_p=least)
+                widest = {"w": module.SWITCH_WIDTHS[-1], "l": module.SWITCH_LENGTH, "nf": 1}
+                trial.update(switch_out_n=widest, switch_out_p=widest)
             failure = None
             for point, found in zip(points, figures):
                 extra = switched(point, found, trial)

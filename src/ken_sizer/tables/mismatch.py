@@ -19,7 +19,13 @@ GEOMETRIES = [(2.0, 0.5), (10.0, 4.0)]
 QUANTITIES = ("vth", "id", "gm")
 
 HEADER_KEYS = ["kind", "kit", "model", "device", "corner", "process", "temperature", "supply", "grid", "seed",
-               "a_vt_mv_um", "a_beta_pct_um", "sigmas", "model_hash", "generator", "run"]
+               "a_vt_mv_um", "a_beta_pct_um", "sigmas", "switch_sigma_vt_mv", "switch_geometry", "model_hash",
+               "generator", "run"]
+
+
+def switch_geometry(kit_module):
+    """The least switch of the kit; the SKY130 nfet spreads 2.7 times wider there than its Pelgrom line."""
+    return float(kit_module.SWITCH_WIDTHS[0]), float(kit_module.SWITCH_LENGTH)
 
 
 def stem(model):
@@ -55,6 +61,17 @@ def deck(kit_module, models, corner):
                     name = _name(kind, geometry, pair, side)
                     lines.append(kit_module.instance(name, drain, gate, source, source, models[kind], width, length))
                     saves += [kit_module.op_vector(name, models[kind], quantity) for quantity in QUANTITIES]
+
+    # pairs of the least switch, for the spread of its threshold alone; placed last so that the draws
+    # of the pairs above stay as they were
+    width, length = switch_geometry(kit_module)
+    for kind in DEVICES:
+        drain, gate, source = ("dn", "gn", "0") if kind == "nmos" else ("0", "0", "sp")
+        for pair in range(PAIRS):
+            for side in "ab":
+                name = _name(kind, "s", pair, side)
+                lines.append(kit_module.instance(name, drain, gate, source, source, models[kind], width, length))
+                saves.append(kit_module.op_vector(name, models[kind], "vth"))
 
     # save the operating points of every device
     lines += [".control", "set filetype=binary"]
@@ -105,6 +122,16 @@ def collect(folder, kit_module, models, corner):
                   "model_hash": store.model_hash(kit_module.model_files()),
                   "generator": f"ken-sizer {__version__} tables", "run": str(folder)}
         where = f"{folder} ({model})"
+
+        # spread of one switch's threshold from its pairs' differences
+        thresholds = []
+        for pair in range(PAIRS):
+            vectors = [kit_module.op_vector(_name(kind, "s", pair, side), model, "vth").lower() for side in "ab"]
+            if not all(vector in plot and len(plot[vector]) == 1 and np.isfinite(plot[vector][0]) for vector in vectors):
+                raise TableError(f"{where}: switch pair {pair} has no threshold")
+            thresholds.append(abs(plot[vectors[0]][0]) - abs(plot[vectors[1]][0]))
+        header["switch_geometry"] = list(switch_geometry(kit_module))
+        header["switch_sigma_vt_mv"] = float(np.std(thresholds, ddof=1)) / math.sqrt(2) * 1e3
         _samples(header, arrays, where)
         _distinct(arrays, where)
         header.update(_fit(arrays))
@@ -215,6 +242,10 @@ def check(header, arrays, where):
     _samples(header, arrays, where)
     _number(header, "a_vt_mv_um", where)
     _number(header, "a_beta_pct_um", where, positive=False)
+    _number(header, "switch_sigma_vt_mv", where)
+    geometry = header["switch_geometry"]
+    if not isinstance(geometry, list) or len(geometry) != 2 or not all(_is_number(x) and x > 0 for x in geometry):
+        raise TableError(f"{where}: header switch_geometry is {geometry!r}, not [w, l] in um")
     if not isinstance(header["sigmas"], list) or len(header["sigmas"]) != len(header["grid"]["geometries"]):
         raise TableError(f"{where}: header sigmas does not hold one entry per geometry")
 
@@ -236,3 +267,15 @@ def sigma_vgs(header, w, l, gm_id):
     a_beta = _number(header, "a_beta_pct_um", where, positive=False) * 1e-2
     area = math.sqrt(w * l)
     return math.sqrt((a_vt / area) ** 2 + (a_beta / area / gm_id) ** 2)
+
+
+def switch_sigma_vt(header, width):
+    """Sigma of one switch's threshold at width um and the kit's switch length, in V."""
+    if not _is_number(width) or width <= 0:
+        raise TableError(f"switch_sigma_vt: width is {width!r}, not a positive number")
+    where = f"mismatch table of {header.get('model', 'an unnamed model')}"
+    sigma = _number(header, "switch_sigma_vt_mv", where) * 1e-3
+    geometry = header.get("switch_geometry")
+    if not isinstance(geometry, list) or len(geometry) != 2 or not all(_is_number(x) and x > 0 for x in geometry):
+        raise TableError(f"{where}: header switch_geometry is {geometry!r}, not [w, l] in um")
+    return sigma * math.sqrt(geometry[0] / width)

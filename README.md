@@ -102,7 +102,9 @@ For each candidate the sizer solves the bias network at every locked corner and 
 | out | the 3-sigma chopping ripple at the closed-loop gain of the design description, with the offset band at that gain, inside the output swing |
 | sw | the input nodes and the swapped drain nodes settle within half a chop period to 10 time constants |
 
-Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4. The output switches set the phase margin of step 6 in two places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive. At ss and -40 C a 0.42 um gate there has 1.2 MOhm, so the phase margin sets the output switches at 1.5 um and the noise leaves the input switches at the kit's least width of 0.42 um.
+Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 1 um.
+
+A study of 50 samples per corner (docs/offset_corners_sky130.md) found why the threshold spread is counted. With input switches of 0.42 um, sized on the nominal resistance, one sample at ss and -40 C with low passives had a switch threshold 172 mV high. Its resistance rose from 8.5 kOhm to 60 kOhm, and the pole at the pair's gate took the phase margin from 66.0 deg to 52.1 deg.
 
 The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.5 mV).
 
