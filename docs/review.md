@@ -6,17 +6,17 @@ Each finding of the design review of the plan is listed here with the test or ru
 |---|---|---|---|
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
 | DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description, and tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits. The sizer (`ken-sizer size`) solves the bias network and evaluates every inequality of the six steps at all thirteen, with the tail's current at the VSD it gets, and build/sky130/predictions.md prints each inequality at its worst corner and the figures of every corner. tests/test_tables.py solves the tail's VSD and the pair's VSG of the drawn block at sf and -40 C from the tables against the block's operating point on its schematic (within 10 mV; 65.3 mV and 1.069 V against 57.2 mV and 1.077 V for the first-cut block at commit 1e34b99). tests/test_miller.py checks each step against a hand calculation at tt. The two crossings where the first cut missed a row are corners of signoff/chopamp_sky130.toml | covered |
-| DR-3 | SG13G2 edges at 1.08 V | `make tables` adds a switch table per kit and corner (on-resistance of both devices of every switch width over the passed node, and the drain junction and overlap capacitance per um), and the sizer sizes both choppers from it at every corner and crossing: the input switches by the noise they add, the output switches by the phase margin, since they pass VGS3 where the PMOS is off. build/sky130/predictions.md and build/sg13g2/predictions.md print each switch's resistance at every corner, and the pair's VSD (step 3). tests/test_switch.py checks the tables against direct operating points of both kits (resistance within 0.3 %, pair drain capacitance within 3.3 %), and tests/test_miller.py checks the sizer's resistances against the operating-point check at tt (within 1.3 %) and the choice of the least width in both orders. The SG13G2 block is not built, because no Miller sizing meets its corners (signoff/pending) | covered for the switches of both kits; open with the SG13G2 block |
+| DR-3 | SG13G2 edges at 1.08 V | `make tables` adds a switch table per kit and corner (on-resistance of both devices of every switch width over the passed node, and the drain junction and overlap capacitance per um), and the sizer sizes both choppers from it at every corner and crossing, each with its threshold 3 sigma high (the mismatch table draws pairs of the least switch for that sigma): the input switches by the noise they add and the pole at the pair's gates, the output switches by the phase margin, since they pass VGS3 where the PMOS is off. build/sky130/predictions.md and build/sg13g2/predictions.md print each switch's resistance at every corner, and the pair's VSD (step 3). tests/test_switch.py checks the tables against direct operating points of both kits (resistance within 0.3 %, pair drain capacitance within 3.3 %), and tests/test_miller.py checks the sizer's resistances against the operating-point check at tt and the choice of the least width in both orders. A mismatch sample with 0.42 um input switches lost 14 deg of phase margin at ss and -40 C, which led to the 3-sigma rule (README, Sizing). The SG13G2 block is not built, because no Miller sizing meets its corners (signoff/pending) | covered for the switches of both kits; open with the SG13G2 block |
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
-| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -1.6 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: -1.3 to +0.5 deg at the locked corners and sf_cold, and +2.9 deg at ss_cold_rc_low, where it was +10.5 deg before the switches were counted (sign-off runs of commits 387b3dc and e091a4e) | covered |
+| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -3.2 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: 2.2 to 3.7 deg low at every corner of the run, counting the pole at the pair's gates (sign-off run of commit 4b36416), where it was 10.5 deg high at ss_cold_rc_low before the switches were counted (commit e091a4e) | covered |
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The table step samples VDS every 25 mV below 0.4 V and accepts a table only when it fills its grid, every value is finite and ID rises with VGS. tests/test_lookup.py looks up just past each edge of each axis (length, VGS, VDS, VSB and gm/ID, both ends) and checks that the error names the quantity, the axis and the edge, and reads a table one point short, a garbled header and a missing file. tests/test_tables.py refuses a NaN, a falling ID, a short array, a grid-less header, a raw file cut off or cut short, an ngspice run that prints an error (named by its folder), a table length outside the kit's range and the kit nokit, and checks that a failed run leaves no table of the kit. tests/test_noise.py and tests/test_mismatch.py do the same for their tables | covered |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
 | DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID, noise and switch), once for the mismatch deck and once for the finger widths, 41 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
-| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.7 to +35.9 uV, measured -7.6 to +44.6 uV at tt, sign-off run of commit 387b3dc). The layout added about 29 uV through the clock tracks beside one drain of the pair, which docs/layout_offset_sky130.md traces. The generator now shields the clock tracks, and the layout's share is +0.7 uV at tt and -6.1 uV at sf_cold, for which the sizer has no term (signoff/pending) | covered, with no layout term |
-| DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md holds the first cut's misses at the crossings. The block sized from the tables meets them, and both are corners of signoff/chopamp_sky130.toml: sf_cold, where the project's row offset_crossings holds the offset with no mismatch (34.5 uV extracted), and ss_cold_rc_low (phase margin 66.0 deg, offset 28.2 uV); sign-off run of commit 387b3dc and `signoff sim ... offset --samples 0` at the same commit | covered |
-| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized and its clock tracks shielded, sign-off's fault run gives -6.3 to +43.6 uV at tt with the pair halved, against -7.6 to +44.6 uV as built (`signoff run` at commit 387b3dc; +17.9 to +70.6 against +19.2 to +73.3 uV before the shield at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
+| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.8 to +35.9 uV, measured -10.6 to +40.4 uV at tt, sign-off run of commit 4b36416). The layout added about 29 uV through the clock tracks beside one drain of the pair, which docs/layout_offset_sky130.md traces. The generator now shields the clock tracks, and the layout's share is +0.7 uV at tt and -6.1 uV at sf_cold, for which the sizer has no term (signoff/pending) | covered, with no layout term |
+| DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md holds the first cut's misses at the crossings. The block sized from the tables meets them, and both are corners of signoff/chopamp_sky130.toml: sf_cold, where the project's row offset_crossings holds the offset with no mismatch (31.1 uV extracted), and ss_cold_rc_low (phase margin 72.0 deg, offset 25.1 uV); sign-off run of commit 4b36416 and `signoff sim ... offset --samples 0` at the same commit | covered |
+| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized and its clock tracks shielded, sign-off's fault run gives -11.0 to +38.3 uV at tt with the pair halved, against -10.6 to +40.4 uV as built (`signoff run` at commit 4b36416; +17.9 to +70.6 against +19.2 to +73.3 uV before the shield at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
 
 ## Second review of the plan
 
