@@ -106,7 +106,7 @@ Each chopper is a transmission gate whose NMOS and PMOS take the same width, so 
 
 A study of 50 samples per corner (docs/offset_corners_sky130.md) found why the threshold spread is counted. With input switches of 0.42 um, sized on the nominal resistance, one sample at ss and -40 C with low passives had a switch threshold 172 mV high. Its resistance rose from 8.5 kOhm to 60 kOhm, and the pole at the pair's gate took the phase margin from 66.0 deg to 52.1 deg.
 
-The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.5 mV).
+The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.9 mV).
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as about 1/f^0.84, so the noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 

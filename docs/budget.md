@@ -4,17 +4,20 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit 7d66a34 with an empty HOME, alone on 2 cores.
+The run was `.ci/run` on a clean clone of commit 56b3042 with an empty HOME, on 2 cores (`taskset -c 0,1`). An offset study ran on the other six cores at the same time, so the figures may be a little high.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`) | 6 min | 130 s: SKY130 80 s, SG13G2 30 s |
-| Own tests (`make test`, 336 tests on two pytest workers, including the virtual environment) | 5 min | 259 s, of which the tests take 258 s |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | 29 s, of which `ken-sizer size` takes 26.4 s (the sizer 4.8 s, the operating-point check the rest) |
-| `signoff run`, SKY130 | 20 min | 1724 s: 1265 s for spec and 459 s for faults, over its budget |
-| Whole CI run | 60 min | 2142 s |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 234 s: SKY130 172 s, SG13G2 42 s |
+| Own tests (`make test`, 420 tests on two pytest workers) | 5 min | 309 s, of which the tests take 308 s, over its budget |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 8 s, of which the sizer takes 7.7 s for 960 candidates |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 28.1 s, of which the sizer takes 6.7 s for 576 candidates and the operating-point check the rest |
+| `signoff run`, SKY130 | 20 min | 1970 s by its checks: 1372 s for spec and 585 s for faults, over its budget |
+| Whole CI run | 60 min | 2538 s |
 
-Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The SG13G2 sizer, which CI does not run because no sizing meets its corners, took 6.9 s for 960 candidates in a run at commit 4ec0aa5.
+The sizer itself, without ngspice, takes 6.7 s for SKY130 and 7.7 s for SG13G2 against 1970 s for one `signoff run` in the same CI run. The tables took longer than before (130 s at commit 7d66a34), because each kit now runs a switch table at every corner, 41 ngspice starts per kit in place of 28.
+
+Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are over their 5-minute budget by 8 s since the switch, square-law and ripple tests were added. The earlier run of commit 7d66a34, alone on 2 cores, took 2142 s in all, with 1265 s for spec and 459 s for faults.
 
 Before the block was resized, the run of commit 0c043ad took 1230 s in all, with 530 s for spec and 237 s for faults.
 
@@ -37,13 +40,14 @@ Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the h
 
 ## Tables
 
-`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The totals below are from the CI run above (two workers on two cores). The single-run times are from an unpinned run at commit 55f6d1e, with two workers.
+`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The totals and the switch runs below are from the CI run above (two workers on two cores). The other single-run times are from an unpinned run at commit 55f6d1e, with two workers, before the switch tables were added.
 
-| Kit | ngspice starts | One gm/ID run | One noise run | Mismatch run | Kit on 2 cores |
-|---|---|---|---|---|---|
-| SKY130 | 28 | 8 s to 10 s | 4 s to 5.5 s | 7.6 s | 114 s |
-| SG13G2 | 28 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 2.9 s | 35 s |
- About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
+| Kit | ngspice starts | One gm/ID run | One noise run | One switch run | Mismatch run | Kit on 2 cores |
+|---|---|---|---|---|---|---|
+| SKY130 | 41 | 8 s to 10 s | 4 s to 5.5 s | 4.7 s to 7.0 s | 7.6 s | 172 s |
+| SG13G2 | 41 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 0.3 s | 2.9 s | 42 s |
+
+About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
 
 ## ngspice start-up
 

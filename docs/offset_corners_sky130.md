@@ -1,8 +1,47 @@
-# Offset and yield of the SKY130 chopped amplifier at every locked corner
+# Offset and yield of the SKY130 chopped amplifier at every corner
 
-The chopped amplifier removes the offset of its input pair and mirror, and what remains is judged by two mismatch rows of signoff/chopamp_sky130.limits.toml. The offset row takes the 3-sigma band of vos over 50 samples, and the yield row takes the share of samples that meet every binding row. Sign-off runs both at tt only. This study runs them with 50 samples at each of the five locked corners on the netlist extracted from the layout, at 1.62 V and at the bench clock of the design description (gap 50 ns, asymmetry +0.002).
+The chopped amplifier removes the offset of its input pair and mirror, and what remains is judged by two mismatch rows of signoff/chopamp_sky130.limits.toml. The offset row takes the 3-sigma band of vos over 50 samples, and the yield row takes the share of samples that meet every binding row. Sign-off runs both at tt only. This study runs them with 50 samples at each locked corner and each crossing corner on the netlist extracted from the layout, at 1.62 V and at the bench clock of the design description (gap 50 ns, asymmetry +0.002). The block as built is covered first, and the first-cut block of the earlier run follows.
 
-## Run
+## Block sized from the tables
+
+The block of commit 4b36416 (pair 320/0.75 um, input switches 1 um, output switches 4 um, clock tracks shielded) was run with studies/offset_corners.sh, which takes the two crossing corners of signoff/chopamp_sky130.toml as well:
+
+```
+signoff sim signoff/chopamp_sky130.toml offset yield \
+    --corner tt,ss_hot,ff_cold,sf,fs,sf_cold,ss_cold_rc_low --samples 50 --out build/studies/offset_corners_sized -j 6
+```
+
+The run was made on 2026-12-25 from 15:00 to 15:42 UTC with HEAD at commit 56b3042, whose sources are those of 4b36416, and the decks in build/benches/sky130/ and the layout kept the same checksums from before the run to its end. The tables below were printed by studies/offset_summary.py from the run logs of each sample, with the sizer's ripple from build/sky130/corners.json.
+
+| Corner | Mean (uV) | Sigma (uV) | 3-sigma least (uV) | 3-sigma greatest (uV) | Yield | Inside the limits |
+|---|---|---|---|---|---|---|
+| tt | 14.9 | 8.5 | -10.6 | 40.4 | 1.00 | yes |
+| ss_hot | 16.1 | 9.6 | -12.8 | 45.0 | 1.00 | yes |
+| ff_cold | 18.1 | 8.1 | -6.2 | 42.3 | 1.00 | yes |
+| sf | 14.1 | 8.3 | -10.7 | 38.9 | 1.00 | yes |
+| fs | 17.2 | 8.9 | -9.4 | 43.9 | 1.00 | yes |
+| sf_cold | 32.5 | 7.6 | 9.7 | 55.2 | 1.00 | yes |
+| ss_cold_rc_low | 26.4 | 7.8 | 3.0 | 49.8 | 1.00 | yes |
+
+Every corner is inside the offset row and every sample passes the yield deck. The band at tt equals the one that sign-off measured at commit 4b36416. Over the 350 samples of the yield deck the least phase margin is 70.4 deg (ff_cold) and the greatest noise at fchop 46.7 nV/rtHz (ss_hot).
+
+The peak-to-peak ripple of one sample is proportional to the magnitude of its unchopped offset, so three times the rms ripple over the samples stands beside the sizer's 3-sigma ripple. The sizer predicts it within 10 % at every corner it sizes (ss_cold_rc_low is a sign-off corner, not one of the sizer's crossings).
+
+| Corner | Mean ripple (mV p-p) | Greatest ripple (mV p-p) | 3 times the rms ripple (mV p-p) | Sizer's 3-sigma ripple (mV p-p) | Least out_min (V) | Greatest out_max (V) |
+|---|---|---|---|---|---|---|
+| tt | 28.5 | 136.9 | 111.3 | 122.2 | 0.419 | 0.556 |
+| ss_hot | 23.3 | 113.2 | 90.9 | 99.0 | 0.431 | 0.544 |
+| ff_cold | 36.1 | 173.0 | 141.2 | 155.4 | 0.402 | 0.575 |
+| sf | 28.6 | 136.9 | 111.4 | 122.0 | 0.419 | 0.556 |
+| fs | 28.4 | 136.8 | 111.1 | 122.3 | 0.419 | 0.556 |
+| sf_cold | 31.6 | 150.8 | 123.5 | 135.2 | 0.414 | 0.565 |
+| ss_cold_rc_low | 35.6 | 170.8 | 139.2 | not sized there | 0.404 | 0.574 |
+
+An earlier run of this study, on the block with input switches of 0.42 um and output switches of 1.5 um (commit e361c8b), had a yield of 0.98 at ss_cold_rc_low. Sample 5 there had a phase margin of 52.1 deg. Its input switch had a threshold 172 mV above the nominal 0.976 V, and its resistance was 60 kOhm against 8.5 kOhm, so the pole at the pair's gate took 14 deg. With that switch bypassed the sample's phase margin was 66.1 deg. The sizer now sizes every switch with its threshold 3 sigma high (README, Sizing), and the same sample has 71.3 deg.
+
+## First-cut block
+
+### Run
 
 ```
 signoff sim signoff/chopamp_sky130.toml offset yield \
@@ -11,7 +50,7 @@ signoff sim signoff/chopamp_sky130.toml offset yield \
 
 The run was made on 2026-12-25 from 05:53 to 06:10 UTC. HEAD was commit 3947d5b when it started, and the decks in build/benches/sky130/ and the layout build/gds/sky130/chopamp.gds kept the same checksums from before the run to its end. You can repeat it with studies/offset_corners.sh.
 
-## Results
+### Results
 
 The 3-sigma band is the one that signoff wrote to build/studies/offset_corners/spec/values.csv. The mean and sigma were computed from the vos of the 50 per-sample run.log files of the offset bench at each corner (sample standard deviation), and they give the same band. The yield is the mean of pass over the 50 run.log files of the yield bench. Each sample number has the same seed at every corner, and the yield deck's vos equals the offset deck's in every sample.
 

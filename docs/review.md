@@ -10,7 +10,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
-| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -3.2 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: 2.2 to 3.7 deg low at every corner of the run, counting the pole at the pair's gates (sign-off run of commit 4b36416), where it was 10.5 deg high at ss_cold_rc_low before the switches were counted (commit e091a4e) | covered |
+| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -3.3 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: 2.2 to 3.7 deg low at every corner of the run, counting the pole at the pair's gates (sign-off run of commit 4b36416), where it was 10.5 deg high at ss_cold_rc_low before the switches were counted (commit e091a4e) | covered |
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The table step samples VDS every 25 mV below 0.4 V and accepts a table only when it fills its grid, every value is finite and ID rises with VGS. tests/test_lookup.py looks up just past each edge of each axis (length, VGS, VDS, VSB and gm/ID, both ends) and checks that the error names the quantity, the axis and the edge, and reads a table one point short, a garbled header and a missing file. tests/test_tables.py refuses a NaN, a falling ID, a short array, a grid-less header, a raw file cut off or cut short, an ngspice run that prints an error (named by its folder), a table length outside the kit's range and the kit nokit, and checks that a failed run leaves no table of the kit. tests/test_noise.py and tests/test_mismatch.py do the same for their tables | covered |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
 | DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID, noise and switch), once for the mismatch deck and once for the finger widths, 41 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
@@ -24,6 +24,6 @@ The cases of the second review (doc/design_review.rst) are listed with the test 
 
 | Case | Finding | Test or run | Status |
 |---|---|---|---|
-| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. The sizer holds the 3-sigma ripple of the unchopped offset at that gain, with the offset band at that gain, inside the output swing (VDSsat of M6 and M7) at every corner and crossing, and prints it (build/sky130/predictions.md; 99 mV to 155 mV peak to peak on SKY130 with at least 188 mV to spare, and outside the swing at every corner for the nearest SG13G2 candidate). tests/test_miller.py checks the rule by hand and the ripple against ngspice on the schematic at tt with 2 mV planted at one gate (119.2 mV predicted, 116.5 mV simulated). docs/offset_corners_sky130.md sets the sizer's ripple beside that of 50 mismatch samples at each corner | covered on SKY130; SG13G2 is not built |
+| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. The sizer holds the 3-sigma ripple of the unchopped offset at that gain, with the offset band at that gain, inside the output swing (VDSsat of M6 and M7) at every corner and crossing, and prints it (build/sky130/predictions.md; 99 mV to 155 mV peak to peak on SKY130 with at least 188 mV to spare, and outside the swing at every corner for the nearest SG13G2 candidate). tests/test_miller.py checks the rule by hand and the ripple against ngspice on the schematic at tt with 2 mV planted at one gate (119.2 mV predicted, 116.9 mV simulated). docs/offset_corners_sky130.md sets the sizer's ripple beside that of 50 mismatch samples at each corner | covered on SKY130; SG13G2 is not built |
 | 2 | The chopping clock has no symmetry or gap limits, so ideal bench phases hide a main offset term | The design description holds the gap range and the greatest asymmetry, and the closed-loop benches run at the worst end of both (`bench_clock`), which docs/clock_sky130.md shows at every corner and with 50 samples at tt. tests/test_cli.py refuses a bench clock outside the ranges. The duty-cycle term of the residual model takes the greatest asymmetry | covered |
-| 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner (studies/offset_corners.sh). Every corner is inside (the widest band is +0.6 to +73.0 uV at ss_hot) and every sample passes the yield deck. The same study at the crossings is not run, and is listed in signoff/pending | covered at the locked corners; open at the crossings |
+| 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner and at both crossing corners of signoff/chopamp_sky130.toml (studies/offset_corners.sh, studies/offset_summary.py and tests/test_offset_summary.py). On the block as built every corner is inside (the widest band is -12.8 to +45.0 uV at ss_hot, the highest +9.7 to +55.2 uV at sf_cold) and every sample passes the yield deck (study of commit 4b36416). Its earlier run on 0.42 um input switches lost one sample of 50 at ss_cold_rc_low to the phase margin, which led to the 3-sigma switch rule | covered |
