@@ -68,7 +68,7 @@ The square-law column applies the square-law equations to the drawn sizes. Both 
 | gm/ID of the pair (S/A) | 24.6 | 16.3 | 18.3 | 18.7 |
 | gm6 (uS) | 135.2 | 111.3 | 233.7 | 232.8 |
 | GB (MHz) | 0.978 | 0.602 | 0.978 | 0.999 |
-| Phase margin (deg) | 65.6 | 68.5 | 74.4 | 77.8 |
+| Phase margin (deg) | 65.6 | 67.4 | 73.9 | 73.8 |
 | First-stage gain (dB) | not predicted | 41.9 | 45.6 | 45.6 |
 | Gain (dB) | not predicted | 54.2 | 90.8 | 90.9 |
 | Supply current (uA) | 48.0 | 47.2 | 32.9 | 32.9 |
@@ -85,4 +85,4 @@ Step 4 asks for gm1 = 53.7 uS from 2.18 uA per side, a gm/ID of 24.6 S/A, which 
 
 Step 5 shares out the supply from the square-law VSG1 = VT1 + sqrt(I5 / (K'1 S1)) = 1092 mV. With the input at 486 mV this leaves the tail VSD5 = 42 mV, so S5 comes out at 67.1 against 20 in the table sizing, and S7 and S8 follow it. Step 3 sets the pair at the edge of saturation, which gives the mirror an overdrive of 0.970 V, so S3 comes out at 0.0201 against 0.625. In ngspice the square-law sizes give VSD5 = 99 mV against VDSsat5 = 60 mV and VSD1 = 310 mV against VDSsat1 = 98 mV, so tail and pair both stay in saturation at tt. The table-driven sizes give 302 against 98 mV and 591 against 47 mV.
 
-Step 6 mirrors VGS4 onto M6, so M6 takes the mirror's overdrive of 601 mV, more than the 486 mV its drain has at the output's common mode. M6 is therefore in triode by the square law's own measure. ngspice gives the second stage 12.2 dB against 45.4 dB in the table sizing, and the whole amplifier 54.2 dB against the limit of 70 dB. gm6 = 135 uS costs I6 = 40.6 uA, against 24.0 uA in the table sizing, and the supply current is 47.2 uA in ngspice against the limit of 60 uA. The phase margin is 68.5 deg on the square-law sizes and 77.8 deg on the table-driven ones.
+Step 6 mirrors VGS4 onto M6, so M6 takes the mirror's overdrive of 601 mV, more than the 486 mV its drain has at the output's common mode. M6 is therefore in triode by the square law's own measure. ngspice gives the second stage 12.2 dB against 45.4 dB in the table sizing, and the whole amplifier 54.2 dB against the limit of 70 dB. gm6 = 135 uS costs I6 = 40.6 uA, against 24.0 uA in the table sizing, and the supply current is 47.2 uA in ngspice against the limit of 60 uA. The phase margin is 67.4 deg on the square-law sizes and 73.8 deg on the table-driven ones.
