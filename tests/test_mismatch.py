@@ -268,6 +268,8 @@ def test_file_with_a_garbled_header_fails(tables, tmp_path):
     ("grid", {"geometries": [[2.0, 0.5]], "pairs": 200}, "the width of the pairs differs"),
     ("grid", {"pairs": 200}, "no list of \\[w, l\\] geometries"),
     ("kind", "noise", "a noise table, not a mismatch table"),
+    ("switch_sigma_vt_mv", 0.0, "header switch_sigma_vt_mv is 0.0, not a positive number"),
+    ("switch_geometry", [0.42], "header switch_geometry is \\[0.42\\], not \\[w, l\\] in um"),
 ])
 def test_file_with_a_wrong_header_value_fails(tables, tmp_path, key, value, message):
     model = _saved(tables, tmp_path, edit_header=lambda header: header.update({key: value}))

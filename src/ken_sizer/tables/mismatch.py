@@ -243,9 +243,7 @@ def check(header, arrays, where):
     _number(header, "a_vt_mv_um", where)
     _number(header, "a_beta_pct_um", where, positive=False)
     _number(header, "switch_sigma_vt_mv", where)
-    geometry = header["switch_geometry"]
-    if not isinstance(geometry, list) or len(geometry) != 2 or not all(_is_number(x) and x > 0 for x in geometry):
-        raise TableError(f"{where}: header switch_geometry is {geometry!r}, not [w, l] in um")
+    _switch_width(header, where)
     if not isinstance(header["sigmas"], list) or len(header["sigmas"]) != len(header["grid"]["geometries"]):
         raise TableError(f"{where}: header sigmas does not hold one entry per geometry")
 
@@ -275,7 +273,11 @@ def switch_sigma_vt(header, width):
         raise TableError(f"switch_sigma_vt: width is {width!r}, not a positive number")
     where = f"mismatch table of {header.get('model', 'an unnamed model')}"
     sigma = _number(header, "switch_sigma_vt_mv", where) * 1e-3
+    return sigma * math.sqrt(_switch_width(header, where) / width)
+
+
+def _switch_width(header, where):
     geometry = header.get("switch_geometry")
     if not isinstance(geometry, list) or len(geometry) != 2 or not all(_is_number(x) and x > 0 for x in geometry):
         raise TableError(f"{where}: header switch_geometry is {geometry!r}, not [w, l] in um")
-    return sigma * math.sqrt(geometry[0] / width)
+    return geometry[0]
