@@ -4,20 +4,20 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit 56b3042 with an empty HOME, on 2 cores (`taskset -c 0,1`). An offset study ran on the other six cores at the same time, so the figures may be a little high.
+The run was `.ci/run` on a clean clone of commit 894e9ef with an empty HOME, alone on 2 cores (`taskset -c 0,1`).
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 234 s: SKY130 172 s, SG13G2 42 s |
-| Own tests (`make test`, 420 tests on two pytest workers) | 5 min | 309 s, of which the tests take 308 s, over its budget |
-| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 8 s, of which the sizer takes 7.7 s for 960 candidates |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 28.1 s, of which the sizer takes 6.7 s for 576 candidates and the operating-point check the rest |
-| `signoff run`, SKY130 | 20 min | 1970 s by its checks: 1372 s for spec and 585 s for faults, over its budget |
-| Whole CI run | 60 min | 2538 s |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 227 s: SKY130 162 s, SG13G2 40 s |
+| Own tests (`make test`, 424 tests on two pytest workers) | 5 min | 301 s, of which the tests take 300.6 s, over its budget |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 7 s, of which the sizer takes 6.2 s for 960 candidates |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 33.2 s, of which the sizer takes 7.6 s for 576 candidates and the operating-point check the rest |
+| `signoff run`, SKY130 | 20 min | 1767 s by its checks: 1284 s for spec and 470 s for faults, over its budget |
+| Whole CI run | 60 min | 2324 s |
 
-The sizer itself, without ngspice, takes 6.7 s for SKY130 and 7.7 s for SG13G2 against 1970 s for one `signoff run` in the same CI run. The tables took longer than before (130 s at commit 7d66a34), because each kit now runs a switch table at every corner, 41 ngspice starts per kit in place of 28.
+The sizer itself, without ngspice, takes 7.6 s for SKY130 and 6.2 s for SG13G2 against 1767 s for one `signoff run` in the same CI run. The tables took longer than before (130 s at commit 7d66a34), because each kit now runs a switch table at every corner, 41 ngspice starts per kit in place of 28.
 
-Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are over their 5-minute budget by 8 s since the switch, square-law and ripple tests were added. The earlier run of commit 7d66a34, alone on 2 cores, took 2142 s in all, with 1265 s for spec and 459 s for faults.
+Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are just over their 5-minute budget since the switch, square-law and ripple tests were added. The CI run of commit 56b3042, which shared the machine with an offset study on six other cores, took 2538 s, with 1372 s for spec and 585 s for faults. The run of commit 7d66a34, alone on 2 cores, took 2142 s, with 1265 s for spec and 459 s for faults.
 
 Before the block was resized, the run of commit 0c043ad took 1230 s in all, with 530 s for spec and 237 s for faults.
 
@@ -44,8 +44,8 @@ Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the h
 
 | Kit | ngspice starts | One gm/ID run | One noise run | One switch run | Mismatch run | Kit on 2 cores |
 |---|---|---|---|---|---|---|
-| SKY130 | 41 | 8 s to 10 s | 4 s to 5.5 s | 4.7 s to 7.0 s | 7.6 s | 172 s |
-| SG13G2 | 41 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 0.3 s | 2.9 s | 42 s |
+| SKY130 | 41 | 8 s to 10 s | 4 s to 5.5 s | 3.4 s to 7.7 s | 7.6 s | 162 s |
+| SG13G2 | 41 | 3.4 s to 4.1 s | 0.5 s to 0.7 s | 0.2 s to 0.3 s | 2.9 s | 40 s |
 
 About 4 s of each SKY130 run is the loading of the combined library, and well under 1 s of each SG13G2 run. The gm/ID run of a corner writes 28 MB of raw data on SKY130, which the step reads and deletes, and the tables of a kit take 330 MB (SKY130) and 175 MB (SG13G2) under build/tables/.
 
