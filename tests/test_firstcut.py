@@ -135,6 +135,7 @@ OP = {"cc": 2.2e-12, "m1_gm": 20e-6, "m1_gds": 50e-9, "m1_vdsat": 0.05, "m3_gds"
       "m5_vdsat": 0.1, "m6_gm": 200e-6, "m6_gds": 1e-6, "m6_id": 15e-6, "m6_cgg": 0.3e-12, "m7_id": -15e-6,
       "m7_gds": 1e-6, "vsg1": 0.9, "vgs3": 0.7, "rz": 20e3, "ron_in": 2e3, "ron_out": 8e3,
       "m3_gm": 10e-6, "m3_cgg": 0.2e-12, "m1_cgg": 0.5e-12, "mson_cgg": 1e-15, "msop_cgg": 1e-15,
+      "m1_cdg": -0.1e-12, "m3_cdg": -0.05e-12, "m6_cdg": -0.1e-12,
       **{f"{device}_{name}": 1e-15 for device in ("m1", "m3", "mson", "msop") for name in ("cdd", "capbd", "cgdo")}}
 CORNER = {"name": "tt", "vdd": 1.62, "temp": 27, "params": {"cload": 10e-12, "vcm_ratio": 0.3, "rbridge": 1e3}}
 SPEC = {"iref": 1.5e-6}

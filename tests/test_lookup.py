@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -50,6 +51,7 @@ def device_point(length, vgs, vds, vsb):
         "cgg_w": cgg,
         "cgd_w": multilinear(length, vgs, vds, vsb),
         "cgs_w": 0.6 * cgg,
+        "cdg_w": -0.25 * cgg,
         "vth": threshold(length, vsb) + 0 * vgs + 0 * vds,
         "vdsat": 2 * SLOPE * THERMAL * charge + 0.05,
     }
@@ -88,11 +90,13 @@ def noise_table():
         "length": np.array(NOISE_LENGTHS), "vgs": vgs, "gm_id": gm_id,
         "id_w": device_point(length, vgs, NOISE_VDS, 0.0)["id_w"],
         "gamma": gamma_closed(length, gm_id), "flicker": flicker_closed(length, gm_id),
+        "flicker_slope": slope_closed(length, gm_id),
     }
     header = {
         "kind": "noise", "kit": KIT, "model": MODEL, "device": "nmos", "corner": "tt", "process": "tt",
         "temperature": 27, "supply": 1.8, "grid": {"length": NOISE_LENGTHS, "bias": 8},
-        "vds": NOISE_VDS, "vsb": 0.0, "frequencies": [1.0, 10.0],
+        "vds": NOISE_VDS, "vsb": 0.0,
+        "frequencies": {"flicker": [10.0, 100.0, 1000.0], "flicker_stored": 1000.0, "thermal": [1e5, 1e6]},
         "model_hash": "0" * 64, "generator": "test_lookup", "run": "none",
     }
     return header, arrays
@@ -104,6 +108,10 @@ def gamma_closed(length, gm_id):
 
 def flicker_closed(length, gm_id):
     return 1e-10 * (1 + 0.02 * gm_id) * (1 + 0.1 / length)
+
+
+def slope_closed(length, gm_id):
+    return 0.8 + 0.01 * gm_id + 0.02 * length
 
 
 @pytest.fixture(scope="module")
@@ -605,3 +613,103 @@ def test_finger_inside_the_range(device):
     with pytest.raises(lookup.LookupError, match="holds no finger_range_um"):
         lookup.Device.from_arrays(header, arrays).check_finger(5.0)
     print("fingers just past either end of the range are refused")
+
+
+def ranged_device(finger, span, scale=1.0):
+    """A device table of one finger and range whose currents are scaled, to tell tables apart."""
+    header, arrays = gmid_table()
+    arrays = dict(arrays, id_w=arrays["id_w"] * scale)
+    return lookup.Device.from_arrays(dict(header, finger_width_um=finger, finger_range_um=span), arrays)
+
+
+def test_sized_device_checks_its_finger():
+    model = lookup.Model.from_devices([ranged_device(5.0, [4.5, 6.0])])
+    inside = lookup.Sized(model, "pair", {"w": 54.0, "l": 1.0, "nf": 9})
+    assert inside.finger == 6.0
+    assert inside.total("id_w", vgs=0.8, vds=0.5) == pytest.approx(
+        inside.device.at("id_w", 1.0, vgs=0.8, vds=0.5) * 54.0, rel=1e-12)
+    for size, finger in (({"w": 54.09, "l": 1.0, "nf": 9}, 6.01), ({"w": 4.49, "l": 1.0, "nf": 1}, 4.49)):
+        with pytest.raises(lookup.LookupError) as caught:
+            lookup.Sized(model, "pair", size)
+        print(caught.value)
+        assert f"the pair ({size['w']:g}/1 um, {size['nf']} finger" in str(caught.value)
+        assert f"a finger of {finger:g} um is outside the finger range of every table" in str(caught.value)
+        assert "(4.5 to 6 um)" in str(caught.value)
+
+
+def test_sized_device_takes_the_table_of_its_finger():
+    # the other table's currents are twice as large, so the value shows which table was read
+    kit_finger, other = ranged_device(5.0, [4.5, 6.0]), ranged_device(1.0, [0.9, 1.1], scale=2.0)
+    for order in ([kit_finger, other], [other, kit_finger]):
+        model = lookup.Model.from_devices(order)
+        narrow = lookup.Sized(model, "mirror", {"w": 3.3, "l": 1.0, "nf": 3})
+        wide = lookup.Sized(model, "mirror", {"w": 15.0, "l": 1.0, "nf": 3})
+        assert narrow.device is other and wide.device is kit_finger
+        assert narrow.total("id_w", vgs=0.8, vds=0.5) / 3.3 == pytest.approx(
+            2 * wide.total("id_w", vgs=0.8, vds=0.5) / 15.0, rel=1e-9)
+        with pytest.raises(lookup.LookupError, match=r"a finger of 1.11 um .*\(4.5 to 6 um, 0.9 to 1.1 um\)|"
+                                                     r"a finger of 1.11 um .*\(0.9 to 1.1 um, 4.5 to 6 um\)"):
+            lookup.Sized(model, "mirror", {"w": 1.11, "l": 1.0, "nf": 1})
+    print("a 1.1 um finger reads the 1 um table and a 5 um finger the kit's, in either order; 1.11 um is refused")
+
+
+def test_nearest_of_two_tables_that_hold_the_finger():
+    low, high = ranged_device(4.0, [3.0, 6.0]), ranged_device(5.5, [3.0, 6.0], scale=2.0)
+    for order in ([low, high], [high, low]):
+        model = lookup.Model.from_devices(order)
+        assert model.device(4.5) is low and model.device(5.0) is high
+        # a tie goes to the narrower table's finger
+        assert model.device(4.75) is low
+    print("the table nearest to the finger is taken, in either order")
+
+
+@pytest.mark.parametrize("size, message", [
+    ({"w": 5.0, "l": 1.0, "nf": 0}, "finger count 0 is not a whole number"),
+    ({"w": 5.0, "l": 1.0, "nf": 1.5}, "finger count 1.5 is not a whole number"),
+    ({"w": "wide", "l": 1.0, "nf": 1}, "has no numeric w and l"),
+    ({"l": 1.0, "nf": 1}, "has no numeric w and l"),
+    ({"w": -5.0, "l": 1.0, "nf": 1}, "must be positive"),
+    ({"w": 5.0, "l": 2.001, "nf": 1}, "L = 2.001 um is outside the table lengths"),
+])
+def test_sized_device_refuses_a_bad_size(size, message):
+    model = lookup.Model.from_devices([ranged_device(5.0, [4.5, 6.0])])
+    with pytest.raises(lookup.LookupError, match=re.escape(message)):
+        lookup.Sized(model, "tail", size)
+    print(f"{size} is refused: {message}")
+
+
+def test_flicker_at_a_frequency_follows_the_slope(device):
+    # take a bias point of the table, where the stored values are read exactly
+    header, arrays = noise_table()
+    length, gm_id = NOISE_LENGTHS[1], float(arrays["gm_id"][1][3])
+    stored = device.at("flicker", length, gm_id=gm_id)
+    slope = device.at("flicker_slope", length, gm_id=gm_id)
+    assert slope == pytest.approx(slope_closed(length, gm_id), rel=1e-9)
+    for frequency in (50e3, 100.0):
+        hand = flicker_closed(length, gm_id) * (frequency / 1000.0) ** (1 - slope_closed(length, gm_id))
+        found = device.at("flicker", length, gm_id=gm_id, frequency=frequency)
+        print(f"B at {frequency:g} Hz: {found:.6g}, hand {hand:.6g}, stored {stored:.6g} at 1 kHz")
+        assert found == pytest.approx(hand, rel=1e-9)
+    assert device.at("flicker", length, gm_id=gm_id, frequency=1000.0) == pytest.approx(stored, rel=1e-12)
+
+
+@pytest.mark.parametrize("quantity, frequency, message", [
+    ("gamma", 50e3, "a frequency is only taken by flicker"),
+    ("gm_w", 50e3, "a frequency is only taken by flicker"),
+    ("flicker", 0.0, "is not a positive frequency"),
+    ("flicker", -1.0, "is not a positive frequency"),
+    ("flicker", "fast", "frequency = 'fast' is not a number"),
+])
+def test_flicker_frequency_refused(device, quantity, frequency, message):
+    with pytest.raises(lookup.LookupError, match=re.escape(message)):
+        device.at(quantity, 1.0, gm_id=10.0, vds=0.5, frequency=frequency)
+    print(f"{quantity} at {frequency!r} Hz is refused: {message}")
+
+
+def test_flicker_without_a_stored_frequency_fails():
+    header, arrays = noise_table()
+    header = dict(header, frequencies={"flicker": [10.0, 100.0, 1000.0]})
+    device = lookup.Device.from_arrays(*gmid_table(), noise=(header, arrays))
+    with pytest.raises(lookup.LookupError, match="names no stored flicker frequency"):
+        device.at("flicker", 1.0, gm_id=10.0, frequency=50e3)
+    print("a noise table without its stored flicker frequency is refused for B at another frequency")

@@ -6,6 +6,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, need, tables
@@ -168,48 +169,104 @@ def test_step6_second_stage_and_phase_margin(typical):
     second_pole = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
     zero = 1 / (2 * math.pi * cc * (rz - 1 / gm6))
     third_pole = 1 / (2 * math.pi * rz * c1)
-    phase = 90 - math.degrees(math.atan(bandwidth / second_pole)) - math.degrees(math.atan(bandwidth / third_pole))
-    phase += math.degrees(math.atan(bandwidth / zero))
     print(f"step 6 p2 {second_pole / 1e6:.4g} MHz, zero {zero / 1e6:+.4g} MHz (positive is left half plane), "
           f"p3 {third_pole / 1e6:.4g} MHz")
 
-    # add the mirror's pole and zero through the closed output switch, and the switch into o1
+    # the mirror's pole and zero through the closed output switch, the switch into o1 and the driven gate
     switches, sizes = typical["point"].switches, typical["sizes"]
     outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
     c_switch = switches.capacitance(*outputs, figures["vgs3"])
     c_drain = figures["drain_capacitance"] + c_switch
     c_gate = 2 * figures["cgg3"] + c_switch
-    omega = 2 * math.pi * bandwidth
     r_diode, r_o1 = switches.resistance(*outputs, figures["vgs3"]), switches.resistance(*outputs, figures["vgs6"])
-    real, imaginary = figures["gm3"] - omega ** 2 * r_diode * c_drain * c_gate, omega * (c_drain + c_gate)
-    mirror = math.degrees(math.atan2(-figures["gm3"] * imaginary, real ** 2 + imaginary ** 2 + figures["gm3"] * real))
-    switch = -math.degrees(math.atan(omega * r_o1 * c_drain))
-
-    # add the driven gate's pole through the bridge arm and the closed input switch
     inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
     r_input = typical["rbridge"] / 2 + switches.resistance(*inputs, typical["vcm"])
     c_input = figures["cgg1"] + switches.capacitance(*inputs, typical["vcm"])
-    gate = -math.degrees(math.atan(omega * r_input * c_input))
-    print(f"step 6 mirror {mirror:+.2f} deg with C {c_drain * 1e15:.0f} fF and {c_gate * 1e15:.0f} fF, "
-          f"switch {switch:+.2f} deg through {r_o1 / 1e3:.1f} kOhm, input {gate:+.2f} deg through "
-          f"{r_input / 1e3:.2f} kOhm and {c_input * 1e12:.2f} pF")
-    phase += mirror + switch + gate
+
+    # read the stage's conductances and transcapacitances from the tables
+    point, vdd = typical["point"], typical["vdd"]
+    pair, mirror_size, second, load = (sizes[role] for role in ("pair", "mirror", "second", "load"))
+    at1 = dict(vgs=figures["vsg1"], vds=figures["vsd1"])
+    at3 = dict(vgs=figures["vgs3"], vds=figures["vgs3"])
+    at6 = dict(vgs=figures["vgs6"], vds=figures["vout"])
+    at7 = dict(vgs=figures["vsg8"], vds=vdd - figures["vout"])
+    g1 = (point.pmos.at("gds_w", pair["l"], **at1) * pair["w"]
+          + point.nmos.at("gds_w", mirror_size["l"], **at3) * mirror_size["w"])
+    g2 = point.nmos.at("gds_w", second["l"], **at6) * second["w"] + point.pmos.at("gds_w", load["l"], **at7) * load["w"]
+    cgd6 = abs(point.nmos.at("cgd_w", second["l"], **at6)) * second["w"]
+    cdg1 = abs(point.pmos.at("cdg_w", pair["l"], **at1)) * pair["w"]
+    cdg3 = abs(point.nmos.at("cdg_w", mirror_size["l"], **at3)) * mirror_size["w"]
+    cdg6 = abs(point.nmos.at("cdg_w", second["l"], **at6)) * second["w"]
+    c_out = (switches.drain_capacitance("nmos", second["w"], figures["vout"])
+             + switches.drain_capacitance("pmos", load["w"], figures["vout"]))
+    print(f"step 6 stage: g1 {g1 * 1e9:.1f} nS, g2 {g2 * 1e9:.1f} nS, cgd6 {cgd6 * 1e15:.1f} fF, out {c_out * 1e15:.0f} fF, "
+          f"cdg of M1, M3, M6 {cdg1 * 1e15:.0f}, {cdg3 * 1e15:.0f}, {cdg6 * 1e15:.0f} fF")
+
+    # solve o1, the nulling node and out by nodal analysis
+    def loop(frequency):
+        omega = 2 * math.pi * frequency
+        s = 1j * omega
+        mirror_path = (figures["gm3"] - s * cdg3) / (figures["gm3"] + s * (c_drain + c_gate)
+                                                     + s ** 2 * r_diode * c_drain * c_gate)
+        drive = ((gm1 - s * cdg1) * (1 + mirror_path) / 2 / (1 + s * r_o1 * c_drain) / (1 + s * r_input * c_input))
+        nodes = np.array([[g1 + s * (c1 + cc + cgd6), -s * cc, -s * cgd6],
+                          [-s * cc, s * cc + 1 / rz, -1 / rz],
+                          [gm6 - s * cdg6 - s * cgd6, -1 / rz, g2 + s * (cload + c_out + cgd6) + 1 / rz]])
+        gain = -np.linalg.solve(nodes, np.array([drive, 0, 0]))[2]
+        return abs(gain), gain
+
+    # find the crossover on a fine grid, then read the margin there, unwrapping from 1 kHz
+    grid = np.logspace(3, math.log10(bandwidth * 30), 20001)
+    gains = np.array([loop(frequency)[1] for frequency in grid])
+    index = int(np.argmax(np.abs(gains) < 1))
+    crossover = float(np.exp(np.interp(0.0, [-math.log(abs(gains[index - 1])), -math.log(abs(gains[index]))],
+                                       [math.log(grid[index - 1]), math.log(grid[index])])))
+    phase = 180 + math.degrees(np.unwrap(np.angle(np.append(gains[:index], loop(crossover)[1])))[-1])
+    print(f"step 6 crossover {crossover / 1e6:.4g} MHz, GB {bandwidth / 1e6:.4g} MHz")
     show("step 6 p2", second_pole, figures["p2_hz"], "MHz", 1e-6)
+    show("step 6 unity-gain frequency", crossover, figures["ugf_hz"], "MHz", 1e-6)
     show("step 6 phase margin", phase, figures["pm_deg"], "deg")
     assert figures["p2_hz"] == pytest.approx(second_pole, rel=1e-6)
+    assert figures["ugf_hz"] == pytest.approx(crossover, rel=1e-3)
     assert figures["pm_deg"] == pytest.approx(phase, abs=0.1)
-    assert -10 < mirror < 0 and -10 < switch < 0 and -10 < gate < 0
 
 
 def test_mirror_pole_alone_against_its_single_pole_form():
     # with no switch resistance the mirror is one pole at gm3 / C and a zero at twice it
     gm3, c_drain, c_gate = 30e-6, 100e-15, 400e-15
     pole = gm3 / (2 * math.pi * (c_drain + c_gate))
-    base = miller.phase_margin(50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3)
-    added = miller.phase_margin(50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3, (gm3, c_drain, c_gate, 0.0))
-    hand = -math.degrees(math.atan(base[0] / pole)) + math.degrees(math.atan(base[0] / (2 * pole)))
-    print(f"mirror pole {pole / 1e6:.3f} MHz at GB {base[0] / 1e6:.3f} MHz: {added[2] - base[2]:+.3f} deg, hand {hand:+.3f} deg")
-    assert added[2] - base[2] == pytest.approx(hand, abs=1e-6)
+    arguments = (50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3)
+    frequency = miller.phase_margin(*arguments)[0]
+    base = miller.open_loop(frequency, *arguments)
+    added = miller.open_loop(frequency, *arguments, (gm3, c_drain, c_gate, 0.0))
+    hand = -math.degrees(math.atan(frequency / pole)) + math.degrees(math.atan(frequency / (2 * pole)))
+    gain = math.hypot(1, frequency / (2 * pole)) / math.hypot(1, frequency / pole)
+    print(f"mirror pole {pole / 1e6:.3f} MHz at GB {frequency / 1e6:.3f} MHz: {added[1] - base[1]:+.3f} deg, "
+          f"hand {hand:+.3f} deg; gain {added[0] / base[0]:.4f}, hand {gain:.4f}")
+    assert added[1] - base[1] == pytest.approx(hand, abs=1e-6)
+    assert added[0] / base[0] == pytest.approx(gain, rel=1e-9)
+
+
+def test_crossover_above_gb_when_the_zero_is_below_it():
+    # a nulling resistor of 8/gm6 puts the zero below GB, so the loop crosses one above GB
+    gm1, gm6, c1, cc, cload = 50e-6, 200e-6, 0.5e-12, 8e-12, 10e-12
+    plain = miller.phase_margin(gm1, gm6, c1, cc, cload, 1 / gm6)
+    nulled = miller.phase_margin(gm1, gm6, c1, cc, cload, 8 / gm6)
+    print(f"Rz = 1/gm6: GB {plain[0] / 1e6:.3f} MHz, UGF {plain[3] / 1e6:.3f} MHz, PM {plain[2]:.2f} deg; "
+          f"Rz = 8/gm6: UGF {nulled[3] / 1e6:.3f} MHz, PM {nulled[2]:.2f} deg")
+    assert plain[3] < plain[0] < nulled[3]
+    for rz, (_, _, phase, ugf) in ((1 / gm6, plain), (8 / gm6, nulled)):
+        magnitude, angle = miller.open_loop(ugf, gm1, gm6, c1, cc, cload, rz)
+        assert magnitude == pytest.approx(1.0, rel=1e-4)
+        assert phase == pytest.approx(180 + angle, abs=1e-9)
+
+
+def test_loop_that_does_not_cross_in_the_span_fails(monkeypatch):
+    # with Rz = 1/gm6 the crossover lies below GB, outside a span of 0.1 % around it
+    monkeypatch.setattr(miller, "CROSSOVER_SPAN", 1.001)
+    with pytest.raises(miller.MillerError, match="does not fall through one"):
+        miller.phase_margin(50e-6, 200e-6, 0.5e-12, 8e-12, 10e-12, 1 / 200e-6)
+    print("a loop that does not cross one inside the span is refused")
 
 
 def test_input_switch_noise_and_ripple_by_hand(typical):
@@ -402,7 +459,7 @@ def predicted(sized_once):
 # (prediction, bench figure, unit, scale, tolerance, relative)
 COMPARISONS = {
     "gain": ("gain_db", "gain_db", "dB", 1.0, 3.0, False),
-    "gain-bandwidth": ("gb_hz", "ugf_hz", "MHz", 1e-6, 0.15, True),
+    "unity-gain frequency": ("ugf_hz", "ugf_hz", "MHz", 1e-6, 0.15, True),
     "phase margin": ("pm_deg", "pm_deg", "deg", 1.0, 5.0, False),
     "noise at fchop": ("noise", "vn_fchop", "nV/rtHz", 1e9, 0.15, True),
 }
@@ -410,7 +467,7 @@ COMPARISONS = {
 
 @pytest.mark.parametrize("figure", [
     "gain",
-    "gain-bandwidth",
+    "unity-gain frequency",
     "phase margin",
     "noise at fchop",
 ])

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, need
-from ken_sizer import kits, spice
+from ken_sizer import design, firstcut, kits, lookup, spice
 from ken_sizer.tables import corners, ngspice, noise
 from ken_sizer.tables.gmid import falling_branch
 from ken_sizer.tables.store import TableError
@@ -141,7 +141,7 @@ def spectrum(white, flicker_at_1k, slope, excess=0.0):
 
 def test_white_level_found_under_strong_flicker():
     frequency, density = spectrum(1e-24, 1e-19, 0.84)
-    white, flicker = noise.white_and_flicker(frequency, density, "case")
+    white, flicker, _ = noise.white_and_flicker(frequency, density, "case")
     print(f"white {white:.6g} A^2/Hz, flicker at 1 kHz {flicker[1000.0]:.6g} A^2/Hz")
     assert white == pytest.approx(1e-24, rel=1e-6)
     assert flicker[1000.0] == pytest.approx(1e-19, rel=1e-9)
@@ -149,8 +149,16 @@ def test_white_level_found_under_strong_flicker():
 
 def test_white_level_ignores_excess_at_high_frequency():
     frequency, density = spectrum(1e-24, 1e-23, 1.0, excess=1e-22)
-    white, _ = noise.white_and_flicker(frequency, density, "case")
+    white, _, _ = noise.white_and_flicker(frequency, density, "case")
     assert white == pytest.approx(1e-24, rel=1e-3)
+
+
+def test_fitted_slope_matches_the_spectrum():
+    for slope in (0.84, 1.15):
+        frequency, density = spectrum(1e-24, 1e-20, slope)
+        _, _, fitted = noise.white_and_flicker(frequency, density, "case")
+        print(f"spectrum built at 1/f^{slope:g}, fitted 1/f^{fitted:.6f}")
+        assert fitted == pytest.approx(slope, rel=1e-9)
 
 
 def test_flicker_slope_far_from_one_fails():
@@ -224,6 +232,13 @@ def test_missing_bias_point_fails(tables):
     header, arrays = tables["sky130"]["nmos"]
     broken = {**arrays, "gamma": arrays["gamma"][:, 1:]}
     with pytest.raises(TableError, match=r"here: gamma holds 78 points, the grid 91 \(13, 7\)"):
+        noise.check(header, broken, "here")
+
+
+def test_missing_flicker_slope_fails(tables):
+    header, arrays = tables["sky130"]["nmos"]
+    broken = {name: values for name, values in arrays.items() if name != "flicker_slope"}
+    with pytest.raises(TableError, match="here: no flicker_slope"):
         noise.check(header, broken, "here")
 
 
@@ -378,7 +393,7 @@ def test_noise_near_the_pmos_hump(tables, tmp_path, goal):
 
     # split the spectrum as the table does
     where = f"{header['model']} L = {HUMP_LENGTH:g} um, VSG = {bias:.4f} V"
-    white, part = noise.white_and_flicker(frequency, density, where)
+    white, part, _ = noise.white_and_flicker(frequency, density, where)
     temperature = header["temperature"] + noise.KELVIN
     run_gamma = white / (4 * BOLTZMANN * temperature * gm)
     run_flicker = part[noise.FLICKER_STORED] / gm ** 2 * noise.FLICKER_STORED * width * HUMP_LENGTH
@@ -393,3 +408,98 @@ def test_noise_near_the_pmos_hump(tables, tmp_path, goal):
           f"({flicker_error:.1%} off)", flush=True)
     assert gamma_error <= HUMP_TOLERANCE and flicker_error <= HUMP_TOLERANCE, \
         f"gamma {gamma_error:.1%} and B {flicker_error:.1%} off at gm/ID {gm_id:.2f} S/A, limit {HUMP_TOLERANCE:.0%}"
+
+
+# Flicker at the chopping frequency against one device of each kind
+
+CHOP_FINGERS = 3
+CHOP_LENGTH = 2.5
+CHOP_GM_ID = 12.0
+CHOP_TOLERANCE = 0.10
+CHOP_DEVICES = [(kit_name, kind) for kit_name in ("sky130", "sg13g2") for kind in ("nmos", "pmos")]
+
+
+def chopping_frequency(kit_name):
+    limits = design.load(DESIGN, kit_name)["limits"]
+    return firstcut.typical_corner(ROOT / limits)["params"]["fchop"]
+
+
+def built_device(kit_name, kind):
+    index = ROOT / "build" / "tables" / kit_name / "index.json"
+    if not index.exists():
+        pytest.fail(f"{index} is missing; run make tables before the tests")
+    return lookup.Device(kit_name, corners.devices(DESIGN, kit_name)[kind], "tt", ROOT / "build")
+
+
+@pytest.fixture(scope="module")
+def chopped(tmp_path_factory):
+    """gm, ID and drain noise at fchop of one multi-finger device per kind, one deck per kit."""
+    need("ngspice")
+    found = {}
+    for kit_name in ("sky130", "sg13g2"):
+        kit = kits.load(kit_name)
+        models = corners.devices(DESIGN, kit_name)
+        corner = typical(kit_name)
+        fchop = chopping_frequency(kit_name)
+        width = CHOP_FINGERS * kit.FINGER_WIDTH
+        drain = corner["vdd"] / 2
+        lines = [f"* flicker at fchop, {kit_name} tt", kit.corner_lib("tt"), f".temp {corner['temp']:g}"]
+
+        # bias each device at the table's VGS for the chosen gm/ID
+        for kind in ("nmos", "pmos"):
+            name = kind[0]
+            bias = built_device(kit_name, kind).at("vgs", CHOP_LENGTH, gm_id=CHOP_GM_ID, vds=drain)
+            if kind == "nmos":
+                lines += [f"vg{name} g{name} 0 {bias:.6f} ac 1", f"vd{name} d{name} 0 {drain:g}"]
+            else:
+                lines += [f"vg{name} 0 g{name} {bias:.6f} ac 1", f"vd{name} 0 d{name} {drain:g}"]
+            lines += [kit.instance(name, f"d{name}", f"g{name}", "0", "0", models[kind], width, CHOP_LENGTH,
+                                   nf=CHOP_FINGERS), f"h{name} o{name} 0 vd{name} 1"]
+
+        # read the operating point, then the drain noise at fchop alone
+        lines += [".control", "op"]
+        for kind in ("nmos", "pmos"):
+            name = kind[0]
+            lines += [f"let gm{name} = {kit.op_vector(name, models[kind], 'gm')}",
+                      f"let id{name} = abs({kit.op_vector(name, models[kind], 'id')})", f"print gm{name} id{name}"]
+        # A noise run of a single point leaves its spectrum as the current plot, so no setplot is needed.
+        for kind in ("nmos", "pmos"):
+            name = kind[0]
+            lines += [f"noise v(o{name}) vg{name} lin 1 {fchop:g} {fchop:g}",
+                      f"let drain{name} = onoise_spectrum^2", f"print drain{name}"]
+        lines += [".endc", ".end", ""]
+
+        print(f"running the {kit_name} devices at fchop = {fchop:g} Hz", flush=True)
+        start = time.monotonic()
+        values = spice.run("\n".join(lines), kit.spiceinit(), tmp_path_factory.mktemp(f"chopped_{kit_name}"))
+        print(f"{kit_name} fchop deck ran in {time.monotonic() - start:.2f} s", flush=True)
+        for kind in ("nmos", "pmos"):
+            name = kind[0]
+            found[kit_name, kind] = {"fchop": fchop, "width": width,
+                                     **{key: values[f"{key}{name}"] for key in ("gm", "id", "drain")}}
+    return found
+
+
+@pytest.mark.parametrize("device", CHOP_DEVICES, ids=lambda device: f"{device[0]}-{device[1]}")
+def test_flicker_at_fchop_predicts_another_size(chopped, device):
+    kit_name, kind = device
+    reference = chopped[device]
+    fchop, width, gm = reference["fchop"], reference["width"], reference["gm"]
+    gm_id = gm / reference["id"]
+    table = built_device(kit_name, kind)
+    header, _ = table.noise()
+
+    # predict S_vg from the built tables, with B carried to fchop and held at 1 kHz
+    temperature = header["temperature"] + noise.KELVIN
+    thermal = 4 * BOLTZMANN * temperature * table.at("gamma", CHOP_LENGTH, gm_id=gm_id) / gm
+    area = fchop * width * CHOP_LENGTH
+    predicted = thermal + table.at("flicker", CHOP_LENGTH, gm_id=gm_id, frequency=fchop) / area
+    held = thermal + table.at("flicker", CHOP_LENGTH, gm_id=gm_id) / area
+    simulated = reference["drain"] / gm ** 2
+    error, held_error = predicted / simulated - 1, held / simulated - 1
+    slope = table.at("flicker_slope", CHOP_LENGTH, gm_id=gm_id)
+    print(f"{kit_name} {kind} W = {width:g} um in {CHOP_FINGERS} fingers, L = {CHOP_LENGTH:g} um, "
+          f"gm/ID = {gm_id:.2f} S/A, 1/f^{slope:.3f}: S_vg({fchop:g} Hz) {simulated:.4g} V^2/Hz ngspice, "
+          f"{predicted:.4g} from the tables ({error:+.1%}), {held:.4g} with B held at 1 kHz ({held_error:+.1%})")
+    assert abs(error) <= CHOP_TOLERANCE, \
+        f"{kit_name} {kind}: S_vg at fchop {error:+.1%} off ngspice, limit {CHOP_TOLERANCE:.0%}"

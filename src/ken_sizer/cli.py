@@ -5,13 +5,19 @@ import json
 import sys
 import time
 
-from . import design, firstcut, kits, report, schematic, sizing, spice
+from . import design, files, firstcut, kits, report, schematic, sizing, spice
 from .tables.store import TableError
 
 
 def _tables(args):
     from .tables import step
-    step.build(args.kit, args.design, args.build, workers=args.jobs)
+    if args.finger is None:
+        if args.corner:
+            raise TableError("--corner picks the corners of a finger table; give --finger with it")
+        step.build(args.kit, args.design, args.build, workers=args.jobs)
+        return
+    folder = step.build_finger(args.kit, args.finger, args.design, args.build, workers=args.jobs, corners=args.corner)
+    print(f"wrote {folder}")
 
 
 def _plot(args):
@@ -26,6 +32,15 @@ def _size(args):
     sizer = json.loads((path.parent / "corners.json").read_text())
     print(f"wrote {path} in {time.monotonic() - start:.1f} s, of which the sizer took {sizer['seconds']:g} s "
           f"for {sizer['tried']} candidates at every corner and crossing")
+
+
+def _predict(args):
+    text = sizing.predict(args.sizing, args.design, args.kit, args.build)
+    if args.out:
+        files.write_text(args.out, text)
+        print(f"wrote {args.out}")
+    else:
+        print(text, end="")
 
 
 def _schematic(args):
@@ -71,6 +86,10 @@ def main(argv=None):
     command.add_argument("--kit", required=True)
     command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    command.add_argument("--finger", metavar="W", help="extract the gm/ID and noise tables at a finger of W um "
+                         "into build/tables/KIT/finger_Wum instead")
+    command.add_argument("--corner", action="append", metavar="NAME",
+                         help="with --finger, extract only this corner (repeatable; default every corner)")
     command.set_defaults(run=_tables)
 
     command = commands.add_parser("plot-tables", help="write docs/tables_KIT.png from the built tables")
@@ -82,6 +101,13 @@ def main(argv=None):
     command.add_argument("description")
     command.add_argument("--kit", required=True)
     command.set_defaults(run=_size)
+
+    command = commands.add_parser("predict", help="print the sizer's predictions for a sizing file, choosing nothing")
+    command.add_argument("sizing", help="sizing file in the sizer's format, for example designs/sky130/sizing.json")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
+    command.add_argument("--out", help="file to write the predictions to, instead of printing them")
+    command.set_defaults(run=_predict)
 
     command = commands.add_parser("schematic", help="write the xschem schematics and their netlists")
     command.add_argument("--kit", required=True)

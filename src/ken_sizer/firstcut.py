@@ -100,9 +100,9 @@ def deck(spec, corner, module):
         "op",
     ]
     drain = ["cdd", "capbd", "cgdo"]
-    probes = {"m1": (pair, ["gm", "gds", "vdsat", "cgg"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
-              "m3": (nmos, ["gm", "gds", "vdsat", "cgg"] + drain),
-              "m5": (pmos, ["id", "vdsat", "gm"]), "m6": (nmos, ["gm", "gds", "id", "cgg"]),
+    probes = {"m1": (pair, ["gm", "gds", "vdsat", "cgg", "cdg"] + drain), "m1h": (pair, ["gm", "gds"] + drain),
+              "m3": (nmos, ["gm", "gds", "vdsat", "cgg", "cdg"] + drain),
+              "m5": (pmos, ["id", "vdsat", "gm"]), "m6": (nmos, ["gm", "gds", "id", "cgg", "cdg"]),
               "m7": (pmos, ["id", "gds", "gm"]), "m8": (pmos, ["id"]),
               "mson": (nmos, ["vth", "cgg"] + drain), "msop": (pmos, ["cgg"] + drain),
               "msin": (nmos, ["vth", "qd", "qs"]), "msip": (pmos, ["qd", "qs"])}
@@ -150,7 +150,9 @@ def calculate(spec, corner, op, slew_rate):
     c_gate = 2 * op["m3_cgg"] + op["mson_cgg"] + op["msop_cgg"]
     mirror = (op["m3_gm"], c_drain, c_gate, op["ron_out"])
     inputs = (params["rbridge"] / 2 + op["ron_in"], op["m1_cgg"])
-    gb, p2, phase = miller.phase_margin(gm1, gm6, c1, cc, cload, rz, mirror, (op["ron_out"], c_drain), inputs)
+    stage = (op["m1_gds"] + op["m3_gds"], op["m6_gds"] + op["m7_gds"], 0.0, 0.0,
+             abs(op["m1_cdg"]), abs(op["m3_cdg"]), abs(op["m6_cdg"]))
+    gb, p2, phase, ugf = miller.phase_margin(gm1, gm6, c1, cc, cload, rz, mirror, (op["ron_out"], c_drain), inputs, stage)
 
     steps = [
         ("1", "Miller capacitor", f"Cc = {cc * 1e12:.3g} pF = {cc / cload:.2f} CL", cc / cload >= 0.22),
@@ -166,7 +168,7 @@ def calculate(spec, corner, op, slew_rate):
     ]
     figures = {
         "cc": cc, "i5": i5, "vsg1": op["vsg1"], "vgs3": op["vgs3"], "gm1": gm1, "gm6": gm6,
-        "gb_hz": gb, "p2_hz": p2, "rz": rz, "a1_db": 20 * math.log10(a1), "ron_in": op["ron_in"], "ron_out": op["ron_out"],
+        "gb_hz": gb, "ugf_hz": ugf, "p2_hz": p2, "rz": rz, "a1_db": 20 * math.log10(a1), "ron_in": op["ron_in"], "ron_out": op["ron_out"],
         "gain_db": 20 * math.log10(a1 * a2), "pm_deg": phase, "idd": iref + i5 + i7,
     }
     return steps, figures

@@ -12,8 +12,8 @@ from .tables.store import TableError
 
 DERIVED = ("gm_id", "gm_gds", "ft", "gmb_gm", "vgs")
 POSITIVE = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "gm_id", "gm_gds", "ft", "gmb_gm")
-NOISE = ("gamma", "flicker")
-NOISE_ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker")
+NOISE = ("gamma", "flicker", "flicker_slope")
+NOISE_ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker", "flicker_slope")
 UNITS = {"length": "um", "vgs": "V", "vds": "V", "vsb": "V", "gm_id": "S/A"}
 
 
@@ -58,19 +58,19 @@ def _combine(quantity, values, weights):
     return float(np.exp(value)) if logarithmic else float(value)
 
 
-def noise_value(header, arrays, quantity, length, gm_id):
+def noise_value(header, arrays, quantity, length, gm_id, frequency=None):
     """gamma or B of a checked noise table held in memory, by the same rule as Device.at."""
     device = Device.__new__(Device)
     device.name = f"{header['model']} at {header['corner']}"
     device._noise = (header, {name: np.asarray(values, dtype=float) for name, values in arrays.items()})
-    return device._noise_at(quantity, float(length), "gm_id", float(gm_id))
+    return device._noise_at(quantity, float(length), "gm_id", float(gm_id), frequency)
 
 
 class Device:
     """One device model at one corner, read from its gm/ID table and, when asked, its noise table."""
 
-    def __init__(self, kit, model, corner, build="build"):
-        folder = Path(build) / "tables" / kit
+    def __init__(self, kit, model, corner, build="build", folder=None):
+        folder = Path(folder) if folder is not None else Path(build) / "tables" / kit
         stem = f"{model}_{corner}"
         header, arrays = store.load(folder, stem, "gmid")
         self._setup(header, arrays)
@@ -135,15 +135,25 @@ class Device:
 
     # Finger width
 
+    def finger_range(self):
+        """(least, greatest) finger width in um whose current per um matches the table's finger."""
+        span = self.header.get("finger_range_um")
+        if not (isinstance(span, list) and len(span) == 2
+                and all(isinstance(edge, (int, float)) and math.isfinite(edge) for edge in span)):
+            raise LookupError(f"{self.name}: the table header holds no finger_range_um")
+        return float(span[0]), float(span[1])
+
+    def holds(self, width):
+        low, high = self.finger_range()
+        return low - 1e-9 <= width <= high + 1e-9
+
     def check_finger(self, width):
         """Refuse a finger width (um) outside the range whose current per um matches the table's finger."""
-        span = self.header.get("finger_range_um")
-        if not (isinstance(span, list) and len(span) == 2):
-            raise LookupError(f"{self.name}: the table header holds no finger_range_um")
         width = self._number("finger", "width", width)
-        if not span[0] - 1e-9 <= width <= span[1] + 1e-9:
-            raise LookupError(f"{self.name}: a finger of {width:g} um is outside the range {span[0]:g} to "
-                              f"{span[1]:g} um whose ID/W stays within 2 % of the table's finger")
+        if not self.holds(width):
+            low, high = self.finger_range()
+            raise LookupError(f"{self.name}: a finger of {width:g} um is outside the range {low:g} to "
+                              f"{high:g} um whose ID/W stays within 2 % of the table's finger")
         return width
 
     # Noise table
@@ -179,11 +189,12 @@ class Device:
 
     # Lookup
 
-    def at(self, quantity, length, *, vgs=None, gm_id=None, vds=None, vsb=0.0):
+    def at(self, quantity, length, *, vgs=None, gm_id=None, vds=None, vsb=0.0, frequency=None):
         """A quantity at (length in um, vgs or gm_id, vds, vsb), per um of width for the *_w ones.
 
         The noise quantities come from the noise table, which holds a single drain and body bias,
-        so vds and vsb are not used for them.
+        so vds and vsb are not used for them. B is read at frequency (Hz) along the table's flicker
+        slope, or at the table's own 1 kHz when none is given.
         """
         if quantity not in store.QUANTITIES and quantity not in DERIVED and quantity not in NOISE:
             known = ", ".join([*store.QUANTITIES, *DERIVED, *NOISE])
@@ -197,7 +208,9 @@ class Device:
 
         # Take noise from its own table
         if quantity in NOISE:
-            return self._noise_at(quantity, length, *bias)
+            return self._noise_at(quantity, length, *bias, frequency)
+        if frequency is not None:
+            raise LookupError(f"{quantity} of {self.name}: a frequency is only taken by flicker")
 
         if vds is None:
             raise LookupError(f"{quantity} of {self.name}: no vds given")
@@ -333,7 +346,20 @@ class Device:
             raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is below the {table}'s least "
                               f"{edge} {unit} at {place}")
 
-    def _noise_at(self, quantity, length, axis, bias):
+    def _noise_at(self, quantity, length, axis, bias, frequency=None):
+        if frequency is not None and quantity != "flicker":
+            raise LookupError(f"{quantity} of {self.name}: a frequency is only taken by flicker")
+        if quantity == "flicker" and frequency is not None:
+            frequency = self._number(quantity, "frequency", frequency)
+            if not frequency > 0 or math.isinf(frequency):
+                raise LookupError(f"flicker of {self.name}: frequency = {frequency:g} Hz is not a positive frequency")
+            header, _ = self.noise()
+            frequencies = header.get("frequencies")
+            stored = frequencies.get("flicker_stored") if isinstance(frequencies, dict) else None
+            if not isinstance(stored, (int, float)) or not stored > 0:
+                raise LookupError(f"flicker of {self.name}: the noise table names no stored flicker frequency")
+            slope = self._noise_at("flicker_slope", length, axis, bias)
+            return self._noise_at("flicker", length, axis, bias) * (frequency / stored) ** (1 - slope)
         header, arrays = self.noise()
         index, weight = self._bracket(quantity, "length", arrays["length"], length, "noise table")
         rows = range(index, index + len(weight))
@@ -353,6 +379,90 @@ class Device:
             point, inner = self._bracket(quantity, axis, columns[row], bias, "noise table")
             value += share * float(lines[row][point:point + len(inner)] @ inner)
         return value
+
+
+class Model:
+    """One device model at one corner, read from the kit finger's tables and any extracted at another finger."""
+
+    def __init__(self, kit, model, corner, build="build"):
+        folder = Path(build) / "tables" / kit
+        self.kit = kit
+        self.name = f"{model} at {corner}"
+        self.devices = [Device(kit, model, corner, build)]
+
+        # take every finger table of this model and corner
+        for extra in sorted(folder.glob("finger_*um")):
+            if (extra / f"{model}_{corner}.json").exists():
+                self.devices.append(Device(kit, model, corner, folder=extra))
+
+    @classmethod
+    def from_devices(cls, devices):
+        found = cls.__new__(cls)
+        found.devices = list(devices)
+        found.kit = found.devices[0].header.get("kit", "KIT")
+        found.name = found.devices[0].name
+        return found
+
+    def device(self, finger, who=None):
+        """The table whose finger range holds finger (um), nearest to its own finger where several do."""
+        who = who or self.name
+        try:
+            finger = float(finger)
+        except (TypeError, ValueError):
+            raise LookupError(f"{who}: finger width {finger!r} is not a number") from None
+        if not finger > 0 or math.isinf(finger):
+            raise LookupError(f"{who}: finger width {finger:g} um is not a positive width")
+        holding = [device for device in self.devices if device.holds(finger)]
+        if not holding:
+            spans = ", ".join(f"{low:g} to {high:g} um" for low, high in (device.finger_range() for device in self.devices))
+            raise LookupError(f"{who}: a finger of {finger:g} um is outside the finger range of every table of "
+                              f"{self.name} ({spans}); extract one with ken-sizer tables --kit {self.kit} --finger {finger:g}")
+        return min(holding, key=lambda device: (abs(device.header["finger_width_um"] - finger),
+                                                device.header["finger_width_um"]))
+
+
+class Sized:
+    """A device of a drawn width, length and finger count, read from the table that holds its finger.
+
+    total() gives the device's value of a per-um quantity and at() a quantity that does not scale
+    with width; currents are given and returned for the whole device.
+    """
+
+    def __init__(self, model, role, size):
+        try:
+            width, length, fingers = float(size["w"]), float(size["l"]), size.get("nf", 1)
+        except (KeyError, TypeError, ValueError):
+            raise LookupError(f"the {role}: size {size!r} has no numeric w and l") from None
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise LookupError(f"the {role}: finger count {fingers!r} is not a whole number of at least 1")
+        if not width > 0 or not length > 0 or math.isinf(width) or math.isinf(length):
+            raise LookupError(f"the {role}: W = {width:g} um and L = {length:g} um must be positive")
+        self.role, self.width, self.length, self.fingers = role, width, length, fingers
+        self.finger = width / fingers
+        who = f"the {role} ({width:g}/{length:g} um, {fingers} finger{'' if fingers == 1 else 's'})"
+        self.device = model.device(self.finger, who)
+
+        # refuse a length outside the table here, where the role can be named
+        lengths = self.device.axes["length"]
+        if not lengths[0] - 1e-9 <= length <= lengths[-1] + 1e-9:
+            raise LookupError(f"{who}: L = {length:g} um is outside the table lengths of {self.device.name} "
+                              f"({lengths[0]:g} to {lengths[-1]:g} um)")
+
+    def total(self, quantity, **bias):
+        if not quantity.endswith("_w"):
+            raise LookupError(f"the {self.role}: {quantity} is not a per-um quantity")
+        return self.device.at(quantity, self.length, **bias) * self.width
+
+    def at(self, quantity, **bias):
+        if quantity.endswith("_w"):
+            raise LookupError(f"the {self.role}: {quantity} is a per-um quantity; take total()")
+        return self.device.at(quantity, self.length, **bias)
+
+    def vgs(self, current, vds, vsb=0.0):
+        return self.device.vgs_at_current(self.length, current / self.width, vds, vsb)
+
+    def diode_vgs(self, current, vsb=0.0):
+        return self.device.diode_vgs(self.length, current / self.width, vsb)
 
 
 class Switch:

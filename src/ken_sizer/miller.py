@@ -41,8 +41,8 @@ SLEW_SHARE = 1.0
 # A swapped node must settle within half a chop period to this many time constants.
 SETTLE_CONSTANTS = 10
 
-# The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as 1/f^0.84, so the mirror's
-# flicker at fchop is under-read; the noise prediction must stay below 85 % of the limit.
+# Hold the noise prediction to 85 % of the limit as a reserve for the extracted netlist, whose noise
+# sign-off measured 5 to 6 % above the prediction of the block sized before the flicker slope was read.
 NOISE_SHARE = 0.85
 POLE_FACTOR = 2.2
 
@@ -93,13 +93,27 @@ class Corner:
         self.name = corner["name"]
         self.corner = corner
         self.kit = kits.load(kit)
-        self.pmos = lookup.Device(kit, models["pmos"], corner["name"], build)
-        self.nmos = lookup.Device(kit, models["nmos"], corner["name"], build)
+        self.models = {kind: lookup.Model(kit, models[kind], corner["name"], build) for kind in ("pmos", "nmos")}
+        self.pmos = self.models["pmos"].devices[0]
+        self.nmos = self.models["nmos"].devices[0]
         self.switches = lookup.Switch(kit, models, corner["name"], build)
         self.vdd = corner["vdd"]
         self.temperature = corner["temp"] + 273.15
         self.conditions = conditions
         self.cap = corner.get("cap", "nominal")
+
+
+# device kind of each role that the tables size
+ROLE_KINDS = {"pair": "pmos", "mirror": "nmos", "bias": "pmos", "tail": "pmos", "load": "pmos", "second": "nmos",
+              "nulling": "nmos"}
+
+
+def devices(point, sizes):
+    """Each table-sized role as a lookup.Sized at the corner, its finger checked against the tables."""
+    missing = [role for role in ROLE_KINDS if role not in sizes]
+    if missing:
+        raise MillerError(f"the sizing has no {', '.join(missing)}")
+    return {role: lookup.Sized(point.models[kind], role, sizes[role]) for role, kind in ROLE_KINDS.items()}
 
 
 def capacitance(kit_module, pieces, setting):
@@ -115,7 +129,7 @@ def evaluate(point, sizes, iref, mismatch_headers):
 
 def amplifier(point, sizes, iref, mismatch_headers):
     """Figures of one candidate at one corner that do not depend on the switches."""
-    p, n, vdd = point.pmos, point.nmos, point.vdd
+    vdd = point.vdd
     conditions = point.conditions
     vcm = vdd * conditions["vcm_ratio"]
     vout = vcm
@@ -123,52 +137,51 @@ def amplifier(point, sizes, iref, mismatch_headers):
     width = {role: size["w"] for role, size in sizes.items()}
     length = {role: size["l"] for role, size in sizes.items()}
     found = {"corner": point.name, "process": point.corner["process"], "temp": point.corner["temp"]}
+    device = devices(point, sizes)
+    pair, mirror, bias, tail, load, second, nulling = (device[role] for role in
+                                                        ("pair", "mirror", "bias", "tail", "load", "second", "nulling"))
 
     # bias diode and the tail at the VSD it gets
-    vsg8 = p.diode_vgs(length["bias"], iref / width["bias"])
+    vsg8 = bias.diode_vgs(iref)
 
     def tail_current(node):
-        return p.at("id_w", length["tail"], vgs=vsg8, vds=vdd - node) * width["tail"]
+        return tail.total("id_w", vgs=vsg8, vds=vdd - node)
 
     def balance(node):
         half = tail_current(node) / 2
-        vgs3 = n.diode_vgs(length["mirror"], half / width["mirror"])
+        vgs3 = mirror.diode_vgs(half)
         if node - vgs3 < 0.025:
             return 1.0
-        vsg1 = p.vgs_at_current(length["pair"], half / width["pair"], node - vgs3)
+        vsg1 = pair.vgs(half, node - vgs3)
         return vcm + vsg1 - node
 
     node = _solve(balance, vcm + 0.05, vdd - 0.025)
     if node is None:
         raise MillerError(f"{point.name}: no tail voltage balances the pair at vcm = {vcm:.3f} V")
     i5 = tail_current(node)
-    vgs3 = n.diode_vgs(length["mirror"], i5 / 2 / width["mirror"])
+    vgs3 = mirror.diode_vgs(i5 / 2)
     vsd1, vsd5 = node - vgs3, vdd - node
     vsg1 = node - vcm
 
     # second stage against the load's current
-    i7 = p.at("id_w", length["load"], vgs=vsg8, vds=vdd - vout) * width["load"]
-    vgs6 = n.vgs_at_current(length["second"], i7 / width["second"], vout)
+    i7 = load.total("id_w", vgs=vsg8, vds=vdd - vout)
+    vgs6 = second.vgs(i7, vout)
 
     # small-signal figures
-    gm1 = p.at("gm_w", length["pair"], vgs=vsg1, vds=vsd1) * width["pair"]
-    gds1 = p.at("gds_w", length["pair"], vgs=vsg1, vds=vsd1) * width["pair"]
-    gm3 = n.at("gm_w", length["mirror"], vgs=vgs3, vds=vgs3) * width["mirror"]
-    gds3 = n.at("gds_w", length["mirror"], vgs=vgs3, vds=vgs3) * width["mirror"]
-    gm5 = p.at("gm_w", length["tail"], vgs=vsg8, vds=vsd5) * width["tail"]
-    gm6 = n.at("gm_w", length["second"], vgs=vgs6, vds=vout) * width["second"]
-    gds6 = n.at("gds_w", length["second"], vgs=vgs6, vds=vout) * width["second"]
-    gm7 = p.at("gm_w", length["load"], vgs=vsg8, vds=vdd - vout) * width["load"]
-    gds7 = p.at("gds_w", length["load"], vgs=vsg8, vds=vdd - vout) * width["load"]
-    cgg6 = n.at("cgg_w", length["second"], vgs=vgs6, vds=vout) * width["second"]
-    cgd1 = p.at("cgd_w", length["pair"], vgs=vsg1, vds=vsd1) * width["pair"]
-    cgd3 = n.at("cgd_w", length["mirror"], vgs=vgs3, vds=vgs3) * width["mirror"]
-    vdsat1 = p.at("vdsat", length["pair"], vgs=vsg1, vds=vsd1)
-    vdsat5 = p.at("vdsat", length["tail"], vgs=vsg8, vds=vsd5)
+    at1, at3, at5 = dict(vgs=vsg1, vds=vsd1), dict(vgs=vgs3, vds=vgs3), dict(vgs=vsg8, vds=vsd5)
+    at6, at7 = dict(vgs=vgs6, vds=vout), dict(vgs=vsg8, vds=vdd - vout)
+    gm1, gds1 = pair.total("gm_w", **at1), pair.total("gds_w", **at1)
+    gm3, gds3 = mirror.total("gm_w", **at3), mirror.total("gds_w", **at3)
+    gm5 = tail.total("gm_w", **at5)
+    gm6, gds6 = second.total("gm_w", **at6), second.total("gds_w", **at6)
+    gm7, gds7 = load.total("gm_w", **at7), load.total("gds_w", **at7)
+    cgg6 = second.total("cgg_w", **at6)
+    cgd1, cgd3, cgd6 = pair.total("cgd_w", **at1), mirror.total("cgd_w", **at3), second.total("cgd_w", **at6)
+    cdg1, cdg3, cdg6 = (abs(device.total("cdg_w", **bias)) for device, bias in ((pair, at1), (mirror, at3), (second, at6)))
+    vdsat1, vdsat5 = pair.at("vdsat", **at1), tail.at("vdsat", **at5)
 
     # nulling device in triode at the output's level; 25 mV is the grid's least VDS
-    on = n.at("id_w", length["nulling"], vgs=vdd - vout, vds=0.025, vsb=vout) * width["nulling"]
-    rz = 0.025 / on
+    rz = 0.025 / nulling.total("id_w", vgs=vdd - vout, vds=0.025, vsb=vout)
 
     # gains, and the Miller capacitor at the corner's cap setting and at both ends
     cc_low = capacitance(point.kit, sizes["miller"]["mult"], "low")
@@ -181,17 +194,17 @@ def amplifier(point, sizes, iref, mismatch_headers):
     # noise at fchop with the choppers held, pair and mirror of both sides
     gm_id1, gm_id3 = gm1 / (i5 / 2), gm3 / (i5 / 2)
     thermal = 4 * BOLTZMANN * point.temperature
-    pair_density = thermal * p.at("gamma", length["pair"], gm_id=gm_id1) / gm1 \
-        + p.at("flicker", length["pair"], gm_id=gm_id1) / (fchop * width["pair"] * length["pair"])
-    mirror_density = thermal * n.at("gamma", length["mirror"], gm_id=gm_id3) / gm3 \
-        + n.at("flicker", length["mirror"], gm_id=gm_id3) / (fchop * width["mirror"] * length["mirror"])
+    pair_density = thermal * pair.at("gamma", gm_id=gm_id1) / gm1 \
+        + pair.at("flicker", gm_id=gm_id1, frequency=fchop) / (fchop * width["pair"] * length["pair"])
+    mirror_density = thermal * mirror.at("gamma", gm_id=gm_id3) / gm3 \
+        + mirror.at("flicker", gm_id=gm_id3, frequency=fchop) / (fchop * width["mirror"] * length["mirror"])
     noise = math.sqrt(2 * pair_density + 2 * (gm3 / gm1) ** 2 * mirror_density)
 
     # offsets: the unchopped pair and mirror, and the second stage over A1
     def single(header, role, gm_id):
         return mismatch.sigma_vgs(header, width[role], length[role], gm_id) / math.sqrt(2)
 
-    gm8 = p.at("gm_w", length["bias"], vgs=vsg8, vds=vsg8) * width["bias"]
+    gm8 = bias.total("gm_w", vgs=vsg8, vds=vsg8)
     gm_id5, gm_id6, gm_id7, gm_id8 = gm5 / i5, gm6 / i7, gm7 / i7, gm8 / iref
     unchopped = math.sqrt(2 * single(mismatch_headers["pmos"], "pair", gm_id1) ** 2
                           + 2 * (gm3 / gm1 * single(mismatch_headers["nmos"], "mirror", gm_id3)) ** 2)
@@ -208,8 +221,7 @@ def amplifier(point, sizes, iref, mismatch_headers):
     gain = conditions["closed_loop_gain"]
     loop = 1 / (2 * math.pi * gb / gain)
     ripple = 2 * gain * 3 * unchopped * math.tanh(1 / (4 * fchop * loop))
-    vdsat6 = n.at("vdsat", length["second"], vgs=vgs6, vds=vout)
-    vdsat7 = p.at("vdsat", length["load"], vgs=vsg8, vds=vdd - vout)
+    vdsat6, vdsat7 = second.at("vdsat", **at6), load.at("vdsat", **at7)
     drift = gain * max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
     swing = min(vout - drift - ripple / 2 - vdsat6, vdd - vdsat7 - (vout + drift + ripple / 2))
 
@@ -222,8 +234,9 @@ def amplifier(point, sizes, iref, mismatch_headers):
         "offset_low": mean - 3 * sigma, "offset_high": mean + 3 * sigma, "unchopped_sigma": unchopped,
         "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": vdsat6, "vdsat7": vdsat7,
         "vcm": vcm, "cload": cload, "fchop": fchop, "temperature": point.temperature,
-        "cgg1": p.at("cgg_w", length["pair"], vgs=vsg1, vds=vsd1) * width["pair"],
-        "cgg3": n.at("cgg_w", length["mirror"], vgs=vgs3, vds=vgs3) * width["mirror"],
+        "cgg1": pair.total("cgg_w", **at1), "cgg3": mirror.total("cgg_w", **at3),
+        "stage": (gds1 + gds3, gds6 + gds7, abs(cgd6), point.switches.drain_capacitance("nmos", width["second"], vout)
+                  + point.switches.drain_capacitance("pmos", width["load"], vout), cdg1, cdg3, cdg6),
         "drain_capacitance": abs(cgd1) + abs(cgd3) + point.switches.drain_capacitance("pmos", width["pair"], vdd - vsd1)
         + point.switches.drain_capacitance("nmos", width["mirror"], vgs3),
         "source_resistance": (conditions["rbridge"] / 2 + GAIN_RESISTOR) * (gain - 1) / gain,
@@ -266,15 +279,15 @@ def switched(point, found, sizes):
         # phase margin with the input pole, the mirror's pole and zero, and the pole of the switch into o1
         extra = ((found["gm3"], c_drain, c_gate, ron_diode), (ron_o1, c_drain),
                  (found["bridge_resistance"] + ron_in, c_input))
-        _, p2, phase = phase_margin(*common, found["cc"], found["cload"], found["rz"], *extra)
-        phase_low = phase_margin(*common, found["cc_low"], found["cload"], found["rz"], *extra)[2]
-        return ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low
+        _, p2, phase, ugf = phase_margin(*common, found["cc"], found["cload"], found["rz"], *extra, found["stage"])
+        phase_low = phase_margin(*common, found["cc_low"], found["cload"], found["rz"], *extra, found["stage"])[2]
+        return ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low, ugf
 
-    ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low = figures((0.0, 0.0), (0.0, 0.0))
-    ron_in_3s, ron_diode_3s, _, noise_3s, _, _, phase_low_3s = figures(spread(inputs), spread(outputs))
+    ron_in, ron_diode, ron_o1, noise, p2, phase, phase_low, ugf = figures((0.0, 0.0), (0.0, 0.0))
+    ron_in_3s, ron_diode_3s, _, noise_3s, _, _, phase_low_3s, _ = figures(spread(inputs), spread(outputs))
     return {
         "ron_in": ron_in, "ron_diode": ron_diode, "ron_o1": ron_o1, "noise": noise, "p2_hz": p2,
-        "pm_deg": phase, "pm_low_deg": phase_low, "half_period": 1 / (2 * found["fchop"]),
+        "pm_deg": phase, "pm_low_deg": phase_low, "ugf_hz": ugf, "half_period": 1 / (2 * found["fchop"]),
         "ron_in_3sigma": ron_in_3s, "ron_diode_3sigma": ron_diode_3s, "noise_3sigma": noise_3s,
         "pm_low_3sigma_deg": phase_low_3s,
         "settle_input": (found["source_resistance"] + ron_in_3s) * c_input,
@@ -282,30 +295,78 @@ def switched(point, found, sizes):
     }
 
 
-def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None, inputs=None):
-    """Gain-bandwidth, second pole and phase margin with the nulling resistor's zero and pole (Hz, Hz, deg).
+def open_loop(frequency, gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None, inputs=None, stage=None):
+    """Loop gain at a frequency (Hz), as (magnitude, phase in deg).
 
-    mirror is (gm3, drain capacitance, gate-line capacitance, switch resistance between them) and adds the
-    mirror's pole and zero; switch is (resistance, drain capacitance) of the switch into o1 and adds its pole;
-    inputs is (source and switch resistance, gate capacitance) of the driven input and adds its pole.
+    The two stages are solved as nodes o1, the nulling node and out: gm1 into o1 with C1, Cc and
+    the nulling resistor from o1 to out, gm6 from o1 into out with CL. stage holds the output
+    conductances of both stages, the gate-drain capacitance of M6, the drain capacitance at out
+    and the drain transcapacitances cdg of M1, M3 and M6, each left out where stage is None.
+    mirror is (gm3, drain capacitance, gate-line capacitance, switch resistance between them) and
+    adds the mirror's path; switch is (resistance, drain capacitance) of the switch into o1; inputs
+    is (source and switch resistance, gate capacitance) of the driven input. The phase is taken
+    against gm1/(s Cc) and summed over the factors, so it is not wrapped.
     """
-    gb = gm1 / (2 * math.pi * cc)
-    p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
-    resistance = 1 / gm6 - rz
-    zero = 1 / (2 * math.pi * cc * resistance) if abs(resistance) > 1e-12 else math.inf
-    p3 = 1 / (2 * math.pi * rz * c1)
-    phase = 90 - math.degrees(math.atan(gb / p2)) - math.degrees(math.atan(gb / p3))
-    phase += math.degrees(math.atan(gb / abs(zero))) * (1 if zero < 0 else -1)
-    omega = 2j * math.pi * gb
+    g1, g2, c_feed, c_out, cdg1, cdg3, cdg6 = stage or (0.0,) * 7
+    s = 2j * math.pi * frequency
+
+    # solve out for o1, then o1 for the current the pair drives into it
+    branch = s * cc / (1 + s * cc * rz) + s * c_feed
+    gain = (gm6 - s * cdg6 - branch) / (g2 + s * (cload + c_out) + branch)
+    output = (gm1 - s * cdg1) * gain / (g1 + s * c1 + branch * (1 + gain))
+    phase = -90.0 + math.degrees(cmath.phase(output * s * cc / gm1))
+    for factor in _factors(s, mirror, switch, inputs, cdg3):
+        output *= factor
+        phase += math.degrees(cmath.phase(factor))
+    return abs(output), phase
+
+
+def _factors(s, mirror, switch, inputs, cdg3=0.0):
+    # the drain charge of M4 lags its current as that of M1 and M6 does
     if mirror:
         gm3, c_drain, c_gate, resistance = mirror
-        path = gm3 / (gm3 + omega * (c_drain + c_gate) + omega ** 2 * resistance * c_drain * c_gate)
-        phase += math.degrees(cmath.phase((1 + path) / 2))
+        path = (gm3 - s * cdg3) / (gm3 + s * (c_drain + c_gate) + s ** 2 * resistance * c_drain * c_gate)
+        yield (1 + path) / 2
     for pole in (switch, inputs):
         if pole:
             resistance, capacitance = pole
-            phase -= math.degrees(math.atan(abs(omega) * resistance * capacitance))
-    return gb, p2, phase
+            yield 1 / (1 + s * resistance * capacitance)
+
+
+# the crossover is searched from GB / CROSSOVER_SPAN to GB * CROSSOVER_SPAN on a log grid
+CROSSOVER_SPAN = 1e3
+CROSSOVER_STEPS = 120
+
+
+def phase_margin(gm1, gm6, c1, cc, cload, rz, mirror=None, switch=None, inputs=None, stage=None):
+    """Gain-bandwidth, second pole, phase margin (deg) and unity-gain frequency of the loop (Hz).
+
+    The margin is read where the loop gain falls through one, because a nulling zero below the
+    crossover moves it well above gm1/(2 pi Cc). Where the gain passes one more than once the least
+    margin is taken.
+    """
+    gb = gm1 / (2 * math.pi * cc)
+    p2 = gm6 * cc / (2 * math.pi * (c1 * cload + cc * (c1 + cload)))
+    arguments = (gm1, gm6, c1, cc, cload, rz, mirror, switch, inputs, stage)
+
+    def excess(log_frequency):
+        return math.log(open_loop(10 ** log_frequency, *arguments)[0])
+
+    # find each unity crossing on the grid, then close in on it
+    low, high = math.log10(gb / CROSSOVER_SPAN), math.log10(gb * CROSSOVER_SPAN)
+    grid = [low + (high - low) * step / CROSSOVER_STEPS for step in range(CROSSOVER_STEPS + 1)]
+    values = [excess(point) for point in grid]
+    if values[0] <= 0 or values[-1] >= 0:
+        raise MillerError(f"the loop gain does not fall through one between {10 ** low:.4g} and {10 ** high:.4g} Hz")
+    crossings = []
+    for left, right, f_left, f_right in zip(grid, grid[1:], values, values[1:]):
+        if (f_left > 0) != (f_right > 0):
+            sign = 1 if f_left > 0 else -1
+            found = _solve(lambda point: sign * excess(point), left, right)
+            crossings.append(10 ** found)
+    margins = [(180 + open_loop(frequency, *arguments)[1], frequency) for frequency in crossings]
+    phase, ugf = min(margins)
+    return gb, p2, phase, ugf
 
 
 def inequalities(figures, sizes, rows, cload, slew_rate):
@@ -415,10 +476,10 @@ def area(sizes):
     return gates + sizes["miller"]["w"] * sizes["miller"]["l"] * sizes["miller"]["mult"]
 
 
-def size(spec, design_path, build="build", root="."):
-    """The smallest Miller sizing whose every inequality holds at every corner and crossing."""
+def setting(spec, design_path, build="build", root="."):
+    """Rows, conditions, the corners and crossings in the sizer's order, and the mismatch headers of a spec."""
     kit = spec["kit"]
-    module = kits.load(kit)
+    kits.load(kit)
     rows, typical = _limits(Path(root) / spec["limits"])
     models = {"nmos": spec["nmos"], "pmos": spec["pmos"]}
     conditions = dict(typical["params"], phase_asymmetry=spec["application"]["phase_asymmetry"],
@@ -429,14 +490,27 @@ def size(spec, design_path, build="build", root="."):
     except TableError as error:
         raise MillerError(str(error)) from None
     headers = {kind: _mismatch_header(build, kit, models[kind]) for kind in models}
+    return rows, conditions, ordered(points), headers
+
+
+# crossings where a candidate most often fails
+FIRST_CORNERS = ("sf_cold", "ss_cold", "fs_hot", "ff_cold")
+
+
+def ordered(points):
+    """Take the crossings first, where a candidate most often fails, keeping the rest in their order."""
+    return sorted(points, key=lambda point: point.name not in FIRST_CORNERS)
+
+
+def size(spec, design_path, build="build", root="."):
+    """The smallest Miller sizing whose every inequality holds at every corner and crossing."""
+    module = kits.load(spec["kit"])
+    rows, conditions, points, headers = setting(spec, design_path, build, root)
     cload = conditions["cload"]
 
     start = time.monotonic()
 
-    # take the crossings first, where a candidate most often fails, and stop at its first failure
-    points.sort(key=lambda point: point.name not in ("sf_cold", "ss_cold", "fs_hot", "ff_cold"))
-
-    # evaluate every candidate at every corner; the worst corner of each inequality decides
+    # evaluate every candidate at every corner, stopping at its first failure
     best, tried, reasons, nulling, nearest = None, 0, {}, {}, None
     for sizes in candidates(module):
         tried += 1
@@ -486,6 +560,21 @@ def size(spec, design_path, build="build", root="."):
     return best
 
 
+# roles that a sizing must give before its predictions can be made
+SIZED_ROLES = (*ROLE_KINDS, "miller", "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p")
+
+
+def predict(spec, design_path, sizes, iref, build="build", root="."):
+    """Every inequality and prediction of a given sizing at every corner and crossing, choosing nothing."""
+    missing = [role for role in SIZED_ROLES if role not in sizes]
+    if missing:
+        raise MillerError(f"the sizing has no {', '.join(missing)}")
+    rows, conditions, points, headers = setting(spec, design_path, build, root)
+    figures = [evaluate(point, sizes, iref, headers) for point in points]
+    return {"sizes": sizes, "figures": figures,
+            "worst": _worst(figures, sizes, rows, conditions["cload"], spec["slew_rate"])}
+
+
 def _nearest(nearest, points, spec, headers, rows, cload, tried, start):
     """The candidate that passed the most corners before it failed, evaluated at every corner it can be."""
     if nearest is None:
@@ -516,19 +605,31 @@ def _worst(figures, sizes, rows, cload, slew_rate):
     return list(table.values())
 
 
+# passes of the nulling device's length towards its resistance
+NULLING_PASSES = 6
+
+
 def _nulling(points, sizes, iref, headers):
-    """Nulling device sized for Rz near twice 1/gm6 at tt, one finger at the kit's nulling length."""
+    """Nulling device of one table finger, its length set for Rz near twice 1/gm6 at tt.
+
+    The triode resistance grows nearly as L, so each pass scales the length by the ratio of the
+    target to the resistance found, within the table's lengths, rounded to 10 nm.
+    """
     typical = next(point for point in points if point.name == "tt")
     module = typical.kit
-    trial = dict(sizes, nulling={"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1})
-    try:
-        figures = amplifier(typical, trial, iref, headers)
-    except (MillerError, TableError):
-        return trial
-    target = 2 / figures["gm6"]
-    width = module.FINGER_WIDTH * figures["rz"] / target
-    width = max(module.MIN_W["nmos"], round(width, 2))
-    return dict(sizes, nulling={"w": width, "l": module.NULLING_LENGTH, "nf": 1})
+    lengths = module.TABLE_LENGTHS
+    nulling = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
+    for _ in range(NULLING_PASSES):
+        try:
+            figures = amplifier(typical, dict(sizes, nulling=nulling), iref, headers)
+        except (MillerError, TableError):
+            break
+        target = 2 / figures["gm6"]
+        length = min(max(round(nulling["l"] * target / figures["rz"], 2), lengths[0]), lengths[-1])
+        if length == nulling["l"]:
+            break
+        nulling = dict(nulling, l=length)
+    return dict(sizes, nulling=nulling)
 
 
 def _mismatch_header(build, kit, model):
@@ -551,16 +652,27 @@ def summary(chosen):
 
 
 def report(spec, chosen):
-    """Lines of predictions.md: the sizes, each step's worst corner, and the figures of every corner."""
-    sizes = chosen["sizes"]
+    """Lines of predictions.md: how the sizing was chosen, then its predictions."""
     lines = [f"# Sizing of the chopped Miller amplifier, {spec['kit']}", "",
              f"Generated by `ken-sizer size` from the gm/ID, noise and mismatch tables of build/tables/{spec['kit']}. "
              f"It tried {chosen['tried']} candidates in {chosen['seconds']:g} s and kept the one with the least gate and capacitor area whose every "
              "inequality holds at every locked corner and crossing. No ngspice run is part of this choice.", "",
              *([f"No candidate meets every inequality. The sizes below are those of the candidate that passed the most corners "
                 f"before it failed ({chosen['binding']}); every failing inequality shows a negative margin.", ""]
-               if chosen.get("binding") else []),
-             "| Role | W (um) | L (um) | Fingers |", "|---|---|---|---|"]
+               if chosen.get("binding") else [])]
+    return "\n".join(lines) + "\n" + predictions(chosen)
+
+
+PREDICTIONS_HEADING = "## Predictions from the tables"
+
+
+def predictions(chosen):
+    """The sizes, each inequality at its worst corner, and the figures of every corner and crossing.
+
+    `ken-sizer predict` prints exactly this block for any sizing.
+    """
+    sizes = chosen["sizes"]
+    lines = [PREDICTIONS_HEADING, "", "| Role | W (um) | L (um) | Fingers |", "|---|---|---|---|"]
     lines += [f"| {role} | {sizes[role]['w']:g} | {sizes[role]['l']:g} | {sizes[role].get('nf', 1)} |" for role in ROLES_SHOWN]
     miller = sizes["miller"]
     lines += [f"| miller | {miller['w']:g} | {miller['l']:g} | {miller['mult']} pieces |", "",
@@ -568,15 +680,16 @@ def report(spec, chosen):
               "| Step | Inequality | Worst corner | Margin |", "|---|---|---|---|"]
     lines += [f"| {item['step']} | {item['rule']} | {item['corner']} | {item['margin']:+.2f} {item['unit']} |"
               for item in chosen["worst"]]
-    lines += ["", "Figures of every corner and crossing from the tables (o1 shift is VGS6 - VGS3; the offset band "
-              f"counts the second stage over A1, with the shift taken {O1_FACTOR:g} times, and the duty-cycle term):", "",
-              "| Corner | VSD5 (mV) | VDSsat5 (mV) | I5 (uA) | VSD1 (mV) | A1 (dB) | Gain (dB) | GB (MHz) | PM (deg) "
-              "| Idd (uA) | Noise (nV/rtHz) | o1 shift (mV) | Offset band (uV) |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Figures of every corner and crossing from the tables. GB is gm1/(2 pi Cc), and the phase margin is read "
+              "at the loop's unity-gain frequency (UGF). The o1 shift is VGS6 - VGS3, and the offset band "
+              f"counts the second stage over A1, with the shift taken {O1_FACTOR:g} times, and the duty-cycle term:", "",
+              "| Corner | VSD5 (mV) | VDSsat5 (mV) | I5 (uA) | VSD1 (mV) | A1 (dB) | Gain (dB) | GB (MHz) | UGF (MHz) "
+              "| PM (deg) | Idd (uA) | Noise (nV/rtHz) | o1 shift (mV) | Offset band (uV) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in sorted(chosen["figures"], key=lambda figures: figures["corner"]):
         lines.append(f"| {item['corner']} | {item['vsd5'] * 1e3:.0f} | {item['vdsat5'] * 1e3:.0f} | {item['i5'] * 1e6:.2f} "
                      f"| {item['vsd1'] * 1e3:.0f} | {item['a1_db']:.1f} | {item['gain_db']:.1f} | {item['gb_hz'] / 1e6:.2f} "
-                     f"| {item['pm_deg']:.1f} | {item['idd'] * 1e6:.1f} | {item['noise'] * 1e9:.1f} "
+                     f"| {item['ugf_hz'] / 1e6:.2f} | {item['pm_deg']:.1f} | {item['idd'] * 1e6:.1f} | {item['noise'] * 1e9:.1f} "
                      f"| {item['o1_shift'] * 1e3:+.1f} | {item['offset_low'] * 1e6:+.1f} to {item['offset_high'] * 1e6:+.1f} |")
     lines += ["", "Switches and output ripple at every corner and crossing. The input switches pass vcm and the output "
               "switches VGS3 on the mirror's side and VGS6 on the side of o1. The ripple is the peak-to-peak triangle "

@@ -4,6 +4,7 @@ import json
 from pathlib import Path
 
 from . import circuit, design, files, firstcut, kits, miller
+from .tables.store import TableError
 
 
 class SizingError(ValueError):
@@ -73,6 +74,56 @@ def role_sizes(devices):
         size.update({"mult": device["mult"]} if device["kind"] == "mim" else {"nf": device["nf"]})
         found[device["role"]] = size
     return found
+
+
+def read_sizes(path, kit):
+    """Role sizes and reference current of a sizing file in the sizer's format, refusing a garbled one."""
+    path = Path(path)
+    kits.load(kit)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no such sizing file") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a readable sizing: {error}") from None
+    if not isinstance(data, dict):
+        raise SizingError(f"{path}: not a sizing; it holds no devices")
+    if data.get("kit") != kit:
+        raise SizingError(f"{path}: a sizing of the kit {data.get('kit')!r}, not {kit}")
+    devices = data.get("devices")
+    if not isinstance(devices, list) or not devices:
+        raise SizingError(f"{path}: no device list")
+    for number, device in enumerate(devices, 1):
+        if not isinstance(device, dict) or not isinstance(device.get("role"), str):
+            raise SizingError(f"{path}: device {number} has no role")
+        count = "mult" if device.get("kind") == "mim" else "nf"
+        for key in ("w", "l"):
+            value = device.get(key)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise SizingError(f"{path}: {device.get('name', number)} ({device['role']}) has {key} = {value!r}, "
+                                  "not a positive size in um")
+        if not isinstance(device.get(count), int) or isinstance(device.get(count), bool) or device[count] < 1:
+            raise SizingError(f"{path}: {device.get('name', number)} ({device['role']}) has {count} = "
+                              f"{device.get(count)!r}, not a whole number of at least 1")
+    iref = data.get("iref")
+    if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
+        raise SizingError(f"{path}: iref must be a current in A between 0 and 1 mA, not {iref!r}")
+    sizes = role_sizes(devices)
+    missing = [role for role in design.ROLES if role not in sizes]
+    if missing:
+        raise SizingError(f"{path}: no device of the role {', '.join(missing)}")
+    return sizes, iref
+
+
+def predict(path, description, kit, build="build", tables=None):
+    """The predictions block of predictions.md for a sizing file, at every corner and crossing."""
+    spec = design.load(description, kit)
+    sizes, iref = read_sizes(path, kit)
+    try:
+        found = miller.predict(spec, description, sizes, iref, tables or build)
+    except (miller.MillerError, TableError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    return miller.predictions(found)
 
 
 class NoSizing(SizingError):

@@ -23,6 +23,9 @@ SYMBOLS = {
 MIN_L = 0.13
 MIN_W = {"nmos": 0.15, "pmos": 0.15}
 
+# width of one finger inside the models' range, um; sg13_lv_pmos leaves it above 10 um
+MODEL_FINGER_RANGE = (0.15, 10.0)
+
 
 def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -71,7 +74,7 @@ def instance(name, drain, gate, source, bulk, model, w, l, nf=1):
 
 
 # operating-point names of the PSP device inside each kit subcircuit
-OP_NAMES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs",
+OP_NAMES = {"id": "ids", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs", "cdg": "cdg",
             "vth": "vth", "vdsat": "vdss"}
 
 

@@ -23,6 +23,9 @@ SYMBOLS = {
 MIN_L = 0.15
 MIN_W = {"nmos": 0.42, "pmos": 0.42}
 
+# width of one finger inside the models' range, um
+MODEL_FINGER_RANGE = (0.42, 100.0)
+
 
 def pdk_root():
     return os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -61,7 +64,7 @@ def instance(name, drain, gate, source, bulk, model, w, l, nf=1):
 
 
 # operating-point names of the BSIM4 device inside each kit subcircuit
-OP_NAMES = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs",
+OP_NAMES = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmbs", "cgg": "cgg", "cgd": "cgd", "cgs": "cgs", "cdg": "cdg",
             "vth": "vth", "vdsat": "vdsat"}
 
 

@@ -52,14 +52,14 @@ def _name(kind, index):
     return f"{kind[0]}{index}"
 
 
-def deck(kit_module, models, corner):
+def deck(kit_module, models, corner, finger=None):
     """One deck per corner: every device at every table length on shared gate, drain and body sources.
 
     The PMOS terminals follow the NMOS ones through unity-gain sources of the opposite sign, so one
     sweep gives both devices at the same magnitudes of VGS, VDS and VSB.
     """
     axes = grid(kit_module, corner["vdd"])
-    width = kit_module.FINGER_WIDTH
+    width = kit_module.FINGER_WIDTH if finger is None else finger
     lines = [f"* gm/ID tables, {kit_module.NAME} {corner['name']}", kit_module.corner_lib(corner["process"]),
              f".temp {corner['temp']:g}", "vgn gn 0 0", "vdn dn 0 0", "vbn bn 0 0",
              "egp gp 0 gn 0 -1", "edp dp 0 dn 0 -1", "ebp bp 0 bn 0 -1"]
@@ -82,7 +82,7 @@ def deck(kit_module, models, corner):
     return "\n".join(lines) + "\n"
 
 
-def collect(folder, kit_module, models, corner):
+def collect(folder, kit_module, models, corner, finger=None):
     """Tables of both devices from the run's raw file, each checked against its grid."""
     axes = grid(kit_module, corner["vdd"])
     shape = tuple(len(axes[axis]) for axis in ("length", "vgs", "vds", "vsb"))
@@ -94,7 +94,7 @@ def collect(folder, kit_module, models, corner):
     if len(plots) > expected:
         raise TableError(f"{folder}: {len(plots)} sweeps in gmid.raw, more than the grid's {expected}")
 
-    width = kit_module.FINGER_WIDTH
+    width = kit_module.FINGER_WIDTH if finger is None else finger
     found = {}
     for kind in DEVICES:
         arrays = {axis: np.array(axes[axis], dtype=float) for axis in ("length", "vgs", "vds", "vsb")}

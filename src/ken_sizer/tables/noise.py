@@ -28,8 +28,9 @@ FREQUENCIES = [10.0 ** exponent for exponent in range(1, 11)]
 FLICKER_FREQUENCIES = [10.0, 100.0, 1000.0]
 THERMAL_FREQUENCIES = [10.0 ** exponent for exponent in range(5, 11)]
 
-# Store B at 1 kHz, the flicker frequency nearest the chopping frequency, because the SKY130
-# NMOS flicker falls as 1/f^0.84, so its B still grows with frequency.
+# Store B at 1 kHz, the flicker frequency nearest the chopping frequency, with the slope fitted
+# over the flicker band. The SKY130 NMOS flicker falls as 1/f^0.84, so its B still grows with
+# frequency, and a lookup carries it up to the frequency asked for along that slope.
 FLICKER_STORED = 1000.0
 
 # Read the white level at the lowest thermal frequency where the extrapolated flicker part is at most
@@ -39,8 +40,8 @@ FLICKER_SHARE = 0.5
 SLOPE_RANGE = (0.7, 1.3)
 WHITE_PASSES = 4
 
-ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker")
-UNITS = {"vgs": "V", "gm_id": "S/A", "id_w": "A/um", "gamma": "1", "flicker": "V^2 um^2"}
+ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker", "flicker_slope")
+UNITS = {"vgs": "V", "gm_id": "S/A", "id_w": "A/um", "gamma": "1", "flicker": "V^2 um^2", "flicker_slope": "1"}
 
 
 def bias_points(kit_module):
@@ -57,13 +58,13 @@ def _devices(kit_module, models):
             for kind in DEVICES for index, length in enumerate(kit_module.TABLE_LENGTHS)]
 
 
-def deck(kit_module, models, corner):
+def deck(kit_module, models, corner, finger=None):
     """One deck per corner: every device at every table length, each with its own gate, drain and output.
 
     A shared VGS sweep places the bias points of each device, then each device's gate source is
     stepped through them with a noise run per device at every point.
     """
-    width = kit_module.FINGER_WIDTH
+    width = kit_module.FINGER_WIDTH if finger is None else finger
     drain = corner["vdd"] / 2
     devices = _devices(kit_module, models)
     count, high = bias_points(kit_module)
@@ -124,7 +125,7 @@ def deck(kit_module, models, corner):
 
 
 def white_and_flicker(frequency, density, where):
-    """Split a drain noise density into its white level and its flicker part in the flicker band.
+    """Split a drain noise density into its white level, its flicker part in the flicker band and its slope.
 
     The flicker part is fitted as a power law in the flicker band and extrapolated up to the thermal
     frequencies, so the white level is found even where flicker still dominates at 1 MHz.
@@ -158,10 +159,11 @@ def white_and_flicker(frequency, density, where):
         if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
             raise TableError(f"{where}: flicker noise falls as 1/f^{slope:.2f} from {low:g} to {high:g} Hz, "
                              f"outside 1/f^{SLOPE_RANGE[0]:g} to 1/f^{SLOPE_RANGE[1]:g}")
-    return white, dict(zip(FLICKER_FREQUENCIES, part))
+    fitted = float(-np.polyfit(np.log(frequency[band]), np.log(part), 1)[0])
+    return white, dict(zip(FLICKER_FREQUENCIES, part)), fitted
 
 
-def collect(folder, kit_module, models, corner):
+def collect(folder, kit_module, models, corner, finger=None):
     """Noise tables of both devices from the run's raw file, as (stem, header, arrays)."""
     folder = Path(folder)
     plots = ngspice.plots(folder, "noise.raw")
@@ -173,7 +175,7 @@ def collect(folder, kit_module, models, corner):
                          f"{len(devices)} devices need {expected}; the run stopped early")
 
     lengths = np.array(kit_module.TABLE_LENGTHS, dtype=float)
-    width = kit_module.FINGER_WIDTH
+    width = kit_module.FINGER_WIDTH if finger is None else finger
     temperature = corner["temp"] + KELVIN
     shape = (len(lengths), count)
     found = {kind: {name: np.full(shape, np.nan) for name in ARRAYS} for kind in DEVICES}
@@ -200,13 +202,14 @@ def collect(folder, kit_module, models, corner):
             if not np.isfinite(values).all() or min(values) <= 0:
                 raise TableError(f"{where}: VGS, gm, ID and the noise density must be finite and positive")
 
-            white, part = white_and_flicker(frequency, density, f"{where} (VGS = {vgs:.3f} V)")
+            white, part, slope = white_and_flicker(frequency, density, f"{where} (VGS = {vgs:.3f} V)")
             table = found[kind]
             table["vgs"][index, point] = vgs
             table["gm_id"][index, point] = gm / current
             table["id_w"][index, point] = current / width
             table["gamma"][index, point] = white / (4 * BOLTZMANN * temperature * gm)
             table["flicker"][index, point] = part[FLICKER_STORED] / gm ** 2 * FLICKER_STORED * width * length
+            table["flicker_slope"][index, point] = slope
 
     # check and label each table
     tables = []
@@ -254,7 +257,11 @@ def gamma(header, arrays, length, gm_id):
     return noise_value(header, arrays, "gamma", length, gm_id)
 
 
-def flicker(header, arrays, length, gm_id):
-    """Flicker coefficient B (V^2 um^2) of S_vg = B / (f W L) at a length (um) and gm/ID (S/A)."""
+def flicker(header, arrays, length, gm_id, frequency=None):
+    """Flicker coefficient B (V^2 um^2) of S_vg = B / (f W L) at a length (um) and gm/ID (S/A).
+
+    Without a frequency it is the stored value at 1 kHz; with one, B is carried there along the
+    slope that the table measured.
+    """
     from ..lookup import noise_value
-    return noise_value(header, arrays, "flicker", length, gm_id)
+    return noise_value(header, arrays, "flicker", length, gm_id, frequency)

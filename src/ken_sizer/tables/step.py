@@ -9,8 +9,10 @@ from pathlib import Path
 from .. import __version__, files, kits
 from . import corners as corner_list
 from . import gmid, mismatch, ngspice, noise, store, switch, width
+from .store import TableError
 
 WORKERS = 2
+FINGER_KINDS = ("gmid", "noise")
 GENERATOR = f"ken-sizer {__version__} tables"
 
 
@@ -20,10 +22,15 @@ def _base(kit, model, kind, corner, model_hash, run):
             "generator": GENERATOR, "run": str(run)}
 
 
-def _gmid_job(kit, models, corner, run, staging, fingers, model_hash):
+def _sized(finger):
+    # Pass the finger only for a finger table, so the main tables call the decks as before.
+    return {} if finger is None else {"finger": finger}
+
+
+def _gmid_job(kit, models, corner, run, staging, fingers, model_hash, finger=None):
     module = kits.load(kit)
-    ngspice.run(run, gmid.deck(module, models, corner), module.spiceinit())
-    axes, found = gmid.collect(run, module, models, corner)
+    ngspice.run(run, gmid.deck(module, models, corner, **_sized(finger)), module.spiceinit())
+    axes, found = gmid.collect(run, module, models, corner, **_sized(finger))
     stems = []
     for kind, arrays in found.items():
         header = _base(kit, models[kind], "gmid", corner, model_hash, run)
@@ -38,13 +45,13 @@ def _gmid_job(kit, models, corner, run, staging, fingers, model_hash):
     return stems
 
 
-def _table_job(kind, kit, models, corner, run, staging, fingers, model_hash):
+def _table_job(kind, kit, models, corner, run, staging, fingers, model_hash, finger=None):
     """A noise, switch or mismatch run, its tables labelled with the step's generator and finger range."""
     source = {"noise": noise, "switch": switch, "mismatch": mismatch}[kind]
     module = kits.load(kit)
-    ngspice.run(run, source.deck(module, models, corner), module.spiceinit())
+    ngspice.run(run, source.deck(module, models, corner, **_sized(finger)), module.spiceinit())
     stems = []
-    for stem, header, arrays in source.collect(Path(run), module, models, corner):
+    for stem, header, arrays in source.collect(Path(run), module, models, corner, **_sized(finger)):
         header.update({"generator": GENERATOR, "model_hash": model_hash, "run": str(run)})
         if kind == "noise":
             header.update(fingers[header["device"]])
@@ -77,15 +84,7 @@ def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKER
     try:
         # find the finger range first, because every gm/ID header carries it
         typical = next(corner for corner in found if corner["name"] == "tt")
-        run = runs / "width_tt"
-        ngspice.run(run, width.deck(module, models, typical), module.spiceinit())
-        fingers = width.collect(run, module, models, typical)
-        for kind, result in fingers.items():
-            print(f"tables {kit}: {models[kind]} finger {result['finger_width_um']:g} um, "
-                  f"range {result['finger_range_um'][0]:g} to {result['finger_range_um'][1]:g} um "
-                  f"within {result['tolerance']:.0%}", flush=True)
-        fingers = {kind: {key: result[key] for key in ("finger_width_um", "finger_range_um", "finger_range_by_length_um")}
-                   for kind, result in fingers.items()}
+        fingers = _finger_range(kit, kit, module, models, typical, runs / "width_tt")
 
         # spread the runs over a pool of fixed size
         tasks = []
@@ -94,25 +93,7 @@ def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKER
                 tasks.append((kind, typical))
             else:
                 tasks += [(kind, corner) for corner in found]
-        stems, times = [], {}
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            futures = {}
-            for kind, corner in tasks:
-                name = kind if kind == "mismatch" else f"{kind}_{corner['name']}"
-                future = pool.submit(_timed, JOBS[kind], kit, models, corner, str(runs / name), str(staging), fingers,
-                                     model_hash)
-                futures[future] = (kind, corner["name"])
-            for future in as_completed(futures):
-                kind, corner = futures[future]
-                try:
-                    written, seconds = future.result()
-                except BaseException:
-                    for other in futures:
-                        other.cancel()
-                    raise
-                stems += written
-                times[f"{kind} {corner}"] = round(seconds, 1)
-                print(f"tables {kit}: {corner} {kind} done in {seconds:.1f} s ({len(written)} tables)", flush=True)
+        stems, times = _run_pool(kit, kit, models, tasks, runs, staging, fingers, model_hash, workers)
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
         shutil.rmtree(folder, ignore_errors=True)
@@ -128,6 +109,108 @@ def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKER
     staging.rename(folder)
     print(f"tables {kit}: {len(stems)} tables of {len(found)} corners in {elapsed:.1f} s on {workers} workers", flush=True)
     return folder
+
+
+def finger_folder(finger):
+    return f"finger_{finger:g}um"
+
+
+def build_finger(kit, finger, design="designs/chopamp.toml", build_root="build", workers=WORKERS, corners=None,
+                 root="."):
+    """Extract the gm/ID and noise tables of one kit at another finger width (um) into their own folder.
+
+    A failure removes this finger's folder alone and never touches the main tables of the kit.
+    """
+    module = kits.load(kit)
+    finger = width.check_finger(module, finger)
+    models = corner_list.devices(design, kit)
+    found = corner_list.corners(design, kit, root)
+    chosen = _chosen_corners(found, corners)
+    model_hash = store.model_hash(module.model_files())
+    name = finger_folder(finger)
+    label = f"{kit} finger {finger:g} um"
+    folder = Path(build_root) / "tables" / kit / name
+    staging = Path(build_root) / "tables" / f".{kit}.{name}.new"
+    runs = Path(build_root) / "tables" / "runs" / kit / name
+    for path in (staging, runs):
+        if path.exists():
+            shutil.rmtree(path)
+    staging.mkdir(parents=True)
+    start = time.monotonic()
+
+    try:
+        # find the range around the new finger, always at tt
+        typical = next(corner for corner in found if corner["name"] == "tt")
+        fingers = _finger_range(kit, label, module, models, typical, runs / "width_tt", finger)
+
+        # run the gm/ID and noise decks of every chosen corner
+        tasks = [(kind, corner) for kind in FINGER_KINDS for corner in chosen]
+        stems, times = _run_pool(kit, label, models, tasks, runs, staging, fingers, model_hash, workers, finger)
+    except BaseException:
+        shutil.rmtree(staging, ignore_errors=True)
+        shutil.rmtree(folder, ignore_errors=True)
+        raise
+
+    elapsed = time.monotonic() - start
+    index = {"kit": kit, "generator": GENERATOR, "model_hash": model_hash, "workers": workers,
+             "finger_width_um": finger, "kinds": list(FINGER_KINDS),
+             "corners": [corner["name"] for corner in chosen], "models": models, "tables": sorted(stems),
+             "seconds": round(elapsed, 1), "run_seconds": times, "fingers": fingers}
+    files.write_json(staging / "index.json", index)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    staging.rename(folder)
+    print(f"tables {label}: {len(stems)} tables of {len(chosen)} corners in {elapsed:.1f} s on {workers} workers",
+          flush=True)
+    return folder
+
+
+def _chosen_corners(found, names):
+    """The corners of the design's list that names picks, in the list's order; all of them without names."""
+    if not names:
+        return found
+    known = [corner["name"] for corner in found]
+    unknown = [name for name in names if name not in known]
+    if unknown:
+        raise TableError(f"unknown corner {', '.join(map(repr, unknown))}; known corners: {', '.join(known)}")
+    return [corner for corner in found if corner["name"] in names]
+
+
+def _finger_range(kit, label, module, models, typical, run, finger=None):
+    """Range of finger widths around the tabled finger, by device kind, as the headers carry it."""
+    ngspice.run(run, width.deck(module, models, typical, **_sized(finger)), module.spiceinit())
+    fingers = width.collect(run, module, models, typical, **_sized(finger))
+    for kind, result in fingers.items():
+        print(f"tables {label}: {models[kind]} finger {result['finger_width_um']:g} um, "
+              f"range {result['finger_range_um'][0]:g} to {result['finger_range_um'][1]:g} um "
+              f"within {result['tolerance']:.0%}", flush=True)
+    return {kind: {key: result[key] for key in ("finger_width_um", "finger_range_um", "finger_range_by_length_um")}
+            for kind, result in fingers.items()}
+
+
+def _run_pool(kit, label, models, tasks, runs, staging, fingers, model_hash, workers, finger=None):
+    """Every (kind, corner) task in its own run folder on a pool of fixed size; the stems and seconds."""
+    stems, times = [], {}
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        futures = {}
+        for kind, corner in tasks:
+            name = kind if kind == "mismatch" else f"{kind}_{corner['name']}"
+            future = pool.submit(_timed, JOBS[kind], kit, models, corner, str(runs / name), str(staging), fingers,
+                                 model_hash, finger)
+            futures[future] = (kind, corner["name"])
+        for future in as_completed(futures):
+            kind, corner = futures[future]
+            try:
+                written, seconds = future.result()
+            except BaseException:
+                for other in futures:
+                    other.cancel()
+                raise
+            stems += written
+            times[f"{kind} {corner}"] = round(seconds, 1)
+            print(f"tables {label}: {corner} {kind} done in {seconds:.1f} s ({len(written)} tables)", flush=True)
+    return stems, times
 
 
 def _timed(job, *args):

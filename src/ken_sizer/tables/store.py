@@ -15,7 +15,7 @@ AXES = ["length", "vgs", "vds", "vsb"]
 # per-um quantities of the gm/ID table and their units
 QUANTITIES = {
     "id_w": "A/um", "gm_w": "S/um", "gds_w": "S/um", "gmb_w": "S/um",
-    "cgg_w": "F/um", "cgd_w": "F/um", "cgs_w": "F/um", "vth": "V", "vdsat": "V",
+    "cgg_w": "F/um", "cgd_w": "F/um", "cgs_w": "F/um", "cdg_w": "F/um", "vth": "V", "vdsat": "V",
 }
 
 HEADER_KEYS = ["kind", "kit", "model", "corner", "process", "temperature", "supply", "grid", "model_hash", "generator"]

@@ -1,5 +1,6 @@
 # Finger width range
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,34 @@ LADDER = [0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 10.0, 12.0, 15
 GM_ID = [5.0, 10.0, 15.0, 20.0]
 
 
-def widths(kit_module, kind):
-    finger = kit_module.FINGER_WIDTH
-    near = [round(finger * factor, 3) for factor in (0.8, 0.9, 1.1, 1.2)]
-    ladder = sorted(set([kit_module.MIN_W[kind], finger] + near + [w for w in LADDER if w >= kit_module.MIN_W[kind]]))
+def check_finger(kit_module, value):
+    """A finger width in um that a finger table can be extracted at, or a TableError."""
+    kit = kit_module.NAME
+    try:
+        finger = float(value)
+    except (TypeError, ValueError):
+        raise TableError(f"{kit}: finger width {value!r} is not a number") from None
+    if not math.isfinite(finger) or finger <= 0:
+        raise TableError(f"{kit}: finger width {value!r} must be a number above 0 um")
+    least = max(kit_module.MIN_W.values())
+    if finger < least:
+        raise TableError(f"{kit}: a finger of {finger:g} um is below the kit's least width {least:g} um")
+    span = getattr(kit_module, "MODEL_FINGER_RANGE", None)
+    if span and not span[0] <= finger <= span[1]:
+        raise TableError(f"{kit}: a finger of {finger:g} um is outside the models' range {span[0]:g} to {span[1]:g} um")
+    if math.isclose(finger, kit_module.FINGER_WIDTH, rel_tol=0, abs_tol=1e-9):
+        raise TableError(f"{kit}: {finger:g} um is the kit's own finger width, which the main tables hold; "
+                         f"give another width")
+    return finger
+
+
+def widths(kit_module, kind, finger=None):
+    finger = kit_module.FINGER_WIDTH if finger is None else finger
+    least = kit_module.MIN_W[kind]
+
+    # drop near widths below the drawn minimum, which only a finger close to it has
+    near = [w for w in (round(finger * factor, 3) for factor in (0.8, 0.9, 1.1, 1.2)) if w >= least]
+    ladder = sorted(set([least, finger] + near + [w for w in LADDER if w >= least]))
     return [float(w) for w in ladder]
 
 
@@ -25,7 +50,7 @@ def lengths(kit_module):
     return [float(x) for x in sorted({table[0], 0.5, 1.0, 2.0, table[-1]})]
 
 
-def deck(kit_module, models, corner):
+def deck(kit_module, models, corner, finger=None):
     """One finger of each width on shared sources at half the supply, VGS swept."""
     lines = [f"* finger widths, {kit_module.NAME} {corner['name']}", kit_module.corner_lib(corner["process"]),
              f".temp {corner['temp']:g}", "vgn gn 0 0", f"vdn dn 0 {corner['vdd'] / 2:g}",
@@ -34,7 +59,7 @@ def deck(kit_module, models, corner):
     for kind in DEVICES:
         drain, gate = ("dn", "gn") if kind == "nmos" else ("dp", "gp")
         for i, length in enumerate(lengths(kit_module)):
-            for j, width in enumerate(widths(kit_module, kind)):
+            for j, width in enumerate(widths(kit_module, kind, finger)):
                 name = f"{kind[0]}{i}w{j}"
                 lines.append(kit_module.instance(name, drain, gate, "0", "0", models[kind], width, length))
                 saves += [kit_module.op_vector(name, models[kind], quantity) for quantity in ("id", "gm")]
@@ -70,14 +95,15 @@ def finger_range(width_list, deviation, reference):
     return [width_list[low], width_list[high]]
 
 
-def collect(folder, kit_module, models, corner):
+def collect(folder, kit_module, models, corner, finger=None):
+    finger = kit_module.FINGER_WIDTH if finger is None else finger
     folder = Path(folder)
     plot = ngspice.plots(folder, "width.raw")[0]
     targets = np.array(GM_ID)
     found = {}
     for kind in DEVICES:
-        width_list = widths(kit_module, kind)
-        reference = width_list.index(kit_module.FINGER_WIDTH)
+        width_list = widths(kit_module, kind, finger)
+        reference = width_list.index(finger)
         worst = np.zeros(len(width_list))
         by_length = {}
         for i, length in enumerate(lengths(kit_module)):
@@ -95,7 +121,7 @@ def collect(folder, kit_module, models, corner):
             deviation = spread(width_list, currents, reference)
             by_length[f"{length:g}"] = finger_range(width_list, deviation, reference)
             worst = np.maximum(worst, deviation)
-        found[kind] = {"finger_width_um": kit_module.FINGER_WIDTH,
+        found[kind] = {"finger_width_um": finger,
                        "finger_range_um": finger_range(width_list, list(worst), reference),
                        "finger_range_by_length_um": by_length,
                        "widths_um": width_list, "deviation": [round(float(x), 5) for x in worst],

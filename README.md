@@ -32,6 +32,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 |---|---|---|
 | Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
 | Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md, predictions.json and corners.json |
+| Predictions | `ken-sizer predict SIZING --kit KIT [--out FILE]` | prints the predictions of any sizing file, or writes them to FILE |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
 | Benches | `make benches` | build/benches/sky130/, the sign-off decks (ac, noise, op, offset, yield, rejection) |
@@ -87,7 +88,7 @@ The planted fault tests/faults/half_input_area.patch halves the input pair's wid
 
 ## Sizing
 
-`ken-sizer size` sizes the two-stage Miller amplifier from the tables alone, and no ngspice run is part of the choice. The design description names the device of each role and the reference current, but no size. Every table-sized device is built from fingers of the tables' finger width, and the sizer tries each combination of the input pair's length and finger count, the mirror's length and finger count, the tail and load ratios to the bias diode and the number of Miller capacitor pieces. The second stage takes the mirror's length, and its finger count follows from the balance equation (VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2)). The nulling device is sized for twice 1/gm6 at tt. The phase inverters keep the kit's fixed sizes.
+`ken-sizer size` sizes the two-stage Miller amplifier from the tables alone, and no ngspice run is part of the choice. The design description names the device of each role and the reference current, but no size. Every table-sized device is built from fingers of the tables' finger width, and the sizer tries each combination of the input pair's length and finger count, the mirror's length and finger count, the tail and load ratios to the bias diode and the number of Miller capacitor pieces. The second stage takes the mirror's length, and its finger count follows from the balance equation (VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2)). The nulling device is one finger of the tables' width, and its length is set for twice 1/gm6 at tt. The phase inverters keep the kit's fixed sizes.
 
 For each candidate the sizer solves the bias network at every locked corner and every crossing: the bias diode at the reference current, the tail's current at the VSD it actually gets, the pair's VSG at half of it, and the mirror diode. It then evaluates the six steps and the predictions there, and drops the candidate at its first failing inequality. It keeps the candidate with the least gate and capacitor area, and then sizes its switches.
 
@@ -102,13 +103,17 @@ For each candidate the sizer solves the bias network at every locked corner and 
 | out | the 3-sigma chopping ripple at the closed-loop gain of the design description, with the offset band at that gain, inside the output swing |
 | sw | the input nodes and the swapped drain nodes settle within half a chop period to 10 time constants |
 
-Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 1 um.
+Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 0.75 um.
+
+The phase margin is read where the loop gain falls through one, and never at gm1/(2 pi Cc), because a nulling resistor of several times 1/gm6 puts its zero below the crossover and moves the crossover up. The two stages are solved as the nodes o1, the node between Cc and the nulling device, and out, with the output conductances of both stages, C1, cgd6, the drain capacitance at out and CL. The drain currents of M1, M3 and M6 carry their transcapacitance cdg from the tables (i = (gm - s cdg) vg), which lags each current by about atan(f cdg / gm). The mirror's path, the switch into o1 and the input pole multiply that loop. tests/test_predict.py runs the ac bench on the schematic of a case sizing with Rz near 8/gm6 (tests/cases/sky130_rz8_sizing.json, crossover at 7.2 MHz) at tt, where the margin reads 1.6 deg low, and 91.8 deg too high at gm1/(2 pi Cc). Before the transcapacitances were counted the same test read it 15.4 deg too high. A second case, whose loop gain flattens just below one above the zero, reads 8.1 deg low with the crossover 14.6 % high, and is a listed miss (signoff/pending).
 
 A study of 50 samples per corner (docs/offset_corners_sky130.md) found why the threshold spread is counted. With input switches of 0.42 um, sized on the nominal resistance, one sample at ss and -40 C with low passives had a switch threshold 172 mV high. Its resistance rose from 8.5 kOhm to 60 kOhm, and the pole at the pair's gate took the phase margin from 66.0 deg to 52.1 deg.
 
 The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.9 mV).
 
-The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The noise tables hold B at 1 kHz, and SKY130's NMOS flicker falls only as about 1/f^0.84, so the noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
+The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
+
+`ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block.
 
 Where no candidate meets every inequality, `ken-sizer size` writes no sizing and exits with status 3, naming the inequalities that bound most candidates and where. Every other error exits with status 2. It still writes predictions.md for the candidate that passed the most corners before it failed, so every margin can be read. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts only with status 0 or 3. The first-stage gain stays between 28 dB and 37 dB there, so the offset band, gm6 and the gain bind, and the composite-cascode variant is to take it up. Its noise tables reach gm/ID 40 S/A with nine bias points, because its pair runs near 34 S/A at the cold corners.
 
@@ -118,18 +123,20 @@ Where no candidate meets every inequality, `ken-sizer size` writes no sizing and
 
 | Kind | Deck | Grid | Holds |
 |---|---|---|---|
-| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd and cgs per um of width, VT and VDSsat |
-| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 9), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak | gamma and the flicker coefficient B |
+| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd, cgs and the drain transcapacitance cdg per um of width, VT and VDSsat |
+| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 9), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak | gamma, the flicker coefficient B and its slope |
 | mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
 | switch | one per corner: closed NMOS and PMOS gates (gate at the supply or ground, body at ground or the supply) with the source swept over the passed node and the drain 2 mV above it, and an open device of two 5 um fingers (SG13G2: 2 um) per kind at 1 MHz | the kit's switch widths (SKY130: 0.42 um to 4 um, SG13G2: 0.15 um to 4 um) at its least length, node from 0 to the supply in 20 mV steps | on-conductance and gate capacitance per width, drain junction and overlap capacitance per um of width |
 
-VT and VDSsat are the models' own operating-point values (BSIM4 vth and vdsat on SKY130, PSP vth and vdss on SG13G2), so none is derived. PMOS values are stored as magnitudes: VSG, VSD, VBS, and a positive current. gamma is the white drain-current noise over 4kTgm. The white level is read where the flicker part, fitted over 10 Hz to 1 kHz and carried upward, is at most half the total, because flicker is still well above the white level at 1 MHz on short devices. B is the input-referred flicker of the form B / (f W L) at 1 kHz, with W and L in um, so its unit is V² um². The flicker of SKY130's NMOS falls as about 1/f^0.84, so B at 50 kHz is about 1.9 times its value at 1 kHz.
+VT and VDSsat are the models' own operating-point values (BSIM4 vth and vdsat on SKY130, PSP vth and vdss on SG13G2), so none is derived. PMOS values are stored as magnitudes: VSG, VSD, VBS, and a positive current. gamma is the white drain-current noise over 4kTgm. The white level is read where the flicker part, fitted over 10 Hz to 1 kHz and carried upward, is at most half the total, because flicker is still well above the white level at 1 MHz on short devices. B is the input-referred flicker of the form B / (f W L) at 1 kHz, with W and L in um, so its unit is V² um². The table also holds the flicker slope fitted over 10 Hz to 1 kHz, and a lookup of B at another frequency carries it along that slope, B(f) = B(1 kHz) (f / 1 kHz)^(1 - slope). The flicker of SKY130's NMOS falls as about 1/f^0.84, so B at 50 kHz is about 1.9 times its value at 1 kHz. The other three devices of both kits fit a slope of 1.00.
 
 Every device is tabled as one finger of a fixed width (5 um on SKY130, 2 um on SG13G2), and a device of the sizer is built from fingers of that width. A separate run at tt finds the range of finger widths whose ID/W at equal gm/ID (5, 10, 15 and 20 S/A) stays within 2 % of the tabled finger at five lengths, and every gm/ID header prints it. On SG13G2 the range is 1.8 um to 2.4 um for sg13_lv_nmos and 1.6 um to 2.4 um for sg13_lv_pmos. Above 10 um sg13_lv_pmos leaves its model's range, and its ID/W at equal gm/ID differs from the tabled finger's by 14 % at 20 um and by 34 % at 40 um. On SKY130 no other width of the ladder stays within 2 % at every length and gm/ID, so the range is the tabled 5 um alone. Ranges per length are in the headers.
 
+You can extract the gm/ID and noise tables at another finger width with `ken-sizer tables --kit KIT --finger W`, at every corner or only at those named with `--corner NAME`. They go into build/tables/KIT/finger_Wum/ (for example build/tables/sky130/finger_1um/) under the same names and with their own index.json, and their headers carry W and the range that a width run at tt finds around it. W must lie inside the models' range (0.42 um to 100 um on SKY130, 0.15 um to 10 um on SG13G2) and differ from the kit's own finger. On SKY130 the range of a 1 um finger is again the finger alone. A lookup takes the table whose finger range holds the device's finger, the nearest one where several do. A failed finger run removes only its own folder, but a run of the main tables replaces the kit's folder and the finger folders in it, so you must extract them again after it.
+
 ngspice starts once per kit, corner and kind, and once more for the finger widths. Each run has its own folder under build/tables/runs/KIT/ and one thread, and the runs of a kit are spread over a pool of two workers. A run stops on ngspice's own iteration counts. A table is accepted only when it fills its grid, every value is finite and ID rises with VGS. A run that prints an error, writes fewer or more sweeps than the grid, or fails a check stops the step with its folder named. The step then removes every table of the kit, and it writes the kit's folder only when all its runs have passed. Each header names the kit, model, corner, temperature, supply, grid, finger width and range, a SHA-256 of the model files and the generator.
 
-The lookup module (`ken_sizer.lookup.Device`) gives any stored quantity, gm/ID, gm/gds, fT, gmb/gm, VGS, gamma or B at a length, a VGS or a gm/ID, a VDS and a VSB. Currents, conductances, capacitances and their ratios are interpolated in log space, because below threshold they change exponentially with VGS and VSB. The three body biases take the quadratic through them, and lengths are weighed in 1/L. A gm/ID is solved on the top branch of the curve, where gm/ID falls with VGS (short SKY130 PMOS devices have a second hump between 0.4 V and 0.7 V). A lookup outside the grid raises an error that names the quantity, the axis, the edge and both values. Nothing is clamped or extrapolated.
+The lookup module (`ken_sizer.lookup.Device`) gives any stored quantity, gm/ID, gm/gds, fT, gmb/gm, VGS, gamma or B at a length, a VGS or a gm/ID, a VDS and a VSB. Currents, conductances, capacitances and their ratios are interpolated in log space, because below threshold they change exponentially with VGS and VSB. The three body biases take the quadratic through them, and lengths are weighed in 1/L. A gm/ID is solved on the top branch of the curve, where gm/ID falls with VGS (short SKY130 PMOS devices have a second hump between 0.4 V and 0.7 V). A lookup outside the grid raises an error that names the quantity, the axis, the edge and both values. Nothing is clamped or extrapolated. The sizer reads a device of a drawn width, length and finger count through `ken_sizer.lookup.Sized`, which takes the table whose finger range holds W/nf and refuses, naming the role, the finger and every table's range, a finger that no table holds. A length outside the tables' lengths is refused in the same way.
 
 pygmid, a Python port of the gm/ID starter kit, has a sweep and a lookup, and neither is used here. Its lookup fills a point outside the grid with NaN and prints a warning instead of raising (scipy's `interpn` with `bounds_error` off), and its gm/ID inversion starts from the global gm/ID peak, which the SKY130 PMOS hump defeats. Its sweep starts the simulator once per length and body bias for one corner, on a uniform VDS grid. This was read in the source of its Lookup class and sweep script.
 
