@@ -75,10 +75,7 @@ def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKER
     folder = Path(build_root) / "tables" / kit
     staging = Path(build_root) / "tables" / f".{kit}.new"
     runs = Path(build_root) / "tables" / "runs" / kit
-    for path in (staging, runs):
-        if path.exists():
-            shutil.rmtree(path)
-    staging.mkdir(parents=True)
+    _clear(staging, runs)
     start = time.monotonic()
 
     try:
@@ -132,10 +129,7 @@ def build_finger(kit, finger, design="designs/chopamp.toml", build_root="build",
     folder = Path(build_root) / "tables" / kit / name
     staging = Path(build_root) / "tables" / f".{kit}.{name}.new"
     runs = Path(build_root) / "tables" / "runs" / kit / name
-    for path in (staging, runs):
-        if path.exists():
-            shutil.rmtree(path)
-    staging.mkdir(parents=True)
+    _clear(staging, runs)
     start = time.monotonic()
 
     try:
@@ -211,6 +205,14 @@ def _run_pool(kit, label, models, tasks, runs, staging, fingers, model_hash, wor
             times[f"{kind} {corner}"] = round(seconds, 1)
             print(f"tables {label}: {corner} {kind} done in {seconds:.1f} s ({len(written)} tables)", flush=True)
     return stems, times
+
+
+def _clear(staging, runs):
+    """Start a step with an empty staging folder and no run folders of an earlier step."""
+    for path in (staging, runs):
+        if path.exists():
+            shutil.rmtree(path)
+    staging.mkdir(parents=True)
 
 
 def _timed(job, *args):

@@ -134,3 +134,26 @@ The sizer now sizes the switches (input 0.42 um, output 1.5 um) and the layout s
 | ff, 125 C, res and cap high | 87.65 | 79.03 | 47 | 14.8 |
 
 The ss rows at -40 C and 125 C take the passives of the locked corner ss_hot (res and cap high). The offset was read from the offset bench's run logs, because the passive crossings have no offset row of their own.
+
+## The block with a nulling device of one table finger
+
+The predictions were repaired (phase margin at the loop's crossover, flicker at fchop along the measured slope, finger width checked on every lookup), so the sizer now draws the nulling device as one 5 um finger of length 5.04 um and takes input switches of 0.75 um. The same crossings were run on the extracted netlist of commit f3fec30 with studies/crossings_sized.sh (`JOBS=6`), on 2026-12-25 from 19:37 to 19:39 UTC with the decks and layout that its sign-off run built. Every row holds at every crossing. The phase margin is least at ss, -40 C with low passives (68.8 deg), which sign-off holds as the corner ss_cold_rc_low, and at ff, -40 C (69.0 deg), the locked corner ff_cold.
+
+| Crossing | Gain (dB) | Phase margin (deg) | Noise (nV/rtHz) | Offset (uV) |
+|---|---|---|---|---|
+| tt, -40 C | 91.98 | 72.51 | 37 | 22.3 |
+| tt, 125 C | 87.79 | 76.70 | 46 | 15.8 |
+| ss, -40 C | 92.09 | 75.20 | 37 | 26.2 |
+| ss, 125 C | 87.85 | 80.66 | 47 | 17.0 |
+| ff, -40 C | 91.86 | 69.04 | 37 | 18.9 |
+| ff, 125 C | 87.72 | 72.33 | 46 | 14.8 |
+| sf, -40 C | 92.20 | 72.23 | 37 | 32.7 |
+| sf, 125 C | 88.58 | 75.62 | 46 | 13.7 |
+| fs, -40 C | 91.68 | 72.06 | 37 | 20.9 |
+| fs, 125 C | 86.69 | 77.81 | 46 | 18.8 |
+| ss, -40 C, res and cap low | 92.09 | 68.83 | 37 | 26.2 |
+| ss, 125 C, res and cap low | 87.85 | 73.15 | 47 | 17.0 |
+| ff, -40 C, res and cap high | 91.85 | 74.99 | 37 | 18.9 |
+| ff, 125 C, res and cap high | 87.72 | 79.49 | 46 | 14.8 |
+
+The figures are read from build/studies/crossings_sized/spec/values.csv and build/studies/crossings_sized_rc/spec/values.csv, and the offset of the passive crossings from the run.log of each offset run.

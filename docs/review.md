@@ -10,13 +10,21 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
-| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -3.3 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: 2.2 to 3.7 deg low at every corner of the run, counting the pole at the pair's gates (sign-off run of commit 4b36416), where it was 10.5 deg high at ss_cold_rc_low before the switches were counted (commit e091a4e) | covered |
+| DR-7 | The phase-margin rule left about 5 degrees that the sizer could not see being spent | The sizer takes Cc at each corner's capacitor setting and counts cgg6 and the drain capacitances in C1, the pole of the nulling device, the mirror's pole and zero through the closed output switch, and the pole of the switch into o1 with the drain node's junctions and overlaps from the switch tables. It keeps the phase margin 10 deg above its limit at the low cap setting at every corner and crossing, and sizes the output switches for it. tests/test_miller.py checks the form by hand and against ngspice on the schematic at tt (within 5 deg; -3.3 deg). The datasheet prints the sizer's phase margin beside sign-off's at every corner: 2.0 to 3.1 deg high at every corner of the run, read at the loop's crossover (sign-off run of commit f3fec30), where it was 2.2 to 3.7 deg low read at gm1/(2 pi Cc) (commit 4b36416) and 10.5 deg high at ss_cold_rc_low before the switches were counted (commit e091a4e) | covered |
 | DR-8 | Out-of-grid lookups and bad ngspice runs could pass silently | The table step samples VDS every 25 mV below 0.4 V and accepts a table only when it fills its grid, every value is finite and ID rises with VGS. tests/test_lookup.py looks up just past each edge of each axis (length, VGS, VDS, VSB and gm/ID, both ends) and checks that the error names the quantity, the axis and the edge, and reads a table one point short, a garbled header and a missing file. tests/test_tables.py refuses a NaN, a falling ID, a short array, a grid-less header, a raw file cut off or cut short, an ngspice run that prints an error (named by its folder), a table length outside the kit's range and the kit nokit, and checks that a failed run leaves no table of the kit. tests/test_noise.py and tests/test_mismatch.py do the same for their tables | covered |
 | DR-9 | Sign-off runs three 50-sample sets per kit, not one | docs/budget.md holds the measured time of every bench on the extracted netlist, of the fault run and of the whole CI run on two cores, with all 50 samples of each mismatch row | covered for SKY130; SG13G2 is not built |
 | DR-10 | ngspice start-up on SKY130 | The table step starts ngspice once per kit, corner and kind (gm/ID, noise and switch), once for the mismatch deck and once for the finger widths, 41 starts per kit, with the combined library on SKY130. It prints each run's time as it ends and the kit's total, and index.json keeps them. docs/budget.md holds the totals of both kits on two cores | covered |
-| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.8 to +35.9 uV, measured -10.6 to +40.4 uV at tt, sign-off run of commit 4b36416). The layout added about 29 uV through the clock tracks beside one drain of the pair, which docs/layout_offset_sky130.md traces. The generator now shields the clock tracks, and the layout's share is +0.7 uV at tt and -6.1 uV at sf_cold, for which the sizer has no term (signoff/pending) | covered, with no layout term |
+| DR-11 | The unchopped second stage and the output chopper's switching charge were not budgeted against 100 uV | The sizer predicts the second stage's systematic o1 shift and its random part over A1 and the duty-cycle term at every corner and crossing, and holds the band within 60 % of the limit (build/sky130/predictions.md). The operating-point check predicts all five terms at tt, and tests/test_residual.py checks each term against a hand calculation. The datasheet prints the predicted band beside the measured one (predicted -1.7 to +35.9 uV, measured -3.6 to +36.7 uV at tt, sign-off run of commit f3fec30). The layout added about 29 uV through the clock tracks beside one drain of the pair, which docs/layout_offset_sky130.md traces. The generator now shields the clock tracks, and the layout's share is +0.7 uV at tt and -6.1 uV at sf_cold, for which the sizer has no term (signoff/pending) | covered, with no layout term |
 | DR-12 | The block misses the offset row at a crossing with no mismatch | docs/crossings_sky130.md holds the first cut's misses at the crossings. The block sized from the tables meets them, and both are corners of signoff/chopamp_sky130.toml: sf_cold, where the project's row offset_crossings holds the offset with no mismatch (31.1 uV extracted), and ss_cold_rc_low (phase margin 72.0 deg, offset 25.1 uV); sign-off run of commit 4b36416 and `signoff sim ... offset --samples 0` at the same commit | covered |
-| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized and its clock tracks shielded, sign-off's fault run gives -11.0 to +38.3 uV at tt with the pair halved, against -10.6 to +40.4 uV as built (`signoff run` at commit 4b36416; +17.9 to +70.6 against +19.2 to +73.3 uV before the shield at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
+| DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized and its clock tracks shielded, sign-off's fault run gives -7.0 to +36.9 uV at tt with the pair halved, against -3.6 to +36.7 uV as built (`signoff run` at commit f3fec30; -11.0 to +38.3 against -10.6 to +40.4 uV with 1 um input switches and the 2.04 um nulling device at commit 4b36416; +17.9 to +70.6 against +19.2 to +73.3 uV before the shield at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
+| DR-14 | The phase margin is read at gm1/(2 pi Cc), not at the loop's unity-gain frequency | The sizer solves the loop (both stages as nodes with their output conductances, C1, cgd6, the drain capacitance at out, the nulling device and the drain transcapacitances of M1, M3 and M6, times the mirror's path and the switch and input poles) and reads the margin where its gain falls through one. tests/test_predict.py runs `ken-sizer predict` on the case sizing tests/cases/sky130_rz8_sizing.json (Rz = 8.5/gm6, zero at 0.56 GB) beside the ac bench of ngspice on its schematic at tt: 10.0 deg against 11.6 deg (-1.6 deg, within 3 deg), crossover 7.50 MHz against 7.23 MHz, where the margin read at gm1/(2 pi Cc) misses by +91.8 deg. tests/test_miller.py checks the loop by a nodal solve by hand at tt and the crossover moving above GB with the zero below it. The datasheet prints the error at every corner | covered; the second case tests/cases/sky130_rz8_flat_sizing.json (loop gain flat just below one above the zero) misses by -8.1 deg and is a listed miss in signoff/pending |
+| DR-15 | Flicker noise at fchop is scaled as 1/f from the 1 kHz table | The noise tables hold the flicker slope per device, corner and bias, and the sizer reads B at fchop along it. tests/test_noise.py runs `.noise` at fchop on one device of each kind of both kits at 3 fingers and L = 2.5 um, biased at 12 S/A, beside the prediction: +0.7 %, -0.2 %, +0.0 % and +0.3 % (SKY130 NMOS, PMOS, SG13G2 NMOS, PMOS), where the 1/f scaling misses the SKY130 NMOS by -39.0 %. tests/test_lookup.py checks B at another frequency against the slope by hand. The datasheet's noise predictions are +1 to +4 % at every corner (sign-off run of commit f3fec30) where they were 5 to 6 % low | covered |
+| DR-16 | A lookup never checks the finger width against the table's finger | Every device value of the sizer is read through lookup.Sized, which refuses a finger outside the range of every table and names the role, the finger and the ranges. `ken-sizer tables --kit KIT --finger W` extracts tables at another finger into build/tables/KIT/finger_Wum/, and a lookup takes the nearest table whose range holds the finger. tests/test_lookup.py checks fingers just inside and just past the range, two tables in both orders and the nearest of two, tests/test_finger.py builds a 1 um SKY130 table at tt and checks a point against a direct operating point and lookups just inside and past its range, and tests/test_predict.py refuses the former nulling device of 2.04 um, a length past the tables, a missing device, a garbled file and the kit nokit | covered |
+| DR-17 | CI does not close with two kits | Not built yet: the SG13G2 block and its sign-off (issues of the composite-cascode variant, its schematics and the SG13G2 layout) | open: step of the plan not built yet |
+| DR-18 | A margin taken as a share of each limit does not compare rows | Not built yet: the choice between the Miller design and the composite-cascode variant | open: step of the plan not built yet |
+| DR-19 | The chosen variant can flip after sign-off | Not built yet: the chosen variant as a field of the design description | open: step of the plan not built yet |
+| DR-20 | The chopping ripple reaches the knee of a composite M6 at 1.08 V | Not built yet: the ripple check of the composite stacks | open: step of the plan not built yet |
+| DR-21 | A composite M6 of another ratio than the mirror's breaks the second stage's balance | Not built yet: the second stage built from the mirror's composite unit | open: step of the plan not built yet |
 
 ## Second review of the plan
 
