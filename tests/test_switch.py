@@ -369,3 +369,12 @@ def test_threshold_shift_reads_each_device_at_its_own_node(switches):
     assert switches.resistance(1.0, 1.0, 0.55, 0.05, 0.0) > switches.resistance(1.0, 1.0, 0.55)
     with pytest.raises(lookup.LookupError, match="node 1.67 V is outside"):
         switches.resistance(1.0, 1.0, 1.62, 0.05, 0.0)
+
+
+def test_drain_capacitance_of_another_finger_fails():
+    switches = lookup.Switch(LOOKUP_KIT, corners.devices(DESIGN, LOOKUP_KIT), "tt", tables())
+    assert switches.drain_capacitance("pmos", 320, 1.0, 5.0) == switches.drain_capacitance("pmos", 320, 1.0)
+    for finger in (4.99, 1.0):
+        with pytest.raises(lookup.LookupError, match=f"holds it for fingers of 5 um, not {finger:g} um"):
+            switches.drain_capacitance("pmos", 320, 1.0, finger)
+    print("the drain capacitance per um is refused for a finger other than the tables' 5 um")

@@ -469,7 +469,7 @@ class Switch:
     """Closed transmission gates of one kit at one corner, read from the switch tables of both devices."""
 
     def __init__(self, kit, models, corner, build="build"):
-        kits.load(kit)
+        self.finger = kits.load(kit).FINGER_WIDTH
         folder = Path(build) / "tables" / kit
         self.corner = corner
         self.tables = {}
@@ -519,12 +519,16 @@ class Switch:
         """Gate capacitance of both closed devices passing node (F)."""
         return self._value("cgg", "nmos", width_n, node) + self._value("cgg", "pmos", width_p, node)
 
-    def drain_capacitance(self, kind, width, level):
+    def drain_capacitance(self, kind, width, level, finger=None):
         """Drain junction and overlap capacitance of a multi-finger device of width um (F).
 
         level is the drain voltage of an NMOS with its body at ground, or the supply less the
-        body-to-drain voltage of a PMOS, as the table holds them.
+        body-to-drain voltage of a PMOS, as the table holds them. The table's device has fingers of
+        the kit's finger width, so a finger (um) of another width is refused.
         """
+        if finger is not None and abs(float(finger) - self.finger) > 1e-9:
+            raise LookupError(f"drain capacitance of the {kind} at {self.corner}: the switch table holds it for "
+                              f"fingers of {self.finger:g} um, not {float(finger):g} um")
         try:
             width = float(width)
         except (TypeError, ValueError):

@@ -180,6 +180,9 @@ def amplifier(point, sizes, iref, mismatch_headers):
     cdg1, cdg3, cdg6 = (abs(device.total("cdg_w", **bias)) for device, bias in ((pair, at1), (mirror, at3), (second, at6)))
     vdsat1, vdsat5 = pair.at("vdsat", **at1), tail.at("vdsat", **at5)
 
+    def junction(kind, device, level):
+        return point.switches.drain_capacitance(kind, device.width, level, device.finger)
+
     # nulling device in triode at the output's level; 25 mV is the grid's least VDS
     rz = 0.025 / nulling.total("id_w", vgs=vdd - vout, vds=0.025, vsb=vout)
 
@@ -235,10 +238,9 @@ def amplifier(point, sizes, iref, mismatch_headers):
         "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": vdsat6, "vdsat7": vdsat7,
         "vcm": vcm, "cload": cload, "fchop": fchop, "temperature": point.temperature,
         "cgg1": pair.total("cgg_w", **at1), "cgg3": mirror.total("cgg_w", **at3),
-        "stage": (gds1 + gds3, gds6 + gds7, abs(cgd6), point.switches.drain_capacitance("nmos", width["second"], vout)
-                  + point.switches.drain_capacitance("pmos", width["load"], vout), cdg1, cdg3, cdg6),
-        "drain_capacitance": abs(cgd1) + abs(cgd3) + point.switches.drain_capacitance("pmos", width["pair"], vdd - vsd1)
-        + point.switches.drain_capacitance("nmos", width["mirror"], vgs3),
+        "stage": (gds1 + gds3, gds6 + gds7, abs(cgd6), junction("nmos", second, vout) + junction("pmos", load, vout),
+                  cdg1, cdg3, cdg6),
+        "drain_capacitance": abs(cgd1) + abs(cgd3) + junction("pmos", pair, vdd - vsd1) + junction("nmos", mirror, vgs3),
         "source_resistance": (conditions["rbridge"] / 2 + GAIN_RESISTOR) * (gain - 1) / gain,
         "bridge_resistance": conditions["rbridge"] / 2,
         "switch_mismatch": {kind: mismatch_headers[kind] for kind in ("nmos", "pmos")},
