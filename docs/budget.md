@@ -4,20 +4,20 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit 894e9ef with an empty HOME, alone on 2 cores (`taskset -c 0,1`).
+The run was `.ci/run` on a clean clone of commit f8c0b71 with an empty HOME, alone on 2 cores (`taskset -c 0,1`), from 20:50 to 21:25 UTC.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 227 s: SKY130 162 s, SG13G2 40 s |
-| Own tests (`make test`, 424 tests on two pytest workers) | 5 min | 301 s, of which the tests take 300.6 s, over its budget |
-| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 7 s, of which the sizer takes 6.2 s for 960 candidates |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 33.2 s, of which the sizer takes 7.6 s for 576 candidates and the operating-point check the rest |
-| `signoff run`, SKY130 | 20 min | 1767 s by its checks: 1284 s for spec and 470 s for faults, over its budget |
-| Whole CI run | 60 min | 2324 s |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 201 s: SKY130 143.0 s, SG13G2 36.0 s |
+| Own tests (`make test`, 480 tests on two pytest workers) | 5 min | 280 s, of which the tests take 279.2 s |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 8 s, of which the sizer takes 7.6 s for 960 candidates |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 23.5 s, of which the sizer takes 8.2 s for 576 candidates and the operating-point check the rest |
+| `signoff run`, SKY130 | 20 min | 1550 s by its checks: 1095 s for spec and 455 s for faults, over its budget |
+| Whole CI run | 60 min | 2065 s |
 
-The sizer itself, without ngspice, takes 7.6 s for SKY130 and 6.2 s for SG13G2 against 1767 s for one `signoff run` in the same CI run. The tables took longer than before (130 s at commit 7d66a34), because each kit now runs a switch table at every corner, 41 ngspice starts per kit in place of 28.
+The sizer itself, without ngspice, takes 8.2 s for SKY130 and 7.6 s for SG13G2 against about 1550 s for one `signoff run` in the same CI run. Its loop now finds the crossover of the loop's transfer function at every corner and crossing of every candidate, which the run of commit 894e9ef did not (7.6 s and 6.2 s there). Each kit's tables run 41 ngspice starts, one at each corner for the gm/ID, noise and switch tables, one for the mismatch deck and one for the finger widths.
 
-Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are just over their 5-minute budget since the switch, square-law and ripple tests were added. The CI run of commit 56b3042, which shared the machine with an offset study on six other cores, took 2538 s, with 1372 s for spec and 585 s for faults. The run of commit 7d66a34, alone on 2 cores, took 2142 s, with 1265 s for spec and 459 s for faults.
+Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are inside their 5-minute budget in this run. In the run of commit 894e9ef, alone on 2 cores, they took 300.6 s, the whole run 2324 s, and `signoff run` 1284 s for spec and 470 s for faults. The run of commit 56b3042, which shared the machine with an offset study on six other cores, took 2538 s, with 1372 s for spec and 585 s for faults. The run of commit 7d66a34, alone on 2 cores, took 2142 s, with 1265 s for spec and 459 s for faults.
 
 Before the block was resized, the run of commit 0c043ad took 1230 s in all, with 530 s for spec and 237 s for faults.
 
@@ -40,7 +40,7 @@ Sign-off thus runs 170 decks for SKY130, counting the 50 offset samples of the h
 
 ## Tables
 
-`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The totals and the switch runs below are from the CI run above (two workers on two cores). The other single-run times are from an unpinned run at commit 55f6d1e, with two workers, before the switch tables were added.
+`ken-sizer tables` prints each run's time as it ends and the kit's total, and build/tables/KIT/index.json keeps them. The totals and the switch runs below are from the CI run of commit 894e9ef (two workers on two cores); the run of commit f8c0b71 above took 143.0 s and 36.0 s. The other single-run times are from an unpinned run at commit 55f6d1e, with two workers, before the switch tables were added.
 
 | Kit | ngspice starts | One gm/ID run | One noise run | One switch run | Mismatch run | Kit on 2 cores |
 |---|---|---|---|---|---|---|
