@@ -4,7 +4,45 @@ The chopped amplifier removes the offset of its input pair and mirror, and what 
 
 ## Block sized from the tables
 
-The block of commit 4b36416 (pair 320/0.75 um, input switches 1 um, output switches 4 um, clock tracks shielded) was run with studies/offset_corners.sh, which takes the two crossing corners of signoff/chopamp_sky130.toml as well:
+The block was run twice with studies/offset_corners.sh, which takes the two crossing corners of signoff/chopamp_sky130.toml as well. The run of the block as built comes first.
+
+### Block of commit f8c0b71
+
+The block of commit f8c0b71 (pair 320/0.75 um, input switches 0.75 um, output switches 4 um, nulling device 5/5.04 um, clock tracks shielded) was run on a clean clone of that commit, after its CI run, with seven jobs:
+
+```
+JOBS=7 sh studies/offset_corners.sh
+```
+
+The run was made on 2026-12-25 from 21:30 to 22:00 UTC, and the decks in build/benches/sky130/ and the layout kept the same checksums from before the run to its end. The tables below were printed by studies/offset_summary.py from the run logs of each sample, with the sizer's ripple from build/sky130/corners.json.
+
+| Corner | Mean (uV) | Sigma (uV) | 3-sigma least (uV) | 3-sigma greatest (uV) | Yield | Inside the limits |
+|---|---|---|---|---|---|---|
+| tt | 16.5 | 6.7 | -3.6 | 36.7 | 1.00 | yes |
+| ss_hot | 17.6 | 7.7 | -5.4 | 40.7 | 1.00 | yes |
+| ff_cold | 19.7 | 6.3 | 0.9 | 38.5 | 1.00 | yes |
+| sf | 15.6 | 6.5 | -3.9 | 35.1 | 1.00 | yes |
+| fs | 18.7 | 7.0 | -2.5 | 39.8 | 1.00 | yes |
+| sf_cold | 33.7 | 5.9 | 16.0 | 51.3 | 1.00 | yes |
+| ss_cold_rc_low | 27.3 | 6.1 | 8.9 | 45.7 | 1.00 | yes |
+
+Every corner is inside the offset row and every sample passes the yield deck. The band at tt equals the one that sign-off measured at commit f3fec30, whose block is the same. Over the 350 samples of the yield deck the least phase margin is 68.2 deg (ss_cold_rc_low) and the greatest noise at fchop 47.3 nV/rtHz (ss_hot).
+
+| Corner | Mean ripple (mV p-p) | Greatest ripple (mV p-p) | 3 times the rms ripple (mV p-p) | Sizer's 3-sigma ripple (mV p-p) | Least out_min (V) | Greatest out_max (V) |
+|---|---|---|---|---|---|---|
+| tt | 25.0 | 72.0 | 93.5 | 122.2 | 0.451 | 0.523 |
+| ss_hot | 20.6 | 57.8 | 77.4 | 99.0 | 0.458 | 0.516 |
+| ff_cold | 31.5 | 92.0 | 117.9 | 155.4 | 0.441 | 0.533 |
+| sf | 25.0 | 72.0 | 93.6 | 122.0 | 0.451 | 0.523 |
+| fs | 24.9 | 72.0 | 93.4 | 122.3 | 0.451 | 0.523 |
+| sf_cold | 27.6 | 80.4 | 103.1 | 135.2 | 0.448 | 0.529 |
+| ss_cold_rc_low | 31.1 | 90.7 | 116.3 | not sized there | 0.443 | 0.533 |
+
+Here the sizer's 3-sigma ripple is 28 to 32 % above three times the rms ripple of the samples, where it was 9 to 10 % above on the block of commit 4b36416 below. The sizer's figure did not change between the two blocks (the pair and the loop's bandwidth are the same). Two parts of the gap are known. The yield deck's unity-gain frequency at tt is 871 to 933 kHz against the 978 kHz that the ripple takes, and the ripple grows nearly in proportion to it at this clock, which accounts for about 8 %. The rms of 50 samples has a standard error of about 10 %. The sigma of vos fell in the same way as the ripple (6.7 against 8.5 uV at tt). The input switches and the nulling device changed between the two blocks, so the two runs' samples are not the same dies. This study does not separate a change of the draws from a change of the design. The ripple's formula is checked on its own against ngspice with 2 mV planted at one gate (tests/test_miller.py, 119.2 mV predicted against 116.9 mV). The sizer's figure is the larger, so it errs on the side of the output swing.
+
+### Block of commit 4b36416
+
+The block of commit 4b36416 (pair 320/0.75 um, input switches 1 um, output switches 4 um, nulling device 2.04/2 um, clock tracks shielded) was run with six jobs:
 
 ```
 signoff sim signoff/chopamp_sky130.toml offset yield \

@@ -32,6 +32,6 @@ The cases of the second review (doc/design_review.rst) are listed with the test 
 
 | Case | Finding | Test or run | Status |
 |---|---|---|---|
-| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. The sizer holds the 3-sigma ripple of the unchopped offset at that gain, with the offset band at that gain, inside the output swing (VDSsat of M6 and M7) at every corner and crossing, and prints it (build/sky130/predictions.md; 99 mV to 155 mV peak to peak on SKY130 with at least 188 mV to spare, and outside the swing at every corner for the nearest SG13G2 candidate). tests/test_miller.py checks the rule by hand and the ripple against ngspice on the schematic at tt with 2 mV planted at one gate (119.2 mV predicted, 116.9 mV simulated). docs/offset_corners_sky130.md sets the sizer's ripple beside that of 50 mismatch samples at each corner | covered on SKY130; SG13G2 is not built |
+| 1 | Chopping ripple can clip the output at a real bridge gain while the offset row passes | The offset, op and yield benches run at the closed-loop gain of the design description (100) and print the ripple's highest and lowest output. The sizer holds the 3-sigma ripple of the unchopped offset at that gain, with the offset band at that gain, inside the output swing (VDSsat of M6 and M7) at every corner and crossing, and prints it (build/sky130/predictions.md; 99 mV to 155 mV peak to peak on SKY130 with at least 188 mV to spare, and outside the swing at every corner for the nearest SG13G2 candidate). tests/test_miller.py checks the rule by hand and the ripple against ngspice on the schematic at tt with 2 mV planted at one gate (119.2 mV predicted, 116.9 mV simulated). docs/offset_corners_sky130.md sets the sizer's ripple beside that of 50 mismatch samples at each corner: 28 to 32 % above three times their rms ripple on the block of commit f8c0b71, and 9 to 10 % above on that of commit 4b36416 | covered on SKY130; SG13G2 is not built |
 | 2 | The chopping clock has no symmetry or gap limits, so ideal bench phases hide a main offset term | The design description holds the gap range and the greatest asymmetry, and the closed-loop benches run at the worst end of both (`bench_clock`), which docs/clock_sky130.md shows at every corner and with 50 samples at tt. tests/test_cli.py refuses a bench clock outside the ranges. The duty-cycle term of the residual model takes the greatest asymmetry | covered |
-| 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner and at both crossing corners of signoff/chopamp_sky130.toml (studies/offset_corners.sh, studies/offset_summary.py and tests/test_offset_summary.py). On the block as built every corner is inside (the widest band is -12.8 to +45.0 uV at ss_hot, the highest +9.7 to +55.2 uV at sf_cold) and every sample passes the yield deck (study of commit 4b36416). Its earlier run on 0.42 um input switches lost one sample of 50 at ss_cold_rc_low to the phase margin, which led to the 3-sigma switch rule | covered |
+| 3 | Offset with mismatch is judged only at the typical corner, and a miss elsewhere blocks nothing | docs/offset_corners_sky130.md runs the offset and yield rows with 50 samples at every locked corner and at both crossing corners of signoff/chopamp_sky130.toml (studies/offset_corners.sh, studies/offset_summary.py and tests/test_offset_summary.py). On the block as built every corner is inside (the widest band is -5.4 to +40.7 uV at ss_hot, the highest +16.0 to +51.3 uV at sf_cold) and every sample passes the yield deck (study of commit f8c0b71; -12.8 to +45.0 and +9.7 to +55.2 uV on the block of commit 4b36416). Its earlier run on 0.42 um input switches lost one sample of 50 at ss_cold_rc_low to the phase margin, which led to the 3-sigma switch rule | covered |
