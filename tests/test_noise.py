@@ -30,15 +30,18 @@ def typical(kit_name):
     return next(corner for corner in corners.corners(DESIGN, kit_name, ROOT) if corner["name"] == "tt")
 
 
+def each_kit():
+    """Name, module, device models and tt corner of each kit, for a fixture that runs one deck per kit."""
+    for kit_name in ("sky130", "sg13g2"):
+        yield kit_name, kits.load(kit_name), corners.devices(DESIGN, kit_name), typical(kit_name)
+
+
 @pytest.fixture(scope="module")
 def tables(tmp_path_factory):
     """The tt noise tables of both kits, from one deck each, with the wall time of each run."""
     need("ngspice")
     found = {}
-    for kit_name in ("sky130", "sg13g2"):
-        kit = kits.load(kit_name)
-        models = corners.devices(DESIGN, kit_name)
-        corner = typical(kit_name)
+    for kit_name, kit, models, corner in each_kit():
         folder = tmp_path_factory.mktemp(f"noise_{kit_name}")
         print(f"running the {kit_name} noise deck at tt", flush=True)
         start = time.monotonic()
@@ -56,10 +59,7 @@ def references(tmp_path_factory):
     """Drain noise at 1 kHz and 1 MHz, gm and ID of the reference devices, one small deck per kit."""
     need("ngspice")
     found = {}
-    for kit_name in ("sky130", "sg13g2"):
-        kit = kits.load(kit_name)
-        models = corners.devices(DESIGN, kit_name)
-        corner = typical(kit_name)
+    for kit_name, kit, models, corner in each_kit():
         devices = [device for device in GAMMA_DEVICES + FLICKER_DEVICES if device[0] == kit_name]
         lines = [f"* noise references, {kit_name} tt", kit.corner_lib("tt"), f".temp {corner['temp']:g}"]
         for number, (_, kind, width, length, bias) in enumerate(devices):
@@ -436,10 +436,7 @@ def chopped(tmp_path_factory):
     """gm, ID and drain noise at fchop of one multi-finger device per kind, one deck per kit."""
     need("ngspice")
     found = {}
-    for kit_name in ("sky130", "sg13g2"):
-        kit = kits.load(kit_name)
-        models = corners.devices(DESIGN, kit_name)
-        corner = typical(kit_name)
+    for kit_name, kit, models, corner in each_kit():
         fchop = chopping_frequency(kit_name)
         width = CHOP_FINGERS * kit.FINGER_WIDTH
         drain = corner["vdd"] / 2

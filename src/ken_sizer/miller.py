@@ -110,9 +110,6 @@ ROLE_KINDS = {"pair": "pmos", "mirror": "nmos", "bias": "pmos", "tail": "pmos", 
 
 def devices(point, sizes):
     """Each table-sized role as a lookup.Sized at the corner, its finger checked against the tables."""
-    missing = [role for role in ROLE_KINDS if role not in sizes]
-    if missing:
-        raise MillerError(f"the sizing has no {', '.join(missing)}")
     return {role: lookup.Sized(point.models[kind], role, sizes[role]) for role, kind in ROLE_KINDS.items()}
 
 

@@ -48,17 +48,27 @@ def size(description, kit, build="build", tables=None):
     return target
 
 
-def load(kit, build="build"):
+def _read(path, kit, missing):
+    """A sizing file of the kit as read, with its device list; missing says what to do where there is none."""
     kits.load(kit)
-    path = Path(build) / kit / "sizing.json"
     try:
         data = json.loads(path.read_text())
     except FileNotFoundError:
-        raise SizingError(f"{path}: no sizing; run 'ken-sizer size designs/chopamp.toml --kit {kit}' first") from None
-    except json.JSONDecodeError as error:
+        raise SizingError(f"{path}: {missing}") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not a readable sizing: {error}") from None
-    if data.get("kit") != kit or "devices" not in data:
-        raise SizingError(f"{path}: not a sizing of the kit {kit}")
+    if not isinstance(data, dict):
+        raise SizingError(f"{path}: not a sizing; it holds no devices")
+    if data.get("kit") != kit:
+        raise SizingError(f"{path}: a sizing of the kit {data.get('kit')!r}, not {kit}")
+    if not isinstance(data.get("devices"), list) or not data["devices"]:
+        raise SizingError(f"{path}: no device list")
+    return data
+
+
+def load(kit, build="build"):
+    path = Path(build) / kit / "sizing.json"
+    data = _read(path, kit, f"no sizing; run 'ken-sizer size designs/chopamp.toml --kit {kit}' first")
     data["devices"] = [circuit.Device.from_dict(device) for device in data["devices"]]
     return data
 
@@ -79,20 +89,8 @@ def role_sizes(devices):
 def read_sizes(path, kit):
     """Role sizes and reference current of a sizing file in the sizer's format, refusing a garbled one."""
     path = Path(path)
-    kits.load(kit)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no such sizing file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: not a readable sizing: {error}") from None
-    if not isinstance(data, dict):
-        raise SizingError(f"{path}: not a sizing; it holds no devices")
-    if data.get("kit") != kit:
-        raise SizingError(f"{path}: a sizing of the kit {data.get('kit')!r}, not {kit}")
-    devices = data.get("devices")
-    if not isinstance(devices, list) or not devices:
-        raise SizingError(f"{path}: no device list")
+    data = _read(path, kit, "no such sizing file")
+    devices = data["devices"]
     for number, device in enumerate(devices, 1):
         if not isinstance(device, dict) or not isinstance(device.get("role"), str):
             raise SizingError(f"{path}: device {number} has no role")

@@ -75,37 +75,16 @@ def build(kit, design="designs/chopamp.toml", build_root="build", workers=WORKER
     folder = Path(build_root) / "tables" / kit
     staging = Path(build_root) / "tables" / f".{kit}.new"
     runs = Path(build_root) / "tables" / "runs" / kit
-    _clear(staging, runs)
-    start = time.monotonic()
-
-    try:
-        # find the finger range first, because every gm/ID header carries it
-        typical = next(corner for corner in found if corner["name"] == "tt")
-        fingers = _finger_range(kit, kit, module, models, typical, runs / "width_tt")
-
-        # spread the runs over a pool of fixed size
-        tasks = []
-        for kind in kinds:
-            if kind == "mismatch":
-                tasks.append((kind, typical))
-            else:
-                tasks += [(kind, corner) for corner in found]
-        stems, times = _run_pool(kit, kit, models, tasks, runs, staging, fingers, model_hash, workers)
-    except BaseException:
-        shutil.rmtree(staging, ignore_errors=True)
-        shutil.rmtree(folder, ignore_errors=True)
-        raise
-
-    elapsed = time.monotonic() - start
+    typical = next(corner for corner in found if corner["name"] == "tt")
+    tasks = []
+    for kind in kinds:
+        if kind == "mismatch":
+            tasks.append((kind, typical))
+        else:
+            tasks += [(kind, corner) for corner in found]
     index = {"kit": kit, "generator": GENERATOR, "model_hash": model_hash, "workers": workers,
-             "corners": [corner["name"] for corner in found], "models": models, "tables": sorted(stems),
-             "seconds": round(elapsed, 1), "run_seconds": times, "fingers": fingers}
-    files.write_json(staging / "index.json", index)
-    if folder.exists():
-        shutil.rmtree(folder)
-    staging.rename(folder)
-    print(f"tables {kit}: {len(stems)} tables of {len(found)} corners in {elapsed:.1f} s on {workers} workers", flush=True)
-    return folder
+             "corners": [corner["name"] for corner in found], "models": models}
+    return _extract(kit, kit, module, models, typical, tasks, (folder, staging, runs), model_hash, workers, index)
 
 
 def finger_folder(finger):
@@ -125,20 +104,28 @@ def build_finger(kit, finger, design="designs/chopamp.toml", build_root="build",
     chosen = _chosen_corners(found, corners)
     model_hash = store.model_hash(module.model_files())
     name = finger_folder(finger)
-    label = f"{kit} finger {finger:g} um"
     folder = Path(build_root) / "tables" / kit / name
     staging = Path(build_root) / "tables" / f".{kit}.{name}.new"
     runs = Path(build_root) / "tables" / "runs" / kit / name
+    typical = next(corner for corner in found if corner["name"] == "tt")
+    tasks = [(kind, corner) for kind in FINGER_KINDS for corner in chosen]
+    index = {"kit": kit, "generator": GENERATOR, "model_hash": model_hash, "workers": workers,
+             "finger_width_um": finger, "kinds": list(FINGER_KINDS),
+             "corners": [corner["name"] for corner in chosen], "models": models}
+    return _extract(kit, f"{kit} finger {finger:g} um", module, models, typical, tasks, (folder, staging, runs),
+                    model_hash, workers, index, finger)
+
+
+def _extract(kit, label, module, models, typical, tasks, places, model_hash, workers, index, finger=None):
+    """Run the finger range at tt and then the tasks, and put the tables in place; on any failure leave none."""
+    folder, staging, runs = places
     _clear(staging, runs)
     start = time.monotonic()
-
     try:
-        # find the range around the new finger, always at tt
-        typical = next(corner for corner in found if corner["name"] == "tt")
+        # find the finger range first, because every header carries it
         fingers = _finger_range(kit, label, module, models, typical, runs / "width_tt", finger)
 
-        # run the gm/ID and noise decks of every chosen corner
-        tasks = [(kind, corner) for kind in FINGER_KINDS for corner in chosen]
+        # spread the runs over a pool of fixed size
         stems, times = _run_pool(kit, label, models, tasks, runs, staging, fingers, model_hash, workers, finger)
     except BaseException:
         shutil.rmtree(staging, ignore_errors=True)
@@ -146,16 +133,13 @@ def build_finger(kit, finger, design="designs/chopamp.toml", build_root="build",
         raise
 
     elapsed = time.monotonic() - start
-    index = {"kit": kit, "generator": GENERATOR, "model_hash": model_hash, "workers": workers,
-             "finger_width_um": finger, "kinds": list(FINGER_KINDS),
-             "corners": [corner["name"] for corner in chosen], "models": models, "tables": sorted(stems),
-             "seconds": round(elapsed, 1), "run_seconds": times, "fingers": fingers}
+    index = dict(index, tables=sorted(stems), seconds=round(elapsed, 1), run_seconds=times, fingers=fingers)
     files.write_json(staging / "index.json", index)
     folder.parent.mkdir(parents=True, exist_ok=True)
     if folder.exists():
         shutil.rmtree(folder)
     staging.rename(folder)
-    print(f"tables {label}: {len(stems)} tables of {len(chosen)} corners in {elapsed:.1f} s on {workers} workers",
+    print(f"tables {label}: {len(stems)} tables of {len(index['corners'])} corners in {elapsed:.1f} s on {workers} workers",
           flush=True)
     return folder
 
