@@ -149,13 +149,28 @@ def garble_width(data):
     data["devices"][0]["w"] = "wide"
 
 
+def nmos_pair(data):
+    for device in data["devices"]:
+        if device["name"] == "M2":
+            device.update(kind="nmos", model="sky130_fd_pr__nfet_01v8")
+
+
+def uneven_pair(data):
+    for device in data["devices"]:
+        if device["name"] == "M2":
+            device["w"] = device["w"] / 2
+
+
 @pytest.mark.parametrize("change, kit, message", [
     (drop_nulling, KIT, "no device of the role nulling"),
     (narrow_nulling, KIT, "the nulling (2.04/2 um, 1 finger): a finger of 2.04 um is outside the finger range"),
     (long_mirror, KIT, "the mirror (10/9 um, 2 fingers): L = 9 um is outside the table lengths"),
     (garble_width, KIT, "has w = 'wide', not a positive size"),
+    (nmos_pair, KIT, "M2 (pair) is a sky130_fd_pr__nfet_01v8 nmos; the design description takes a sky130_fd_pr__pfet_01v8 pmos"),
+    (uneven_pair, KIT, "M2 (pair) is {'w': 160.0, 'l': 0.75, 'nf': 64}, another size than the first device of its role"),
     (lambda data: None, "nokit", "nokit"),
-], ids=["missing device", "finger outside every table", "length outside the grid", "garbled width", "kit nokit"])
+], ids=["missing device", "finger outside every table", "length outside the grid", "garbled width", "model of another kind",
+        "pair of two sizes", "kit nokit"])
 def test_bad_sizing_fails_and_writes_nothing(tmp_path, capsys, change, kit, message):
     out = tmp_path / "out.md"
     status = predict(edited_case(tmp_path, change), out, kit)
@@ -175,3 +190,22 @@ def test_garbled_file_fails_and_writes_nothing(tmp_path, capsys):
     print(f"exit {status}: {error.strip()}")
     assert status == 2 and "not a readable sizing" in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("role, size, message", [
+    ("pair", {"w": 0.0, "l": 0.75, "nf": 1}, "pair has w = 0.0, not a positive size in um"),
+    ("pair", {"w": 320.0, "l": "long", "nf": 64}, "pair has l = 'long', not a positive size in um"),
+    ("pair", {"w": 320.0, "l": 0.75, "nf": 0}, "pair has nf = 0, not a whole number of at least 1"),
+    ("pair", {"w": 320.0, "l": 0.75, "nf": True}, "pair has nf = True, not a whole number of at least 1"),
+    ("miller", {"w": 38.0, "l": 38.0, "mult": 0}, "miller has mult = 0, not a whole number of at least 1"),
+    ("mirror", None, "mirror has no size"),
+], ids=["zero width", "garbled length", "no finger", "finger count true", "no capacitor piece", "no size"])
+def test_check_size_refuses(role, size, message):
+    with pytest.raises(design.DesignError, match=re.escape(message)):
+        design.check_size(role, size, "case")
+
+
+def test_check_size_takes_the_least_sizes():
+    design.check_size("pair", {"w": 1e-3, "l": 1e-3, "nf": 1}, "case")
+    design.check_size("miller", {"w": 1e-3, "l": 1e-3, "mult": 1}, "case")
+    design.check_size("nulling", {"w": 5.0, "l": 5.04}, "case")

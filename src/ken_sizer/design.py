@@ -62,12 +62,21 @@ def load(path, kit):
             "crossings": data.get("crossings", []), **section}
 
 
+def check_size(role, size, where):
+    """Refuse a size without a positive width and length in um and a whole finger count (the Miller capacitor: pieces)."""
+    if not isinstance(size, dict):
+        raise DesignError(f"{where}: {role} has no size")
+    for key in ("w", "l"):
+        value = size.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+            raise DesignError(f"{where}: {role} has {key} = {value!r}, not a positive size in um")
+    count = "mult" if role == "miller" else "nf"
+    value = size.get(count, 1)
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise DesignError(f"{where}: {role} has {count} = {value!r}, not a whole number of at least 1")
+
+
 def check_sizes(sizes, where):
     """Refuse a sizing without a positive width and length and a whole finger count for every role."""
     for role in ROLES:
-        size = sizes.get(role)
-        if not isinstance(size, dict) or not all(isinstance(size.get(key), (int, float)) and size[key] > 0 for key in ("w", "l")):
-            raise DesignError(f"{where}: {role} needs a positive w and l in um")
-        nf = size.get("nf", 1)
-        if not isinstance(nf, int) or nf < 1:
-            raise DesignError(f"{where}: {role} has a finger count {nf!r}")
+        check_size(role, sizes.get(role), where)

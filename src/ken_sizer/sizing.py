@@ -24,8 +24,7 @@ def size(description, kit, build="build", tables=None):
         raise NoSizing(f"{error}; no sizing written") from None
     spec["sizes"] = chosen["sizes"]
     design.check_sizes(spec["sizes"], "the sizer's output")
-    models = {"nmos": spec["nmos"], "pmos": spec["pmos"], "pair": spec["pair"], "mim": spec["mim"]}
-    devices = circuit.chopamp(spec["sizes"], models)
+    devices = circuit.chopamp(spec["sizes"], design_models(spec))
     sizing = {
         "generator": "ken-sizer size (Miller sizing from the tables, six steps at every corner and crossing)",
         "cell": spec["cell"],
@@ -73,6 +72,11 @@ def load(kit, build="build"):
     return data
 
 
+def design_models(spec):
+    """Device models of the amplifier by kind, with the pair's and the capacitor's, from a loaded description."""
+    return {"nmos": spec["nmos"], "pmos": spec["pmos"], "pair": spec["pair"], "mim": spec["mim"]}
+
+
 def role_sizes(devices):
     """Size of each role, {w, l, nf} in um (the Miller capacitor: w, l and mult), from a device list."""
     found = {}
@@ -86,37 +90,51 @@ def role_sizes(devices):
     return found
 
 
-def read_sizes(path, kit):
-    """Role sizes and reference current of a sizing file in the sizer's format, refusing a garbled one."""
+def read_sizes(path, kit, models=None):
+    """Role sizes and reference current of a sizing file in the sizer's format, refusing a garbled one.
+
+    Every device of a role must have that role's size, and where models (kind to model, with pair and
+    mim, as the design description gives them) is given, each device must be of the kind and model
+    that the amplifier takes for its role.
+    """
     path = Path(path)
     data = _read(path, kit, "no such sizing file")
     devices = data["devices"]
+    sizes = {}
     for number, device in enumerate(devices, 1):
         if not isinstance(device, dict) or not isinstance(device.get("role"), str):
             raise SizingError(f"{path}: device {number} has no role")
-        count = "mult" if device.get("kind") == "mim" else "nf"
-        for key in ("w", "l"):
-            value = device.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-                raise SizingError(f"{path}: {device.get('name', number)} ({device['role']}) has {key} = {value!r}, "
-                                  "not a positive size in um")
-        if not isinstance(device.get(count), int) or isinstance(device.get(count), bool) or device[count] < 1:
-            raise SizingError(f"{path}: {device.get('name', number)} ({device['role']}) has {count} = "
-                              f"{device.get(count)!r}, not a whole number of at least 1")
+        role, name = device["role"], device.get("name", number)
+        count = "mult" if role == "miller" else "nf"
+        size = {key: device.get(key) for key in ("w", "l", count)}
+        try:
+            design.check_size(role, size, f"{path}: {name}")
+        except design.DesignError as error:
+            raise SizingError(str(error)) from None
+        if sizes.setdefault(role, size) != size:
+            raise SizingError(f"{path}: {name} ({role}) is {size}, another size than the first device of its role, "
+                              f"{sizes[role]}")
     iref = data.get("iref")
     if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
         raise SizingError(f"{path}: iref must be a current in A between 0 and 1 mA, not {iref!r}")
-    sizes = role_sizes(devices)
     missing = [role for role in design.ROLES if role not in sizes]
     if missing:
         raise SizingError(f"{path}: no device of the role {', '.join(missing)}")
+    if models is not None:
+        expected = {device.role: (device.kind, device.model) for device in circuit.chopamp(sizes, models)}
+        for number, device in enumerate(devices, 1):
+            found = (device.get("kind"), device.get("model"))
+            if expected.get(device["role"], found) != found:
+                raise SizingError(f"{path}: {device.get('name', number)} ({device['role']}) is a {found[1]} "
+                                  f"{found[0]}; the design description takes a {expected[device['role']][1]} "
+                                  f"{expected[device['role']][0]} for it")
     return sizes, iref
 
 
 def predict(path, description, kit, build="build", tables=None):
     """The predictions block of predictions.md for a sizing file, at every corner and crossing."""
     spec = design.load(description, kit)
-    sizes, iref = read_sizes(path, kit)
+    sizes, iref = read_sizes(path, kit, design_models(spec))
     try:
         found = miller.predict(spec, description, sizes, iref, tables or build)
     except (miller.MillerError, TableError) as error:

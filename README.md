@@ -113,7 +113,7 @@ The ripple is the triangle that the unchopped offset of the pair and the mirror 
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
-`ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block.
+`ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, two devices of one role with different sizes, a device whose kind or model is not the one the design description takes for its role, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block.
 
 Where no candidate meets every inequality, `ken-sizer size` writes no sizing and exits with status 3, naming the inequalities that bound most candidates and where. Every other error exits with status 2. It still writes predictions.md for the candidate that passed the most corners before it failed, so every margin can be read. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts only with status 0 or 3. The first-stage gain stays between 28 dB and 37 dB there, so the offset band, gm6 and the gain bind, and the composite-cascode variant is to take it up. Its noise tables reach gm/ID 40 S/A with nine bias points, because its pair runs near 34 S/A at the cold corners.
 

@@ -19,7 +19,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-13 | The half-area fault is not caught by the chopped offset row | docs/fault_sky130.md holds the bands of the first-cut block. On the block sized from the tables, with its switches sized and its clock tracks shielded, sign-off's fault run gives -7.0 to +36.9 uV at tt with the pair halved, against -3.6 to +36.7 uV as built (`signoff run` at commit f3fec30; -11.0 to +38.3 against -10.6 to +40.4 uV with 1 um input switches and the 2.04 um nulling device at commit 4b36416; +17.9 to +70.6 against +19.2 to +73.3 uV before the shield at commit e49ba90; +14.5 to +66.0 against +17.3 to +69.8 uV with the kit's fixed switches at commit e091a4e); on the first-cut block it gave -11.2 to +44.5 uV against -2.0 to +52.3 uV (commit c050c06). studies/fault_attempts.sh repeats it at the other sign of the clock asymmetry at tt, sf and ss_hot, all inside the limit | open: listed in signoff/pending with the predicted and measured bands |
 | DR-14 | The phase margin is read at gm1/(2 pi Cc), not at the loop's unity-gain frequency | The sizer solves the loop (both stages as nodes with their output conductances, C1, cgd6, the drain capacitance at out, the nulling device and the drain transcapacitances of M1, M3 and M6, times the mirror's path and the switch and input poles) and reads the margin where its gain falls through one. tests/test_predict.py runs `ken-sizer predict` on the case sizing tests/cases/sky130_rz8_sizing.json (Rz = 8.5/gm6, zero at 0.56 GB) beside the ac bench of ngspice on its schematic at tt: 10.0 deg against 11.6 deg (-1.6 deg, within 3 deg), crossover 7.50 MHz against 7.23 MHz, where the margin read at gm1/(2 pi Cc) misses by +91.8 deg. tests/test_miller.py checks the loop by a nodal solve by hand at tt and the crossover moving above GB with the zero below it. The datasheet prints the error at every corner | covered; the second case tests/cases/sky130_rz8_flat_sizing.json (loop gain flat just below one above the zero) misses by -8.1 deg and is a listed miss in signoff/pending |
 | DR-15 | Flicker noise at fchop is scaled as 1/f from the 1 kHz table | The noise tables hold the flicker slope per device, corner and bias, and the sizer reads B at fchop along it. tests/test_noise.py runs `.noise` at fchop on one device of each kind of both kits at 3 fingers and L = 2.5 um, biased at 12 S/A, beside the prediction: +0.7 %, -0.2 %, +0.0 % and +0.3 % (SKY130 NMOS, PMOS, SG13G2 NMOS, PMOS), where the 1/f scaling misses the SKY130 NMOS by -39.0 %. tests/test_lookup.py checks B at another frequency against the slope by hand. The datasheet's noise predictions are +1 to +4 % at every corner (sign-off run of commit f3fec30) where they were 5 to 6 % low | covered |
-| DR-16 | A lookup never checks the finger width against the table's finger | Every device value of the sizer is read through lookup.Sized, which refuses a finger outside the range of every table and names the role, the finger and the ranges. The drain junction capacitance per um, which the switch tables hold for fingers of the kit's width, refuses another finger (tests/test_switch.py). `ken-sizer tables --kit KIT --finger W` extracts tables at another finger into build/tables/KIT/finger_Wum/, and a lookup takes the nearest table whose range holds the finger. tests/test_lookup.py checks fingers just inside and just past the range, two tables in both orders and the nearest of two, tests/test_finger.py builds a 1 um SKY130 table at tt and checks a point against a direct operating point and lookups just inside and past its range, and tests/test_predict.py refuses the former nulling device of 2.04 um, a length past the tables, a missing device, a garbled file and the kit nokit | covered |
+| DR-16 | A lookup never checks the finger width against the table's finger | Every device value of the sizer is read through lookup.Sized, which refuses a finger outside the range of every table and names the role, the finger and the ranges. The drain junction capacitance per um, which the switch tables hold for fingers of the kit's width, refuses another finger (tests/test_switch.py). `ken-sizer tables --kit KIT --finger W` extracts tables at another finger into build/tables/KIT/finger_Wum/, and a lookup takes the nearest table whose range holds the finger. tests/test_lookup.py checks fingers just inside and just past the range, two tables in both orders and the nearest of two, tests/test_finger.py builds a 1 um SKY130 table at tt and checks a point against a direct operating point and lookups just inside and past its range, and tests/test_predict.py refuses the former nulling device of 2.04 um, a length past the tables, a missing device, a garbled file, a pair device of the NMOS model, a pair of two widths and the kit nokit | covered |
 | DR-17 | CI does not close with two kits | Not built yet: the SG13G2 block and its sign-off (issues of the composite-cascode variant, its schematics and the SG13G2 layout) | open: step of the plan not built yet |
 | DR-18 | A margin taken as a share of each limit does not compare rows | Not built yet: the choice between the Miller design and the composite-cascode variant | open: step of the plan not built yet |
 | DR-19 | The chosen variant can flip after sign-off | Not built yet: the chosen variant as a field of the design description | open: step of the plan not built yet |
