@@ -55,7 +55,7 @@ def sized_once(tmp_path_factory):
 def copy_sizing(source, build):
     from ken_sizer import sizing
     shutil.copytree(Path(source) / "sky130", Path(build) / "sky130", dirs_exist_ok=True,
-                    ignore=shutil.ignore_patterns("firstcut"))
+                    ignore=shutil.ignore_patterns("opcheck"))
     return sizing.load("sky130", build)
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import tables
+from conftest import copy_sizing
 from ken_sizer import layout, sizing
 from ken_sizer.circuit import Device
 from ken_sizer.layout import block, mim, mos
@@ -117,9 +117,9 @@ def test_mim_pieces(width, length, count):
 
 
 @pytest.fixture(scope="module")
-def sized(tmp_path_factory):
+def sized(tmp_path_factory, sized_once):
     build = tmp_path_factory.mktemp("sized")
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build, tables=tables())
+    copy_sizing(sized_once, build)
     return build
 
 
@@ -186,8 +186,8 @@ def test_other_sizes_stay_compact(sized, changes):
         assert shapes.grid_check(RULES.GRID, RULES.GRID).is_empty(), name
 
 
-def test_failed_write_leaves_no_file(tmp_path, monkeypatch):
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path, tables=tables())
+def test_failed_write_leaves_no_file(tmp_path, monkeypatch, sized_once):
+    copy_sizing(sized_once, tmp_path)
 
     def broken(source, target):
         raise OSError("disk full")

@@ -1,5 +1,6 @@
 # Miller sizer checks
 
+import itertools
 import json
 import math
 import re
@@ -10,7 +11,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, need, tables
-from ken_sizer import design, kits, miller, sizing
+from ken_sizer import design, kits, sizing
+from ken_sizer.sizing import miller as miller_circuit, steps
 from ken_sizer.tables import corners, mismatch, ngspice
 
 KIT = "sky130"
@@ -33,21 +35,21 @@ def spec():
 @pytest.fixture(scope="module")
 def chosen(spec):
     print("choosing the Miller sizes from the tables")
-    return miller.size(spec, DESIGN, tables(), ROOT)
+    return steps.size(spec, DESIGN, miller_circuit, tables(), ROOT)
 
 
 @pytest.fixture(scope="module")
 def typical(spec, chosen):
     """The chosen sizes evaluated at tt, with the conditions of the limits file."""
-    rows, corner = miller._limits(ROOT / spec["limits"])
+    rows, corner = steps._limits(ROOT / spec["limits"])
     params = corner["params"]
     conditions = dict(params, phase_asymmetry=spec["application"]["phase_asymmetry"],
                       closed_loop_gain=spec["application"]["closed_loop_gain"])
-    point = miller.Corner(KIT, {"nmos": spec["nmos"], "pmos": spec["pmos"]},
+    point = steps.Corner(KIT, {"nmos": spec["nmos"], "pmos": spec["pmos"]},
                           {"name": "tt", "process": "tt", "temp": corner["temp"], "vdd": corner["vdd"]},
                           conditions, tables())
-    headers = {kind: miller._mismatch_header(tables(), KIT, spec[kind]) for kind in ("nmos", "pmos")}
-    figures = miller.evaluate(point, chosen["sizes"], spec["iref"], headers)
+    headers = {kind: steps._mismatch_header(tables(), KIT, spec[kind]) for kind in ("nmos", "pmos")}
+    figures = steps.evaluate(point, chosen["sizes"], spec["iref"], headers)
     searched = next(item for item in chosen["figures"] if item["corner"] == "tt")
     assert figures == searched, "evaluate at tt differs from the figures the search kept"
     return {"point": point, "figures": figures, "rows": rows, "sizes": chosen["sizes"], "iref": spec["iref"],
@@ -58,7 +60,7 @@ def typical(spec, chosen):
 
 def margin(typical, step, start):
     """Margin of the one inequality of a step whose text begins with start."""
-    found = [item for item in miller.inequalities(typical["figures"], typical["sizes"], typical["rows"],
+    found = [item for item in steps.inequalities(typical["figures"], typical["sizes"], typical["rows"],
                                                   typical["cload"], typical["slew_rate"])
              if item[0] == step and item[1].startswith(start)]
     assert len(found) == 1, f"step {step} has {len(found)} inequalities beginning {start!r}"
@@ -101,7 +103,7 @@ def test_step2_tail_current(typical):
     # try slew rates just inside and just past what I5 allows
     edge = figures["i5"] / figures["cc_high"]
     for rate, sign in ((edge * (1 - 1e-6), 1), (edge * (1 + 1e-6), -1)):
-        found = miller.inequalities(figures, typical["sizes"], typical["rows"], typical["cload"], rate)
+        found = steps.inequalities(figures, typical["sizes"], typical["rows"], typical["cload"], rate)
         step2 = next(item for item in found if item[0] == "2")
         print(f"step 2 at {rate:.6g} V/s: margin {step2[2]:+.3g} uA")
         assert math.copysign(1, step2[2]) == sign
@@ -236,9 +238,9 @@ def test_mirror_pole_alone_against_its_single_pole_form():
     gm3, c_drain, c_gate = 30e-6, 100e-15, 400e-15
     pole = gm3 / (2 * math.pi * (c_drain + c_gate))
     arguments = (50e-6, 200e-6, 1e-12, 8e-12, 10e-12, 8e3)
-    frequency = miller.phase_margin(*arguments)[0]
-    base = miller.open_loop(frequency, *arguments)
-    added = miller.open_loop(frequency, *arguments, (gm3, c_drain, c_gate, 0.0))
+    frequency = steps.phase_margin(*arguments)[0]
+    base = steps.open_loop(frequency, *arguments)
+    added = steps.open_loop(frequency, *arguments, (gm3, c_drain, c_gate, 0.0))
     hand = -math.degrees(math.atan(frequency / pole)) + math.degrees(math.atan(frequency / (2 * pole)))
     gain = math.hypot(1, frequency / (2 * pole)) / math.hypot(1, frequency / pole)
     print(f"mirror pole {pole / 1e6:.3f} MHz at GB {frequency / 1e6:.3f} MHz: {added[1] - base[1]:+.3f} deg, "
@@ -250,22 +252,22 @@ def test_mirror_pole_alone_against_its_single_pole_form():
 def test_crossover_above_gb_when_the_zero_is_below_it():
     # a nulling resistor of 8/gm6 puts the zero below GB, so the loop crosses one above GB
     gm1, gm6, c1, cc, cload = 50e-6, 200e-6, 0.5e-12, 8e-12, 10e-12
-    plain = miller.phase_margin(gm1, gm6, c1, cc, cload, 1 / gm6)
-    nulled = miller.phase_margin(gm1, gm6, c1, cc, cload, 8 / gm6)
+    plain = steps.phase_margin(gm1, gm6, c1, cc, cload, 1 / gm6)
+    nulled = steps.phase_margin(gm1, gm6, c1, cc, cload, 8 / gm6)
     print(f"Rz = 1/gm6: GB {plain[0] / 1e6:.3f} MHz, UGF {plain[3] / 1e6:.3f} MHz, PM {plain[2]:.2f} deg; "
           f"Rz = 8/gm6: UGF {nulled[3] / 1e6:.3f} MHz, PM {nulled[2]:.2f} deg")
     assert plain[3] < plain[0] < nulled[3]
     for rz, (_, _, phase, ugf) in ((1 / gm6, plain), (8 / gm6, nulled)):
-        magnitude, angle = miller.open_loop(ugf, gm1, gm6, c1, cc, cload, rz)
+        magnitude, angle = steps.open_loop(ugf, gm1, gm6, c1, cc, cload, rz)
         assert magnitude == pytest.approx(1.0, rel=1e-4)
         assert phase == pytest.approx(180 + angle, abs=1e-9)
 
 
 def test_loop_that_does_not_cross_in_the_span_fails(monkeypatch):
     # with Rz = 1/gm6 the crossover lies below GB, outside a span of 0.1 % around it
-    monkeypatch.setattr(miller, "CROSSOVER_SPAN", 1.001)
-    with pytest.raises(miller.MillerError, match="does not fall through one"):
-        miller.phase_margin(50e-6, 200e-6, 0.5e-12, 8e-12, 10e-12, 1 / 200e-6)
+    monkeypatch.setattr(steps, "CROSSOVER_SPAN", 1.001)
+    with pytest.raises(steps.MillerError, match="does not fall through one"):
+        steps.phase_margin(50e-6, 200e-6, 0.5e-12, 8e-12, 10e-12, 1 / 200e-6)
     print("a loop that does not cross one inside the span is refused")
 
 
@@ -273,19 +275,19 @@ def test_input_switch_noise_and_ripple_by_hand(typical):
     figures, sizes = typical["figures"], typical["sizes"]
     switches = typical["point"].switches
     ron = switches.resistance(sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"], typical["vcm"])
-    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * miller.BOLTZMANN * 300.15 * ron)
+    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * steps.BOLTZMANN * 300.15 * ron)
     show("input switch Ron", ron, figures["ron_in"], "kOhm", 1e-3)
     show("noise with the input switches", hand, figures["noise"], "nV/rtHz", 1e9)
     assert figures["ron_in"] == pytest.approx(ron, rel=1e-9)
     assert figures["noise"] == pytest.approx(hand, rel=1e-6)
 
     # read the 3-sigma switch with its threshold raised by three of its own sigma
-    headers = {kind: miller._mismatch_header(tables(), KIT, design.load(DESIGN, KIT)[kind]) for kind in ("nmos", "pmos")}
+    headers = {kind: steps._mismatch_header(tables(), KIT, design.load(DESIGN, KIT)[kind]) for kind in ("nmos", "pmos")}
     shifts = [3 * mismatch.switch_sigma_vt(headers[kind], sizes[f"switch_in_{kind[0]}"]["w"]) for kind in ("nmos", "pmos")]
     slow = switches.resistance(sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"], typical["vcm"], *shifts)
     show("input switch Ron, 3 sigma slow", slow, figures["ron_in_3sigma"], "kOhm", 1e-3)
     assert figures["ron_in_3sigma"] == pytest.approx(slow, rel=1e-9) and slow > ron
-    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * miller.BOLTZMANN * 300.15 * slow)
+    hand = math.sqrt(figures["noise_amplifier"] ** 2 + 2 * 4 * steps.BOLTZMANN * 300.15 * slow)
     assert figures["noise_3sigma"] == pytest.approx(hand, rel=1e-6)
 
     # triangle of the 3-sigma unchopped offset through the closed loop
@@ -320,17 +322,17 @@ def test_least_switch_width_that_holds(typical, order, monkeypatch):
     widths = module.SWITCH_WIDTHS
 
     # take the gate capacitance away, so that the noise alone sets the input switches
-    found, limit = dict(typical["figures"], cgg1=1e-18), typical["rows"]["noise"]["max"] * miller.NOISE_SHARE
+    found, limit = dict(typical["figures"], cgg1=1e-18), typical["rows"]["noise"]["max"] * steps.NOISE_SHARE
 
     # the noise limit leaves room for a resistance between those of the second and third widths
     room = limit ** 2 - found["noise_amplifier"] ** 2
-    allowed = room / (2 * 4 * miller.BOLTZMANN * found["temperature"])
+    allowed = room / (2 * 4 * steps.BOLTZMANN * found["temperature"])
     values = [allowed * 4, allowed * 1.05, allowed * 0.95, allowed * 0.5] + [allowed * 0.1] * (len(widths) - 4)
     if order == "falling":
         values = [allowed * 0.95, allowed * 1.05] + [allowed * 0.1] * (len(widths) - 2)
     point = typical["point"]
     monkeypatch.setattr(point, "switches", Stub(dict(zip(widths, values))))
-    chosen, failure = miller.choose_switches(module, [point], [found], typical["sizes"], typical["rows"])
+    chosen, failure = steps.choose_switches(module, [point], [found], typical["sizes"], typical["rows"])
     expected = widths[2] if order == "rising" else widths[0]
     print(f"{order}: chose {chosen and chosen['switch_in_n']['w']} um, failure {failure}")
     assert failure is None and chosen["switch_in_n"]["w"] == expected and chosen["switch_in_p"]["w"] == expected
@@ -340,7 +342,7 @@ def test_no_switch_width_holds_names_rule_and_corner(typical, monkeypatch):
     module = kits.load(KIT)
     point = typical["point"]
     monkeypatch.setattr(point, "switches", Stub(dict.fromkeys(module.SWITCH_WIDTHS, 1e9)))
-    chosen, failure = miller.choose_switches(module, [point], [typical["figures"]], typical["sizes"], typical["rows"])
+    chosen, failure = steps.choose_switches(module, [point], [typical["figures"]], typical["sizes"], typical["rows"])
     print(f"no width: {failure}")
     assert chosen is None
     assert failure.startswith("step 4: noise at fchop") and " at tt, input switches of " in failure
@@ -353,7 +355,7 @@ def test_worst_corner_in_both_orders(typical):
     first = dict(base, corner="first", vsd1=base["vsd1"] - 0.1, pm_low_3sigma_deg=base["pm_low_3sigma_deg"] + 5)
     second = dict(base, corner="second", vsd1=base["vsd1"] + 0.1, pm_low_3sigma_deg=base["pm_low_3sigma_deg"] - 5)
     for order in ([first, second], [second, first]):
-        worst = miller._worst(order, typical["sizes"], typical["rows"], typical["cload"], typical["slew_rate"])
+        worst = steps._worst(order, typical["sizes"], typical["rows"], typical["cload"], typical["slew_rate"])
         headroom = next(item for item in worst if item["step"] == "3")
         phase = next(item for item in worst if item["rule"].startswith("phase margin"))
         print(f"order {[item['corner'] for item in order]}: step 3 worst at {headroom['corner']}, "
@@ -362,7 +364,7 @@ def test_worst_corner_in_both_orders(typical):
         assert headroom["margin"] == pytest.approx((first["vsd1"] - first["vdsat1"]) * 1e3)
         assert phase["corner"] == "second"
         assert phase["margin"] == pytest.approx(second["pm_low_3sigma_deg"] - typical["rows"]["phase_margin"]["min"]
-                                                - miller.PHASE_MARGIN_RESERVE)
+                                                - steps.PHASE_MARGIN_RESERVE)
 
 
 @pytest.fixture
@@ -380,9 +382,9 @@ def test_unmet_slew_rate_fails_naming_step_and_corner(unmet, tmp_path, monkeypat
     spec = design.load(unmet, KIT)
     assert spec["slew_rate"] == 1e9
 
-    # keep the sizer's own error, because sizing.size hands it on as a SizingError
+    # keep each circuit's own error, because sizing.size hands them on as one SizingError
     raised = []
-    search = miller.size
+    search = steps.size
 
     def kept(*arguments, **options):
         try:
@@ -391,17 +393,27 @@ def test_unmet_slew_rate_fails_naming_step_and_corner(unmet, tmp_path, monkeypat
             raised.append(error)
             raise
 
-    monkeypatch.setattr(miller, "size", kept)
+    # try the smallest candidates of each circuit only, since every one misses step 2 at its first corner
+    listed = {name: list(itertools.islice(circuit.candidates(kits.load(KIT)), 40))
+              for name, circuit in sizing.CIRCUITS.items()}
+    for name, circuit in sizing.CIRCUITS.items():
+        monkeypatch.setattr(circuit, "candidates", lambda module, *search, name=name: iter(listed[name]))
+    monkeypatch.setattr(steps, "size", kept)
     build = tmp_path / "build"
-    with pytest.raises(sizing.SizingError, match="step 2") as refused:
+    with pytest.raises(sizing.NoSizing, match="no circuit meets every corner") as refused:
         sizing.size(unmet, KIT, build, tables=tables())
     print(f"sizing.size refused: {refused.value}")
-    assert len(raised) == 1 and isinstance(raised[0], miller.MillerError), f"miller.size raised {raised!r}"
+    assert len(raised) == 2 and all(isinstance(error, steps.MillerError) for error in raised), f"steps.size raised {raised!r}"
     names = "|".join(corner["name"] for corner in corners.corners(unmet, KIT))
-    assert re.search(rf"step 2: I5 >= SR Cc at the high cap setting at ({names})\b", str(raised[0])), \
-        f"the sizer's error names no step 2 corner: {raised[0]}"
+    for circuit, error in zip(sizing.CIRCUITS.values(), raised):
+        assert re.search(rf"step 2: I5 >= SR Cc at the high cap setting at ({names})\b", str(error)), \
+            f"the sizer's error names no step 2 corner: {error}"
+        assert re.search(rf"{circuit.TITLE}: step 2: I5 >= SR Cc at the high cap setting at ({names})\b",
+                         str(refused.value)), f"the refusal names no binding step of the {circuit.TITLE}"
     assert not (build / KIT / "sizing.json").exists()
     assert not (build / KIT / "corners.json").exists()
+    text = (build / KIT / "predictions.md").read_text()
+    assert "## Two-stage Miller op-amp" in text and "## Composite-cascode op-amp" in text
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -419,8 +431,8 @@ def test_bad_limits_file_fails(spec, tmp_path, fault, message):
         path.write_text(edited(text, r'(?m)^name = "gain"$', 'name = "dc_gain"'))
     if fault == "no tt corner":
         path.write_text(edited(text, r'(?m)^name = "tt"$', 'name = "typical"'))
-    with pytest.raises(miller.MillerError, match=re.escape(message)):
-        miller._limits(path)
+    with pytest.raises(steps.MillerError, match=re.escape(message)):
+        steps._limits(path)
     print(f"a limits file with {fault} is refused: {message}")
 
 
@@ -431,7 +443,7 @@ def simulated(drawn_once, spec, tmp_path_factory):
     """Figures that the ac and noise benches print at tt."""
     need("ngspice")
     module = kits.load(KIT)
-    _, corner = miller._limits(ROOT / spec["limits"])
+    _, corner = steps._limits(ROOT / spec["limits"])
     folder = tmp_path_factory.mktemp("miller_benches")
 
     def run(bench):
@@ -518,7 +530,7 @@ def test_ripple_against_ngspice(drawn_once, predicted, spec, tmp_path):
     """A step planted in series with one gate of the pair, inside the input chopper, at the closed-loop gain."""
     need("ngspice")
     module = kits.load(KIT)
-    _, corner = miller._limits(ROOT / spec["limits"])
+    _, corner = steps._limits(ROOT / spec["limits"])
     text = (Path(drawn_once) / "xschem" / KIT / "tb_offset.spice").read_text()
     text = edited(text, r"(?m)^XM1 da g1 tail tail", f"Vplant g1p g1 {PLANTED:g}\nXM1 da g1p tail tail")
     deck = f"* offset bench at tt with a planted offset\n{module.corner_lib('tt')}\n.temp {corner['temp']:g}\n{text}"
@@ -538,7 +550,7 @@ def test_ripple_against_ngspice(drawn_once, predicted, spec, tmp_path):
 # repeat the sizing, refuse drawn sizes
 
 def test_two_runs_give_identical_sizes(chosen, sized_once):
-    # compare with the session's sizing, whose own miller.size run is kept in corners.json
+    # compare with the session's sizing, whose own steps.size run is kept in corners.json
     earlier = json.loads((Path(sized_once) / KIT / "corners.json").read_text())
     assert chosen["sizes"] == earlier["sizes"]
     assert chosen["worst"] == earlier["worst"]
@@ -554,25 +566,6 @@ def test_description_with_sizes_is_refused(tmp_path, section):
     with pytest.raises(design.DesignError, match=re.escape("holds device sizes; the sizer chooses them from the tables")):
         design.load(path, KIT)
     print(f"a description with [sky130.{section}] is refused")
-
-
-def test_sg13g2_prints_its_binding_inequality(tmp_path):
-    index = ROOT / "build" / "tables" / "sg13g2" / "index.json"
-    if not index.exists():
-        pytest.fail(f"{index} is missing; run make tables before the tests")
-    print("sizing SG13G2 at 1.08 V from its tables")
-    with pytest.raises(sizing.NoSizing, match=r"no Miller sizing of the \d+ candidates meets every corner; "
-                                              r"most often binding: step \d: .* at \w+"):
-        sizing.size(DESIGN, "sg13g2", tmp_path, tables=ROOT / "build")
-    written = (tmp_path / "sg13g2" / "predictions.md").read_text()
-    print(written.splitlines()[4])
-    assert "No candidate meets every inequality" in written
-    assert "| sf |" in written and "| sf_cold |" in written
-    assert not (tmp_path / "sg13g2" / "sizing.json").exists()
-
-    # print every corner's switch resistances
-    table = written[written.index("| Corner | Ron in"):].splitlines()
-    assert len([line for line in table if line.startswith("| ") and not line.startswith("| Corner")]) == 13
 
 
 def test_size_command_exits_3_when_nothing_meets(monkeypatch):

@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, need
-from ken_sizer import design, firstcut, kits, lookup, spice
+from ken_sizer import design, kits, lookup, spice
+from ken_sizer.sizing import opcheck
 from ken_sizer.tables import corners, ngspice, noise
 from ken_sizer.tables.gmid import falling_branch
 from ken_sizer.tables.store import TableError
@@ -97,7 +98,7 @@ def test_gamma_matches_hand_calculation(tables, references, device):
     reference = references[device]
     gm_id = reference["gm"] / reference["id"]
     hand = reference["high"] / (4 * BOLTZMANN * (header["temperature"] + 273.15) * reference["gm"])
-    table = noise.gamma(header, arrays, length, gm_id)
+    table = lookup.noise_value(header, arrays, "gamma", length, gm_id)
     print(f"{kit_name} {kind} L = {length:g} um, gm/ID = {gm_id:.2f} S/A: gamma {hand:.4f} by hand, "
           f"{table:.4f} from the table")
     assert abs(table - hand) <= GAMMA_TOLERANCE * hand
@@ -111,8 +112,8 @@ def test_flicker_predicts_another_size(tables, references, device):
     gm = reference["gm"]
     gm_id = gm / reference["id"]
     frequency = header["frequencies"]["flicker_stored"]
-    thermal = 4 * BOLTZMANN * (header["temperature"] + 273.15) * noise.gamma(header, arrays, length, gm_id) / gm
-    predicted = noise.flicker(header, arrays, length, gm_id) / (frequency * width * length) + thermal
+    thermal = 4 * BOLTZMANN * (header["temperature"] + 273.15) * lookup.noise_value(header, arrays, "gamma", length, gm_id) / gm
+    predicted = lookup.noise_value(header, arrays, "flicker", length, gm_id) / (frequency * width * length) + thermal
     simulated = reference["low"] / gm ** 2
     print(f"{kit_name} {kind} W = {width:g} um, L = {length:g} um, gm/ID = {gm_id:.2f} S/A: S_vg(1 kHz) "
           f"{simulated:.4g} V^2/Hz simulated, {predicted:.4g} V^2/Hz from the table")
@@ -274,52 +275,52 @@ def synthetic(tops):
 def test_lookup_interpolates():
     header, arrays = synthetic([20.0, 20.0, 20.0])
     # lengths are weighed in 1/L, in which the synthetic table is a straight line
-    assert noise.gamma(header, arrays, 0.75, 12.0) == pytest.approx(0.5 + 0.12 + 0.05 / 0.75)
-    assert noise.flicker(header, arrays, 1.5, 8.0) == pytest.approx(1e-10 * 1.16 * (1 + 1 / 1.5))
-    assert noise.gamma(header, arrays, 2.0, 20.0) == pytest.approx(0.5 + 0.2 + 0.025)
-    assert noise.gamma(header, arrays, 0.5, 5.0) == pytest.approx(0.5 + 0.05 + 0.1)
+    assert lookup.noise_value(header, arrays, "gamma", 0.75, 12.0) == pytest.approx(0.5 + 0.12 + 0.05 / 0.75)
+    assert lookup.noise_value(header, arrays, "flicker", 1.5, 8.0) == pytest.approx(1e-10 * 1.16 * (1 + 1 / 1.5))
+    assert lookup.noise_value(header, arrays, "gamma", 2.0, 20.0) == pytest.approx(0.5 + 0.2 + 0.025)
+    assert lookup.noise_value(header, arrays, "gamma", 0.5, 5.0) == pytest.approx(0.5 + 0.05 + 0.1)
 
 
 def test_lookup_past_length_edges_fails():
     header, arrays = synthetic([20.0, 20.0, 20.0])
     with pytest.raises(TableError, match="gamma of model at tt: length = 0.499 um is below the noise table's lowest 0.5 um"):
-        noise.gamma(header, arrays, 0.499, 10.0)
+        lookup.noise_value(header, arrays, "gamma", 0.499, 10.0)
     with pytest.raises(TableError, match="flicker of model at tt: length = 2.001 um is above the noise table's highest 2 um"):
-        noise.flicker(header, arrays, 2.001, 10.0)
+        lookup.noise_value(header, arrays, "flicker", 2.001, 10.0)
 
 
 def test_lookup_past_gm_id_edges_fails():
     header, arrays = synthetic([20.0, 20.0, 20.0])
     with pytest.raises(TableError, match="gamma of model at tt: gm_id = 20.01 S/A is above the noise table's greatest 20 S/A"):
-        noise.gamma(header, arrays, 0.75, 20.01)
+        lookup.noise_value(header, arrays, "gamma", 0.75, 20.01)
     with pytest.raises(TableError, match="flicker of model at tt: gm_id = 4.99 S/A is below the noise table's least 5 S/A"):
-        noise.flicker(header, arrays, 0.75, 4.99)
+        lookup.noise_value(header, arrays, "flicker", 0.75, 4.99)
 
 
 def test_lookup_takes_the_lower_top_of_two_lengths():
     for tops, short in (([20.0, 18.0, 20.0], "1"), ([18.0, 20.0, 18.0], "0.5")):
         header, arrays = synthetic(tops)
-        noise.gamma(header, arrays, 0.75, 18.0)
+        lookup.noise_value(header, arrays, "gamma", 0.75, 18.0)
         with pytest.raises(TableError, match=f"gm_id = 19 S/A is above the noise table's greatest 18 S/A "
                                              f"at length = {short} um"):
-            noise.gamma(header, arrays, 0.75, 19.0)
+            lookup.noise_value(header, arrays, "gamma", 0.75, 19.0)
 
 
 def test_lookup_on_real_table_edges(tables):
     header, arrays = tables["sg13g2"]["pmos"]
     lengths = arrays["length"]
-    noise.gamma(header, arrays, lengths[0], 10.0)
-    noise.flicker(header, arrays, lengths[-1], 10.0)
+    lookup.noise_value(header, arrays, "gamma", lengths[0], 10.0)
+    lookup.noise_value(header, arrays, "flicker", lengths[-1], 10.0)
     with pytest.raises(TableError, match="length = 0.1299 um is below the noise table's lowest 0.13 um"):
-        noise.gamma(header, arrays, 0.1299, 10.0)
+        lookup.noise_value(header, arrays, "gamma", 0.1299, 10.0)
     with pytest.raises(TableError, match="length = 8.001 um is above the noise table's highest 8 um"):
-        noise.flicker(header, arrays, 8.001, 10.0)
+        lookup.noise_value(header, arrays, "flicker", 8.001, 10.0)
     top = arrays["gm_id"][0, 0]
     with pytest.raises(TableError, match=f"gamma of sg13_lv_pmos at tt: gm_id = {top + 0.01:g} S/A is above the noise table.s greatest"):
-        noise.gamma(header, arrays, lengths[0], top + 0.01)
+        lookup.noise_value(header, arrays, "gamma", lengths[0], top + 0.01)
     bottom = arrays["gm_id"][0, -1]
     with pytest.raises(TableError, match=f"flicker of sg13_lv_pmos at tt: gm_id = {bottom - 0.01:g} S/A is below the noise table.s least"):
-        noise.flicker(header, arrays, lengths[0], bottom - 0.01)
+        lookup.noise_value(header, arrays, "flicker", lengths[0], bottom - 0.01)
 
 
 # Table against one device across the SKY130 PMOS hump
@@ -399,8 +400,8 @@ def test_noise_near_the_pmos_hump(tables, tmp_path, goal):
     run_flicker = part[noise.FLICKER_STORED] / gm ** 2 * noise.FLICKER_STORED * width * HUMP_LENGTH
 
     # compare with the table at the run's gm/ID
-    table_gamma = noise.gamma(header, arrays, HUMP_LENGTH, gm_id)
-    table_flicker = noise.flicker(header, arrays, HUMP_LENGTH, gm_id)
+    table_gamma = lookup.noise_value(header, arrays, "gamma", HUMP_LENGTH, gm_id)
+    table_flicker = lookup.noise_value(header, arrays, "flicker", HUMP_LENGTH, gm_id)
     gamma_error = abs(table_gamma - run_gamma) / run_gamma
     flicker_error = abs(table_flicker - run_flicker) / run_flicker
     print(f"{where}, gm/ID = {gm_id:.3f} S/A: gamma {run_gamma:.4f} run, {table_gamma:.4f} table "
@@ -421,7 +422,7 @@ CHOP_DEVICES = [(kit_name, kind) for kit_name in ("sky130", "sg13g2") for kind i
 
 def chopping_frequency(kit_name):
     limits = design.load(DESIGN, kit_name)["limits"]
-    return firstcut.typical_corner(ROOT / limits)["params"]["fchop"]
+    return opcheck.typical_corner(ROOT / limits)["params"]["fchop"]
 
 
 def built_device(kit_name, kind):

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, need, tables
-from ken_sizer import cli, design, kits, miller, schematic, sizing
+from ken_sizer import cli, design, kits, schematic, sizing
+from ken_sizer.sizing import miller as miller_circuit, steps
 from ken_sizer.tables import ngspice
 
 KIT = "sky130"
@@ -42,7 +43,7 @@ def case(request):
 def case_figures(case):
     spec = design.load(DESIGN, KIT)
     sizes, iref = sizing.read_sizes(case, KIT)
-    found = miller.predict(spec, DESIGN, sizes, iref, tables(), ROOT)
+    found = steps.predict(spec, DESIGN, sizes, iref, tables(), ROOT)
     return next(item for item in found["figures"] if item["corner"] == "tt"), sizes
 
 
@@ -57,7 +58,7 @@ def case_bench(case, tmp_path_factory):
     shutil.copy(case, build / KIT / "sizing.json")
     print("writing the case sizing's schematics")
     schematic.write(KIT, build)
-    _, corner = miller._limits(ROOT / design.load(DESIGN, KIT)["limits"])
+    _, corner = steps._limits(ROOT / design.load(DESIGN, KIT)["limits"])
     text = (build / "xschem" / KIT / "tb_ac.spice").read_text()
     text, count = re.subn(r"(?m)^print gain_db pm_deg$", "print gain_db ugf_hz pm_deg", text)
     assert count == 1, "the ac bench has no print line of gain_db and pm_deg"
@@ -85,7 +86,7 @@ def test_case_phase_margin_against_ngspice(request, case, case_figures, case_ben
     measured = case_bench["pm_deg"]
 
     # read the old way, at gm1/(2 pi Cc), on the same loop
-    point = next(point for point in miller.setting(design.load(DESIGN, KIT), DESIGN, tables(), ROOT)[2]
+    point = next(point for point in steps.setting(design.load(DESIGN, KIT), DESIGN, tables(), ROOT)[2]
                  if point.name == "tt")
     switches = point.switches
     outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
@@ -97,8 +98,8 @@ def test_case_phase_margin_against_ngspice(request, case, case_figures, case_ben
             (figures["ron_o1"], c_drain),
             (figures["bridge_resistance"] + figures["ron_in"], figures["cgg1"] + switches.capacitance(*inputs, figures["vcm"])),
             figures["stage"])
-    old = 180 + miller.open_loop(figures["gb_hz"], *loop)[1]
-    assert miller.phase_margin(*loop)[2] == pytest.approx(figures["pm_deg"], abs=1e-9)
+    old = 180 + steps.open_loop(figures["gb_hz"], *loop)[1]
+    assert steps.phase_margin(*loop)[2] == pytest.approx(figures["pm_deg"], abs=1e-9)
 
     error, old_error = figures["pm_deg"] - measured, old - measured
     print(f"case at tt: phase margin at the crossover {figures['pm_deg']:.2f} deg, read at GB {old:.2f} deg, "
@@ -114,7 +115,7 @@ def test_predict_on_the_committed_sizing_repeats_the_sizer(sized_once, tmp_path)
     out = tmp_path / "predictions.md"
     assert predict(COMMITTED, out) == 0
     written = (Path(sized_once) / KIT / "predictions.md").read_text()
-    start = written.index(miller.PREDICTIONS_HEADING)
+    start = written.index(steps.PREDICTIONS_HEADING)
     end = written.index("\n## ", start + 1)
     block = written[start:end].rstrip("\n") + "\n"
     print(f"predict wrote {len(out.read_text())} characters, the sizer's block holds {len(block)}")

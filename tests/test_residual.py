@@ -1,11 +1,13 @@
 # Residual offset terms
 
+import hashlib
 import math
 
 import pytest
 
 from conftest import ROOT, committed_sizes, need, tables
-from ken_sizer import design, firstcut, kits, lookup, residual
+from ken_sizer import design, kits, lookup
+from ken_sizer.sizing import composite, opcheck, residual, stack, steps
 
 LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
 
@@ -239,7 +241,7 @@ def test_mismatch_deck():
     spec = design.load(ROOT / "designs" / "chopamp.toml", "sky130")
     spec["sizes"] = committed_sizes()
     pair = spec["sizes"]["pair"]
-    corner = firstcut.typical_corner(ROOT / spec["limits"])
+    corner = opcheck.typical_corner(ROOT / spec["limits"])
     text = residual.deck(spec, corner, kits.load("sky130"))
     instances = [line for line in text.splitlines() if line.startswith("x")]
     print(f"{len(instances)} instances")
@@ -256,7 +258,7 @@ def test_kit_mismatch_run_ngspice(tmp_path):
     need("ngspice")
     spec = design.load(ROOT / "designs" / "chopamp.toml", "sky130")
     spec["sizes"] = committed_sizes()
-    corner = firstcut.typical_corner(ROOT / spec["limits"])
+    corner = opcheck.typical_corner(ROOT / spec["limits"])
     print(f"running {residual.COPIES} copies of each role with the kit's mismatch at tt")
     found = residual.spreads(spec, corner, tmp_path)
     for role, sigma in found["sigma_vgs"].items():
@@ -276,3 +278,130 @@ def test_kit_mismatch_run_ngspice(tmp_path):
     expected = lookup.Device("sky130", spec["nmos"], "tt", tables()).diode_vgs(mirror["l"], half / mirror["w"])
     print(f"mirror diode: mean {found['mean_vgs']['mirror']:.4f} V, tables {expected:.4f} V")
     assert found["mean_vgs"]["mirror"] == pytest.approx(expected, abs=0.01)
+
+
+# The plain SKY130 deck at tt for the committed sizes, as residual.deck at d67f8a8 wrote it, with the kit's root as {PDK_ROOT}
+SIGNED_OFF_DECK = "a66ae72b353874f552b841a2145f9d07c1520b549d4c6119fd92cf5c79e5261e"
+
+
+def test_plain_mismatch_deck_is_the_signed_off_one():
+    spec = design.load(ROOT / "designs" / "chopamp.toml", "sky130")
+    spec["sizes"] = committed_sizes()
+    module = kits.load("sky130")
+    text = residual.deck(spec, opcheck.typical_corner(ROOT / spec["limits"]), module).replace(module.pdk_root(), "{PDK_ROOT}")
+    found = hashlib.sha256(text.encode()).hexdigest()
+    print(f"plain mismatch deck of {len(text.splitlines())} lines: {found}")
+    assert found == SIGNED_OFF_DECK
+
+
+# Composite pairs on SG13G2: the first candidate of the composite search with every stack, with the
+# kit's least switches and a one-finger nulling device, which the sizer would otherwise choose
+KIT = "sg13g2"
+
+
+def composite_spec(well="source"):
+    module = kits.load(KIT)
+    data = design.load(ROOT / "designs" / "chopamp.toml", KIT)
+    data["limits"] = str(ROOT / data["limits"])
+    sizes = next(found for found in composite.candidates(module) if all(steps.UPPER[role] in found for role in steps.STACKED))
+    sizes["pair"]["well"] = well
+    least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
+    sizes.update({f"switch_{kind}_{side}": dict(least) for kind in ("in", "out") for side in "np"})
+    sizes["nulling"] = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
+    data["sizes"] = sizes
+    return data
+
+
+def line(name, d, g, s, b, model, size):
+    return f"x{name} {d} {g} {s} {b} {model} w={size['w']:g}u l={size['l']:g}u ng={size['nf']}"
+
+
+@pytest.mark.parametrize("well", ["source", "vdd"])
+def test_mismatch_deck_of_stacks(well):
+    spec = composite_spec(well)
+    sizes = spec["sizes"]
+    text = residual.deck(spec, opcheck.typical_corner(spec["limits"]), kits.load(KIT))
+    lines = text.splitlines()
+    instances = [each for each in lines if each.startswith("x")]
+    print(f"{len(instances)} instances with the pair's well at {well}")
+    roles = residual.PMOS_ROLES + residual.NMOS_ROLES
+    assert len(instances) == residual.COPIES * (2 * len(roles) + len(residual.SWITCH_ROLES))
+    assert not any(" m=" in each for each in instances)
+
+    # check each copy is a diode-tied stack with its own node, the halved pair halving the lower device only
+    present = set(lines)
+    for role in roles:
+        pmos = role in residual.PMOS_ROLES
+        rail = "vdd" if pmos else "0"
+        model = spec["pair"] if role.startswith("pair") else spec["pmos" if pmos else "nmos"]
+        lower = dict(sizes["pair"], w=sizes["pair"]["w"] / 2) if role == "pair_half" else sizes[role]
+        upper = sizes[steps.UPPER["pair" if role == "pair_half" else role]]
+        for copy in range(residual.COPIES):
+            node = f"{role}_{copy}"
+            assert line(node, f"x_{node}", node, rail, rail, model, lower) in present, node
+            assert line(f"{node}u", node, node, f"x_{node}", rail, model, upper) in present, node
+        print(f"{role}: {residual.COPIES} copies of {lower['w']:g}/{lower['l']:g} under {upper['w']:g}/{upper['l']:g}")
+
+
+def test_kit_without_channel_charge_fails(tmp_path):
+    spec = composite_spec()
+    text = residual.deck(spec, opcheck.typical_corner(spec["limits"]), kits.load(KIT))
+    print("SG13G2's PSP models print no channel charge")
+    assert "q_switch_in_n_0" not in text
+    with pytest.raises(residual.ResidualError, match="no channel charge"):
+        residual.spreads(spec, opcheck.typical_corner(spec["limits"]), tmp_path)
+    assert not any(tmp_path.iterdir())
+
+
+# A made-up composite mirror and pair: conductance at each node 100 uS, so the stack's figures come out round
+STACKED = dict(OP, **{
+    "m3_gm": 20e-6, "m3_gds": 2e-6, "m3u_gm": 90e-6, "m3u_gmb": 6e-6, "m3u_gds": 2e-6,
+    "m3u_cdd": 1e-15, "m3u_capbd": 4e-15, "m3u_cgdo": 5e-15,
+    "m1u_gm": 90e-6, "m1u_gmb": 9.8e-6, "m1u_gds": 0.1e-6, "m1u_cdd": -1e-15, "m1u_capbd": 30e-15, "m1u_cgdo": 11e-15,
+    "m1hu_gm": 80e-6, "m1hu_gmb": 9e-6, "m1hu_gds": 0.2e-6, "m1hu_cdd": -1e-15, "m1hu_capbd": 28e-15, "m1hu_cgdo": 11e-15,
+})
+
+
+def test_stack_figures_by_hand():
+    # mirror: gm 20 uS x 98/100 + 90 uS x 2/100, gds 2 uS x 2/100
+    gm, gds = residual.stacked(STACKED, "m3", "gm"), residual.stacked(STACKED, "m3", "gds")
+    print(f"mirror stack gm {gm * 1e6:.3f} uS, gds {gds * 1e9:.2f} nS")
+    assert gm == pytest.approx(21.4e-6, rel=1e-9)
+    assert gds == pytest.approx(40e-9, rel=1e-9)
+
+    # pair: gm 50 uS x 99.9/100 + 90 uS x 0.1/100
+    assert residual.stacked(STACKED, "m1", "gm") == pytest.approx(50.04e-6, rel=1e-9)
+    assert residual.first_stage_gain(STACKED) == pytest.approx(50.04e-6 / (0.1e-6 * 0.1 / 100 + 40e-9), rel=1e-9)
+
+    # a plain role keeps its device's figures
+    assert residual.stacked(STACKED, "m6", "gm") == OP["m6_gm"]
+
+
+def test_stack_drains_set_the_swapped_node():
+    # upper devices' drains: (-1 + 30 + 11) + (1 + 4 + 5) fF, and the switches' 2 (2.5 + 2.5) fF
+    found = residual.node_capacitance(STACKED)
+    print(f"swapped node {found * 1e15:.1f} fF")
+    assert found == pytest.approx(60e-15, rel=1e-9)
+    assert residual.settling(STACKED) == pytest.approx(60e-15 / 21.4e-6, rel=1e-9)
+
+
+def test_halved_pair_keeps_its_upper_device():
+    changed, _ = residual.halved_pair(STACKED, MISMATCH)
+    print({name: changed[name] for name in ("m1_gm", "m1u_gm", "m1u_gds")})
+    assert changed["m1_gm"] == STACKED["m1h_gm"]
+    assert all(changed[f"m1u_{name}"] == STACKED[f"m1hu_{name}"] for name in ("gm", "gmb", "gds", "cdd", "capbd", "cgdo"))
+    short = {key: value for key, value in STACKED.items() if key != "m1hu_gmb"}
+    with pytest.raises(residual.ResidualError, match="no m1hu_gmb"):
+        residual.halved_pair(short, MISMATCH)
+
+
+@pytest.mark.parametrize("name, value", [("m3u_gds", None), ("m3u_gmb", math.nan), ("m3_gds", 0.0), ("m3u_capbd", None)])
+def test_missing_or_garbled_stack_figure_fails(name, value):
+    print(f"{name}: {value!r}")
+    op = dict(STACKED)
+    if value is None:
+        del op[name]
+    else:
+        op[name] = value
+    with pytest.raises(residual.ResidualError, match=name):
+        residual.combine([residual.FORMS[term](op, MISMATCH, TERMS) for term in residual.TERMS])

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, need, tables
-from ken_sizer import design, files, lookup, miller, squarelaw
+from ken_sizer import design, files, lookup, squarelaw
+from ken_sizer.sizing import miller as miller_circuit, steps
 from ken_sizer.tables import store
 
 PMOS = "sky130_fd_pr__pfet_01v8"
@@ -22,8 +23,8 @@ def built(tmp_path_factory):
     (build / "tables").symlink_to(tables() / "tables")
     description = ROOT / "designs" / "chopamp.toml"
     print("choosing the Miller sizes from the tables")
-    chosen = miller.size(design.load(description, "sky130"), description, tables(), ROOT)
-    files.write_json(build / "sky130" / "corners.json", miller.summary(chosen))
+    chosen = steps.size(design.load(description, "sky130"), description, miller_circuit, tables(), ROOT)
+    files.write_json(build / "sky130" / "corners.json", steps.summary(chosen))
     return build
 
 
@@ -267,7 +268,7 @@ def test_ngspice_square_law_sizes_at_tt(cut, tmp_path):
     square = cut["prediction"]
     for key in ("cc", "i5", "i7", "gm1", "gb_hz", "gain_db", "pm_deg", "idd", "vsd5", "vdsat5"):
         print(f"{key}: {figures[key]:.4g}" + (f" against {square[key]:.4g} by the square law" if key in square else ""))
-    assert (tmp_path / "sky130" / "firstcut" / "tt" / "run.log").exists()
+    assert (tmp_path / "sky130" / "opcheck" / "tt" / "run.log").exists()
     assert figures["cc"] == pytest.approx(square["cc"], rel=0.02)
     assert figures["i5"] == pytest.approx(square["i5"], rel=0.15)
     assert figures["i7"] == pytest.approx(square["i7"], rel=0.15)

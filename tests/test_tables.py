@@ -294,7 +294,8 @@ def test_cut_off_raw_fails(tmp_path):
     # keep the first sweeps only, as a run that stopped early leaves them
     starts = [match.start() for match in re.finditer(rb"Title:", data)]
     (tmp_path / "gmid.raw").write_bytes(data[:starts[5]])
-    with pytest.raises(store.TableError, match="5 sweeps in gmid.raw, the grid needs 69; the run stopped early"):
+    needs = len(gmid.vds_axis(corner["vdd"])) * len(module.TABLE_VSB)
+    with pytest.raises(store.TableError, match=f"5 sweeps in gmid.raw, the grid needs {needs}; the run stopped early"):
         gmid.collect(tmp_path, module, models, corner)
 
     # cut the last sweep in half

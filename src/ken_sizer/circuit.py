@@ -32,30 +32,47 @@ def _mos(name, role, kind, model, d, g, s, b, size, group=""):
                   float(size["w"]), float(size["l"]), int(size.get("nf", 1)), int(size.get("mult", 1)), group)
 
 
-def chopamp(sizes, models):
-    """Devices of the chopped Miller amplifier from the sizes of each role.
+# composite pairs: the role's upper device, its name and the node between the two
+UPPERS = {"pair": "pair_upper", "mirror": "mirror_upper", "bias": "bias_upper", "tail": "tail_upper",
+          "load": "load_upper", "second": "second_upper"}
 
-    sizes maps a role to {"w", "l", "nf"} in um; models maps nmos, pmos and mim
-    to the kit's device names.
+
+def _stack(name, role, kind, model, d, g, s, b, sizes, group="", upper_body=None):
+    """One device, or the lower and upper device of a composite pair where sizes holds the role's upper size."""
+    upper = UPPERS.get(role)
+    if upper not in sizes:
+        return [_mos(name, role, kind, model, d, g, s, b, sizes[role], group)]
+    node = f"x{name[1:].lower()}"
+    return [_mos(name, role, kind, model, node, g, s, b, sizes[role], group),
+            _mos(f"{name}U", upper, kind, model, d, g, node, upper_body or b, sizes[upper], group)]
+
+
+def chopamp(sizes, models):
+    """Devices of the chopped amplifier from the sizes of each role.
+
+    sizes maps a role to {"w", "l", "nf"} in um, with the upper device of a composite pair under
+    the role's name with _upper; the pair's well is at its sources unless sizes["pair"]["well"]
+    is "vdd". models maps nmos, pmos and mim to the kit's device names.
     """
     nmos, pmos = models["nmos"], models["pmos"]
     pair = models.get("pair", pmos)
+    well = "vdd" if sizes["pair"].get("well", "source") == "vdd" else "tail"
     devices = [
-        # input pair, bodies at the tail
-        _mos("M1", "pair", "pmos", pair, "da", "g1", "tail", "tail", sizes["pair"], "pair"),
-        _mos("M2", "pair", "pmos", pair, "db", "g2", "tail", "tail", sizes["pair"], "pair"),
+        # input pair, bodies at the tail or at vdd
+        *_stack("M1", "pair", "pmos", pair, "da", "g1", "tail", well, sizes, "pair"),
+        *_stack("M2", "pair", "pmos", pair, "db", "g2", "tail", well, sizes, "pair"),
 
         # first-stage mirror, chopped by the output chopper
-        _mos("M3", "mirror", "nmos", nmos, "da", "gm", "vss", "vss", sizes["mirror"], "mirror"),
-        _mos("M4", "mirror", "nmos", nmos, "db", "gm", "vss", "vss", sizes["mirror"], "mirror"),
+        *_stack("M3", "mirror", "nmos", nmos, "da", "gm", "vss", "vss", sizes, "mirror"),
+        *_stack("M4", "mirror", "nmos", nmos, "db", "gm", "vss", "vss", sizes, "mirror"),
 
         # bias diode, tail and second-stage load
-        _mos("M8", "bias", "pmos", pmos, "ibias", "ibias", "vdd", "vdd", sizes["bias"]),
-        _mos("M5", "tail", "pmos", pmos, "tail", "ibias", "vdd", "vdd", sizes["tail"]),
-        _mos("M7", "load", "pmos", pmos, "out", "ibias", "vdd", "vdd", sizes["load"]),
+        *_stack("M8", "bias", "pmos", pmos, "ibias", "ibias", "vdd", "vdd", sizes),
+        *_stack("M5", "tail", "pmos", pmos, "tail", "ibias", "vdd", "vdd", sizes),
+        *_stack("M7", "load", "pmos", pmos, "out", "ibias", "vdd", "vdd", sizes),
 
         # second stage, nulling resistor on the output side of the Miller capacitor
-        _mos("M6", "second", "nmos", nmos, "out", "o1", "vss", "vss", sizes["second"]),
+        *_stack("M6", "second", "nmos", nmos, "out", "o1", "vss", "vss", sizes),
         _mos("MR", "nulling", "nmos", nmos, "z", "vdd", "out", "vss", sizes["nulling"]),
     ]
 

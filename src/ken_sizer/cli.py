@@ -4,8 +4,10 @@ import argparse
 import json
 import sys
 import time
+from pathlib import Path
 
-from . import design, files, firstcut, kits, report, schematic, sizing, spice
+from . import design, files, kits, report, schematic, sizing, spice
+from .sizing import opcheck
 from .tables.store import TableError
 
 
@@ -29,13 +31,22 @@ def _plot(args):
 def _size(args):
     start = time.monotonic()
     path = sizing.size(args.description, args.kit, args.build)
-    sizer = json.loads((path.parent / "corners.json").read_text())
-    print(f"wrote {path} in {time.monotonic() - start:.1f} s, of which the sizer took {sizer['seconds']:g} s "
-          f"for {sizer['tried']} candidates at every corner and crossing")
+    print(f"wrote {path} in {time.monotonic() - start:.1f} s")
+    _searched(args)
+
+
+def _searched(args):
+    """Print each circuit's search from its summary, sized or nearest."""
+    for name in sizing.CIRCUITS:
+        summary = Path(args.build) / args.kit / f"corners_{name}.json"
+        if summary.exists():
+            sizer = json.loads(summary.read_text())
+            found = f"none meets every corner ({sizer['binding']})" if sizer.get("binding") else "sized"
+            print(f"  {name}: {sizer['tried']} candidates at every corner and crossing in {sizer['seconds']:g} s, {found}")
 
 
 def _predict(args):
-    text = sizing.predict(args.sizing, args.design, args.kit, args.build)
+    text = sizing.predict(args.sizing, args.design, args.kit, args.build, circuit_name=args.circuit)
     if args.out:
         files.write_text(args.out, text)
         print(f"wrote {args.out}")
@@ -106,6 +117,8 @@ def main(argv=None):
     command.add_argument("sizing", help="sizing file in the sizer's format, for example designs/sky130/sizing.json")
     command.add_argument("--kit", required=True)
     command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
+    command.add_argument("--circuit", choices=sorted(sizing.CIRCUITS),
+                         help="circuit of the file to predict (default the one placed between the choppers)")
     command.add_argument("--out", help="file to write the predictions to, instead of printing them")
     command.set_defaults(run=_predict)
 
@@ -134,8 +147,9 @@ def main(argv=None):
         args.run(args)
     except sizing.NoSizing as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
+        _searched(args)
         return NO_SIZING
-    except (design.DesignError, kits.KitError, sizing.SizingError, firstcut.FirstCutError, spice.SpiceError,
+    except (design.DesignError, kits.KitError, sizing.SizingError, opcheck.OpCheckError, spice.SpiceError,
             schematic.SchematicError, report.ReportError, TableError) as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         return 2

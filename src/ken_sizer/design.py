@@ -13,6 +13,10 @@ ROLES = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "miller"
          "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p", "inverter_n", "inverter_p"]
 
 
+# circuits that the sizer sizes
+CIRCUITS = ("miller", "composite")
+
+
 class DesignError(ValueError):
     pass
 
@@ -35,6 +39,9 @@ def load(path, kit):
     iref = section["iref"]
     if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
         raise DesignError(f"{path}: [{kit}] iref must be a current in A between 0 and 1 mA, not {iref!r}")
+    if section.get("circuit") not in CIRCUITS:
+        raise DesignError(f"{path}: [{kit}] circuit must name the circuit placed between the choppers, one of "
+                          f"{', '.join(CIRCUITS)}, not {section.get('circuit')!r}")
     if "first_cut" in section or "sizes" in section:
         raise DesignError(f"{path}: [{kit}] holds device sizes; the sizer chooses them from the tables")
     slew_rate = data.get("slew_rate")

@@ -14,7 +14,7 @@ DERIVED = ("gm_id", "gm_gds", "ft", "gmb_gm", "vgs")
 POSITIVE = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "gm_id", "gm_gds", "ft", "gmb_gm")
 NOISE = ("gamma", "flicker", "flicker_slope")
 NOISE_ARRAYS = ("vgs", "gm_id", "id_w", "gamma", "flicker", "flicker_slope")
-UNITS = {"length": "um", "vgs": "V", "vds": "V", "vsb": "V", "gm_id": "S/A"}
+UNITS = {"length": "um", "vgs": "V", "vds": "V", "vsb": "V", "gm_id": "S/A", "id_w": "A/um"}
 
 
 class LookupError(TableError):
@@ -189,13 +189,20 @@ class Device:
 
     # Lookup
 
-    def at(self, quantity, length, *, vgs=None, gm_id=None, vds=None, vsb=0.0, frequency=None):
+    def at(self, quantity, length, *, vgs=None, gm_id=None, id_w=None, vds=None, vsb=0.0, frequency=None):
         """A quantity at (length in um, vgs or gm_id, vds, vsb), per um of width for the *_w ones.
 
         The noise quantities come from the noise table, which holds a single drain and body bias,
-        so vds and vsb are not used for them. B is read at frequency (Hz) along the table's flicker
-        slope, or at the table's own 1 kHz when none is given.
+        so vds and vsb are not used for them; they can also be read at a current per um (id_w),
+        for a device whose body bias moves its gm/ID away from the table's. B is read at frequency
+        (Hz) along the table's flicker slope, or at the table's own 1 kHz when none is given.
         """
+        if id_w is not None:
+            if quantity not in NOISE or vgs is not None or gm_id is not None:
+                raise LookupError(f"{quantity} of {self.name}: id_w is a bias of the noise quantities alone, "
+                                  "given without vgs and gm_id")
+            return self._noise_at(quantity, self._number(quantity, "length", length), "id_w",
+                                  self._number(quantity, "id_w", id_w), frequency)
         if quantity not in store.QUANTITIES and quantity not in DERIVED and quantity not in NOISE:
             known = ", ".join([*store.QUANTITIES, *DERIVED, *NOISE])
             raise LookupError(f"{self.name}: unknown quantity {quantity!r}; the known ones are {known}")

@@ -5,7 +5,8 @@ import math
 import tomllib
 from pathlib import Path
 
-from . import design, files, firstcut, kits, lookup
+from . import design, files, kits, lookup
+from .sizing import opcheck
 from .tables.store import TableError
 
 KITS = ("sky130",)
@@ -151,8 +152,8 @@ def conditions(spec, root):
     """Supply, input common mode and load of the tt corner of the limits file."""
     path = Path(root) / spec["limits"]
     try:
-        corner = firstcut.typical_corner(path)
-    except firstcut.FirstCutError as error:
+        corner = opcheck.typical_corner(path)
+    except opcheck.OpCheckError as error:
         raise SquareLawError(str(error)) from None
     params = corner.get("params", {})
     for name in ("cload", "vcm_ratio"):
@@ -247,9 +248,9 @@ def check(spec, sizes, corner, folder):
         design.check_sizes(sizes, f"the sizing checked in {folder}")
     except design.DesignError as error:
         raise SquareLawError(str(error)) from None
-    op = firstcut.operating_points(spec, corner, folder)
-    _, figures = firstcut.calculate(spec, corner, op, spec["slew_rate"])
-    figures.update(zip(("vsd5", "vdsat5", "vsd1", "vdsat1"), firstcut.headroom(corner, op)))
+    op = opcheck.operating_points(spec, corner, folder)
+    _, figures = opcheck.calculate(spec, corner, op, spec["slew_rate"])
+    figures.update(zip(("vsd5", "vdsat5", "vsd1", "vdsat1"), opcheck.headroom(corner, op)))
     figures["i7"] = abs(op["m7_id"])
     figures["gm_id1"] = figures["gm1"] / (figures["i5"] / 2)
     return figures

@@ -84,7 +84,9 @@ def op_vector(name, model, quantity):
 
 # device tables: lengths in um, body biases in V
 TABLE_LENGTHS = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
-TABLE_VSB = [0.0, 0.2, 0.4]
+# The pair's well at vdd leaves it up to 0.4 V of VSB, and the upper device of a composite pair takes the
+# node under it on top, so the body bias reaches 0.6 V.
+TABLE_VSB = [0.0, 0.2, 0.4, 0.6]
 FINGER_WIDTH = 2.0
 MAX_L = 8.0
 
@@ -113,6 +115,15 @@ FIXED_SIZES = {
 SEARCH = {"pair_lengths": [0.5, 1.0, 2.0, 4.0], "pair_fingers": [16, 32, 64, 128], "miller_pieces": [3, 5, 8],
           "load_ratios": [6, 8, 12]}
 
+# The composite-cascode search where it differs from the Miller one. Only long pairs of many fingers reach
+# the gain and the noise at 1.08 V, and a larger capacitor keeps the chopping ripple off the composite knee.
+COMPOSITE_SEARCH = {"pair_lengths": [2.0, 4.0], "pair_fingers": [64, 128], "miller_pieces": [5, 8],
+                    "mirror_uppers": [(16, 4.0), (32, 4.0), (64, 4.0)], "bias_uppers": [(32, 0.5), (64, 1.0)]}
+
 # noise tables: the pair runs near gm/ID 34 S/A at the cold corners, so the bias points reach further
-NOISE_BIAS_POINTS = 9
 NOISE_GM_ID_HIGH = 40.0
+
+# The upper device of a composite pair sits in deep weak inversion, where the gm/ID peak is at VGS = 0 at
+# the hot corners, so the first bias point is taken at the peak itself, one VGS step up at least.
+NOISE_PEAK_POINT = True
+NOISE_BIAS_POINTS = 10

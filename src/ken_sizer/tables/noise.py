@@ -49,6 +49,30 @@ def bias_points(kit_module):
     return getattr(kit_module, "NOISE_BIAS_POINTS", BIAS_POINTS), getattr(kit_module, "NOISE_GM_ID_HIGH", GM_ID_HIGH)
 
 
+def peak_point(kit_module):
+    """Whether the kit's first bias point sits at the gm/ID peak itself, for devices in deep weak inversion."""
+    return getattr(kit_module, "NOISE_PEAK_POINT", False)
+
+
+def _point_lines(kit_module, devices):
+    """Operating point and one noise run per device at the gate voltages just set."""
+    lines = ["op"]
+
+    # read VGS from the gate sources, as the sweep left vgate at 0
+    bias = []
+    for kind, index, length, name, model in devices:
+        gm, current = (kit_module.op_vector(name, model, quantity) for quantity in ("gm", "id"))
+        lines += [f"let vgs{name} = @vg{name}[dc]", f"let gm{name} = {gm}", f"let id{name} = abs({current})"]
+        bias += [f"vgs{name}", f"gm{name}", f"id{name}"]
+    lines.append("write noise.raw " + " ".join(bias))
+
+    # run one noise analysis per device, as each output holds one drain current
+    for kind, index, length, name, model in devices:
+        lines += [f"noise v(o{name}) vg{name} {SWEEP}", "setplot previous",
+                  f"let s{name} = onoise_spectrum^2", f"write noise.raw s{name}"]
+    return lines
+
+
 def _name(kind, index):
     return f"{kind[0]}{index}"
 
@@ -98,28 +122,25 @@ def deck(kit_module, models, corner, finger=None):
     # keep the curves, starting the raw file afresh
     lines += ["write noise.raw " + " ".join(f"gmid{name}" for *_, name, model in devices), "set appendwrite"]
 
+    # place a first point at the peak, one VGS step up at least, where the kit asks for it
+    shares = [1 - step / (count - 1) for step in range(count)]
+    if peak_point(kit_module):
+        shares = [1 - step / (count - 2) for step in range(count - 1)]
+        lines.append("setplot dc1")
+        for kind, index, length, name, model in devices:
+            lines += [f"meas dc vpeak{name} max_at gmid{name}",
+                      f"if vpeak{name} < {VGS_STEP}", f"let vpeak{name} = {VGS_STEP}", "end",
+                      f"alter vg{name} dc = $&vpeak{name}"]
+        lines += _point_lines(kit_module, devices)
+
     # step the gates from the top of the gm/ID range down
-    shares = " ".join(f"{1 - step / (count - 1):.6g}" for step in range(count))
-    lines.append(f"foreach share {shares}")
+    lines.append("foreach share " + " ".join(f"{share:.6g}" for share in shares))
     lines.append("setplot dc1")
     for kind, index, length, name, model in devices:
         lines += [f"let goal = {GM_ID_LOW} + (top{name} - {GM_ID_LOW}) * $share",
                   f"meas dc vbias when gmid{name}=$&goal fall=last",
                   f"alter vg{name} dc = $&vbias"]
-    lines.append("op")
-
-    # read VGS from the gate sources, as the sweep left vgate at 0
-    bias = []
-    for kind, index, length, name, model in devices:
-        gm, current = (kit_module.op_vector(name, model, quantity) for quantity in ("gm", "id"))
-        lines += [f"let vgs{name} = @vg{name}[dc]", f"let gm{name} = {gm}", f"let id{name} = abs({current})"]
-        bias += [f"vgs{name}", f"gm{name}", f"id{name}"]
-    lines.append("write noise.raw " + " ".join(bias))
-
-    # run one noise analysis per device, as each output holds one drain current
-    for kind, index, length, name, model in devices:
-        lines += [f"noise v(o{name}) vg{name} {SWEEP}", "setplot previous",
-                  f"let s{name} = onoise_spectrum^2", f"write noise.raw s{name}"]
+    lines += _point_lines(kit_module, devices)
     lines += ["end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -249,19 +270,3 @@ def check(header, arrays, where):
         row, point = (int(axis[0]) for axis in np.nonzero(falling))
         raise TableError(f"{where}: gm/ID does not fall from bias point {point + 1} to {point + 2} "
                          f"at L = {lengths[row]:g} um")
-
-
-def gamma(header, arrays, length, gm_id):
-    """Drain thermal noise over 4kT gm at a length (um) and gm/ID (S/A)."""
-    from ..lookup import noise_value
-    return noise_value(header, arrays, "gamma", length, gm_id)
-
-
-def flicker(header, arrays, length, gm_id, frequency=None):
-    """Flicker coefficient B (V^2 um^2) of S_vg = B / (f W L) at a length (um) and gm/ID (S/A).
-
-    Without a frequency it is the stored value at 1 kHz; with one, B is carried there along the
-    slope that the table measured.
-    """
-    from ..lookup import noise_value
-    return noise_value(header, arrays, "flicker", length, gm_id, frequency)

@@ -5,8 +5,9 @@ import statistics
 import tomllib
 from pathlib import Path
 
-from . import kits, spice
-from .design import CLOCK_EDGE, GAIN_RESISTOR
+from .. import kits, spice
+from ..design import CLOCK_EDGE, GAIN_RESISTOR
+from . import stack, steps
 
 SEED = 1
 COPIES = 100
@@ -22,6 +23,36 @@ TITLES = {"second_stage": "second stage", "switching": "output-chopper switching
 
 class ResidualError(ValueError):
     pass
+
+
+# The op check names a composite role's upper device as its lower one with this suffix (xm6 and xm6u,
+# printing m6_gm and m6u_gm), and the node between them x_ before the lower one's name (x_m6).
+UPPER_SUFFIX = "u"
+
+# names in each kit's device models of the figures that its tables do not read; PSP prints no channel charge
+MODEL_NAMES = {"sky130": {"cdd": "cdd", "capbd": "capbd", "cgdo": "cgdo", "qd": "qd", "qs": "qs"},
+               "sg13g2": {"cdd": "cdd", "capbd": "cjd", "cgdo": "cgdol"}}
+
+# kits whose decks keep the form of the SKY130 block's signed-off runs, byte for byte
+SIGNED_OFF_KITS = ("sky130",)
+
+
+def instance(module, name, d, g, s, b, model, size):
+    """One device line of a deck in the kit's form; sizes in um."""
+    if module.NAME in SIGNED_OFF_KITS:
+        return f"x{name} {d} {g} {s} {b} {model} W={size['w']:g} L={size['l']:g} nf={size.get('nf', 1)}"
+    return module.instance(name, d, g, s, b, model, size["w"], size["l"], size.get("nf", 1))
+
+
+def vector(module, name, model, quantity):
+    """The ngspice vector of one figure of a device in the kit's models, or None where they print no such figure."""
+    known = module.OP_NAMES.get(quantity) or MODEL_NAMES.get(module.NAME, {}).get(quantity)
+    if known is None:
+        return None
+
+    # take the kit's path to the device, since its op_vector only names the figures of the tables
+    path = module.op_vector(name, model, "gm")
+    return f"{path[:path.rindex('[')]}[{known}]"
 
 
 def figure(table, name, source="the operating point"):
@@ -53,17 +84,23 @@ def sizes(spec):
     return found
 
 
+def uppers(spec):
+    """Upper device of each composite role; the halved pair keeps the pair's, as the planted fault halves the role pair only."""
+    first = spec["sizes"]
+    found = {role: first[steps.UPPER[role]] for role in PMOS_ROLES + NMOS_ROLES
+             if role in steps.UPPER and steps.UPPER[role] in first}
+    if "pair" in found:
+        found["pair_half"] = found["pair"]
+    return found
+
+
 def _ratio(one, other):
     return (one["w"] / one["l"]) / (other["w"] / other["l"])
 
 
-def _instance(name, d, g, s, b, model, size):
-    return f"x{name} {d} {g} {s} {b} {model} W={size['w']:g} L={size['l']:g} nf={size.get('nf', 1)}"
-
-
 def deck(spec, corner, module):
-    """Copies of each role, every copy drawing its own mismatch from the kit."""
-    first, every = spec["sizes"], sizes(spec)
+    """Copies of each role, every copy drawing its own mismatch from the kit; a composite role's copies are whole stacks."""
+    first, every, upper = spec["sizes"], sizes(spec), uppers(spec)
     vdd, vcm, iref = corner["vdd"], corner["vdd"] * corner["params"]["vcm_ratio"], spec["iref"]
     tail = iref * _ratio(first["tail"], first["bias"])
     load = iref * _ratio(first["load"], first["bias"])
@@ -85,28 +122,36 @@ def deck(spec, corner, module):
     # diode-tied copies at the first-cut current
     for role in PMOS_ROLES + NMOS_ROLES:
         model = models.get(role, spec["pmos"] if role in PMOS_ROLES else spec["nmos"])
+        rail = "vdd" if role in PMOS_ROLES else "0"
         for copy in range(COPIES):
             node = f"{role}_{copy}"
-            if role in PMOS_ROLES:
-                lines += [_instance(node, node, node, "vdd", "vdd", model, every[role]), f"i{node} {node} 0 {currents[role]}"]
+            if role in upper:
+                # Every upper device takes its lower one's body; a copy's source is at the rail, so the pair's well is there either way.
+                inner = f"x_{node}"
+                lines += [instance(module, node, inner, node, rail, rail, model, every[role]),
+                          instance(module, node + UPPER_SUFFIX, node, node, inner, rail, model, upper[role])]
             else:
-                lines += [_instance(node, node, node, "0", "0", model, every[role]), f"i{node} vdd {node} {currents[role]}"]
+                lines.append(instance(module, node, node, node, rail, rail, model, every[role]))
+            lines.append(f"i{node} {node} 0 {currents[role]}" if role in PMOS_ROLES else f"i{node} vdd {node} {currents[role]}")
 
     # closed input switches at the common mode
     for role, kind in SWITCH_ROLES.items():
         gate, body = ("vdd", "0") if kind == "nmos" else ("0", "vdd")
         for copy in range(COPIES):
-            lines.append(_instance(f"{role}_{copy}", "cm", gate, "cm", body, models[kind], every[role]))
+            lines.append(instance(module, f"{role}_{copy}", "cm", gate, "cm", body, models[kind], every[role]))
 
     lines += [".control", "set numdgt=10", "op"]
     for role in PMOS_ROLES + NMOS_ROLES:
         lines.append("print " + " ".join(f"v({role}_{copy})" for copy in range(COPIES)))
     for role, kind in SWITCH_ROLES.items():
-        device = f"m{models[kind]}"
+        names = []
         for copy in range(COPIES):
-            instance = f"@m.x{role}_{copy}.{device}"
-            lines.append(f"let q_{role}_{copy} = {instance}[qd] + {instance}[qs]")
-        lines.append("print " + " ".join(f"q_{role}_{copy}" for copy in range(COPIES)))
+            drain, source = (vector(module, f"{role}_{copy}", models[kind], name) for name in ("qd", "qs"))
+            if drain and source:
+                lines.append(f"let q_{role}_{copy} = {drain} + {source}")
+                names.append(f"q_{role}_{copy}")
+        if names:
+            lines.append("print " + " ".join(names))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -114,7 +159,11 @@ def deck(spec, corner, module):
 def spreads(spec, corner, build="build"):
     """Sigma of VGS of each role and of the input switches' channel charge, from one run."""
     module = kits.load(spec["kit"])
-    folder = Path(build) / spec["kit"] / "firstcut" / "mismatch"
+    folder = Path(build) / spec["kit"] / "opcheck" / "mismatch"
+
+    # refuse a kit without channel charges before the run, as the injection term needs them
+    if vector(module, "switch", spec["nmos"], "qd") is None:
+        raise ResidualError(f"the {spec['kit']} device models print no channel charge; the injection term can't be predicted")
     printed = spice.run(deck(spec, corner, module), module.spiceinit(), folder)
     return read_spreads(printed, corner, folder)
 
@@ -163,8 +212,36 @@ def conditions(spec, corner):
     }
 
 
+def composite(op, device):
+    """Whether the op check gave a device of the operating point an upper device."""
+    return f"{device}{UPPER_SUFFIX}_gm" in op
+
+
+def stacked(op, device, name):
+    """gm or gds of a role's device in the operating point; where the role is composite, of its stack from both devices."""
+    if not composite(op, device):
+        return positive(op, f"{device}_{name}")
+    upper = device + UPPER_SUFFIX
+    gm, gds, _ = stack.small_signal(positive(op, f"{device}_gm"), positive(op, f"{device}_gds"),
+                                    positive(op, f"{upper}_gm"), abs(figure(op, f"{upper}_gmb")), positive(op, f"{upper}_gds"))
+    return {"gm": gm, "gds": gds}[name]
+
+
+def drain_device(op, device):
+    """The device whose drain is a role's drain: the upper one of a stack."""
+    return device + UPPER_SUFFIX if composite(op, device) else device
+
+
+def gate_capacitance(op, device):
+    """cgg of a role's gate, both devices of a stack counted."""
+    found = positive(op, f"{device}_cgg")
+    if composite(op, device):
+        found += positive(op, f"{device}{UPPER_SUFFIX}_cgg")
+    return found
+
+
 def first_stage_gain(op):
-    return positive(op, "m1_gm") / (positive(op, "m1_gds") + positive(op, "m3_gds"))
+    return stacked(op, "m1", "gm") / (stacked(op, "m1", "gds") + stacked(op, "m3", "gds"))
 
 
 def balance_shift(op):
@@ -177,25 +254,30 @@ def o1_spread(op, mismatch):
 
     M8 moves I7 and I5 in the same direction, so its two paths subtract.
     """
-    load = positive(op, "m7_gm") / positive(op, "m6_gm")
-    tail = positive(op, "m5_gm") / (2 * positive(op, "m3_gm"))
+    load = stacked(op, "m7", "gm") / stacked(op, "m6", "gm")
+    tail = stacked(op, "m5", "gm") / (2 * stacked(op, "m3", "gm"))
     return math.sqrt(spread(mismatch, "second") ** 2 + (load * spread(mismatch, "load")) ** 2
                      + ((load - tail) * spread(mismatch, "bias")) ** 2 + (tail * spread(mismatch, "tail")) ** 2)
 
 
 def drain_capacitance(op, device):
-    return positive(op, f"{device}_cdd") + positive(op, f"{device}_capbd") + positive(op, f"{device}_cgdo")
+    """Intrinsic, junction and overlap capacitance of a drain.
+
+    BSIM4's intrinsic cdd of a wide upper device in weak inversion comes out slightly negative, so
+    only the junction and the overlap need be positive.
+    """
+    return figure(op, f"{device}_cdd") + positive(op, f"{device}_capbd") + positive(op, f"{device}_cgdo")
 
 
 def node_capacitance(op):
     """Capacitance of one swapped drain node: pair drain, mirror drain and two output switches."""
     switches = drain_capacitance(op, "mson") + drain_capacitance(op, "msop")
-    return drain_capacitance(op, "m1") + drain_capacitance(op, "m3") + 2 * switches
+    return drain_capacitance(op, drain_device(op, "m1")) + drain_capacitance(op, drain_device(op, "m3")) + 2 * switches
 
 
 def unchopped_spread(op, mismatch):
     """Sigma of the pair and mirror offset before chopping, at the input."""
-    mirror = positive(op, "m3_gm") / positive(op, "m1_gm") * spread(mismatch, "mirror")
+    mirror = stacked(op, "m3", "gm") / stacked(op, "m1", "gm") * spread(mismatch, "mirror")
     return math.sqrt(2 * spread(mismatch, "pair") ** 2 + 2 * mirror ** 2)
 
 
@@ -213,7 +295,7 @@ def second_stage(op, mismatch, terms):
 
 
 def switching(op, mismatch, terms):
-    scale = 2 * terms["fchop"] * node_capacitance(op) / positive(op, "m1_gm")
+    scale = 2 * terms["fchop"] * node_capacitance(op) / stacked(op, "m1", "gm")
     return {"mean": scale * balance_shift(op), "sigma": scale * o1_spread(op, mismatch)}
 
 
@@ -241,7 +323,7 @@ def duty_cycle(op, mismatch, terms):
 
 
 def settling(op):
-    return node_capacitance(op) / positive(op, "m3_gm")
+    return node_capacitance(op) / stacked(op, "m3", "gm")
 
 
 def skew(op, terms):
@@ -288,10 +370,16 @@ def inside(band, limits):
 
 
 def halved_pair(op, mismatch):
-    """The operating point and spreads with the input pair's width halved at the same length."""
+    """The operating point and spreads with the input pair's width halved at the same length.
+
+    A composite pair's lower device is halved under the same upper device, whose figures move with the node between them.
+    """
     changed = dict(op)
     for name in ("gm", "gds", "cdd", "capbd", "cgdo"):
         changed[f"m1_{name}"] = figure(op, f"m1h_{name}")
+    if composite(op, "m1"):
+        for name in ("gm", "gmb", "gds", "cdd", "capbd", "cgdo"):
+            changed[f"m1{UPPER_SUFFIX}_{name}"] = figure(op, f"m1h{UPPER_SUFFIX}_{name}")
     roles = dict(mismatch["sigma_vgs"], pair=spread(mismatch, "pair_half"))
     return changed, dict(mismatch, sigma_vgs=roles)
 
@@ -358,13 +446,16 @@ def report(spec, figures):
         lines.append(f"| {title} | {form(shown[key])} | {form(halved['figures'][key])} |")
 
     # spreads of the mismatch run
-    every = sizes(spec)
+    every, upper = sizes(spec), uppers(spec)
     lines += ["", f"Sigma of VGS of each role, and of the input switches' channel charge, over {mismatch['copies']} copies "
               f"in one ngspice run with the kit's mismatch models at {mismatch['corner']}, seed {mismatch['seed']} "
               f"({mismatch['run']}):", "",
               "| Role | W / L (um) | Mean VGS (V) | Sigma |", "|---|---|---|---|"]
     for role, sigma in mismatch["sigma_vgs"].items():
-        lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | {mismatch['mean_vgs'][role]:.4f} | {sigma * 1e3:.3f} mV |")
+        shape = f"{every[role]['w']:g} / {every[role]['l']:g}"
+        if role in upper:
+            shape += f" under {upper[role]['w']:g} / {upper[role]['l']:g}"
+        lines.append(f"| {role} | {shape} | {mismatch['mean_vgs'][role]:.4f} | {sigma * 1e3:.3f} mV |")
     for role, charge in mismatch["switch_charge"].items():
         lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | | {charge['sigma'] * 1e18:.1f} aC of {charge['mean'] * 1e18:.0f} aC |")
 

@@ -4,28 +4,20 @@ import cmath
 import itertools
 import json
 import math
+import re
 import time
 import tomllib
 from pathlib import Path
 
-from . import kits, lookup
-from .design import GAIN_RESISTOR
-from .tables import corners as corner_list
-from .tables import mismatch
-from .tables.store import TableError
+from .. import kits, lookup
+from . import stack
+from ..design import GAIN_RESISTOR
+from ..tables import corners as corner_list
+from ..tables import mismatch
+from ..tables.store import TableError
 
 BOLTZMANN = 1.380649e-23
 
-# search space; widths are whole fingers of the kit's table finger
-PAIR_LENGTHS = [0.5, 0.75, 1.0, 1.5]
-PAIR_FINGERS = [16, 32, 48, 64]
-MIRROR_LENGTHS = [4.0, 8.0]
-MIRROR_FINGERS = [1, 2]
-BIAS_FINGERS = 4
-BIAS_LENGTH = 2.0
-TAIL_RATIOS = [2, 3]
-LOAD_RATIOS = [6, 8]
-MILLER_PIECES = [2, 3, 4]
 
 # margins of the inequalities, beyond the specification's limits
 HEADROOM_MARGIN = 0.0       # V, VSD above VDSsat of the pair and the tail
@@ -101,16 +93,35 @@ class Corner:
         self.temperature = corner["temp"] + 273.15
         self.conditions = conditions
         self.cap = corner.get("cap", "nominal")
+        self.cache = {}
 
 
 # device kind of each role that the tables size
 ROLE_KINDS = {"pair": "pmos", "mirror": "nmos", "bias": "pmos", "tail": "pmos", "load": "pmos", "second": "nmos",
               "nulling": "nmos"}
 
+# roles that can be a composite pair, whose upper device is the role's name with _upper
+STACKED = ("pair", "mirror", "bias", "tail", "load", "second")
+UPPER = {role: f"{role}_upper" for role in STACKED}
+
+# the pair's well at its sources or at vdd
+WELLS = ("source", "vdd")
+
+
+def well(sizes):
+    found = sizes["pair"].get("well", "source")
+    if found not in WELLS:
+        raise MillerError(f"the pair's well is {found!r}, not one of {', '.join(WELLS)}")
+    return found
+
 
 def devices(point, sizes):
-    """Each table-sized role as a lookup.Sized at the corner, its finger checked against the tables."""
-    return {role: lookup.Sized(point.models[kind], role, sizes[role]) for role, kind in ROLE_KINDS.items()}
+    """Each table-sized role, and each upper device of a composite pair, as a lookup.Sized at the corner."""
+    found = {role: lookup.Sized(point.models[kind], role, sizes[role]) for role, kind in ROLE_KINDS.items()}
+    for role in STACKED:
+        if UPPER[role] in sizes:
+            found[UPPER[role]] = lookup.Sized(point.models[ROLE_KINDS[role]], UPPER[role], sizes[UPPER[role]])
+    return found
 
 
 def capacitance(kit_module, pieces, setting):
@@ -124,6 +135,80 @@ def evaluate(point, sizes, iref, mismatch_headers):
     return found
 
 
+def _key(sizes, roles):
+    return json.dumps([sizes.get(role) for role in roles], sort_keys=True)
+
+
+FIRST_ROLES = ("pair", "pair_upper", "mirror", "mirror_upper", "bias", "bias_upper", "tail", "tail_upper")
+SECOND_ROLES = ("bias", "bias_upper", "load", "load_upper", "second", "second_upper")
+
+
+def first_stage(point, sizes, iref):
+    """Bias diode, tail and pair at the balance of the first stage, as stack points."""
+    key = ("first", _key(sizes, FIRST_ROLES), iref)
+    if key not in point.cache:
+        try:
+            point.cache[key] = _first_stage(point, sizes, iref)
+        except (MillerError, TableError) as error:
+            point.cache[key] = error
+    if isinstance(point.cache[key], Exception):
+        raise point.cache[key]
+    return point.cache[key]
+
+
+# the tail node is solved to this, V
+NODE_TOLERANCE = 1e-5
+
+
+def _first_stage(point, sizes, iref):
+    vdd, vcm = point.vdd, point.vdd * point.conditions["vcm_ratio"]
+    device = devices(point, sizes)
+    upper = {role: device.get(UPPER[role]) for role in STACKED}
+    tail, mirror = stack.Stack(device["tail"], upper["tail"]), stack.Stack(device["mirror"], upper["mirror"])
+    bias = stack.Stack(device["bias"], upper["bias"]).diode(iref)
+    to_vdd = well(sizes) == "vdd"
+
+    def pair_at(node):
+        return stack.Stack(device["pair"], upper["pair"], vdd - node if to_vdd else 0.0)
+
+    # tail voltage where the pair takes the tail's current at vcm
+    def balance(node):
+        try:
+            half = tail.current(bias.vg, vdd - node).current / 2
+            vgs3 = mirror.diode(half).vg
+        except stack.StackError:
+            # a composite tail or mirror finds no inner node only with too little VSD or current, so the node is too high
+            return -math.inf
+        if node - vgs3 < stack.LEAST_VDS:
+            return math.inf
+        try:
+            vsg1 = pair_at(node).gate(half, node - vgs3).vg
+        except lookup.LookupError:
+            # the pair needs more gate or body bias than the grid holds, which only a lower node asks for
+            return math.inf
+        return vcm + vsg1 - node
+
+    node = stack.root(balance, vcm + 0.05, vdd - stack.LEAST_VDS, tolerance=NODE_TOLERANCE, small=stack.SMALL_VOLTAGE)
+    if node is None:
+        raise MillerError(f"{point.name}: no tail voltage balances the pair at vcm = {vcm:.3f} V")
+    tail_point = tail.current(bias.vg, vdd - node)
+    mirror_point = mirror.diode(tail_point.current / 2)
+    pair_point = pair_at(node).gate(tail_point.current / 2, node - mirror_point.vg)
+    return {"bias": bias, "tail": tail_point, "mirror": mirror_point, "pair": pair_point, "node": node}
+
+
+def second_stage(point, sizes, bias, vout):
+    """Load and driver of the second stage with the output at vout, as stack points."""
+    key = ("second", _key(sizes, SECOND_ROLES), bias.vg, vout)
+    if key in point.cache:
+        return point.cache[key]
+    device = devices(point, sizes)
+    load = stack.Stack(device["load"], device.get("load_upper")).current(bias.vg, point.vdd - vout)
+    second = stack.Stack(device["second"], device.get("second_upper")).gate(load.current, vout)
+    point.cache[key] = found = {"load": load, "second": second}
+    return found
+
+
 def amplifier(point, sizes, iref, mismatch_headers):
     """Figures of one candidate at one corner that do not depend on the switches."""
     vdd = point.vdd
@@ -131,54 +216,30 @@ def amplifier(point, sizes, iref, mismatch_headers):
     vcm = vdd * conditions["vcm_ratio"]
     vout = vcm
     cload, fchop = conditions["cload"], conditions["fchop"]
-    width = {role: size["w"] for role, size in sizes.items()}
-    length = {role: size["l"] for role, size in sizes.items()}
     found = {"corner": point.name, "process": point.corner["process"], "temp": point.corner["temp"]}
     device = devices(point, sizes)
-    pair, mirror, bias, tail, load, second, nulling = (device[role] for role in
-                                                        ("pair", "mirror", "bias", "tail", "load", "second", "nulling"))
+    nulling = device["nulling"]
 
-    # bias diode and the tail at the VSD it gets
-    vsg8 = bias.diode_vgs(iref)
-
-    def tail_current(node):
-        return tail.total("id_w", vgs=vsg8, vds=vdd - node)
-
-    def balance(node):
-        half = tail_current(node) / 2
-        vgs3 = mirror.diode_vgs(half)
-        if node - vgs3 < 0.025:
-            return 1.0
-        vsg1 = pair.vgs(half, node - vgs3)
-        return vcm + vsg1 - node
-
-    node = _solve(balance, vcm + 0.05, vdd - 0.025)
-    if node is None:
-        raise MillerError(f"{point.name}: no tail voltage balances the pair at vcm = {vcm:.3f} V")
-    i5 = tail_current(node)
-    vgs3 = mirror.diode_vgs(i5 / 2)
+    # bias diode, the tail at the VSD it gets, and the second stage against the load's current
+    first = first_stage(point, sizes, iref)
+    bias, tail, mirror, pair = (first[role] for role in ("bias", "tail", "mirror", "pair"))
+    second = second_stage(point, sizes, bias, vout)
+    load, driver = second["load"], second["second"]
+    node, vsg8, i5, i7 = first["node"], bias.vg, tail.current, load.current
+    vgs3, vsg1, vgs6 = mirror.vg, pair.vg, driver.vg
     vsd1, vsd5 = node - vgs3, vdd - node
-    vsg1 = node - vcm
 
-    # second stage against the load's current
-    i7 = load.total("id_w", vgs=vsg8, vds=vdd - vout)
-    vgs6 = second.vgs(i7, vout)
+    # small-signal figures of each stack
+    gm1, gds1, gm3, gds3, gm5 = pair.gm, pair.gds, mirror.gm, mirror.gds, tail.gm
+    gm6, gds6, gm7, gds7 = driver.gm, driver.gds, load.gm, load.gds
+    cgg6 = driver.cgg
+    cgd1, cgd3, cgd6 = pair.cgd, mirror.cgd, driver.cgd
+    cdg1, cdg3, cdg6 = pair.cdg, mirror.cdg, driver.cdg
+    limit1, limit5 = pair.limit, tail.limit
 
-    # small-signal figures
-    at1, at3, at5 = dict(vgs=vsg1, vds=vsd1), dict(vgs=vgs3, vds=vgs3), dict(vgs=vsg8, vds=vsd5)
-    at6, at7 = dict(vgs=vgs6, vds=vout), dict(vgs=vsg8, vds=vdd - vout)
-    gm1, gds1 = pair.total("gm_w", **at1), pair.total("gds_w", **at1)
-    gm3, gds3 = mirror.total("gm_w", **at3), mirror.total("gds_w", **at3)
-    gm5 = tail.total("gm_w", **at5)
-    gm6, gds6 = second.total("gm_w", **at6), second.total("gds_w", **at6)
-    gm7, gds7 = load.total("gm_w", **at7), load.total("gds_w", **at7)
-    cgg6 = second.total("cgg_w", **at6)
-    cgd1, cgd3, cgd6 = pair.total("cgd_w", **at1), mirror.total("cgd_w", **at3), second.total("cgd_w", **at6)
-    cdg1, cdg3, cdg6 = (abs(device.total("cdg_w", **bias)) for device, bias in ((pair, at1), (mirror, at3), (second, at6)))
-    vdsat1, vdsat5 = pair.at("vdsat", **at1), tail.at("vdsat", **at5)
-
-    def junction(kind, device, level):
-        return point.switches.drain_capacitance(kind, device.width, level, device.finger)
+    def junction(kind, point_, level):
+        drain = point_.stack.upper or point_.stack.lower
+        return point.switches.drain_capacitance(kind, drain.width, level, drain.finger)
 
     # nulling device in triode at the output's level; 25 mV is the grid's least VDS
     rz = 0.025 / nulling.total("id_w", vgs=vdd - vout, vds=0.025, vsb=vout)
@@ -191,28 +252,22 @@ def amplifier(point, sizes, iref, mismatch_headers):
     c1 = cgg6 + abs(cgd1) + abs(cgd3)
     gb = gm1 / (2 * math.pi * cc)
 
-    # noise at fchop with the choppers held, pair and mirror of both sides
-    gm_id1, gm_id3 = gm1 / (i5 / 2), gm3 / (i5 / 2)
+    # noise at fchop with the choppers held, pair and mirror of both sides, upper devices counted
     thermal = 4 * BOLTZMANN * point.temperature
-    pair_density = thermal * pair.at("gamma", gm_id=gm_id1) / gm1 \
-        + pair.at("flicker", gm_id=gm_id1, frequency=fchop) / (fchop * width["pair"] * length["pair"])
-    mirror_density = thermal * mirror.at("gamma", gm_id=gm_id3) / gm3 \
-        + mirror.at("flicker", gm_id=gm_id3, frequency=fchop) / (fchop * width["mirror"] * length["mirror"])
-    noise = math.sqrt(2 * pair_density + 2 * (gm3 / gm1) ** 2 * mirror_density)
+    noise = math.sqrt(2 * pair.noise(thermal, fchop) + 2 * (gm3 / gm1) ** 2 * mirror.noise(thermal, fchop))
 
     # offsets: the unchopped pair and mirror, and the second stage over A1
-    def single(header, role, gm_id):
-        return mismatch.sigma_vgs(header, width[role], length[role], gm_id) / math.sqrt(2)
+    def single(stack_point, kind):
+        header = mismatch_headers[kind]
+        return stack_point.sigma(lambda part, gm_id: mismatch.sigma_vgs(header, part.width, part.length, gm_id) / math.sqrt(2),
+                                 (kind, id(header)))
 
-    gm8 = bias.total("gm_w", vgs=vsg8, vds=vsg8)
-    gm_id5, gm_id6, gm_id7, gm_id8 = gm5 / i5, gm6 / i7, gm7 / i7, gm8 / iref
-    unchopped = math.sqrt(2 * single(mismatch_headers["pmos"], "pair", gm_id1) ** 2
-                          + 2 * (gm3 / gm1 * single(mismatch_headers["nmos"], "mirror", gm_id3)) ** 2)
+    unchopped = math.sqrt(2 * single(pair, "pmos") ** 2 + 2 * (gm3 / gm1 * single(mirror, "nmos")) ** 2)
     load_share, tail_share = gm7 / gm6, gm5 / (2 * gm3)
-    o1_sigma = math.sqrt(single(mismatch_headers["nmos"], "second", gm_id6) ** 2
-                         + (load_share * single(mismatch_headers["pmos"], "load", gm_id7)) ** 2
-                         + ((load_share - tail_share) * single(mismatch_headers["pmos"], "bias", gm_id8)) ** 2
-                         + (tail_share * single(mismatch_headers["pmos"], "tail", gm_id5)) ** 2)
+    o1_sigma = math.sqrt(single(driver, "nmos") ** 2
+                         + (load_share * single(load, "pmos")) ** 2
+                         + ((load_share - tail_share) * single(bias, "pmos")) ** 2
+                         + (tail_share * single(tail, "pmos")) ** 2)
     shift = vgs6 - vgs3
     mean = O1_FACTOR * shift / a1
     sigma = math.hypot(o1_sigma / a1, conditions["phase_asymmetry"] * unchopped)
@@ -221,23 +276,30 @@ def amplifier(point, sizes, iref, mismatch_headers):
     gain = conditions["closed_loop_gain"]
     loop = 1 / (2 * math.pi * gb / gain)
     ripple = 2 * gain * 3 * unchopped * math.tanh(1 / (4 * fchop * loop))
-    vdsat6, vdsat7 = second.at("vdsat", **at6), load.at("vdsat", **at7)
+    limit6, limit7 = driver.limit, load.limit
     drift = gain * max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
-    swing = min(vout - drift - ripple / 2 - vdsat6, vdd - vdsat7 - (vout + drift + ripple / 2))
+    swing = min(vout - drift - ripple / 2 - limit6, vdd - limit7 - (vout + drift + ripple / 2))
+
+    # the lower device of each composite pair above its VDSsat
+    lower_margins = {role: each.lower_vds - each.lower_vdsat for role, each in
+                     (("pair", pair), ("mirror", mirror), ("bias", bias), ("tail", tail), ("load", load), ("second", driver))
+                     if each.stack.upper is not None}
+    pair_level = vgs3 if well(sizes) == "vdd" else vdd - vsd1
 
     found.update({
         "vsg8": vsg8, "i5": i5, "i7": i7, "vsg1": vsg1, "vgs3": vgs3, "vgs6": vgs6, "vsd1": vsd1, "vsd5": vsd5,
-        "vdsat1": vdsat1, "vdsat5": vdsat5, "gm1": gm1, "gm3": gm3, "gm6": gm6, "c1": c1, "rz": rz,
+        "vdsat1": limit1, "vdsat5": limit5, "gm1": gm1, "gm3": gm3, "gm6": gm6, "c1": c1, "rz": rz,
         "cc": cc, "cc_low": cc_low, "cc_high": cc_high, "a1_db": 20 * math.log10(a1), "gain_db": 20 * math.log10(a1 * a2),
         "gb_hz": gb, "idd": iref + i5 + i7, "noise_amplifier": noise,
         "o1_shift": shift, "offset_mean": mean, "offset_sigma": sigma,
         "offset_low": mean - 3 * sigma, "offset_high": mean + 3 * sigma, "unchopped_sigma": unchopped,
-        "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": vdsat6, "vdsat7": vdsat7,
+        "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": limit6, "vdsat7": limit7,
+        "lower_margins": lower_margins,
         "vcm": vcm, "cload": cload, "fchop": fchop, "temperature": point.temperature,
-        "cgg1": pair.total("cgg_w", **at1), "cgg3": mirror.total("cgg_w", **at3),
-        "stage": (gds1 + gds3, gds6 + gds7, abs(cgd6), junction("nmos", second, vout) + junction("pmos", load, vout),
+        "cgg1": pair.cgg, "cgg3": mirror.cgg,
+        "stage": (gds1 + gds3, gds6 + gds7, abs(cgd6), junction("nmos", driver, vout) + junction("pmos", load, vout),
                   cdg1, cdg3, cdg6),
-        "drain_capacitance": abs(cgd1) + abs(cgd3) + junction("pmos", pair, vdd - vsd1) + junction("nmos", mirror, vgs3),
+        "drain_capacitance": abs(cgd1) + abs(cgd3) + junction("pmos", pair, pair_level) + junction("nmos", mirror, vgs3),
         "source_resistance": (conditions["rbridge"] / 2 + GAIN_RESISTOR) * (gain - 1) / gain,
         "bridge_resistance": conditions["rbridge"] / 2,
         "switch_mismatch": {kind: mismatch_headers[kind] for kind in ("nmos", "pmos")},
@@ -388,7 +450,17 @@ def amplifier_inequalities(figures, rows, cload, slew_rate):
         ("6", f"gain >= limit + {GAIN_RESERVE:g} dB", figures["gain_db"] - rows["gain"]["min"] - GAIN_RESERVE, "dB"),
         ("6", "supply current <= limit", (rows["supply_current"]["max"] - figures["idd"]) * 1e6, "uA"),
         ("out", "3-sigma ripple and offset at the closed-loop gain inside the output swing", figures["swing_margin"] * 1e3, "mV"),
-    ]
+    ] + [(LOWER_STEPS[role], f"lower device of the {role} stack: VDS >= VDSsat", margin * 1e3, "mV")
+         for role, margin in figures.get("lower_margins", {}).items()]
+
+
+# step of each composite pair's headroom inequality
+LOWER_STEPS = {"pair": "3", "mirror": "3", "bias": "5", "tail": "5", "load": "6", "second": "6"}
+
+# inequalities that the first stage (pair, mirror, tail and bias) or the second (bias, load and driver) decide alone
+STAGE_RULES = {"VSD1 = vcm + VSG1 - VGS3 >= VDSsat1": "first", "VSD5 = vdd - vcm - VSG1 >= VDSsat5": "first",
+               **{f"lower device of the {role} stack: VDS >= VDSsat": "first" for role in ("pair", "mirror", "bias", "tail")},
+               **{f"lower device of the {role} stack: VDS >= VDSsat": "second" for role in ("load", "second")}}
 
 
 # inequalities that each kind of switch changes, by the start of their text
@@ -442,36 +514,11 @@ def choose_switches(module, points, figures, sizes, rows):
     return chosen, None
 
 
-def candidates(kit_module):
-    finger = kit_module.FINGER_WIDTH
-    space = {"pair_lengths": PAIR_LENGTHS, "pair_fingers": PAIR_FINGERS, "mirror_lengths": MIRROR_LENGTHS,
-             "mirror_fingers": MIRROR_FINGERS, "tail_ratios": TAIL_RATIOS, "load_ratios": LOAD_RATIOS,
-             "miller_pieces": MILLER_PIECES}
-    space.update(getattr(kit_module, "SEARCH", {}))
-    for pair_l, pair_nf, mirror_l, mirror_nf, tail, load, pieces in itertools.product(
-            space["pair_lengths"], space["pair_fingers"], space["mirror_lengths"], space["mirror_fingers"],
-            space["tail_ratios"], space["load_ratios"], space["miller_pieces"]):
-
-        # balance: VGS6 = VGS3 when (W/L)6 / (W/L)3 = I7 / (I5 / 2) at equal lengths
-        second = mirror_nf * 2 * load / tail
-        if second != int(second):
-            continue
-        sizes = {
-            "pair": {"w": pair_nf * finger, "l": pair_l, "nf": pair_nf},
-            "mirror": {"w": mirror_nf * finger, "l": mirror_l, "nf": mirror_nf},
-            "bias": {"w": BIAS_FINGERS * finger, "l": BIAS_LENGTH, "nf": BIAS_FINGERS},
-            "tail": {"w": tail * BIAS_FINGERS * finger, "l": BIAS_LENGTH, "nf": tail * BIAS_FINGERS},
-            "load": {"w": load * BIAS_FINGERS * finger, "l": BIAS_LENGTH, "nf": load * BIAS_FINGERS},
-            "second": {"w": int(second) * finger, "l": mirror_l, "nf": int(second)},
-            "miller": {"w": kit_module.MILLER_SIDE, "l": kit_module.MILLER_SIDE, "mult": pieces},
-        }
-        sizes.update(kit_module.FIXED_SIZES)
-        yield sizes
-
-
 def area(sizes):
-    gates = sum(2 * sizes[role]["w"] * sizes[role]["l"] for role in ("pair", "mirror"))
-    gates += sum(sizes[role]["w"] * sizes[role]["l"] for role in ("bias", "tail", "load", "second"))
+    """Gate and capacitor area of a candidate, um2, counting both sides of the pair and the mirror and every upper device."""
+    doubled = ("pair", "pair_upper", "mirror", "mirror_upper")
+    gates = sum((2 if role in doubled else 1) * sizes[role]["w"] * sizes[role]["l"]
+                for role in (*STACKED, *UPPER.values()) if role in sizes)
     return gates + sizes["miller"]["w"] * sizes["miller"]["l"] * sizes["miller"]["mult"]
 
 
@@ -501,8 +548,12 @@ def ordered(points):
     return sorted(points, key=lambda point: point.name not in FIRST_CORNERS)
 
 
-def size(spec, design_path, build="build", root="."):
-    """The smallest Miller sizing whose every inequality holds at every corner and crossing."""
+def size(spec, design_path, circuit, build="build", root="."):
+    """The smallest sizing of a circuit whose every inequality holds at every corner and crossing.
+
+    circuit is the module of one circuit, whose candidates() gives its search; they are tried from
+    the least area up, so the first that holds everywhere is kept.
+    """
     module = kits.load(spec["kit"])
     rows, conditions, points, headers = setting(spec, design_path, build, root)
     cload = conditions["cload"]
@@ -510,38 +561,52 @@ def size(spec, design_path, build="build", root="."):
     start = time.monotonic()
 
     # evaluate every candidate at every corner, stopping at its first failure
-    best, tried, reasons, nulling, nearest = None, 0, {}, {}, None
-    for sizes in candidates(module):
+    best, tried, reasons, nulling, nearest, failed = None, 0, {}, {}, None, {}
+    order, names = list(points), [point.name for point in points]
+    for sizes in sorted(circuit.candidates(module), key=area):
         tried += 1
-        if best is not None and area(sizes) >= area(best["sizes"]):
-            continue
 
         # size the nulling device once for each second stage and its current
-        key = json.dumps([sizes[role] for role in ("second", "load", "bias")])
+        key = _key(sizes, SECOND_ROLES)
         if key not in nulling:
             nulling[key] = _nulling(points, sizes, spec["iref"], headers)["nulling"]
         sizes = dict(sizes, nulling=nulling[key])
+        stages = {"first": _key(sizes, FIRST_ROLES), "second": key}
         figures, failure = [], None
-        for point in points:
+        for point in order:
+            # skip a candidate whose first or second stage alone already failed here
+            known = [failed[(point.name, stage, stages[stage])] for stage in stages
+                     if (point.name, stage, stages[stage]) in failed]
+            if known:
+                failure = known[0]
+                break
             try:
                 found = amplifier(point, sizes, spec["iref"], headers)
             except (MillerError, TableError) as error:
-                failure = f"no operating point at {point.name}: {str(error).split(' = ')[0]}"
+                failure = f"no operating point at {point.name}: {NUMBER.sub('x', str(error).split(' = ')[0])}"
                 break
             failing = [(step, rule) for step, rule, margin, _ in amplifier_inequalities(found, rows, cload, spec["slew_rate"])
                        if margin < 0]
             if failing:
                 failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}"
+                for step, rule in failing:
+                    stage = STAGE_RULES.get(rule)
+                    if stage:
+                        failed.setdefault((point.name, stage, stages[stage]), f"step {step}: {rule} at {point.name}")
                 break
             figures.append(found)
 
-        # size the switches of a candidate that holds at every corner
+        # size the switches of a candidate that holds at every corner, its corners in the sizer's order
         if not failure:
+            figures = sorted(figures, key=lambda found: names.index(found["corner"]))
             try:
                 switches, failure = choose_switches(module, points, figures, sizes, rows)
             except TableError as error:
                 switches, failure = None, f"no switch resistance: {error}"
         if failure:
+            # try the corner where this candidate failed first for the next one
+            if len(figures) < len(order):
+                order.insert(0, order.pop(len(figures)))
             reasons[failure.split(", ")[0]] = reasons.get(failure.split(", ")[0], 0) + 1
             rank = (len(figures), -area(sizes))
             if nearest is None or rank > nearest[0]:
@@ -550,13 +615,18 @@ def size(spec, design_path, build="build", root="."):
         sizes = switches
         figures = [dict(found, **switched(point, found, sizes)) for point, found in zip(points, figures)]
         best = {"sizes": sizes, "figures": figures, "worst": _worst(figures, sizes, rows, cload, spec["slew_rate"])}
+        break
     if best is None:
         summary = "; ".join(f"{key} ({count} candidates)" for key, count in sorted(reasons.items(), key=lambda item: -item[1])[:3])
-        message = f"no Miller sizing of the {tried} candidates meets every corner; most often binding: {summary}"
+        message = f"no {circuit.TITLE} sizing of the {tried} candidates meets every corner; most often binding: {summary}"
         raise MillerError(message, _nearest(nearest, points, spec, headers, rows, cload, tried, start))
     best["tried"] = tried
     best["seconds"] = round(time.monotonic() - start, 1)
     return best
+
+
+# numbers of an error, left out where failures are counted by their reason
+NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
 # roles that a sizing must give before its predictions can be made
@@ -646,14 +716,14 @@ ROLES_SHOWN = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "s
 
 
 def summary(chosen):
-    return {"tried": chosen["tried"], "seconds": chosen["seconds"], "sizes": chosen["sizes"], "worst": chosen["worst"],
+    return {"tried": chosen["tried"], "seconds": chosen["seconds"], "binding": chosen.get("binding"),
+            "sizes": chosen["sizes"], "worst": chosen["worst"],
             "corners": chosen["figures"]}
 
 
-def report(spec, chosen):
-    """Lines of predictions.md: how the sizing was chosen, then its predictions."""
-    lines = [f"# Sizing of the chopped Miller amplifier, {spec['kit']}", "",
-             f"Generated by `ken-sizer size` from the gm/ID, noise and mismatch tables of build/tables/{spec['kit']}. "
+def report(spec, chosen, title):
+    """Section of predictions.md on one circuit: how its sizing was chosen, then its predictions."""
+    lines = [f"## {title[0].upper()}{title[1:]}", "",
              f"It tried {chosen['tried']} candidates in {chosen['seconds']:g} s and kept the one with the least gate and capacitor area whose every "
              "inequality holds at every locked corner and crossing. No ngspice run is part of this choice.", "",
              *([f"No candidate meets every inequality. The sizes below are those of the candidate that passed the most corners "
@@ -662,7 +732,7 @@ def report(spec, chosen):
     return "\n".join(lines) + "\n" + predictions(chosen)
 
 
-PREDICTIONS_HEADING = "## Predictions from the tables"
+PREDICTIONS_HEADING = "### Predictions from the tables"
 
 
 def predictions(chosen):
@@ -672,9 +742,12 @@ def predictions(chosen):
     """
     sizes = chosen["sizes"]
     lines = [PREDICTIONS_HEADING, "", "| Role | W (um) | L (um) | Fingers |", "|---|---|---|---|"]
-    lines += [f"| {role} | {sizes[role]['w']:g} | {sizes[role]['l']:g} | {sizes[role].get('nf', 1)} |" for role in ROLES_SHOWN]
+    shown = [name for role in ROLES_SHOWN for name in (role, UPPER.get(role)) if name in sizes]
+    lines += [f"| {role} | {sizes[role]['w']:g} | {sizes[role]['l']:g} | {sizes[role].get('nf', 1)} |" for role in shown]
     miller = sizes["miller"]
     lines += [f"| miller | {miller['w']:g} | {miller['l']:g} | {miller['mult']} pieces |", "",
+              f"The pair's well is at {'vdd' if well(sizes) == 'vdd' else 'its sources'}. A role_upper is the upper device of "
+              "that role's composite pair.", "",
               "Each inequality at its worst corner:", "",
               "| Step | Inequality | Worst corner | Margin |", "|---|---|---|---|"]
     lines += [f"| {item['step']} | {item['rule']} | {item['corner']} | {item['margin']:+.2f} {item['unit']} |"
