@@ -69,3 +69,19 @@ def drawn_once(tmp_path_factory, sized_once):
     print("writing the schematics and testbenches once for the session")
     schematic.write("sky130", build)
     return build
+
+
+def composite_spec(kit, well="source"):
+    """A loaded description of the kit with the first composite candidate that stacks every role, and least switches."""
+    from ken_sizer import design, kits
+    from ken_sizer.sizing import composite, steps
+    module = kits.load(kit)
+    data = design.load(ROOT / "designs" / "chopamp.toml", kit)
+    data["limits"] = str(ROOT / data["limits"])
+    sizes = next(found for found in composite.candidates(module) if all(steps.UPPER[role] in found for role in steps.STACKED))
+    sizes["pair"]["well"] = well
+    least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
+    sizes.update({f"switch_{kind}_{side}": dict(least) for kind in ("in", "out") for side in "np"})
+    sizes["nulling"] = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
+    data["sizes"] = sizes
+    return data

@@ -6,8 +6,7 @@ import json
 import pytest
 
 from conftest import ROOT
-from ken_sizer import design
-from ken_sizer import sizing
+from ken_sizer import design, sizing
 from ken_sizer.sizing import choice, steps
 
 ROWS = {"gain": {"min": 70.0}, "phase_margin": {"min": 55.0}, "supply_current": {"max": 60e-6},

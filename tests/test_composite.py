@@ -113,14 +113,20 @@ def test_units_keep_the_offset_band_small(typical):
     assert abs(other["offset_mean"]) > 5 * abs(built["offset_mean"])
 
 
+def mirror_point(typical, sizes, found):
+    """The mirror's two devices, its gate and its inner node at half the tail current, by hand."""
+    lower, upper = device(typical, "nmos", sizes["mirror"]), device(typical, "nmos", sizes["mirror_upper"])
+    gate = stack_gate(lower, upper, found["i5"] / 2)
+    _, node = stack_current(lower, upper, gate, gate)
+    return lower, upper, gate, node
+
+
 # the lower device of each composite pair
 
 def test_lower_device_margin_against_hand_calculation(typical):
     sizes = sizing()
     found = figures(typical, sizes)
-    lower, upper = device(typical, "nmos", sizes["mirror"]), device(typical, "nmos", sizes["mirror_upper"])
-    gate = stack_gate(lower, upper, found["i5"] / 2)
-    _, node = stack_current(lower, upper, gate, gate)
+    lower, upper, gate, node = mirror_point(typical, sizes, found)
     margin = node - lower.at("vdsat", vgs=gate, vds=node)
     print(f"mirror: node {node * 1e3:.1f} mV, margin by hand {margin * 1e3:+.2f} mV, "
           f"sizer {found['lower_margins']['mirror'] * 1e3:+.2f} mV")
@@ -134,9 +140,7 @@ def test_lower_device_margin_against_hand_calculation(typical):
 def test_first_stage_gain_against_hand_calculation(typical):
     sizes = sizing()
     found = figures(typical, sizes)
-    lower, upper = device(typical, "nmos", sizes["mirror"]), device(typical, "nmos", sizes["mirror_upper"])
-    gate = stack_gate(lower, upper, found["i5"] / 2)
-    _, node = stack_current(lower, upper, gate, gate)
+    lower, upper, gate, node = mirror_point(typical, sizes, found)
     at_lower, at_upper = dict(vgs=gate, vds=node), dict(vgs=gate - node, vds=gate - node, vsb=node)
     gds_lower, gds_upper = lower.total("gds_w", **at_lower), upper.total("gds_w", **at_upper)
     gm_upper, gmb_upper = upper.total("gm_w", **at_upper), upper.total("gmb_w", **at_upper)
@@ -161,9 +165,7 @@ def test_ripple_check_against_hand_calculation(typical):
 
     # unchopped offset of the plain pair and the composite mirror, each device by Pelgrom
     pair = mismatch.sigma_vgs(headers["pmos"], sizes["pair"]["w"], sizes["pair"]["l"], found["gm1"] / (found["i5"] / 2)) / math.sqrt(2)
-    mirror = device(typical, "nmos", sizes["mirror"]), device(typical, "nmos", sizes["mirror_upper"])
-    gate = stack_gate(*mirror, found["i5"] / 2)
-    _, node = stack_current(*mirror, gate, gate)
+    *mirror, gate, node = mirror_point(typical, sizes, found)
     at_lower, at_upper = dict(vgs=gate, vds=node), dict(vgs=gate - node, vds=gate - node, vsb=node)
     gm_lower, gds_lower = mirror[0].total("gm_w", **at_lower), mirror[0].total("gds_w", **at_lower)
     gm_upper, gds_upper, gmb_upper = (mirror[1].total(name, **at_upper) for name in ("gm_w", "gds_w", "gmb_w"))

@@ -4,9 +4,9 @@ import math
 
 import pytest
 
-from conftest import ROOT, committed_sizes, need, tables
-from ken_sizer import circuit, design, kits, lookup, spice
-from ken_sizer.sizing import composite, opcheck, residual, stack, steps
+from conftest import ROOT, committed_sizes, composite_spec, need, tables
+from ken_sizer import circuit, design, kits, spice
+from ken_sizer.sizing import opcheck, residual, stack, steps
 
 DESCRIPTION = ROOT / "designs" / "chopamp.toml"
 
@@ -187,17 +187,6 @@ def test_garbled_limits_fail(tmp_path):
 KIT = "sg13g2"
 
 
-def composite_spec(well="source"):
-    module = kits.load(KIT)
-    data = design.load(DESCRIPTION, KIT)
-    data["limits"] = str(ROOT / data["limits"])
-    sizes = next(found for found in composite.candidates(module) if all(steps.UPPER[role] in found for role in steps.STACKED))
-    sizes["pair"]["well"] = well
-    least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
-    sizes.update({f"switch_{kind}_{side}": dict(least) for kind in ("in", "out") for side in "np"})
-    sizes["nulling"] = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
-    data["sizes"] = sizes
-    return data
 
 
 def instances(text):
@@ -220,7 +209,7 @@ def line(name, d, g, s, b, model, size):
 
 @pytest.mark.parametrize("well", ["source", "vdd"])
 def test_deck_holds_each_stack(well):
-    spec = composite_spec(well)
+    spec = composite_spec(KIT, well)
     sizes, module = spec["sizes"], kits.load(KIT)
     text = opcheck.deck(spec, opcheck.typical_corner(spec["limits"]), module)
     found = instances(text)
@@ -249,7 +238,7 @@ def test_deck_holds_each_stack(well):
 
 
 def test_deck_refuses_a_garbled_well():
-    spec = composite_spec("bulk")
+    spec = composite_spec(KIT, "bulk")
     print("pair well 'bulk'")
     with pytest.raises(opcheck.OpCheckError, match="well is 'bulk'"):
         opcheck.deck(spec, opcheck.typical_corner(spec["limits"]), kits.load(KIT))
@@ -274,7 +263,7 @@ def test_plain_deck_is_the_signed_off_one(spec):
 @pytest.fixture(scope="module")
 def stacked_op(tmp_path_factory):
     need("ngspice")
-    spec = composite_spec()
+    spec = composite_spec(KIT)
     corner = opcheck.typical_corner(spec["limits"])
     print("running the op check of the composite sizing at tt")
     return spec, corner, opcheck.operating_points(spec, corner, tmp_path_factory.mktemp("stacked"))
@@ -333,7 +322,7 @@ def printout(spec, module):
     ({"vgs6_at_i7": -3240.0}, "outside the supply"),
 ])
 def test_run_short_of_a_stack_figure_fails(change, message, monkeypatch, tmp_path):
-    spec = composite_spec()
+    spec = composite_spec(KIT)
     printed = printout(spec, kits.load(KIT))
     for name, value in change.items():
         if value is None:

@@ -5,9 +5,9 @@ import math
 
 import pytest
 
-from conftest import ROOT, committed_sizes, need, tables
+from conftest import ROOT, committed_sizes, composite_spec, need, tables
 from ken_sizer import design, kits, lookup
-from ken_sizer.sizing import composite, opcheck, residual, stack, steps
+from ken_sizer.sizing import opcheck, residual, stack, steps
 
 LIMITS = ROOT / "signoff" / "chopamp_sky130.limits.toml"
 
@@ -299,17 +299,6 @@ def test_plain_mismatch_deck_is_the_signed_off_one():
 KIT = "sg13g2"
 
 
-def composite_spec(well="source"):
-    module = kits.load(KIT)
-    data = design.load(ROOT / "designs" / "chopamp.toml", KIT)
-    data["limits"] = str(ROOT / data["limits"])
-    sizes = next(found for found in composite.candidates(module) if all(steps.UPPER[role] in found for role in steps.STACKED))
-    sizes["pair"]["well"] = well
-    least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
-    sizes.update({f"switch_{kind}_{side}": dict(least) for kind in ("in", "out") for side in "np"})
-    sizes["nulling"] = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
-    data["sizes"] = sizes
-    return data
 
 
 def line(name, d, g, s, b, model, size):
@@ -318,7 +307,7 @@ def line(name, d, g, s, b, model, size):
 
 @pytest.mark.parametrize("well", ["source", "vdd"])
 def test_mismatch_deck_of_stacks(well):
-    spec = composite_spec(well)
+    spec = composite_spec(KIT, well)
     sizes = spec["sizes"]
     text = residual.deck(spec, opcheck.typical_corner(spec["limits"]), kits.load(KIT))
     lines = text.splitlines()
@@ -344,7 +333,7 @@ def test_mismatch_deck_of_stacks(well):
 
 
 def test_kit_without_channel_charge_fails(tmp_path):
-    spec = composite_spec()
+    spec = composite_spec(KIT)
     text = residual.deck(spec, opcheck.typical_corner(spec["limits"]), kits.load(KIT))
     print("SG13G2's PSP models print no channel charge")
     assert "q_switch_in_n_0" not in text

@@ -1,7 +1,6 @@
 # Miller sizing from the tables
 
 import cmath
-import itertools
 import json
 import math
 import re

@@ -1,8 +1,8 @@
 # ken-sizer
 
-ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp, places the input pair and its mirror between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
+ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp and a composite-cascode variant of it, places the one that the description chooses for the kit between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. The SG13G2 block is not built yet, and signoff/pending lists each open item.
+This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. The sizer finds no sizing of either circuit for SG13G2 at 1.08 V (docs/levers_sg13g2.md), so the SG13G2 block is not built, and signoff/pending lists each open item.
 
 ## Quick start
 
@@ -31,8 +31,8 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Step | Command | Writes |
 |---|---|---|
 | Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
-| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json, predictions.md, predictions.json and corners.json |
-| Predictions | `ken-sizer predict SIZING --kit KIT [--out FILE]` | prints the predictions of any sizing file, or writes them to FILE |
+| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json with both circuits, predictions.md, predictions.json, corners.json of the chosen circuit and corners_CIRCUIT.json of each |
+| Predictions | `ken-sizer predict SIZING --kit KIT [--circuit NAME] [--out FILE]` | prints the predictions of any sizing file, or writes them to FILE |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
 | Benches | `make benches` | build/benches/sky130/, the sign-off decks (ac, noise, op, offset, yield, rejection) |
@@ -113,9 +113,21 @@ The ripple is the triangle that the unchopped offset of the pair and the mirror 
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
-`ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, two devices of one role with different sizes, a device whose kind or model is not the one the design description takes for its role, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block.
+`ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, two devices of one role with different sizes, a device whose kind or model is not the one the design description takes for its role, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block. With `--circuit composite` or `--circuit miller` it reads that circuit's devices from a file that holds both, as build/KIT/sizing.json does.
 
-Where no candidate meets every inequality, `ken-sizer size` writes no sizing and exits with status 3, naming the inequalities that bound most candidates and where. Every other error exits with status 2. It still writes predictions.md for the candidate that passed the most corners before it failed, so every margin can be read. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts only with status 0 or 3. The first-stage gain stays between 28 dB and 37 dB there, so the offset band, gm6 and the gain bind, and the composite-cascode variant is to take it up. Its noise tables reach gm/ID 40 S/A with nine bias points, because its pair runs near 34 S/A at the cold corners.
+### Composite-cascode variant
+
+The variant keeps the Miller topology, the choppers and the six steps, and replaces single devices by composite pairs. A composite pair is a lower device with its source at the rail under an upper device on the same gate and of a W/L several times larger, so the lower device works near the edge of saturation and the upper one in weak inversion. Each role's upper device is the role's name with _upper in the sizing (M3U under M3, and so on, with the node between them named after the device, x3). The sizer places composite pairs at the mirror with M6, at the bias diode with the tail and the load, and at the input pair, and tries the pair's well at its sources and at vdd. M6 repeats the mirror's composite unit and the tail and the load repeat the bias unit in the ratio of their currents, so VGS6 = VGS3 holds at every corner, which a composite M6 of another ratio would break by tens of mV. The placements and the ratio of each unit (fingers of the upper device per finger of the lower one, and its length) are dimensions of the search, as src/ken_sizer/sizing/composite.py and the kit module's COMPOSITE_SEARCH give them.
+
+Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and three are added. The lower device of every composite pair must keep its VDS above its VDSsat at every corner and crossing. The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points.
+
+### Choice between the circuits
+
+`ken-sizer size` sizes both circuits on the kit it is given, each the smallest of its own search, and writes both into build/KIT/sizing.json. The circuit placed between the choppers is the field circuit of the kit's section of the design description, so a change of the tables or the predictions never changes a signed-off block by itself. Its devices are the file's device list, which the schematics, the layout and the benches read, and the other circuit's devices are kept under circuits. predictions.md begins with the choice. Each binding row's margin at its worst corner or crossing is divided by the tolerance of its prediction (3 dB of gain, 5 deg of phase margin, 15 % of the predicted noise, 5 % of the predicted current, 30 % of the predicted offset sigma), the yield row is left out, and the circuit with the larger least margin is recommended. The sizer fails with status 2, and writes no sizing, when the chosen circuit trails the other by more than one tolerance unit. You then change the field, and that change must land together with the kit's layout and a full sign-off.
+
+On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
+
+Where neither circuit meets every inequality, `ken-sizer size` writes no sizing and exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's candidate that passed the most corners before it failed, so every margin can be read. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. docs/levers_sg13g2.md shows why: at 125 C a composite M6 whose lower device stays saturated needs more than the 0.324 V at which the benches hold the output, and without it the gain falls short.
 
 ## Tables
 
@@ -123,8 +135,8 @@ Where no candidate meets every inequality, `ken-sizer size` writes no sizing and
 
 | Kind | Deck | Grid | Holds |
 |---|---|---|---|
-| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2 and 0.4 V) | ID/W, gm, gds, gmb, cgg, cgd, cgs and the drain transcapacitance cdg per um of width, VT and VDSsat |
-| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 9), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak | gamma, the flicker coefficient B and its slope |
+| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2, 0.4 and 0.6 V, for the pair's well at vdd and the upper devices of composite pairs) | ID/W, gm, gds, gmb, cgg, cgd, cgs and the drain transcapacitance cdg per um of width, VT and VDSsat |
+| noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 10), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak; on SG13G2 one more point at the peak itself, one VGS step up at least, for devices in deep weak inversion | gamma, the flicker coefficient B and its slope |
 | mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
 | switch | one per corner: closed NMOS and PMOS gates (gate at the supply or ground, body at ground or the supply) with the source swept over the passed node and the drain 2 mV above it, and an open device of two 5 um fingers (SG13G2: 2 um) per kind at 1 MHz | the kit's switch widths (SKY130: 0.42 um to 4 um, SG13G2: 0.15 um to 4 um) at its least length, node from 0 to the supply in 20 mV steps | on-conductance and gate capacitance per width, drain junction and overlap capacitance per um of width |
 

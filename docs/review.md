@@ -6,7 +6,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 |---|---|---|---|
 | DR-1 | The rebuilt check compared each committed view with itself | tests/test_views.py builds sizing and schematics in a copy of the project, checks that nothing outside build/ changed, runs `make views` and checks that the committed views then equal the built ones. signoff/chopamp_sky130.toml compares designs/sky130/sizing.json and xschem/sky130/*.sch and *.sym with the built ones (`[[rebuilt]]`) | covered |
 | DR-2 | The slow-cold and fast-hot crossings were never evaluated by the sizer | `make tables` builds the gm/ID and noise tables of both kits at the five locked corners and the eight crossings of the design description, and tests/test_tables.py checks table points at sf and -40 C against direct operating points of each device of both kits. The sizer (`ken-sizer size`) solves the bias network and evaluates every inequality of the six steps at all thirteen, with the tail's current at the VSD it gets, and build/sky130/predictions.md prints each inequality at its worst corner and the figures of every corner. tests/test_tables.py solves the tail's VSD and the pair's VSG of the drawn block at sf and -40 C from the tables against the block's operating point on its schematic (within 10 mV; 65.3 mV and 1.069 V against 57.2 mV and 1.077 V for the first-cut block at commit 1e34b99). tests/test_miller.py checks each step against a hand calculation at tt. The two crossings where the first cut missed a row are corners of signoff/chopamp_sky130.toml | covered |
-| DR-3 | SG13G2 edges at 1.08 V | `make tables` adds a switch table per kit and corner (on-resistance of both devices of every switch width over the passed node, and the drain junction and overlap capacitance per um), and the sizer sizes both choppers from it at every corner and crossing, each with its threshold 3 sigma high (the mismatch table draws pairs of the least switch for that sigma): the input switches by the noise they add and the pole at the pair's gates, the output switches by the phase margin, since they pass VGS3 where the PMOS is off. build/sky130/predictions.md and build/sg13g2/predictions.md print each switch's resistance at every corner, and the pair's VSD (step 3). tests/test_switch.py checks the tables against direct operating points of both kits (resistance within 0.3 %, pair drain capacitance within 3.3 %), and tests/test_miller.py checks the sizer's resistances against the operating-point check at tt and the choice of the least width in both orders. A mismatch sample with 0.42 um input switches lost 14 deg of phase margin at ss and -40 C, which led to the 3-sigma rule (README, Sizing). The SG13G2 block is not built, because no Miller sizing meets its corners (signoff/pending) | covered for the switches of both kits; open with the SG13G2 block |
+| DR-3 | SG13G2 edges at 1.08 V | `make tables` adds a switch table per kit and corner (on-resistance of both devices of every switch width over the passed node, and the drain junction and overlap capacitance per um), and the sizer sizes both choppers from it at every corner and crossing, each with its threshold 3 sigma high (the mismatch table draws pairs of the least switch for that sigma): the input switches by the noise they add and the pole at the pair's gates, the output switches by the phase margin, since they pass VGS3 where the PMOS is off. build/sky130/predictions.md and build/sg13g2/predictions.md print each switch's resistance at every corner, and the pair's VSD (step 3). tests/test_switch.py checks the tables against direct operating points of both kits (resistance within 0.3 %, pair drain capacitance within 3.3 %), and tests/test_miller.py checks the sizer's resistances against the operating-point check at tt and the choice of the least width in both orders. A mismatch sample with 0.42 um input switches lost 14 deg of phase margin at ss and -40 C, which led to the 3-sigma rule (README, Sizing). The SG13G2 block is not built, because no sizing of either circuit meets its corners (signoff/pending, docs/levers_sg13g2.md) | covered for the switches of both kits; open with the SG13G2 block |
 | DR-4 | The planted half-area fault is unlikely to move the chopped offset | The `[[fault]]` half_input_area in signoff/chopamp_sky130.toml plants tests/faults/half_input_area.patch in a copy, rebuilds sizing, schematics, layout and benches, and runs the offset row (`fails = "spec:offset"`). tests/test_fault_patch.py checks that the patch applies to a clean copy and changes only the pair's width. The sizing step predicts the band with and without the halved pair (build/sky130/predictions.md, tests/test_residual.py), and the datasheet prints both predictions beside the measured bands | open: the fault is not caught, as the finding predicted, and its pending row holds the predicted and measured bands and three more attempts (studies/fault_attempts.sh) |
 | DR-5 | The reference current never reached the benches | tests/test_schematic.py checks that the current source of each testbench equals the reference current of the design description | covered |
 | DR-6 | A yield deck with several DUT instances judges several dies | The yield deck holds one DUT and runs the ac, noise and closed-loop analyses in turn, switched by alterparam and reset. tests/test_benches.py runs the offset and yield benches on the same two samples and checks that each sample's offset is the same in both to 0.05 uV. docs/offset_corners_sky130.md found the two equal in all 250 samples of that study | covered |
@@ -20,11 +20,11 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-14 | The phase margin is read at gm1/(2 pi Cc), not at the loop's unity-gain frequency | The sizer solves the loop (both stages as nodes with their output conductances, C1, cgd6, the drain capacitance at out, the nulling device and the drain transcapacitances of M1, M3 and M6, times the mirror's path and the switch and input poles) and reads the margin where its gain falls through one. tests/test_predict.py runs `ken-sizer predict` on the case sizing tests/cases/sky130_rz8_sizing.json (Rz = 8.5/gm6, zero at 0.56 GB) beside the ac bench of ngspice on its schematic at tt: 10.0 deg against 11.6 deg (-1.6 deg, within 3 deg), crossover 7.50 MHz against 7.23 MHz, where the margin read at gm1/(2 pi Cc) misses by +91.8 deg. tests/test_miller.py checks the loop by a nodal solve by hand at tt and the crossover moving above GB with the zero below it. The datasheet prints the error at every corner | covered; the second case tests/cases/sky130_rz8_flat_sizing.json (loop gain flat just below one above the zero) misses by -8.1 deg and is a listed miss in signoff/pending |
 | DR-15 | Flicker noise at fchop is scaled as 1/f from the 1 kHz table | The noise tables hold the flicker slope per device, corner and bias, and the sizer reads B at fchop along it. tests/test_noise.py runs `.noise` at fchop on one device of each kind of both kits at 3 fingers and L = 2.5 um, biased at 12 S/A, beside the prediction: +0.7 %, -0.2 %, +0.0 % and +0.3 % (SKY130 NMOS, PMOS, SG13G2 NMOS, PMOS), where the 1/f scaling misses the SKY130 NMOS by -39.0 %. tests/test_lookup.py checks B at another frequency against the slope by hand. The datasheet's noise predictions are +1 to +4 % at every corner (sign-off run of commit f3fec30) where they were 5 to 6 % low | covered |
 | DR-16 | A lookup never checks the finger width against the table's finger | Every device value of the sizer is read through lookup.Sized, which refuses a finger outside the range of every table and names the role, the finger and the ranges. The drain junction capacitance per um, which the switch tables hold for fingers of the kit's width, refuses another finger (tests/test_switch.py). `ken-sizer tables --kit KIT --finger W` extracts tables at another finger into build/tables/KIT/finger_Wum/, and a lookup takes the nearest table whose range holds the finger. tests/test_lookup.py checks fingers just inside and just past the range, two tables in both orders and the nearest of two, tests/test_finger.py builds a 1 um SKY130 table at tt and checks a point against a direct operating point and lookups just inside and past its range, and tests/test_predict.py refuses the former nulling device of 2.04 um, a length past the tables, a missing device, a garbled file, a pair device of the NMOS model, a pair of two widths and the kit nokit | covered |
-| DR-17 | CI does not close with two kits | Not built yet: the SG13G2 block and its sign-off (issues of the composite-cascode variant, its schematics and the SG13G2 layout) | open: step of the plan not built yet |
-| DR-18 | A margin taken as a share of each limit does not compare rows | Not built yet: the choice between the Miller design and the composite-cascode variant | open: step of the plan not built yet |
-| DR-19 | The chosen variant can flip after sign-off | Not built yet: the chosen variant as a field of the design description | open: step of the plan not built yet |
-| DR-20 | The chopping ripple reaches the knee of a composite M6 at 1.08 V | Not built yet: the ripple check of the composite stacks | open: step of the plan not built yet |
-| DR-21 | A composite M6 of another ratio than the mirror's breaks the second stage's balance | Not built yet: the second stage built from the mirror's composite unit | open: step of the plan not built yet |
+| DR-17 | CI does not close with two kits | docs/budget.md gives the sizing time of both circuits on both kits beside one `signoff run` of the same CI run, alone on 2 cores. The SG13G2 block and its sign-off are not built, because neither circuit is sized on SG13G2 (signoff/pending) | open: the SG13G2 benches and sign-off are later steps of the plan |
+| DR-18 | A margin taken as a share of each limit does not compare rows | The sizer divides each binding row's least margin over the corners and crossings by the tolerance of its prediction (3 dB, 5 deg, 15 % of the noise, 5 % of the current, 30 % of the offset sigma), leaves the yield row out and recommends the circuit with the larger least margin, per kit (build/KIT/predictions.md, section Choice between the circuits). tests/test_choice.py checks each row's units by hand, the least corner with unequal values in both orders, the recommendation with unequal margins in both orders, a tie, a circuit that fails one row on one kit only, a circuit without a sizing, and missing or garbled figures. On SKY130 the composite-cascode variant leads by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94) | covered |
+| DR-19 | The chosen variant can flip after sign-off | The circuit placed between the choppers is the field circuit of each kit's section of designs/chopamp.toml (miller on SKY130). The sizer fails with status 2 and writes no sizing when the chosen circuit's least margin trails the other's by more than one tolerance unit. tests/test_choice.py runs the sizer with recorded figures where the chosen circuit trails by 1.0001 units, which fails, and by 0.9999 units, which goes on, and refuses a description with an unknown or missing circuit | covered |
+| DR-20 | The chopping ripple reaches the knee of a composite M6 at 1.08 V | The ripple check holds the output of the benches (0.3 vdd), less half the 3-sigma ripple and the offset band at the closed-loop gain, above the M6 stack's saturation limit (its inner node plus the upper device's VDSsat) and, plus half of it, below the M7 stack's, at every corner and crossing. tests/test_composite.py checks the unchopped sigma, the ripple, the swing margin and the M6 limit of a composite sizing on SG13G2 at tt against a hand calculation with its own node solve. It binds on SG13G2 at the hot corners (docs/levers_sg13g2.md). The ripple beside the offset bench on the largest-offset sample needs an SG13G2 block, which no sizing gives yet | covered in the sizer; open for the bench comparison |
+| DR-21 | A composite M6 of another ratio than the mirror's breaks the second stage's balance | The composite candidates build M6 from the mirror's composite unit and the tail and the load from the bias unit, in the ratio of their currents, and the sizer predicts the o1 shift and the offset band at every corner and crossing. tests/test_composite.py compares the o1 shift on SG13G2 at tt with a hand calculation for M6 of mirror units (+3.11 mV, offset mean 12.9 uV) and for M6 of lower devices at another length (-64.9 mV, offset mean -270 uV). The SG13G2 offset bench beside it needs an SG13G2 block, which no sizing gives yet | covered in the sizer; open for the bench comparison |
 
 ## Second review of the plan
 
