@@ -176,3 +176,12 @@ def test_the_kits_record_their_circuits():
         print(kit, chosen)
         assert chosen in sizing.CIRCUITS
     assert json.dumps(sorted(sizing.CIRCUITS)) == json.dumps(sorted(design.CIRCUITS))
+
+
+def test_sizer_refuses_garbled_figures(recorded, tmp_path):
+    broken = sized_result(76.0)
+    broken["figures"][1]["noise"] = float("nan")
+    recorded.update(miller=broken, composite=sized_result(78.0))
+    with pytest.raises(sizing.SizingError, match="no choice between the circuits: ss_hot: noise is nan"):
+        sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", tmp_path)
+    assert not (tmp_path / "sky130" / "sizing.json").exists()

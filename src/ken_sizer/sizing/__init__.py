@@ -98,9 +98,12 @@ def size(description, kit, build="build", tables=None):
         raise NoSizing(f"no circuit meets every corner on {kit} ({reasons}); no sizing written")
 
     # compare the circuits in tolerance units
-    margins = {name: None if isinstance(result, steps.MillerError) else choice.margins(result["figures"], rows)
-               for name, result in results.items()}
-    recommended = choice.recommend(margins)
+    try:
+        margins = {name: None if isinstance(result, steps.MillerError) else choice.margins(result["figures"], rows)
+                   for name, result in results.items()}
+        recommended = choice.recommend(margins)
+    except choice.ChoiceError as error:
+        raise SizingError(f"{kit}: no choice between the circuits: {error}; no sizing written") from None
     files.write_text(Path(build) / kit / "predictions.md", _report(spec, results, margins, recommended))
     if isinstance(results[chosen_name], steps.MillerError):
         raise NoSizing(f"the chosen {CIRCUITS[chosen_name].TITLE} has no sizing on {kit} "
