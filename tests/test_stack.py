@@ -7,6 +7,7 @@ import pytest
 from conftest import ROOT, need
 from ken_sizer import design, kits, lookup, spice
 from ken_sizer.sizing import stack, steps
+from ken_sizer.tables import noise
 
 DESIGN = ROOT / "designs" / "chopamp.toml"
 KIT = "sg13g2"
@@ -389,3 +390,88 @@ def test_body_beyond_the_table_raises(point):
     with pytest.raises(lookup.LookupError):
         unit(point, "nmos", body=body, stacked=False).diode(CURRENT)
     print(f"a body bias of {body:g} V, beyond the table, raises for both stacks")
+
+
+# Noise against ngspice
+
+# both frequencies, Hz, as the ends of one two-point sweep: the chopping frequency and 1 MHz
+NOISE_FREQUENCIES = (50e3, 1e6)
+NOISE_TOLERANCE = 0.15
+
+# the plain PMOS: its size, um, its body bias and its drain below the source, V
+PLAIN_PMOS = {"w": 128.0, "l": 2.0, "nf": 64}
+PLAIN_BODY = 0.2
+PLAIN_DRAIN = 0.3
+
+NOISE_CASES = ("composite", "plain")
+
+
+def noise_stacks(point):
+    """The NMOS composite with its drain at DRAIN and the plain PMOS with its body bias, each at CURRENT."""
+    plain = stack.Stack(lookup.Sized(point.models["pmos"], ROLES["pmos"], PLAIN_PMOS), None, PLAIN_BODY)
+    return {"composite": unit(point, "nmos").gate(CURRENT, DRAIN), "plain": plain.gate(CURRENT, PLAIN_DRAIN)}
+
+
+def noise_deck(module, models, corner, found):
+    """Each stack's gate on an AC source and its drain on a 0 V meter, whose current an h source makes the output."""
+    vdd = corner["vdd"]
+    lines = [f"* stack noise, {KIT} tt", module.corner_lib(corner["process"]), f".temp {corner['temp']:g}",
+             f"vdd vdd 0 {vdd:g}"]
+
+    # the NMOS composite
+    name = "composite"
+    lines += [f"vg{name} g{name} 0 {found[name].vg:.9g} ac 1", f"vh{name} h{name} 0 {DRAIN:g}",
+              f"vd{name} h{name} d{name} 0", f"h{name} o{name} 0 vd{name} 1"]
+    lines += pair(module, models["nmos"], "nmos", name, f"g{name}", f"d{name}", "0")
+
+    # the plain PMOS, its body above its source
+    name = "plain"
+    lines += [f"vg{name} g{name} 0 {vdd - found[name].vg:.9g} ac 1", f"vh{name} h{name} 0 {vdd - PLAIN_DRAIN:g}",
+              f"vd{name} d{name} h{name} 0", f"h{name} o{name} 0 vd{name} 1", f"vb{name} b{name} 0 {vdd + PLAIN_BODY:g}",
+              module.instance(f"p{name}", f"d{name}", f"g{name}", "vdd", f"b{name}", models["pmos"], **PLAIN_PMOS)]
+
+    # one noise run per stack, as each output holds one drain current
+    low, high = NOISE_FREQUENCIES
+    lines += [".control", "set numdgt=10", "op"]
+    for name in NOISE_CASES:
+        lines += [f"let id_{name} = abs(i(vd{name}))", f"print id_{name}",
+                  f"noise v(o{name}) vg{name} lin 2 {low:g} {high:g}", "setplot previous"]
+        for index in range(len(NOISE_FREQUENCIES)):
+            lines += [f"let drain_{name}_{index} = onoise_spectrum[{index}]",
+                      f"let referred_{name}_{index} = inoise_spectrum[{index}]",
+                      f"print drain_{name}_{index} referred_{name}_{index}"]
+        lines.append("setplot op1")
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+@pytest.fixture(scope="module")
+def noise_simulated(point, tmp_path_factory):
+    """Model points of both stacks and their ngspice noise densities at NOISE_FREQUENCIES."""
+    need("ngspice")
+    module = kits.load(KIT)
+    spec = design.load(DESIGN, KIT)
+    models = {"nmos": spec["nmos"], "pmos": spec["pmos"]}
+    found = noise_stacks(point)
+    deck = noise_deck(module, models, point.corner, found)
+    print(f"running the noise of the NMOS composite and the plain PMOS at {KIT} tt")
+    values = spice.run(deck, module.spiceinit(), tmp_path_factory.mktemp("stacknoise"))
+    return dict(values=values, found=found)
+
+
+@pytest.mark.parametrize("frequency", NOISE_FREQUENCIES, ids=["50k", "1meg"])
+@pytest.mark.parametrize("case", NOISE_CASES)
+def test_noise_against_ngspice(point, noise_simulated, case, frequency):
+    values, found = noise_simulated["values"], noise_simulated["found"][case]
+    index = NOISE_FREQUENCIES.index(frequency)
+    print(f"{case}: ID {values[f'id_{case}']:.5e} A against {CURRENT:g} A at a gate of {found.vg:.5f} V")
+    assert close(values[f"id_{case}"], CURRENT, 0.03)
+
+    # ngspice refers the drain noise to the gate through the gate's own gain
+    temperature = point.corner["temp"] + noise.KELVIN
+    thermal = 4 * noise.BOLTZMANN * temperature
+    model = math.sqrt(found.noise(thermal, frequency))
+    simulated = values[f"referred_{case}_{index}"]
+    gain = values[f"drain_{case}_{index}"] / simulated
+    print(f"{case} at {frequency:g} Hz, {temperature:g} K: {model * 1e9:.3f} nV/rtHz against {simulated * 1e9:.3f} "
+          f"nV/rtHz ({model / simulated - 1:+.1%}), gm {found.gm:.4e} S against {gain:.4e} S")
+    assert close(model, simulated, NOISE_TOLERANCE)

@@ -33,6 +33,13 @@ def _size(args):
     path = sizing.size(args.description, args.kit, args.build)
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
     _searched(args)
+    data = json.loads(path.read_text())
+    for name, entry in data["circuits"].items():
+        margins = entry.get("margins")
+        if margins:
+            row = min(margins, key=lambda each: margins[each]["units"])
+            print(f"  {name}: least margin {margins[row]['units']:+.2f} tolerance units ({row} at {margins[row]['corner']})")
+    print(f"  recommended {data['recommended']}, chosen {data['circuit']}")
 
 
 def _searched(args):
