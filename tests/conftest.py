@@ -1,7 +1,9 @@
 # Shared test set-up
 
+import os
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -41,14 +43,40 @@ def link_tables(copy):
     (copy / "build" / "tables").symlink_to(tables() / "tables")
 
 
+# polls of a worker that waits for another worker's sizing, half a second apart
+SIZING_POLLS = 1200
+
+
 @pytest.fixture(scope="session")
-def sized_once(tmp_path_factory):
-    """One sizing run for the session; tests copy it into their own build folders."""
+def sized_once(tmp_path_factory, request):
+    """One sizing run for the whole test run, shared by the pytest workers; tests only read it or copy it.
+
+    The first worker to take the lock sizes, and the others wait for its mark of success or failure.
+    """
     from ken_sizer import sizing
     need("ngspice")
-    build = tmp_path_factory.mktemp("sized")
+    worker = getattr(request.config, "workerinput", None)
+    shared = tmp_path_factory.getbasetemp().parent if worker else tmp_path_factory.getbasetemp()
+    build, lock = shared / "sized_once", shared / "sized_once.lock"
+    try:
+        os.close(os.open(lock, os.O_CREAT | os.O_EXCL))
+    except FileExistsError:
+        print("waiting for another worker's sizing of the session")
+        for _ in range(SIZING_POLLS):
+            if (build / "failed").exists():
+                pytest.fail(f"the session's sizing failed in another worker: {(build / 'failed').read_text()}")
+            if (build / "done").exists():
+                return build
+            time.sleep(0.5)
+        pytest.fail(f"no sizing of the session after {SIZING_POLLS} polls of {build}")
     print("sizing the design once for the session")
-    sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build, tables=tables())
+    build.mkdir()
+    try:
+        sizing.size(ROOT / "designs" / "chopamp.toml", "sky130", build, tables=tables())
+    except BaseException as error:
+        (build / "failed").write_text(repr(error))
+        raise
+    (build / "done").write_text("sized\n")
     return build
 
 

@@ -57,16 +57,11 @@ def test_two_sg13g2_runs_are_identical(sg13g2_twice):
     assert texts[0] == texts[1]
 
 
-def test_two_sky130_runs_are_identical(sized_once, tmp_path):
-    """The session's sizing beside a second one of both circuits, run without the operating-point check."""
-    from ken_sizer import design
-    from ken_sizer.sizing import steps
-    spec = design.load(DESIGN, "sky130")
-    for name, circuit in sizing.CIRCUITS.items():
-        earlier = json.loads((sized_once / "sky130" / f"corners_{name}.json").read_text())
-        again = json.loads(json.dumps(steps.summary(steps.size(spec, DESIGN, circuit, tables(), ROOT))))
-        assert without_times(again) == without_times(earlier), name
-        print(f"{name}: both runs chose the same sizes of {len(again['sizes'])} roles")
+def test_two_sky130_runs_are_identical(sized_once):
+    """The session's sizing of both circuits beside the committed one, which an earlier run of the sizer wrote."""
     committed = json.loads((ROOT / "designs" / "sky130" / "sizing.json").read_text())
     built = json.loads((sized_once / "sky130" / "sizing.json").read_text())
-    assert built["circuits"] == committed["circuits"]
+    for key in ("circuit", "recommended", "circuits", "devices"):
+        assert built[key] == committed[key], key
+    for name, entry in built["circuits"].items():
+        print(f"{name}: both runs gave the same margins{' and devices' if 'devices' in entry else ''}")

@@ -1,5 +1,6 @@
 # Device table lookup
 
+import bisect
 import math
 from pathlib import Path
 
@@ -36,12 +37,14 @@ def _weights(t):
 
 def _lagrange(grid, value):
     """Start index and weights of the quadratic through the three grid points nearest value."""
-    index = int(np.searchsorted(grid, value, side="right")) - 1
+    index = bisect.bisect_right(grid, value) - 1
     if grid[index] == value:
         return index, np.array([1.0])
     start = min(max(index - 1 if value - grid[index] < grid[index + 1] - value else index, 0), len(grid) - 3)
-    points = grid[start:start + 3]
-    weights = [np.prod([(value - points[j]) / (points[i] - points[j]) for j in range(3) if j != i]) for i in range(3)]
+    first, second, third = grid[start:start + 3]
+    weights = [(value - second) / (first - second) * ((value - third) / (first - third)),
+               (value - first) / (second - first) * ((value - third) / (second - third)),
+               (value - first) / (third - first) * ((value - second) / (third - second))]
     return start, np.array(weights)
 
 
@@ -98,6 +101,7 @@ class Device:
         self.corner = header["corner"]
         self.name = f"{self.model} at {self.corner}"
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in store.AXES}
+        self._lists = {axis: values.tolist() for axis, values in self.axes.items()}
         self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in store.QUANTITIES}
 
     # Columns over the VGS grid
@@ -109,11 +113,24 @@ class Device:
             index, weight = self._axis(quantity, axis, self._number(quantity, axis, value))
             blocks.append(slice(index, index + len(weight)))
             weights.append(weight)
-        values = self._block(quantity, (blocks[0], slice(None), blocks[1], blocks[2]))
+        where = (blocks[0], slice(None), blocks[1], blocks[2])
+        logs = self._logs(quantity)
+        if logs is not None:
+            return np.exp(np.einsum("ivjk,i,j,k->v", logs[where], *weights))
+        values = self._block(quantity, where)
         logarithmic = quantity in POSITIVE and bool(np.all(values > 0))
         values = np.log(values) if logarithmic else values
         values = np.einsum("ivjk,i,j,k->v", values, *weights)
         return np.exp(values) if logarithmic else values
+
+    def _logs(self, quantity):
+        """The log of a stored quantity that is positive over the whole table, kept after its first use, or None."""
+        cache = self.__dict__.setdefault("_log_arrays", {})
+        if quantity not in cache:
+            values = self.arrays.get(quantity)
+            positive = quantity in POSITIVE and values is not None and bool(np.all(values > 0))
+            cache[quantity] = np.log(values) if positive else None
+        return cache[quantity]
 
     def vgs_at_current(self, length, id_w, vds, vsb=0.0):
         """The VGS at which the device carries id_w (A/um) at one length, VDS and VSB."""
@@ -243,6 +260,10 @@ class Device:
 
     def _bracket(self, quantity, axis, grid, value, table="grid"):
         """Index of the grid point at or below value and the weights of it and the next."""
+        # search the axes as Python lists, which is several times faster than numpy on so few points
+        lists = self.__dict__.get("_lists")
+        if lists is not None and grid is self.axes.get(axis):
+            grid = lists[axis]
         low, high = float(grid[0]), float(grid[-1])
         unit = UNITS[axis]
         # Take a value within rounding of an edge as on it, since grids written in steps carry float error.
@@ -256,7 +277,7 @@ class Device:
         if value > high:
             shown, edge = _pair(value, high)
             raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is above the {table}'s highest {edge} {unit}")
-        index = int(np.searchsorted(grid, value, side="right")) - 1
+        index = bisect.bisect_right(grid, value) - 1
         if grid[index] == value:
             return index, _weights(0.0)
 
@@ -288,13 +309,19 @@ class Device:
             index, weight = self._axis(quantity, axis, value)
             blocks.append(slice(index, index + len(weight)))
             weights.append(weight)
+        logs = self._logs(quantity)
+        if logs is not None:
+            value = logs[tuple(blocks)]
+            for weight in reversed(weights):
+                value = value @ weight
+            return float(np.exp(value))
         return _combine(quantity, self._block(quantity, tuple(blocks)), weights)
 
     def _axis(self, quantity, axis, value):
         """Bracket a value on one axis; the body bias, with its few points, takes a quadratic."""
         index, weight = self._bracket(quantity, axis, self.axes[axis], value)
         if axis == "vsb" and len(weight) == 2 and len(self.axes["vsb"]) >= 3:
-            return _lagrange(self.axes["vsb"], value)
+            return _lagrange(self._lists["vsb"], value)
         return index, weight
 
     def _at_gm_id(self, quantity, length, gm_id, vds, vsb):
