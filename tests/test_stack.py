@@ -233,6 +233,12 @@ def composite_deck(module, models, corner, cases, diodes):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
+def kit_models():
+    """The kit module and the description's NMOS and PMOS models."""
+    spec = design.load(DESIGN, KIT)
+    return kits.load(KIT), {"nmos": spec["nmos"], "pmos": spec["pmos"]}
+
+
 def case_name(body, change=""):
     return f"b{round(body * 1000)}{change}"
 
@@ -241,9 +247,7 @@ def case_name(body, change=""):
 def simulated(point, tmp_path_factory):
     """Model points and ngspice operating points of the NMOS composite and of the diodes."""
     need("ngspice")
-    module = kits.load(KIT)
-    spec = design.load(DESIGN, KIT)
-    models = {"nmos": spec["nmos"], "pmos": spec["pmos"]}
+    module, models = kit_models()
     diodes = {name: unit(point, kind, body).diode(CURRENT) for name, (kind, body) in DIODES.items()}
     gate = diodes["nmos"].vg
 
@@ -448,9 +452,7 @@ def noise_deck(module, models, corner, found):
 def noise_simulated(point, tmp_path_factory):
     """Model points of both stacks and their ngspice noise densities at NOISE_FREQUENCIES."""
     need("ngspice")
-    module = kits.load(KIT)
-    spec = design.load(DESIGN, KIT)
-    models = {"nmos": spec["nmos"], "pmos": spec["pmos"]}
+    module, models = kit_models()
     found = noise_stacks(point)
     deck = noise_deck(module, models, point.corner, found)
     print(f"running the noise of the NMOS composite and the plain PMOS at {KIT} tt")
