@@ -31,8 +31,13 @@ def _pair(value, edge):
     return repr(value), repr(edge)
 
 
+# weight of a value on a grid point; no caller writes into it
+ON_POINT = np.array([1.0])
+ON_POINT.flags.writeable = False
+
+
 def _weights(t):
-    return np.array([1.0]) if t == 0.0 else np.array([1.0 - t, t])
+    return ON_POINT if t == 0.0 else np.array([1.0 - t, t])
 
 
 def _lagrange(grid, value):
@@ -101,7 +106,8 @@ class Device:
         self.corner = header["corner"]
         self.name = f"{self.model} at {self.corner}"
         self.axes = {axis: np.asarray(arrays[axis], dtype=float) for axis in store.AXES}
-        self._lists = {axis: values.tolist() for axis, values in self.axes.items()}
+        self._lists = {axis: (values.tolist(), float(values[0]), float(values[-1]), 1e-9 * max(1.0, abs(float(values[0]))),
+                              1e-9 * max(1.0, abs(float(values[-1])))) for axis, values in self.axes.items()}
         self.arrays = {name: np.asarray(arrays[name], dtype=float) for name in store.QUANTITIES}
 
     # Columns over the VGS grid
@@ -263,13 +269,15 @@ class Device:
         # search the axes as Python lists, which is several times faster than numpy on so few points
         lists = self.__dict__.get("_lists")
         if lists is not None and grid is self.axes.get(axis):
-            grid = lists[axis]
-        low, high = float(grid[0]), float(grid[-1])
+            grid, low, high, near_low, near_high = lists[axis]
+        else:
+            low, high = float(grid[0]), float(grid[-1])
+            near_low, near_high = 1e-9 * max(1.0, abs(low)), 1e-9 * max(1.0, abs(high))
         unit = UNITS[axis]
         # Take a value within rounding of an edge as on it, since grids written in steps carry float error.
-        if abs(value - low) <= 1e-9 * max(1.0, abs(low)):
+        if abs(value - low) <= near_low:
             value = low
-        if abs(value - high) <= 1e-9 * max(1.0, abs(high)):
+        if abs(value - high) <= near_high:
             value = high
         if value < low:
             shown, edge = _pair(value, low)
@@ -279,7 +287,7 @@ class Device:
             raise LookupError(f"{quantity} of {self.name}: {axis} = {shown} {unit} is above the {table}'s highest {edge} {unit}")
         index = bisect.bisect_right(grid, value) - 1
         if grid[index] == value:
-            return index, _weights(0.0)
+            return index, ON_POINT
 
         # Weigh lengths in 1/L, in which currents and conductances are nearly straight lines
         if axis == "length":
@@ -321,7 +329,7 @@ class Device:
         """Bracket a value on one axis; the body bias, with its few points, takes a quadratic."""
         index, weight = self._bracket(quantity, axis, self.axes[axis], value)
         if axis == "vsb" and len(weight) == 2 and len(self.axes["vsb"]) >= 3:
-            return _lagrange(self._lists["vsb"], value)
+            return _lagrange(self._lists["vsb"][0], value)
         return index, weight
 
     def _at_gm_id(self, quantity, length, gm_id, vds, vsb):
