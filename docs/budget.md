@@ -4,22 +4,31 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit f8c0b71 with an empty HOME, alone on 2 cores (`taskset -c 0,1`), from 20:50 to 21:25 UTC.
+The run was `.ci/run` on a clean clone of commit 42d5d94 with an empty HOME, alone on 2 cores (`taskset -c 0,1`), from 01:20 to 02:00 UTC on 2026-12-26. Both circuits are sized on both kits in it.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 201 s: SKY130 143.0 s, SG13G2 36.0 s |
-| Own tests (`make test`, 480 tests on two pytest workers) | 5 min | 280 s, of which the tests take 279.2 s |
-| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, no sizing meets) | 1 min | 8 s, of which the sizer takes 7.6 s for 960 candidates |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 23.5 s, of which the sizer takes 8.2 s for 576 candidates and the operating-point check the rest |
-| `signoff run`, SKY130 | 20 min | 1550 s by its checks: 1095 s for spec and 455 s for faults, over its budget |
-| Whole CI run | 60 min | 2065 s |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 242 s: SKY130 163.5 s, SG13G2 54.2 s |
+| Own tests (`make test`, 584 tests on two pytest workers) | 5 min | 281 s, of which the tests take 280.5 s |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, neither circuit meets) | 1 min | 15 s: Miller 0.8 s for 960 candidates, composite-cascode 12.7 s for 7360 candidates |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 33.4 s: Miller 2.6 s for 331 candidates, composite-cascode 9.1 s for 1511 candidates, the operating-point check of the chosen circuit the rest |
+| `signoff run`, SKY130 | 20 min | 1809 s by its checks: 1315 s for spec and 494 s for faults, over its budget |
+| Whole CI run | 60 min | 2382 s |
 
-The sizer itself, without ngspice, takes 8.2 s for SKY130 and 7.6 s for SG13G2 against about 1550 s for one `signoff run` in the same CI run. Its loop now finds the crossover of the loop's transfer function at every corner and crossing of every candidate, which the run of commit 894e9ef did not (7.6 s and 6.2 s there). Each kit's tables run 41 ngspice starts, one at each corner for the gm/ID, noise and switch tables, one for the mismatch deck and one for the finger widths.
+The sizer of both circuits takes 11.7 s for SKY130 and 13.5 s for SG13G2 against 1809 s for one `signoff run` in the same run. The composite-cascode search is the larger part. It tries the corner where the last candidate failed first, and it skips a candidate whose first or second stage alone already failed at a corner. The SG13G2 tables grew from 36.0 s at commit f8c0b71 to 54.2 s, because their gm/ID tables hold four body biases up to 0.6 V and their noise tables one more bias point at the gm/ID peak.
 
-Sign-off of the block sized from the tables is over its 20-minute budget, and signoff/pending lists it. Each bench takes about twice as long as on the first-cut block, and two more corners run. The input pair has 64 fingers against 16, so the extracted netlist is larger. The own tests are inside their 5-minute budget in this run. In the run of commit 894e9ef, alone on 2 cores, they took 300.6 s, the whole run 2324 s, and `signoff run` 1284 s for spec and 470 s for faults. The run of commit 56b3042, which shared the machine with an offset study on six other cores, took 2538 s, with 1372 s for spec and 585 s for faults. The run of commit 7d66a34, alone on 2 cores, took 2142 s, with 1265 s for spec and 459 s for faults.
+Sign-off is over its 20-minute budget, and signoff/pending lists it. Its spec check took 1315 s here against 1095 s in the run of commit f8c0b71 on the same block (the block, its layout and its benches did not change between the two). The SKY130 views differ only in the sizing file's new record of both circuits. The own tests are inside their 5-minute budget. In the run of commit 0d16f5f, before the faster lookups, they took 309.1 s. In the run of commit 59fea94, with each test worker sizing the session's design itself, they took 424.8 s.
 
-Before the block was resized, the run of commit 0c043ad took 1230 s in all, with 530 s for spec and 237 s for faults.
+The earlier runs, all alone on 2 cores, were as follows:
+
+| Commit | Whole run | Spec | Faults | Own tests | Note |
+|---|---|---|---|---|---|
+| f8c0b71 | 2065 s | 1095 s | 455 s | 279.2 s | sizer 8.2 s (SKY130) and 7.6 s (SG13G2), Miller alone |
+| 894e9ef | 2324 s | 1284 s | 470 s | 300.6 s | |
+| 7d66a34 | 2142 s | 1265 s | 459 s | | |
+| 0c043ad | 1230 s | 530 s | 237 s | | before the block was resized |
+
+The run of commit 56b3042 shared the machine with an offset study on six other cores. It took 2538 s, with 1372 s for spec and 585 s for faults.
 
 ## Benches on the extracted netlist
 
