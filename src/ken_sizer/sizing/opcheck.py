@@ -127,7 +127,7 @@ def _balance(module, vdd):
 
 
 def deck(spec, corner, module):
-    """One deck that biases each chosen device alone at its first-cut point.
+    """One deck that biases each chosen device alone at its operating point.
 
     A composite role's device is its stack: the lower device under xNAME, the upper one under
     xNAMEu and the node between them x_NAME. Every upper device has its lower one's body.

@@ -119,7 +119,7 @@ def deck(spec, corner, module):
         f"vcm cm 0 {vcm}",
     ]
 
-    # diode-tied copies at the first-cut current
+    # diode-tied copies at the chosen currents
     for role in PMOS_ROLES + NMOS_ROLES:
         model = models.get(role, spec["pmos"] if role in PMOS_ROLES else spec["nmos"])
         rail = "vdd" if role in PMOS_ROLES else "0"

@@ -119,7 +119,7 @@ The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, incl
 
 The variant keeps the Miller topology, the choppers and the six steps, and replaces single devices by composite pairs. A composite pair is a lower device with its source at the rail under an upper device on the same gate and of a W/L several times larger, so the lower device works near the edge of saturation and the upper one in weak inversion. Each role's upper device is the role's name with _upper in the sizing (M3U under M3, and so on, with the node between them named after the device, x3). The sizer places composite pairs at the mirror with M6, at the bias diode with the tail and the load, and at the input pair, and tries the pair's well at its sources and at vdd. M6 repeats the mirror's composite unit and the tail and the load repeat the bias unit in the ratio of their currents, so VGS6 = VGS3 holds at every corner, which a composite M6 of another ratio would break by tens of mV. The placements and the ratio of each unit (fingers of the upper device per finger of the lower one, and its length) are dimensions of the search, as src/ken_sizer/sizing/composite.py and the kit module's COMPOSITE_SEARCH give them.
 
-Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and three are added. The lower device of every composite pair must keep its VDS above its VDSsat at every corner and crossing. The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points.
+Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and three are added. The lower device of every composite pair must keep its VDS above its VDSsat at every corner and crossing. The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run.
 
 ### Choice between the circuits
 

@@ -37,7 +37,7 @@ Each attempt changes the composite search of the kit (or the reference current) 
 | Composite bias, tail and load only, with pairs of 128 and 256 fingers at 4 and 8 um, for the gain without a composite M6 | 480 | gain | -6.2 dB at ff_hot (69.8 dB, against the limit plus the sizer's 6 dB), while the ripple keeps +31.0 mV |
 | Half the reference current (1.5 uA), composite mirror and M6 only, to lower gm1 and with it the ripple | 640 | ripple inside the output swing | -51.1 mV at sf_hot. The gain can be met alone (+8.1 dB) |
 
-With the search of the kit module (7360 candidates, 27.3 s in one run at commit 59fea94), the candidate that passed the most corners fails the offset band within 60 % of the limit at fs_hot. The most frequent reason is the lower device of M6 at fs_hot (2765 candidates). Its predictions are in build/sg13g2/predictions.md.
+With the search of the kit module (7360 candidates, 12.7 s in the CI run of commit 42d5d94), the candidate that passed the most corners fails the offset band within 60 % of the limit at fs_hot. The most frequent reason is the lower device of M6 at fs_hot (2765 candidates, from the sizer's error in a run of the search at commit 8b97794). Its predictions are in build/sg13g2/predictions.md.
 
 ## What would move it
 
