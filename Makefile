@@ -47,11 +47,12 @@ layout: setup
 
 TESTBENCHES := ac noise op offset yield rejection
 
-# copy the xschem testbench netlists as the plain decks of sign-off
+# copy the xschem testbench netlists as the plain decks of sign-off, which supplies each corner's
+# models and temperature itself, so the testbench's own corner block is left out
 benches:
 	@for bench in $(TESTBENCHES); do test -f $(XSCHEM)/tb_$$bench.spice || { echo "no $(XSCHEM)/tb_$$bench.spice; run make schematic first" >&2; exit 1; }; done
 	mkdir -p $(BENCHES)
-	for bench in $(TESTBENCHES); do cp $(XSCHEM)/tb_$$bench.spice $(BENCHES)/$$bench.spice; done
+	for bench in $(TESTBENCHES); do sed '/^\* corner: /,/^\* corner end$$/d' $(XSCHEM)/tb_$$bench.spice > $(BENCHES)/$$bench.spice; done
 
 signoff: all
 	signoff run signoff/chopamp_$(KIT).toml

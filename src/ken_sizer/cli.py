@@ -80,6 +80,17 @@ def _report(args):
     print(f"wrote {report.write(args.kit, args.build, run=args.folder, schematic_run=args.schematic_run)}")
 
 
+def _beside(args):
+    from . import beside
+    start = time.monotonic()
+    try:
+        path = beside.write(args.kit, args.out, args.design, args.build, args.jobs, args.samples)
+    except beside.BesideError as error:
+        print(f"ken-sizer: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+    print(f"wrote {path} in {time.monotonic() - start:.1f} s")
+
+
 def _square_law(args):
     from . import squarelaw
     start = time.monotonic()
@@ -143,9 +154,18 @@ def main(argv=None):
     command.add_argument("--schematic-run", help="folder of a signoff sim --schematic run, for the schematic column")
     command.set_defaults(run=_report)
 
-    command = commands.add_parser("square-law", help="write the square-law first cut at tt beside the table sizing")
+    command = commands.add_parser("beside", help="run each circuit's testbenches in ngspice at every locked corner "
+                                  "and write its predictions beside the figures")
     command.add_argument("--kit", required=True)
     command.add_argument("--out", required=True, help="page to write, for example docs/sizing_sky130.md")
+    command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
+    command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
+    command.add_argument("--samples", type=int, default=5, help="mismatch samples of the offset bench at tt (default 5)")
+    command.set_defaults(run=_beside)
+
+    command = commands.add_parser("square-law", help="write the square-law first cut at tt beside the table sizing")
+    command.add_argument("--kit", required=True)
+    command.add_argument("--out", required=True, help="page to write, for example docs/squarelaw_sky130.md")
     command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
     command.set_defaults(run=_square_law)
 

@@ -7,7 +7,7 @@ import tempfile
 import tomllib
 from pathlib import Path
 
-from . import design, files, kits, sizing
+from . import circuit, design, files, kits, sizing
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2"
 TESTBENCHES = ("tb_ac", "tb_noise", "tb_op", "tb_offset", "tb_yield", "tb_rejection")
@@ -27,8 +27,19 @@ ROW = 260
 ROWS = [("amplifier", "amplifier and bias"), ("switch_in", "input chopper"),
         ("switch_out", "output chopper"), ("inverter", "phase inverters")]
 
-# testbench reference conditions, overridden by sign-off's own .param lines
-DEFAULTS = ".param vdd=1.62 cload=10p fchop=50k vcm_ratio=0.3 rbridge=1k"
+# conditions of a corner that the testbenches take as parameters; sign-off's own .param lines override them
+CONDITIONS = ("cload", "fchop", "vcm_ratio", "rbridge")
+
+# the corner block of a testbench, which make benches strips from the sign-off decks
+CORNER_START = "* corner: "
+CORNER_END = "* corner end"
+
+# ports of each circuit's amplifier, and the chopped block's nets that the amplifier alone joins
+AMPLIFIER_PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+AMPLIFIER_NETS = {"g1": "inn", "g2": "inp", "gm": "da", "db": "o1"}
+
+# offset of a composite pair's upper device from its lower one
+STACK_STEP = 100
 
 # chopamp symbol: port, pin point, pin label point and label justification
 SYMBOL_PINS = {
@@ -100,20 +111,69 @@ def _row(device):
     return "amplifier"
 
 
-def _device_attributes(device):
-    model = device.model.split("__", 1)[-1]
-    if device.kind == "mim":
-        return (f"name={device.name} model={model} W={_number(device.w)} L={_number(device.l)} "
-                f"MF={device.mult} spiceprefix=X")
-    return (f"name={device.name} L={_number(device.l)} W={_number(device.w)} nf={device.nf} "
-            f"mult={device.mult} model={model} spiceprefix=X")
+def _stacked(device, lower, sheet, x, y, module):
+    """Draw the upper device of a composite pair on its lower one's gate, with their shared node between them."""
+    step = -STACK_STEP if device.kind == "nmos" else STACK_STEP
+    pins = MOS_PINS[device.kind]
+    sheet.instance(module.SYMBOLS[device.kind], x, y + step, module.schematic_attributes(device))
+
+    # the gate line, then the shared node with its label halfway
+    gate_x, gate_y = x + pins["g"][0], y + pins["g"][1]
+    sheet.lines.append(f"N {gate_x} {gate_y} {gate_x} {gate_y + step} {{lab={lower.pins['g']}}}")
+    node_x, node_from = x + pins["d"][0], y + pins["d"][1]
+    node_to = y + step + pins["s"][1]
+    middle = (node_from + node_to) // 2
+    node = lower.pins["d"]
+    sheet.lines.append(f"N {node_x} {node_from} {node_x} {middle} {{lab={node}}}")
+    sheet.lines.append(f"N {node_x} {middle} {node_x} {node_to} {{lab={node}}}")
+    sheet.label(node, node_x, middle, (0, 0))
+
+    # label the upper device's drain and body
+    drain_y = y + step + pins["d"][1]
+    sheet.label(device.pins["d"], x + pins["d"][0], drain_y, (0, -30) if device.kind == "nmos" else (0, 30))
+    sheet.label(device.pins["b"], x + pins["b"][0], y + step + pins["b"][1], (100, 0))
+
+
+def _place(sheet, devices, module, rows, top):
+    """Place the devices in rows by group, each composite pair's upper device on its lower one."""
+    uppers = {device.name: device for device in devices if device.role.endswith("_upper")}
+    for row, (key, title) in enumerate(rows):
+        placed = [device for device in devices if _row(device) == key and device.name not in uppers]
+        y = top + row * ROW
+        sheet.text(title, -60, y - 120)
+        for column, device in enumerate(placed):
+            x = column * COLUMN
+            sheet.instance(module.SYMBOLS[device.kind], x, y, module.schematic_attributes(device))
+            pins = MIM_PINS if device.kind == "mim" else MOS_PINS[device.kind]
+            upper = uppers.get(device.name + "U")
+            if upper is None:
+                sheet.pins(x, y, pins, device.pins)
+                continue
+
+            # the lower device's drain is the shared node, drawn by the stack
+            sheet.pins(x, y, {key_: pin for key_, pin in pins.items() if key_ != "d"}, device.pins)
+            _stacked(upper, device, sheet, x, y, module)
+
+
+def _circuit_title(data, name):
+    """Title of a circuit of the sizing, with the search's outcome where it met no corner set."""
+    title = sizing.CIRCUITS[name].TITLE
+    entry = (data.get("circuits") or {}).get(name, {})
+    if data.get("met") is False and entry.get("binding"):
+        return title, f"nearest candidate of a search that met no corner set; binding: {entry['binding']}"
+    return title, ""
 
 
 def block_schematic(data, module):
     kit = data["kit"]
     sheet = Sheet(_generated(kit, f"build/{kit}/sizing.json"))
-    sheet.text(f"{data['cell']}, chopped Miller amplifier", -420, -380, 0.6)
+    name = data.get("circuit", "miller")
+    kind = "Miller" if name == "miller" else "composite-cascode"
+    sheet.text(f"{data['cell']}, chopped {kind} amplifier", -420, -380, 0.6)
     sheet.text(_generated(kit, f"build/{kit}/sizing.json"), -420, -330, 0.3)
+    note = _circuit_title(data, name)[1]
+    if note:
+        sheet.text(note, -420, -300, 0.3)
 
     # place the ports in order
     for index, port in enumerate(data["ports"]):
@@ -121,19 +181,47 @@ def block_schematic(data, module):
         sheet.instance(symbol, -360, -200 + 40 * index, f"name=p{index + 1} lab={port}")
 
     # place the devices, one row per group
-    for row, (key, title) in enumerate(ROWS):
-        devices = [device for device in data["devices"] if _row(device) == key]
-        y = -180 + row * ROW
-        sheet.text(title, -60, y - 120)
-        for column, device in enumerate(devices):
-            x = column * COLUMN
-            sheet.instance(module.SYMBOLS[device.kind], x, y, _device_attributes(device))
-            pins = MIM_PINS if device.kind == "mim" else MOS_PINS[device.kind]
-            sheet.pins(x, y, pins, device.pins)
+    _place(sheet, data["devices"], module, ROWS, -180)
     return sheet.render()
 
 
-def block_symbol(data):
+def amplifier_devices(devices):
+    """The amplifier of a chopped block alone: no choppers or inverters, M3 as the diode and the drain of M2 as o1."""
+    found = []
+    for device in devices:
+        if device.role.startswith(("switch_", "inverter_")):
+            continue
+        pins = {key: AMPLIFIER_NETS.get(net, net) for key, net in device.pins.items()}
+        found.append(circuit.Device.from_dict(dict(device.as_dict(), pins=pins)))
+    return found
+
+
+def circuit_devices(data, name):
+    """The chopped block's devices of a circuit of the sizing."""
+    if name == data.get("circuit"):
+        return data["devices"]
+    entry = (data.get("circuits") or {}).get(name) or {}
+    if not entry.get("devices"):
+        raise SchematicError(f"the sizing of {data['kit']} holds no devices of the {sizing.CIRCUITS[name].TITLE}")
+    return [circuit.Device.from_dict(device) for device in entry["devices"]]
+
+
+def amplifier_schematic(data, module, name):
+    kit = data["kit"]
+    sheet = Sheet(_generated(kit, f"build/{kit}/sizing.json"))
+    title, note = _circuit_title(data, name)
+    sheet.text(f"opamp_{name}, {title}, unchopped", -420, -380, 0.6)
+    sheet.text(_generated(kit, f"build/{kit}/sizing.json"), -420, -330, 0.3)
+    if note:
+        sheet.text(note, -420, -300, 0.3)
+    for index, port in enumerate(AMPLIFIER_PORTS):
+        symbol = PORT_SYMBOLS.get(port, "devices/ipin.sym")
+        sheet.instance(symbol, -360, -200 + 40 * index, f"name=p{index + 1} lab={port}")
+    _place(sheet, amplifier_devices(circuit_devices(data, name)), module, ROWS[:1], -180)
+    return sheet.render()
+
+
+def block_symbol(data, ports=None):
     kit = data["kit"]
     sheet = Sheet(_generated(kit, f"build/{kit}/sizing.json"),
                   'type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"')
@@ -141,7 +229,7 @@ def block_symbol(data):
         sheet.lines.append(f"L 4 {x0} {y0} {x1} {y1} {{}}")
 
     # draw the pins in port order, which sets the subcircuit's pin order
-    for port in data["ports"]:
+    for port in ports or data["ports"]:
         (x, y), (text_x, text_y), flip = SYMBOL_PINS[port]
         direction = "out" if port == "out" else "inout" if port in ("vdd", "vss") else "in"
         edge_x = max(-100, min(100, x))
@@ -176,7 +264,20 @@ def _testbench(data, title, elements, deck):
 
     sheet.instance("devices/code_shown.sym", -400, 460,
                    f'name=commands only_toplevel=true value="{_quote(deck)}"')
+    sheet.instance("devices/code_shown.sym", 500, 460,
+                   f'name=corner only_toplevel=true value="{_quote(corner_block(data))}"')
     return sheet.render()
+
+
+def corner_block(data):
+    """The testbench's models and temperature at its corner, as Tcl that xschem evaluates with the PDK root."""
+    corner = data["corner"]
+    settings = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap") if key in corner)
+    heading = f"{CORNER_START}{corner['name']}, process {corner['process']}, {corner['temp']:g} C"
+    if settings:
+        heading += f", {settings}"
+    lines = [heading] + data["corner_lines"] + [f".temp {corner['temp']:g}", CORNER_END]
+    return "tcleval(" + "\n".join(lines) + "\n)"
 
 
 def _supplies(data):
@@ -205,10 +306,12 @@ def _phases(data):
 def _bridge(data, excitation="{2*vcm_ratio*vdd}"):
     """Balanced bridge, inp straight from one arm, inn from the other through the gain network.
 
-    With open = 1 the gain network opens into a DC loop through 1 GOhm, inn is held
-    to the bridge by 1 F, and the loop gain is the amplifier's open-loop gain. With
-    open = 0 the loop closes at the closed-loop gain of the application. The bench
-    resistors are noiseless, so the noise figure is the amplifier's own.
+    With open = 1 the gain network opens into a DC loop through 1 GOhm and 1 TH, inn is
+    held to the bridge by 1 F, and the loop gain is the amplifier's open-loop gain. The
+    inductor carries the pair's gate current, about 80 pA on SG13G2, which moved the
+    output 82 mV through the resistor alone. With open = 0 its branch opens, and the
+    loop closes at the closed-loop gain of the application. The bench resistors are
+    noiseless, so the noise figure is the amplifier's own.
     """
     gain = data["application"]["closed_loop_gain"]
     resistor = _number(design.GAIN_RESISTOR)
@@ -222,6 +325,8 @@ def _bridge(data, excitation="{2*vcm_ratio*vdd}"):
         ("res", "Rb4", "{rbridge} noisy=0", "bn", "0"),
         ("res", "Rg", f"{{open ? 1e15 : {resistor}}} noisy=0", "bn", "inn"),
         ("res", "Rf", f"{{open ? 1e9 : {feedback}}} noisy=0", "out", "inn"),
+        ("ind", "Lf", "1e12", "out", "lf"),
+        ("res", "Rl", "{open ? 1e-3 : 1e15} noisy=0", "lf", "inn"),
         ("capa", "Cfb", "{open ? 1 : 1e-18}", "inn", "bn"),
         ("capa", "Cload", "{cload}", "out", "0"),
     ]
@@ -231,8 +336,10 @@ def _parameters(data, hold):
     """Deck parameters; hold = 1 holds the phases and opens the gain network."""
     application = data["application"]
     clock = application["bench_clock"]
+    corner = data["corner"]
+    values = " ".join(f"{key}={_number(corner['params'][key])}" for key in CONDITIONS)
     return [
-        DEFAULTS,
+        f".param vdd={_number(corner['vdd'])} {values}",
         f".param hold={hold} open={hold} gap={_number(clock['gap'])} asym={_number(clock['asymmetry'])}",
         ".csparam fchop_hz={fchop}",
         f".csparam window_start={{{SETTLE}/fchop}}",
@@ -455,15 +562,50 @@ def _stamp(text, kit, name, stage, target):
     return "\n".join(lines) + "\n"
 
 
-def write(kit, build="build"):
+def bench_corner(data, module, name=None):
+    """The limits file's corner of that name (default tt) and its model lines, for the testbenches."""
+    path = Path(data["limits"])
+    try:
+        limits = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SchematicError(f"{path}: no limits file for the testbenches") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SchematicError(f"{path}: not a readable limits file: {error}") from None
+    corners = [corner for corner in limits.get("corner", []) if isinstance(corner, dict)]
+    name = name or "tt"
+    corner = next((corner for corner in corners if corner.get("name") == name), None)
+    if corner is None:
+        names = ", ".join(str(corner.get("name")) for corner in corners)
+        raise SchematicError(f"{path}: no corner {name!r}; its corners are {names}")
+    params = corner.get("params") or {}
+    missing = [key for key in ("process", "vdd", "temp") if key not in corner] + [key for key in CONDITIONS if key not in params]
+    if missing:
+        raise SchematicError(f"{path}: the corner {name!r} has no {', '.join(missing)}")
+    try:
+        lines = module.corner_lines(corner, "$env(PDK_ROOT)")
+    except ValueError as error:
+        raise SchematicError(f"{path}: {error}") from None
+    return corner, lines
+
+
+def write(kit, build="build", corner=None):
+    """Write every view of the kit's sizing and netlist it, the testbenches at corner (default tt)."""
     module = kits.load(kit)
     data = sizing.load(kit, build)
     target = Path(build) / "xschem" / kit
     cell = data["cell"]
     if sorted(data["ports"]) != sorted(SYMBOL_PINS):
         raise SchematicError(f"sizing of {kit} has the ports {data['ports']}, the symbol draws {list(SYMBOL_PINS)}")
+    data["corner"], data["corner_lines"] = bench_corner(data, module, corner)
 
-    views = {
+    # each circuit's amplifier, then the chopped block and its testbenches
+    views = {}
+    amplifiers = [name for name in sizing.CIRCUITS
+                  if name == data.get("circuit") or ((data.get("circuits") or {}).get(name) or {}).get("devices")]
+    for name in amplifiers:
+        views[f"opamp_{name}.sch"] = amplifier_schematic(data, module, name)
+        views[f"opamp_{name}.sym"] = block_symbol(data, AMPLIFIER_PORTS)
+    views.update({
         f"{cell}.sch": block_schematic(data, module),
         f"{cell}.sym": block_symbol(data),
         "tb_ac.sch": ac_bench(data),
@@ -472,7 +614,7 @@ def write(kit, build="build"):
         "tb_offset.sch": offset_bench(data),
         "tb_yield.sch": yield_bench(data),
         "tb_rejection.sch": rejection_bench(data),
-    }
+    })
 
     # Netlist in a stage folder and move the files only when every netlist is made,
     # so a failed run leaves the build folder as it was.
@@ -481,10 +623,15 @@ def write(kit, build="build"):
         for name, text in views.items():
             (stage / name).write_text(text)
         netlists = {}
-        for name, subcircuit in [(cell, True)] + [(bench, False) for bench in TESTBENCHES]:
+        cells = [f"opamp_{name}" for name in amplifiers] + [cell]
+        for name, subcircuit in [(each, True) for each in cells] + [(bench, False) for bench in TESTBENCHES]:
             text = _netlist(stage, name, module, subcircuit)
             netlists[f"{name}.spice"] = _stamp(text, kit, name, stage, target)
 
+    # drop the views of a circuit that this sizing no longer holds
+    for stale in target.glob("opamp_*"):
+        if stale.name.split(".")[0] not in cells:
+            stale.unlink()
     written = []
     for name, text in {**views, **netlists}.items():
         files.write_text(target / name, text)

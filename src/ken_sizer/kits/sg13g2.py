@@ -127,3 +127,33 @@ NOISE_GM_ID_HIGH = 40.0
 # the hot corners, so the first bias point is taken at the peak itself, one VGS step up at least.
 NOISE_PEAK_POINT = True
 NOISE_BIAS_POINTS = 10
+
+
+# xschem attributes of one device on the kit's symbols; w is the total width over ng fingers
+def schematic_attributes(device):
+    if device.kind == "mim":
+        return f"name={device.name} model={device.model} w={device.w:g}u l={device.l:g}u m={device.mult} spiceprefix=X"
+    return (f"name={device.name} l={device.l:g}u w={device.w:g}u ng={device.nf} m={device.mult} model={device.model} "
+            "spiceprefix=X")
+
+
+# resistor and capacitor settings of the limits file, as cornerCAP.lib names its sections
+CAP_SETTINGS = ("typ", "bcs", "wcs")
+
+
+def corner_lines(corner, root, mismatch=False):
+    """Model lines of a limits-file corner, with the PDK root written as root; the PSP models are loaded first."""
+    process = corner["process"]
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"corner {corner.get('name')!r}: no process section {process!r} on {NAME}")
+    cap = corner.get("cap", "typ")
+    for key in ("res", "cap"):
+        if corner.get(key, "typ") not in CAP_SETTINGS:
+            raise ValueError(f"corner {corner.get('name')!r}: {key} must be one of {', '.join(CAP_SETTINGS)}, "
+                             f"not {corner[key]!r}")
+    if mismatch and process != "tt":
+        raise ValueError(f"corner {corner.get('name')!r}: mismatch sections are drawn at tt only")
+    ngspice = f"{root}/ihp-sg13g2/libs.tech/ngspice"
+    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    return [".control", f"pre_osdi {ngspice}/osdi/psp103.osdi", f"pre_osdi {ngspice}/osdi/psp103_nqs.osdi", ".endc",
+            f".lib {ngspice}/models/cornerMOSlv.lib {section}", f".lib {ngspice}/models/cornerCAP.lib cap_{cap}"]

@@ -98,3 +98,58 @@ NULLING_LENGTH = 2.0
 FIXED_SIZES = {
     "inverter_n": {"w": 0.42, "l": 0.15, "nf": 1}, "inverter_p": {"w": 1.0, "l": 0.15, "nf": 1},
 }
+
+
+# xschem attributes of one device on the kit's symbols
+def schematic_attributes(device):
+    model = device.model.split("__", 1)[-1]
+    if device.kind == "mim":
+        return f"name={device.name} model={model} W={device.w:g} L={device.l:g} MF={device.mult} spiceprefix=X"
+    return (f"name={device.name} L={device.l:g} W={device.w:g} nf={device.nf} mult={device.mult} model={model} "
+            "spiceprefix=X")
+
+
+# resistor and capacitor settings of the limits file, as the combined library names their files
+RC_SETTINGS = ("high", "low")
+
+
+def corner_lines(corner, root, mismatch=False):
+    """Model lines of a limits-file corner, with the PDK root written as root.
+
+    The combined library has one section per process with nominal resistors and capacitors,
+    so a corner with res and cap set takes the lines of its process section with their files.
+    """
+    process = corner["process"]
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise ValueError(f"corner {corner.get('name')!r}: no process section {process!r} on {NAME}")
+    res, cap = corner.get("res"), corner.get("cap")
+    combined = f"{root}/sky130A/libs.tech/combined"
+    if mismatch:
+        if process != "tt" or res or cap:
+            raise ValueError(f"corner {corner.get('name')!r}: mismatch sections are drawn at tt only")
+        return [f".lib {combined}/sky130.lib.spice tt_mm"]
+    if res is None and cap is None:
+        return [f".lib {combined}/sky130.lib.spice {process}"]
+    if res not in RC_SETTINGS or cap not in RC_SETTINGS:
+        raise ValueError(f"corner {corner.get('name')!r}: res and cap must both be one of {', '.join(RC_SETTINGS)}, "
+                         f"not {res!r} and {cap!r}")
+
+    # copy the process section, with the corner's resistor and capacitor files
+    text = open(model_library()).read()
+    start = text.index(f"\n.lib {process}\n") + len(f"\n.lib {process}\n")
+    section = text[start:text.index(f"\n.endl {process}", start)]
+    lines = []
+    for line in section.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = (line.replace("parameters_res_nom", f"parameters_res_{res}")
+                .replace("parameters_cap_nom", f"parameters_cap_{cap}")
+                .replace("res_typical__cap_typical", f"res_{res}__cap_{cap}"))
+        if line.startswith(".include "):
+            path = line.split(None, 1)[1]
+            if not os.path.isfile(os.path.join(os.path.dirname(model_library()), path)):
+                raise ValueError(f"corner {corner.get('name')!r}: the kit has no {path}")
+            line = f".include {combined}/{path}"
+        lines.append(line)
+    return lines

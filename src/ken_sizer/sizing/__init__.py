@@ -95,7 +95,8 @@ def size(description, kit, build="build", tables=None):
     if all(isinstance(result, steps.MillerError) for result in results.values()):
         files.write_text(Path(build) / kit / "predictions.md", _report(spec, results))
         reasons = "; ".join(f"{CIRCUITS[name].TITLE}: {_binding(error)}" for name, error in results.items())
-        raise NoSizing(f"no circuit meets every corner on {kit} ({reasons}); no sizing written")
+        raise NoSizing(f"no circuit meets every corner on {kit} ({reasons}); "
+                       + _write_unmet(spec, module, results, build))
 
     # compare the circuits in tolerance units
     try:
@@ -107,7 +108,7 @@ def size(description, kit, build="build", tables=None):
     files.write_text(Path(build) / kit / "predictions.md", _report(spec, results, margins, recommended))
     if isinstance(results[chosen_name], steps.MillerError):
         raise NoSizing(f"the chosen {CIRCUITS[chosen_name].TITLE} has no sizing on {kit} "
-                       f"({_binding(results[chosen_name])}); no sizing written")
+                       f"({_binding(results[chosen_name])}); " + _write_unmet(spec, module, results, build, margins))
     try:
         choice.check(chosen_name, margins)
     except choice.ChoiceError as error:
@@ -137,6 +138,7 @@ def size(description, kit, build="build", tables=None):
         "application": spec["application"],
         "limits": spec["limits"],
         "circuit": chosen_name,
+        "met": True,
         "recommended": recommended,
         "circuits": circuits,
         "devices": [device.as_dict() for device in devices],
@@ -151,6 +153,53 @@ def size(description, kit, build="build", tables=None):
     files.write_text(Path(build) / kit / "predictions.md", _report(spec, results, margins, recommended) + "\n"
                      + opcheck.report(spec, checks, figures))
     return target
+
+
+def _write_unmet(spec, module, results, build, margins=None):
+    """Write the nearest candidate of each circuit that has no sizing as an unmet sizing.json, for its schematics.
+
+    The file says met = false and names each circuit's binding inequality; its devices are the chosen
+    circuit's nearest candidate. Returns the end of the refusal's message.
+    """
+    kit, chosen_name = spec["kit"], spec["circuit"]
+    target = Path(build) / kit / "sizing.json"
+    if target.exists():
+        target.unlink()
+    placed = {}
+    for name, result in results.items():
+        found = result.nearest if isinstance(result, steps.MillerError) else result
+        if found:
+            design.check_sizes(found["sizes"], f"the nearest {CIRCUITS[name].TITLE}")
+            placed[name] = [device.as_dict() for device in circuit.chopamp(found["sizes"], design_models(spec))]
+    if chosen_name not in placed:
+        return "no sizing written"
+    circuits = {}
+    for name, result in results.items():
+        entry = {"title": CIRCUITS[name].TITLE}
+        if isinstance(result, steps.MillerError):
+            entry["binding"] = _binding(result)
+        elif margins and margins.get(name) is not None:
+            entry["margins"] = {row: {"units": round(units, 3), "corner": corner}
+                                for row, (units, corner) in margins[name].items()}
+        if name != chosen_name and name in placed:
+            entry["devices"] = placed[name]
+        circuits[name] = entry
+    files.write_json(target, {
+        "generator": "ken-sizer size (no circuit meets every corner and crossing; each circuit's nearest candidate)",
+        "cell": spec["cell"],
+        "kit": kit,
+        "signoff_kit": module.SIGNOFF_KIT,
+        "ports": circuit.PORTS,
+        "iref": spec["iref"],
+        "application": spec["application"],
+        "limits": spec["limits"],
+        "circuit": chosen_name,
+        "met": False,
+        "recommended": None,
+        "circuits": circuits,
+        "devices": placed[chosen_name],
+    })
+    return f"the nearest candidates are written to {target}, marked unmet"
 
 
 def _read(path, kit, missing):

@@ -2,7 +2,7 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp and a composite-cascode variant of it, places the one that the description chooses for the kit between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. The sizer finds no sizing of either circuit for SG13G2 at 1.08 V (docs/levers_sg13g2.md), so the SG13G2 block is not built, and signoff/pending lists each open item.
+This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. Both circuits are drawn as xschem schematics on both kits and run in ngspice on their schematics beside the sizer's predictions (docs/sizing_sky130.md and docs/sizing_sg13g2.md). The sizer finds no sizing of either circuit for SG13G2 at 1.08 V (docs/levers_sg13g2.md), so the SG13G2 schematics are drawn at the nearest candidates of its search and the SG13G2 block has no layout yet. signoff/pending lists each open item.
 
 ## Quick start
 
@@ -31,14 +31,15 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Step | Command | Writes |
 |---|---|---|
 | Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
-| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json with both circuits, predictions.md, predictions.json, corners.json of the chosen circuit and corners_CIRCUIT.json of each |
+| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json with both circuits, predictions.md, predictions.json, corners.json of the chosen circuit and corners_CIRCUIT.json of each. With `KIT=sg13g2` it exits with status 3 and writes the nearest candidates, marked unmet |
 | Predictions | `ken-sizer predict SIZING --kit KIT [--circuit NAME] [--out FILE]` | prints the predictions of any sizing file, or writes them to FILE |
-| Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with the block, its symbol, the testbenches and their netlists |
+| Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with each circuit's amplifier (opamp_miller, opamp_composite), the block, their symbols, the testbenches at tt and all their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
 | Benches | `make benches` | build/benches/sky130/, the sign-off decks (ac, noise, op, offset, yield, rejection) |
 | Sign-off | `make signoff` | build/signoff/chopamp_sky130/ and spec/ |
 | Report | `make report` | docs/datasheet_sky130.md |
-| Views | `make views` | copies the built sizing and schematics over designs/sky130/ and xschem/sky130/ |
+| Views | `make views` | copies the built sizing and schematics over designs/sky130/ and xschem/sky130/ (`KIT=sg13g2` for SG13G2) |
+| Beside ngspice | `ken-sizer beside --kit sky130 --out docs/sizing_sky130.md` | runs each circuit's testbenches on its schematic at every locked corner and writes the predictions beside them, with build/beside/KIT/figures.json |
 | Plots | `make plots` (`ken-sizer plot-tables --kit sky130 --kit sg13g2`) | docs/tables_sky130.png and docs/tables_sg13g2.png from the built tables |
 
 The sizing and the schematics are committed as small views. Sign-off compares the committed copies with the ones just built, so a change of the sizer or of the design description fails until you run `make views` and commit the new views. GDS, extraction output and waveforms are never committed.
@@ -57,7 +58,9 @@ The sizer is described below, the hand calculation of the first block is in docs
 
 ## Testbenches
 
-Every testbench is an xschem schematic that `ken-sizer schematic` writes and netlists, and `make benches` copies the netlists to the plain ngspice decks of sign-off. They share one bridge network, so a figure of one bench can be compared with the same figure of another. A balanced bridge of four rbridge arms drives inp directly and inn through a 9.5 kOhm resistor, and the feedback resistor sets the closed-loop gain of the design description (100). Two deck parameters switch the configuration. With hold = 1 the phases stand still with ph1 high, and with open = 1 the gain network opens into a DC loop through 1 GOhm while 1 F holds inn to the bridge, so the analyses see the open-loop amplifier. The bench resistors are noiseless, so the noise figure is the amplifier's own.
+Every testbench is an xschem schematic that `ken-sizer schematic` writes and netlists, and `make benches` copies the netlists to the plain ngspice decks of sign-off. They share one bridge network, so a figure of one bench can be compared with the same figure of another. A balanced bridge of four rbridge arms drives inp directly and inn through a 9.5 kOhm resistor, and the feedback resistor sets the closed-loop gain of the design description (100). Two deck parameters switch the configuration. With hold = 1 the phases stand still with ph1 high, and with open = 1 the gain network opens into a DC loop through 1 GOhm and, beside it, an inductor of 1 TH, while 1 F holds inn to the bridge, so the analyses see the open-loop amplifier. The inductor carries the input pair's gate current at DC. On SG13G2 that current is about 80 pA, and through the 1 GOhm alone it moved the output by 82 mV and read the open-loop gain 9.7 dB low. The bench resistors are noiseless, so the noise figure is the amplifier's own.
+
+Each testbench holds a second code block, its corner: the kit's model lines for one corner of the limits file and its temperature, between the lines `* corner: NAME` and `* corner end`. The testbenches are written at tt, with the supply, load, chop frequency, common mode and bridge arm of that corner as deck parameters. On SG13G2 the block loads the kit's PSP models as OSDI and takes the MOS section (mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) and the capacitor section (cap_typ, cap_bcs, cap_wcs) that the corner names. On SKY130 a corner with its resistors and capacitors set takes the lines of its process section with their files. `make benches` removes the block, because sign-off loads each corner's models itself, and `ken-sizer beside` replaces it at each corner.
 
 | Bench | Figures | Method |
 |---|---|---|
@@ -127,7 +130,7 @@ Each composite pair is solved on the tables at the node voltages it gets. The no
 
 On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
 
-Where neither circuit meets every inequality, `ken-sizer size` writes no sizing and exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's candidate that passed the most corners before it failed, so every margin can be read. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. docs/levers_sg13g2.md shows why: at 125 C a composite M6 whose lower device stays saturated needs more than the 0.324 V at which the benches hold the output, and without it the gain falls short.
+Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's candidate that passed the most corners before it failed, so every margin can be read, and build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. docs/levers_sg13g2.md shows why: at 125 C a composite M6 whose lower device stays saturated needs more than the 0.324 V at which the benches hold the output, and without it the gain falls short.
 
 ## Tables
 
