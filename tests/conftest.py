@@ -113,3 +113,11 @@ def composite_spec(kit, well="source"):
     sizes["nulling"] = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
     data["sizes"] = sizes
     return data
+
+
+def without_corner(text):
+    """A testbench netlist without its corner block, for a deck that loads its own models and temperature."""
+    from ken_sizer import beside
+    stripped, count = beside.CORNER_BLOCK.subn("", text)
+    assert count == 1, f"the testbench holds {count} corner blocks, not one"
+    return stripped

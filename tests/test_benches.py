@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, need, without_corner
 from ken_sizer import schematic, spice
 
 KIT = "sky130"
@@ -47,7 +47,8 @@ class Bench:
         self.runs = 0
 
     def deck(self, bench):
-        return (self.netlists / f"tb_{bench}.spice").read_text()
+        # sign-off loads the corner's models itself, as in make benches
+        return without_corner((self.netlists / f"tb_{bench}.spice").read_text())
 
     def block(self):
         return (self.netlists / "chopamp.spice").read_text()

@@ -1,5 +1,6 @@
 # Layout generator tests
 
+import json
 from dataclasses import replace
 from pathlib import Path
 
@@ -222,3 +223,52 @@ def test_clocks_with_no_supply_in_the_channel_get_no_shield():
     tracks = block.pack_tracks({"ph1": (0, 50), "out": (10, 20)}, 0, 10, 1)
     print([(track.net, track.y) for track in tracks])
     assert [(track.net, track.y) for track in tracks] == [("ph1", 0), ("out", 10)]
+
+
+UNMET = "nearest candidates of a search that met no corner set"
+
+
+def committed_copy(folder, kit, changes=None, drop=()):
+    """The kit's committed sizing in a build folder of its own, with some keys changed or dropped."""
+    data = json.loads((ROOT / "designs" / kit / "sizing.json").read_text())
+    data.update(changes or {})
+    for key in drop:
+        del data[key]
+    (folder / kit).mkdir(parents=True)
+    (folder / kit / "sizing.json").write_text(json.dumps(data))
+    return data
+
+
+def test_layout_refuses_the_committed_unmet_sizing(tmp_path):
+    data = committed_copy(tmp_path, "sg13g2")
+    print(f"SG13G2 committed sizing: met {data['met']}, placed {data['circuit']}")
+    assert data["met"] is False
+    with pytest.raises(LayoutError, match=UNMET) as refused:
+        layout.build_layout("sg13g2", tmp_path)
+    print(f"refused: {refused.value}")
+
+
+@pytest.mark.parametrize("met", [True, False])
+def test_layout_draws_a_sizing_only_where_it_met(tmp_path, met):
+    committed_copy(tmp_path, "sky130", {"met": met})
+    if met:
+        drawing, top, _ = layout.build_layout("sky130", tmp_path)
+        box = top.dbbox()
+        print(f"met sizing drawn: {box.width():.1f} x {box.height():.1f} um")
+        assert box.area() > 0
+        return
+    with pytest.raises(LayoutError, match=UNMET) as refused:
+        layout.write("sky130", tmp_path)
+    print(f"unmet sizing refused: {refused.value}")
+    assert not (tmp_path / "gds").exists()
+
+
+@pytest.mark.parametrize("changes, drop", [({"met": "false"}, ()), ({"met": 0}, ()), ({"met": None}, ()), ({}, ("met",))],
+                         ids=["met_as_text", "met_as_zero", "met_null", "no_met"])
+def test_layout_refuses_a_sizing_that_does_not_say_it_met(tmp_path, changes, drop):
+    committed_copy(tmp_path, "sky130", changes, drop)
+    print(f"sizing with {changes or 'no met'}")
+    with pytest.raises((LayoutError, sizing.SizingError)):
+        drawing, top, _ = layout.build_layout("sky130", tmp_path)
+        box = top.dbbox()
+        print(f"drawn: {box.width():.1f} x {box.height():.1f} um")

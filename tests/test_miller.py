@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, need, tables
+from conftest import ROOT, need, tables, without_corner
 from ken_sizer import design, kits, sizing
 from ken_sizer.sizing import miller as miller_circuit, steps
 from ken_sizer.tables import corners, mismatch, ngspice
@@ -367,6 +367,12 @@ def test_worst_corner_in_both_orders(typical):
                                                 - steps.PHASE_MARGIN_RESERVE)
 
 
+def placed_sizes(sizes):
+    """Role sizes as a device list gives them back, which names the pair's well only where it is at vdd."""
+    return {role: {key: value for key, value in size.items() if (key, value) != ("well", "source")}
+            for role, size in sizes.items()}
+
+
 @pytest.fixture
 def unmet(tmp_path):
     """The design description with a slew rate that needs milliamperes of tail current."""
@@ -410,10 +416,26 @@ def test_unmet_slew_rate_fails_naming_step_and_corner(unmet, tmp_path, monkeypat
             f"the sizer's error names no step 2 corner: {error}"
         assert re.search(rf"{circuit.TITLE}: step 2: I5 >= SR Cc at the high cap setting at ({names})\b",
                          str(refused.value)), f"the refusal names no binding step of the {circuit.TITLE}"
-    assert not (build / KIT / "sizing.json").exists()
     assert not (build / KIT / "corners.json").exists()
     text = (build / KIT / "predictions.md").read_text()
     assert "## Two-stage Miller op-amp" in text and "## Composite-cascode op-amp" in text
+
+    # read the nearest candidates, marked unmet
+    path = build / KIT / "sizing.json"
+    assert str(refused.value).endswith(f"; the nearest candidates are written to {path}, marked unmet")
+    written = json.loads(path.read_text())
+    print(f"{path.name}: met {written['met']}, recommended {written['recommended']}, placed {written['circuit']}")
+    assert written["met"] is False and written["recommended"] is None
+    assert written["circuit"] == spec["circuit"]
+    assert list(written["circuits"]) == list(sizing.CIRCUITS)
+    for (name, circuit), error in zip(sizing.CIRCUITS.items(), raised):
+        entry = written["circuits"][name]
+        devices = written["devices"] if name == written["circuit"] else entry["devices"]
+        print(f"{name}: binding {entry['binding']}, {len(devices)} devices")
+        assert entry["title"] == circuit.TITLE
+        assert entry["binding"] == error.nearest["binding"]
+        assert sizing.role_sizes(devices) == placed_sizes(error.nearest["sizes"])
+    assert "devices" not in written["circuits"][written["circuit"]]
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -447,7 +469,7 @@ def simulated(drawn_once, spec, tmp_path_factory):
     folder = tmp_path_factory.mktemp("miller_benches")
 
     def run(bench):
-        text = (Path(drawn_once) / "xschem" / KIT / f"tb_{bench}.spice").read_text()
+        text = without_corner((Path(drawn_once) / "xschem" / KIT / f"tb_{bench}.spice").read_text())
 
         # print the unity-gain frequency, which the ac bench only measures
         if bench == "ac":
@@ -531,7 +553,7 @@ def test_ripple_against_ngspice(drawn_once, predicted, spec, tmp_path):
     need("ngspice")
     module = kits.load(KIT)
     _, corner = steps._limits(ROOT / spec["limits"])
-    text = (Path(drawn_once) / "xschem" / KIT / "tb_offset.spice").read_text()
+    text = without_corner((Path(drawn_once) / "xschem" / KIT / "tb_offset.spice").read_text())
     text = edited(text, r"(?m)^XM1 da g1 tail tail", f"Vplant g1p g1 {PLANTED:g}\nXM1 da g1p tail tail")
     deck = f"* offset bench at tt with a planted offset\n{module.corner_lib('tt')}\n.temp {corner['temp']:g}\n{text}"
     print(f"running the offset bench at tt with {PLANTED * 1e3:g} mV planted")

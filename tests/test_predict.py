@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, need, tables
+from conftest import ROOT, need, tables, without_corner
 from ken_sizer import cli, design, kits, schematic, sizing
 from ken_sizer.sizing import miller as miller_circuit, steps
 from ken_sizer.tables import ngspice
@@ -59,7 +59,7 @@ def case_bench(case, tmp_path_factory):
     print("writing the case sizing's schematics")
     schematic.write(KIT, build)
     _, corner = steps._limits(ROOT / design.load(DESIGN, KIT)["limits"])
-    text = (build / "xschem" / KIT / "tb_ac.spice").read_text()
+    text = without_corner((build / "xschem" / KIT / "tb_ac.spice").read_text())
     text, count = re.subn(r"(?m)^print gain_db pm_deg$", "print gain_db ugf_hz pm_deg", text)
     assert count == 1, "the ac bench has no print line of gain_db and pm_deg"
     deck = f"* ac bench of the case sizing at tt\n{module.corner_lib('tt')}\n.temp {corner['temp']:g}\n{text}"

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, need, without_corner
 
 from ken_sizer import kits, lookup, sizing
 from ken_sizer.tables import corners, gmid, ngspice, plots, raw, step, store, width
@@ -159,7 +159,7 @@ def test_block_headroom_at_sf_cold(tables, drawn_once, tmp_path):
                                               tables[("sky130", "sf_cold")]["pmos"], vdd, vcm, iref, block)
 
     # operating point of the block on its schematic, phases held, loop closed
-    bench = (Path(drawn_once) / "xschem" / "sky130" / "tb_op.spice").read_text()
+    bench = without_corner((Path(drawn_once) / "xschem" / "sky130" / "tb_op.spice").read_text())
     bench = re.sub(r"(?s)\.control.*?\.endc", ".control\nop\nprint v(xdut.tail) v(xdut.g1) v(vdd)\n.endc", bench)
     bench = bench.replace(".param hold=0", ".param hold=1")
     module = kits.load("sky130")

@@ -2,9 +2,11 @@
 
 import filecmp
 import hashlib
+import json
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -12,8 +14,10 @@ from conftest import ROOT, link_tables, need
 
 
 def tracked(root):
-    listed = subprocess.run(["git", "ls-files"], cwd=root, capture_output=True, text=True, check=True).stdout.split()
-    return [name for name in listed if (root / name).is_file()]
+    """The project's files: those git tracks, and new ones that it does not ignore."""
+    listed = subprocess.run(["git", "ls-files", "--cached", "--others", "--exclude-standard"], cwd=root,
+                            capture_output=True, text=True, check=True).stdout.split()
+    return sorted({name for name in listed if (root / name).is_file()})
 
 
 def digests(folder):
@@ -34,12 +38,13 @@ def copy(tmp_path_factory):
     return folder
 
 
-def ken_sizer(folder, *words):
+def ken_sizer(folder, *words, status=0):
+    """Run ken-sizer in the copy; status is the exit status it must give."""
     done = subprocess.run([sys.executable, "-m", "ken_sizer.cli", *words], cwd=folder, capture_output=True, text=True,
                           env={"PYTHONPATH": str(folder / "src"), "PATH": "/usr/local/bin:/usr/bin:/bin",
                                "HOME": str(folder), "PDK_ROOT": _pdk()})
     print(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stderr
+    assert done.returncode == status, done.stderr
     return done
 
 
@@ -58,12 +63,38 @@ def test_build_writes_only_under_build_and_views_copies(copy):
     after = digests(copy)
     assert after == before, f"the build changed {sorted(set(after.items()) ^ set(before.items()))[:4]}"
 
-    # copy the built views over the committed ones
-    print("make views")
-    subprocess.run(["make", "views"], cwd=copy, check=True, capture_output=True)
+    compare_views(copy, "sky130")
+
+
+def compare_views(copy, kit):
+    """The kit's built sizing, schematics and symbols equal the committed ones, before and after make views."""
     built = copy / "build"
-    assert filecmp.cmp(built / "sky130" / "sizing.json", copy / "designs" / "sky130" / "sizing.json", shallow=False)
-    schematics = sorted(path.name for path in (built / "xschem" / "sky130").iterdir() if path.suffix in (".sch", ".sym"))
-    assert schematics
-    for name in schematics:
-        assert filecmp.cmp(built / "xschem" / "sky130" / name, copy / "xschem" / "sky130" / name, shallow=False), name
+    names = sorted(path.name for path in (built / "xschem" / kit).iterdir() if path.suffix in (".sch", ".sym"))
+    committed = sorted(path.name for path in (copy / "xschem" / kit).iterdir() if path.suffix in (".sch", ".sym"))
+    print(f"{kit}: built {', '.join(names)}")
+    assert names == committed
+    assert {"chopamp.sch", "chopamp.sym", "opamp_miller.sch", "opamp_composite.sch"} <= set(names)
+    pairs = [(built / kit / "sizing.json", Path("designs") / kit / "sizing.json")]
+    pairs += [(built / "xschem" / kit / name, Path("xschem") / kit / name) for name in names]
+    for path, view in pairs:
+        assert filecmp.cmp(path, copy / view, shallow=False), f"{view} differs from the built one"
+
+    # copy the built views over the committed ones
+    print(f"make views KIT={kit}")
+    subprocess.run(["make", "views", f"KIT={kit}"], cwd=copy, check=True, capture_output=True)
+    for path, view in pairs:
+        assert filecmp.cmp(path, copy / view, shallow=False), view
+
+
+def test_sg13g2_views_of_an_unmet_sizing(copy):
+    before = digests(copy)
+    print("sizing and drawing SG13G2 in a copy of the project; no sizing meets every corner")
+    done = ken_sizer(copy, "size", "designs/chopamp.toml", "--kit", "sg13g2", status=3)
+    assert "marked unmet" in done.stderr
+    data = json.loads((copy / "build" / "sg13g2" / "sizing.json").read_text())
+    print(f"met {data['met']}, circuit {data['circuit']}")
+    assert data["met"] is False
+    ken_sizer(copy, "schematic", "--kit", "sg13g2")
+    after = digests(copy)
+    assert after == before, f"the build changed {sorted(set(after.items()) ^ set(before.items()))[:4]}"
+    compare_views(copy, "sg13g2")

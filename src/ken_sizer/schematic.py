@@ -1,5 +1,6 @@
 # xschem views and netlists
 
+import math
 import os
 import shutil
 import subprocess
@@ -159,8 +160,9 @@ def _circuit_title(data, name):
     """Title of a circuit of the sizing, with the search's outcome where it met no corner set."""
     title = sizing.CIRCUITS[name].TITLE
     entry = (data.get("circuits") or {}).get(name, {})
-    if data.get("met") is False and entry.get("binding"):
-        return title, f"nearest candidate of a search that met no corner set; binding: {entry['binding']}"
+    if data.get("met") is not True:
+        binding = entry.get("binding") or "not recorded"
+        return title, f"nearest candidate of a search that met no corner set; binding: {binding}"
     return title, ""
 
 
@@ -571,16 +573,27 @@ def bench_corner(data, module, name=None):
         raise SchematicError(f"{path}: no limits file for the testbenches") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SchematicError(f"{path}: not a readable limits file: {error}") from None
-    corners = [corner for corner in limits.get("corner", []) if isinstance(corner, dict)]
+    corners = limits.get("corner", [])
+    if not isinstance(corners, list) or not all(isinstance(corner, dict) for corner in corners):
+        raise SchematicError(f"{path}: the corners are not a list of tables")
     name = name or "tt"
-    corner = next((corner for corner in corners if corner.get("name") == name), None)
-    if corner is None:
+    found = [corner for corner in corners if corner.get("name") == name]
+    if len(found) != 1:
         names = ", ".join(str(corner.get("name")) for corner in corners)
-        raise SchematicError(f"{path}: no corner {name!r}; its corners are {names}")
-    params = corner.get("params") or {}
+        raise SchematicError(f"{path}: {len(found)} corners named {name!r}, not one; its corners are {names}")
+    corner = found[0]
+    params = corner.get("params") if isinstance(corner.get("params"), dict) else {}
     missing = [key for key in ("process", "vdd", "temp") if key not in corner] + [key for key in CONDITIONS if key not in params]
     if missing:
         raise SchematicError(f"{path}: the corner {name!r} has no {', '.join(missing)}")
+
+    # every condition a finite number, the supply and the conditions above zero
+    values = {"vdd": corner["vdd"], "temp": corner["temp"], **{key: params[key] for key in CONDITIONS}}
+    for key, value in values.items():
+        number = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        if not number or (key != "temp" and value <= 0):
+            raise SchematicError(f"{path}: the corner {name!r} has {key} = {value!r}, not a "
+                                 f"{'finite number' if key == 'temp' else 'positive number'}")
     try:
         lines = module.corner_lines(corner, "$env(PDK_ROOT)")
     except ValueError as error:

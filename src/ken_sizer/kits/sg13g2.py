@@ -137,23 +137,24 @@ def schematic_attributes(device):
             "spiceprefix=X")
 
 
-# resistor and capacitor settings of the limits file, as cornerCAP.lib names its sections
+# resistor and capacitor settings of the limits file, as cornerRES.lib and cornerCAP.lib name their sections
 CAP_SETTINGS = ("typ", "bcs", "wcs")
 
 
 def corner_lines(corner, root, mismatch=False):
     """Model lines of a limits-file corner, with the PDK root written as root; the PSP models are loaded first."""
-    process = corner["process"]
+    process = corner.get("process")
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"corner {corner.get('name')!r}: no process section {process!r} on {NAME}")
-    cap = corner.get("cap", "typ")
-    for key in ("res", "cap"):
-        if corner.get(key, "typ") not in CAP_SETTINGS:
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    for key, setting in (("res", res), ("cap", cap)):
+        if setting not in CAP_SETTINGS:
             raise ValueError(f"corner {corner.get('name')!r}: {key} must be one of {', '.join(CAP_SETTINGS)}, "
-                             f"not {corner[key]!r}")
-    if mismatch and process != "tt":
+                             f"not {setting!r}")
+    if mismatch and (process != "tt" or res != "typ" or cap != "typ"):
         raise ValueError(f"corner {corner.get('name')!r}: mismatch sections are drawn at tt only")
     ngspice = f"{root}/ihp-sg13g2/libs.tech/ngspice"
-    section = f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+    suffix = "_mismatch" if mismatch else ""
     return [".control", f"pre_osdi {ngspice}/osdi/psp103.osdi", f"pre_osdi {ngspice}/osdi/psp103_nqs.osdi", ".endc",
-            f".lib {ngspice}/models/cornerMOSlv.lib {section}", f".lib {ngspice}/models/cornerCAP.lib cap_{cap}"]
+            f".lib {ngspice}/models/cornerMOSlv.lib mos_{process}{suffix}",
+            f".lib {ngspice}/models/cornerCAP.lib cap_{cap}{suffix}", f".lib {ngspice}/models/cornerRES.lib res_{res}{suffix}"]

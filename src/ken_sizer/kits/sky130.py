@@ -119,10 +119,14 @@ def corner_lines(corner, root, mismatch=False):
     The combined library has one section per process with nominal resistors and capacitors,
     so a corner with res and cap set takes the lines of its process section with their files.
     """
-    process = corner["process"]
+    process = corner.get("process")
     if process not in ("tt", "ss", "ff", "sf", "fs"):
         raise ValueError(f"corner {corner.get('name')!r}: no process section {process!r} on {NAME}")
     res, cap = corner.get("res"), corner.get("cap")
+
+    # take typ written out for both as the nominal corner
+    if (res, cap) == ("typ", "typ"):
+        res, cap = None, None
     combined = f"{root}/sky130A/libs.tech/combined"
     if mismatch:
         if process != "tt" or res or cap:

@@ -24,9 +24,9 @@ def rules_of(kit):
 def build_layout(kit, build="build"):
     """The block's layout in memory: (layout, top cell, notes)."""
     data = sizing.load(kit, build)
-    if data.get("met") is False:
-        raise LayoutError(f"the sizing of {kit} holds the nearest candidates of a search that met no corner set; "
-                          "it is drawn as schematics only")
+    if data.get("met") is not True:
+        raise LayoutError(f"the sizing of {kit} holds the nearest candidates of a search that met no corner set, or "
+                          "does not say that it met them; it is drawn as schematics only")
     layout = db.Layout()
     layout.dbu = 0.001
     top, notes = block.draw(layout, data, rules_of(kit))

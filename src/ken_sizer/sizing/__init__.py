@@ -223,6 +223,8 @@ def _read(path, kit, missing):
 def load(kit, build="build"):
     path = Path(build) / kit / "sizing.json"
     data = _read(path, kit, f"no sizing; run 'ken-sizer size designs/chopamp.toml --kit {kit}' first")
+    if "met" in data and not isinstance(data["met"], bool):
+        raise SizingError(f"{path}: met must be true or false, not {data['met']!r}")
     data["devices"] = [circuit.Device.from_dict(device) for device in data["devices"]]
     return data
 

@@ -1,0 +1,4 @@
+# limits with no corner
+
+kind = "analog"
+kit = "sky130A"

@@ -132,6 +132,12 @@ On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a com
 
 Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's candidate that passed the most corners before it failed, so every margin can be read, and build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. docs/levers_sg13g2.md shows why: at 125 C a composite M6 whose lower device stays saturated needs more than the 0.324 V at which the benches hold the output, and without it the gain falls short.
 
+### Predictions beside ngspice
+
+`ken-sizer beside --kit KIT --out docs/sizing_KIT.md` takes build/KIT/sizing.json and places each of its circuits between the choppers in a build folder of its own under build/beside/KIT/. It writes the schematics and testbenches there at each locked corner of the limits file and runs the ac, noise, op and offset benches on the schematic in ngspice, one thread per run, and then the offset bench at tt on five mismatch samples (seeds 1 to 5, `.option seed`, the kit's mismatch section). The page sets each figure beside the sizer's prediction of the same sizing with its error, the o1 shift and offset with no mismatch beside the sizer's (the measured shift is the mean of o1 less the mean of the mirror's gate over the offset window), and the sample of largest offset beside the sizer's 3-sigma ripple and the saturation limits of the M6 and M7 stacks. The open-loop ac bench also prints its unity-gain frequency for this page. A bench that prints no figure, or one still at its start value, stops the run. These runs are plain ngspice on the schematic and are no part of sign-off.
+
+At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both SKY130 circuits and the SG13G2 Miller candidate are within them at tt. The SG13G2 composite-cascode candidate reads its phase margin 5.9 deg high there, which signoff/pending lists with the other gaps that the pages show (docs/sizing_sky130.md and docs/sizing_sg13g2.md, runs of commit 5a9e02f).
+
 ## Tables
 
 `ken-sizer tables --kit KIT` characterises the two MOS devices of the kit's section of the design description (SKY130: nfet_01v8 and pfet_01v8 of the combined library that sign-off loads; SG13G2: sg13_lv_nmos and sg13_lv_pmos, whose PSP model ngspice loads as OSDI). It covers the locked corners of the kit's limits file and the crossings of the design description, 13 corners in all, each at the minimum supply. The tables are never committed.
