@@ -78,15 +78,20 @@ def test_sg13g2_unmet_sizing_is_the_committed_one(sg13g2_twice):
         print(f"{key}: the run gives the committed one's")
 
 
-def test_schematics_of_the_unmet_sizing_carry_the_note(tmp_path):
+def draw_committed(kit, folder):
+    """Schematics of a kit's committed sizing, drawn in a folder of its own."""
     need("xschem")
-    data = json.loads((ROOT / "designs" / "sg13g2" / "sizing.json").read_text())
-    assert data["met"] is False
+    data = json.loads((ROOT / "designs" / kit / "sizing.json").read_text())
     data["limits"] = str(ROOT / data["limits"])
-    (tmp_path / "sg13g2").mkdir()
-    (tmp_path / "sg13g2" / "sizing.json").write_text(json.dumps(data))
-    print("drawing the committed SG13G2 sizing, marked unmet")
-    schematic.write("sg13g2", tmp_path)
+    (folder / kit).mkdir()
+    (folder / kit / "sizing.json").write_text(json.dumps(data))
+    print(f"drawing the committed {kit} sizing, met: {data['met']}")
+    return data, schematic.write(kit, folder)
+
+
+def test_schematics_of_the_unmet_sizing_carry_the_note(tmp_path):
+    data, _ = draw_committed("sg13g2", tmp_path)
+    assert data["met"] is False
 
     # find the binding on the block and each amplifier
     folder = tmp_path / "xschem" / "sg13g2"
@@ -98,14 +103,8 @@ def test_schematics_of_the_unmet_sizing_carry_the_note(tmp_path):
 
 
 def test_schematics_of_a_met_sizing_carry_no_note(tmp_path):
-    need("xschem")
-    data = json.loads((ROOT / "designs" / "sky130" / "sizing.json").read_text())
+    data, written = draw_committed("sky130", tmp_path)
     assert data["met"] is True
-    data["limits"] = str(ROOT / data["limits"])
-    (tmp_path / "sky130").mkdir()
-    (tmp_path / "sky130" / "sizing.json").write_text(json.dumps(data))
-    print("drawing the committed SKY130 sizing, marked met")
-    written = schematic.write("sky130", tmp_path)
     views = [path for path in written if path.suffix == ".sch"]
     print(f"{len(views)} views, none with the note")
     assert any(path.name == "chopamp.sch" for path in views)

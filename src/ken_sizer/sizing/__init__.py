@@ -128,21 +128,8 @@ def size(description, kit, build="build", tables=None):
             if name != chosen_name:
                 entry["devices"] = [device.as_dict() for device in circuit.chopamp(result["sizes"], design_models(spec))]
         circuits[name] = entry
-    sizing = {
-        "generator": "ken-sizer size (both circuits sized from the tables, six steps at every corner and crossing)",
-        "cell": spec["cell"],
-        "kit": kit,
-        "signoff_kit": module.SIGNOFF_KIT,
-        "ports": circuit.PORTS,
-        "iref": spec["iref"],
-        "application": spec["application"],
-        "limits": spec["limits"],
-        "circuit": chosen_name,
-        "met": True,
-        "recommended": recommended,
-        "circuits": circuits,
-        "devices": [device.as_dict() for device in devices],
-    }
+    sizing = _record(spec, module, "ken-sizer size (both circuits sized from the tables, six steps at every corner and crossing)",
+                     True, recommended, circuits, [device.as_dict() for device in devices])
     # check the chosen sizes at direct operating points and predict the offset before anything is written
     checks, figures = opcheck.run(spec, build)
 
@@ -153,6 +140,25 @@ def size(description, kit, build="build", tables=None):
     files.write_text(Path(build) / kit / "predictions.md", _report(spec, results, margins, recommended) + "\n"
                      + opcheck.report(spec, checks, figures))
     return target
+
+
+def _record(spec, module, generator, met, recommended, circuits, devices):
+    """The sizing file's record, for a met and an unmet search alike."""
+    return {
+        "generator": generator,
+        "cell": spec["cell"],
+        "kit": spec["kit"],
+        "signoff_kit": module.SIGNOFF_KIT,
+        "ports": circuit.PORTS,
+        "iref": spec["iref"],
+        "application": spec["application"],
+        "limits": spec["limits"],
+        "circuit": spec["circuit"],
+        "met": met,
+        "recommended": recommended,
+        "circuits": circuits,
+        "devices": devices,
+    }
 
 
 def _write_unmet(spec, module, results, build, margins=None):
@@ -184,21 +190,8 @@ def _write_unmet(spec, module, results, build, margins=None):
         if name != chosen_name and name in placed:
             entry["devices"] = placed[name]
         circuits[name] = entry
-    files.write_json(target, {
-        "generator": "ken-sizer size (no circuit meets every corner and crossing; each circuit's nearest candidate)",
-        "cell": spec["cell"],
-        "kit": kit,
-        "signoff_kit": module.SIGNOFF_KIT,
-        "ports": circuit.PORTS,
-        "iref": spec["iref"],
-        "application": spec["application"],
-        "limits": spec["limits"],
-        "circuit": chosen_name,
-        "met": False,
-        "recommended": None,
-        "circuits": circuits,
-        "devices": placed[chosen_name],
-    })
+    files.write_json(target, _record(spec, module, "ken-sizer size (no circuit meets every corner and crossing; each circuit's nearest candidate)",
+                                     False, None, circuits, placed[chosen_name]))
     return f"the nearest candidates are written to {target}, marked unmet"
 
 

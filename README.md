@@ -136,7 +136,7 @@ Where neither circuit meets every inequality, `ken-sizer size` exits with status
 
 `ken-sizer beside --kit KIT --out docs/sizing_KIT.md` takes build/KIT/sizing.json and places each of its circuits between the choppers in a build folder of its own under build/beside/KIT/. It writes the schematics and testbenches there at each locked corner of the limits file and runs the ac, noise, op and offset benches on the schematic in ngspice, one thread per run, and then the offset bench at tt on five mismatch samples (seeds 1 to 5, `.option seed`, the kit's mismatch section). The page sets each figure beside the sizer's prediction of the same sizing with its error, the o1 shift and offset with no mismatch beside the sizer's (the measured shift is the mean of o1 less the mean of the mirror's gate over the offset window), and the sample of largest offset beside the sizer's 3-sigma ripple and the saturation limits of the M6 and M7 stacks. The open-loop ac bench also prints its unity-gain frequency for this page. A bench that prints no figure, or one still at its start value, stops the run. These runs are plain ngspice on the schematic and are no part of sign-off.
 
-At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both SKY130 circuits and the SG13G2 Miller candidate are within them at tt. The SG13G2 composite-cascode candidate reads its phase margin 5.9 deg high there, which signoff/pending lists with the other gaps that the pages show (docs/sizing_sky130.md and docs/sizing_sg13g2.md, runs of commit 5a9e02f).
+At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both SKY130 circuits and the SG13G2 Miller candidate are within them at tt. The SG13G2 composite-cascode candidate reads its phase margin 5.9 deg high there, which signoff/pending lists with the other gaps that the pages show (docs/sizing_sky130.md and docs/sizing_sg13g2.md, runs of commit d3e227e).
 
 ## Tables
 
