@@ -1,28 +1,30 @@
 # Run-time budget
 
-CI must end within 60 minutes on a machine with 2 cores. The times below were measured on 2026-12-25 on this project's machine. The CI run was limited to two cores with `taskset -c 0,1`. Each bench time was taken with the bench alone on one other core (`taskset -c 2` or `3`), so it is the time of one run, not a share of the machine.
+CI must end within 60 minutes on a machine with 2 cores. The times below were measured on 2026-12-25 and 2026-12-26 on this project's machine. The CI run was limited to two cores with `taskset -c 0,1`. Each bench time was taken with the bench alone on one other core (`taskset -c 2` or `3`), so it is the time of one run, not a share of the machine.
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit 42d5d94 with an empty HOME, alone on 2 cores (`taskset -c 0,1`), from 01:20 to 02:00 UTC on 2026-12-26. Both circuits are sized on both kits in it.
+The run was `.ci/run` on a clean clone of commit d3e227e with an empty HOME on 2 cores (`taskset -c 0,1`), from 03:58 to 04:31 UTC on 2026-12-26. Both circuits are sized on both kits in it, and both SG13G2 circuits are drawn and netlisted. For its first three minutes, two `ken-sizer beside` runs shared the machine on six other cores.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 242 s: SKY130 163.5 s, SG13G2 54.2 s |
-| Own tests (`make test`, 584 tests on two pytest workers) | 5 min | 281 s, of which the tests take 280.5 s |
-| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, neither circuit meets) | 1 min | 15 s: Miller 0.8 s for 960 candidates, composite-cascode 12.7 s for 7360 candidates |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 33.4 s: Miller 2.6 s for 331 candidates, composite-cascode 9.1 s for 1511 candidates, the operating-point check of the chosen circuit the rest |
-| `signoff run`, SKY130 | 20 min | 1809 s by its checks: 1315 s for spec and 494 s for faults, over its budget |
-| Whole CI run | 60 min | 2382 s |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 192 s: SKY130 130.6 s, SG13G2 42.9 s |
+| Own tests (`make test`, 749 tests on two pytest workers) | 5 min | 247 s, of which the tests take 246.7 s |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, neither circuit meets) | 1 min | 11 s: Miller 0.7 s for 960 candidates, composite-cascode 9.2 s for 7360 candidates |
+| Schematics of SG13G2 (`ken-sizer schematic --kit sg13g2`, netlisted by xschem) | 1 min | 1 s |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 25.7 s: Miller 1.6 s for 331 candidates, composite-cascode 8.3 s for 1511 candidates, the operating-point check of the chosen circuit the rest |
+| `signoff run`, SKY130 | 20 min | 1463 s by its checks: 1038 s for spec and 425 s for faults, over its budget |
+| Whole CI run | 60 min | 1942 s |
 
-The sizer of both circuits takes 11.7 s for SKY130 and 13.5 s for SG13G2 against 1809 s for one `signoff run` in the same run. The composite-cascode search is the larger part. It tries the corner where the last candidate failed first, and it skips a candidate whose first or second stage alone already failed at a corner. The SG13G2 tables grew from 36.0 s at commit f8c0b71 to 54.2 s, because their gm/ID tables hold four body biases up to 0.6 V and their noise tables one more bias point at the gm/ID peak.
+Sign-off is over its 20-minute budget, and signoff/pending lists it. The SKY130 sizing and layout did not change against the run of commit 42d5d94, which took 1315 s for spec and 494 s for faults. The own tests are inside their 5-minute budget, with 165 more tests than in the run of commit 42d5d94 (280.5 s).
 
-Sign-off is over its 20-minute budget, and signoff/pending lists it. Its spec check took 1315 s here against 1095 s in the run of commit f8c0b71 on the same block (the block, its layout and its benches did not change between the two). The SKY130 views differ only in the sizing file's new record of both circuits. The own tests are inside their 5-minute budget. In the run of commit 0d16f5f, before the faster lookups, they took 309.1 s. In the run of commit 59fea94, with each test worker sizing the session's design itself, they took 424.8 s.
+The run of commit 42d5d94, alone on 2 cores from 01:20 to 02:00 UTC on 2026-12-26, took 2382 s, with 1315 s for spec, 494 s for faults and 280.5 s for the own tests. The sizer of both circuits took 11.7 s for SKY130 and 13.5 s for SG13G2 there. The composite-cascode search is the larger part. It tries the corner where the last candidate failed first, and it skips a candidate whose first or second stage alone already failed at a corner. The SG13G2 tables grew from 36.0 s at commit f8c0b71 to 54.2 s there, because their gm/ID tables hold four body biases up to 0.6 V and their noise tables one more bias point at the gm/ID peak. In the run of commit 0d16f5f, before the faster lookups, the own tests took 309.1 s. In the run of commit 59fea94, with each test worker sizing the session's design itself, they took 424.8 s.
 
 The earlier runs, all alone on 2 cores, were as follows:
 
 | Commit | Whole run | Spec | Faults | Own tests | Note |
 |---|---|---|---|---|---|
+| 42d5d94 | 2382 s | 1315 s | 494 s | 280.5 s | sizer 11.7 s (SKY130) and 13.5 s (SG13G2), both circuits |
 | f8c0b71 | 2065 s | 1095 s | 455 s | 279.2 s | sizer 8.2 s (SKY130) and 7.6 s (SG13G2), Miller alone |
 | 894e9ef | 2324 s | 1284 s | 470 s | 300.6 s | |
 | 7d66a34 | 2142 s | 1265 s | 459 s | | |
