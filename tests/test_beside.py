@@ -275,7 +275,7 @@ def test_ripple_lines_take_the_sample_of_largest_offset(case, order):
     samples = samples if order == "as listed" else samples[::-1]
     worst = next(item for item in samples if item["seed"] == seed)
     predicted = {"tt": {"vout": 0.33, "ripple": 0.004, "vdsat6": 0.1, "vdsat7": 0.12}}
-    lines = beside._ripple_lines("sg13g2", predicted, samples, 1.08)
+    lines = beside._ripple_lines(predicted, samples, 1.08)
     print(lines[0])
     assert lines[0].startswith(f"The sample of largest offset is seed {seed}, with {worst['vos'] * 1e6:+.1f} uV.")
     assert f"{(worst['out_max'] - worst['out_min']) * 1e3:.1f} mV peak to peak" in lines[0]
@@ -285,7 +285,56 @@ def test_ripple_lines_take_the_sample_of_largest_offset(case, order):
 def test_ripple_lines_refuse_no_samples():
     predicted = {"tt": {"vout": 0.33, "ripple": 0.004, "vdsat6": 0.1, "vdsat7": 0.12}}
     with pytest.raises(ValueError):
-        beside._ripple_lines("sg13g2", predicted, [], 1.08)
+        beside._ripple_lines(predicted, [], 1.08)
+
+
+
+# the page of two corners, the first at another supply than tt
+PAGE_LIMITS = """
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.0
+temp = 125
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.08
+temp = 27
+"""
+
+
+def page(tmp_path, met):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(PAGE_LIMITS)
+    data = {"kit": "sg13g2", "circuit": "miller", "limits": str(limits), "circuits": {"miller": {}}}
+    if met is not None:
+        data["met"] = met
+    predicted, measured = hand_figures()
+    item = dict(predicted, o1_shift=3e-3, offset_mean=20e-6, offset_low=0.0, offset_high=40e-6,
+                vout=0.324, ripple=0.05, vdsat6=0.2, vdsat7=0.3)
+    offset = {"vos": 20e-6, "out_min": 0.30, "out_max": 0.35, "o1_shift": 3e-3}
+    corners = {name: dict(measured, offset=offset) for name in ("ss_hot", "tt")}
+    found = {"miller": {"corners": corners, "samples": [dict(offset, seed=1)]}}
+    return beside.document("sg13g2", data, found, {"miller": {"ss_hot": item, "tt": item}}, "sizing.json", 2)
+
+
+@pytest.mark.parametrize("met, status", [(True, "The chosen circuit meets every corner"),
+                                         (False, "Neither circuit meets"), (None, "Neither circuit meets")])
+def test_page_says_whether_the_sizing_met_its_corners(tmp_path, met, status):
+    text = page(tmp_path, met)
+    print(f"met {met}: {status}")
+    assert status in text
+
+
+def test_page_takes_the_m7_limit_at_the_supply_of_tt(tmp_path):
+    text = page(tmp_path, True)
+
+    # vdd of tt less VDSsat7, and its margin over the greatest output
+    row = next(line for line in text.splitlines() if line.startswith("| Saturation limit of the M7 stack"))
+    print(row)
+    assert row == "| Saturation limit of the M7 stack, vdd less its VDSsat (mV) | 780.0 | margin +430.0 |"
 
 
 @pytest.mark.ngspice

@@ -139,8 +139,7 @@ def measure(kit, source, folder, jobs=2, circuits=None, corners=None, benches=BE
     typical = next((corner for corner in every if corner.get("name") == "tt"), None)
     if samples and typical is None:
         raise BesideError(f"{data['limits']}: no tt corner for the mismatch samples")
-    circuits = circuits or [name for name in sizing.CIRCUITS if name == data.get("circuit")
-                            or ((data.get("circuits") or {}).get(name) or {}).get("devices")]
+    circuits = circuits or schematic.drawn_circuits(data)
     folder = Path(folder)
     found = {name: {"corners": {}, "samples": []} for name in circuits}
     with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
@@ -217,7 +216,7 @@ def _commit():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
-def _ripple_lines(kit, predicted, samples, vdd):
+def _ripple_lines(predicted, samples, vdd):
     """DR-20: the sample of largest offset beside the sizer's ripple and the M6 and M7 stacks' limits."""
     worst = max(samples, key=lambda sample: abs(sample["vos"]))
     tt = predicted["tt"]
@@ -242,8 +241,7 @@ def document(kit, data, found, predicted, source, jobs, samples=SAMPLES):
     run = (f"`ken-sizer beside --kit {kit} --out docs/sizing_{kit}.md --jobs {jobs}{options}` at {_commit()}, "
            f"{datetime.date.today().isoformat()}")
     every = {corner["name"]: corner for corner in limits_corners(data)}
-    vdd = next(iter(every.values()))["vdd"]
-    status = ("The chosen circuit meets every corner and crossing." if data.get("met") is not False else
+    status = ("The chosen circuit meets every corner and crossing." if data.get("met") is True else
               "Neither circuit meets every corner and crossing, so each is drawn at the nearest candidate of its search.")
     lines = [f"# Predictions beside ngspice, {kit}", "",
              f"Each circuit of the sizing that `ken-sizer size` writes ({source}, committed as designs/{kit}/sizing.json) "
@@ -307,7 +305,7 @@ def document(kit, data, found, predicted, source, jobs, samples=SAMPLES):
             for sample in result["samples"]:
                 lines.append(f"| {sample['seed']} | {sample['vos'] * 1e6:+.1f} | {sample['out_min'] * 1e3:.1f} to "
                              f"{sample['out_max'] * 1e3:.1f} | {(sample['out_max'] - sample['out_min']) * 1e3:.1f} |")
-            lines += [""] + _ripple_lines(kit, predicted[name], result["samples"], vdd)
+            lines += [""] + _ripple_lines(predicted[name], result["samples"], every["tt"]["vdd"])
         lines.append("")
     return "\n".join(lines)
 

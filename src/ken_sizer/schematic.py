@@ -198,6 +198,12 @@ def amplifier_devices(devices):
     return found
 
 
+def drawn_circuits(data):
+    """Names of the circuits whose devices the sizing holds: the chosen one and each with devices of its own."""
+    return [name for name in sizing.CIRCUITS
+            if name == data.get("circuit") or ((data.get("circuits") or {}).get(name) or {}).get("devices")]
+
+
 def circuit_devices(data, name):
     """The chopped block's devices of a circuit of the sizing."""
     if name == data.get("circuit"):
@@ -613,8 +619,7 @@ def write(kit, build="build", corner=None):
 
     # each circuit's amplifier, then the chopped block and its testbenches
     views = {}
-    amplifiers = [name for name in sizing.CIRCUITS
-                  if name == data.get("circuit") or ((data.get("circuits") or {}).get(name) or {}).get("devices")]
+    amplifiers = drawn_circuits(data)
     for name in amplifiers:
         views[f"opamp_{name}.sch"] = amplifier_schematic(data, module, name)
         views[f"opamp_{name}.sym"] = block_symbol(data, AMPLIFIER_PORTS)

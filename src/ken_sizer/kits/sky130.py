@@ -1,6 +1,7 @@
 # SKY130 kit facts
 
 import os
+from pathlib import Path
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
@@ -139,7 +140,7 @@ def corner_lines(corner, root, mismatch=False):
                          f"not {res!r} and {cap!r}")
 
     # copy the process section, with the corner's resistor and capacitor files
-    text = open(model_library()).read()
+    text = Path(model_library()).read_text()
     start = text.index(f"\n.lib {process}\n") + len(f"\n.lib {process}\n")
     section = text[start:text.index(f"\n.endl {process}", start)]
     lines = []
