@@ -20,12 +20,12 @@ HOT = ("ss_hot", "tt_hot", "ff_hot", "sf_hot", "fs_hot")
 ATTEMPTS = [
     ("larger capacitor and mirror units of more fingers, to cut the ripple and the mirror's VDSsat",
      {"miller_pieces": [8, 12], "mirror_fingers": [2, 4], "mirror_lengths": [8.0],
-      "mirror_uppers": [(32, 4.0), (64, 4.0), (64, 8.0)], "bias_uppers": [], "pair_uppers": []}, None),
+      "mirror_uppers": [(32, 4.0), (64, 4.0), (64, 8.0)], "bias_units": [], "pair_uppers": []}, None),
     ("composite bias, tail and load alone, with the longest and widest pairs, for the gain without a composite M6",
      {"pair_lengths": [4.0, 8.0], "pair_fingers": [128, 256], "mirror_lengths": [8.0], "mirror_uppers": [],
-      "bias_uppers": [(32, 0.5), (64, 0.5), (64, 1.0)], "pair_uppers": []}, None),
+      "bias_units": [(1, 32, 0.5), (1, 64, 0.5), (1, 64, 1.0)], "pair_uppers": []}, None),
     ("half the reference current, to cut gm1 and with it the ripple",
-     {"mirror_uppers": [(32, 4.0), (64, 4.0)], "bias_uppers": [], "pair_uppers": []}, 1.5e-6),
+     {"mirror_uppers": [(32, 4.0), (64, 4.0)], "bias_units": [], "pair_uppers": []}, 1.5e-6),
 ]
 
 

@@ -73,7 +73,7 @@ def stack_current(lower, upper, vg, vd):
             return -1.0
         return math.log(upper.total("id_w", vgs=vg - vx, vds=vd - vx, vsb=vx)
                         / lower.total("id_w", vgs=vg, vds=vx))
-    vx = bisect(excess, stack.LEAST_VDS, min(vd - stack.LEAST_VDS, 0.6))
+    vx = bisect(excess, stack.least_vds(lower), min(vd - stack.least_vds(upper), 0.6))
     return lower.total("id_w", vgs=vg, vds=vx), vx
 
 
@@ -131,10 +131,10 @@ def test_lower_device_margin_against_hand_calculation(typical):
     print(f"mirror: node {node * 1e3:.1f} mV, margin by hand {margin * 1e3:+.2f} mV, "
           f"sizer {found['lower_margins']['mirror'] * 1e3:+.2f} mV")
     assert found["lower_margins"]["mirror"] == pytest.approx(margin, abs=0.5e-3)
+
+    # the lower device may work in triode (DR-22), so its margin is printed and holds no inequality
     rules = [rule for _, rule, _, _ in steps.amplifier_inequalities(found, typical["rows"], 10e-12, 0.5e6)]
-    assert "lower device of the mirror stack: VDS >= VDSsat" in rules
-    assert "lower device of the second stack: VDS >= VDSsat" in rules
-    assert not any("pair stack" in rule for rule in rules)
+    assert not any("lower device" in rule for rule in rules)
 
 
 def test_first_stage_gain_against_hand_calculation(typical):

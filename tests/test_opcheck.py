@@ -361,3 +361,10 @@ def test_stack_without_its_node_fails():
     print("composite pair without m1_vds")
     with pytest.raises(opcheck.OpCheckError, match="m1_vds"):
         opcheck.calculate(SPEC, CORNER, op, 1e6)
+
+
+def test_input_chopper_of_single_nmos_gates_is_refused():
+    spec = {"sizes": {"switch_in_n": {"w": 1.0, "l": 0.13, "nf": 1}}, "limits": "signoff/chopamp_sg13g2.limits.toml"}
+    with pytest.raises(opcheck.OpCheckError, match="has no switch_in_p") as raised:
+        opcheck.run(spec)
+    print(f"the operating-point check refuses it: {raised.value}")

@@ -1,13 +1,14 @@
 # Composite pairs
 
+import json
 import math
 
 import pytest
 
 from conftest import ROOT, need
-from ken_sizer import design, kits, lookup, spice
+from ken_sizer import design, kits, lookup, sizing, spice
 from ken_sizer.sizing import stack, steps
-from ken_sizer.tables import noise
+from ken_sizer.tables import noise, store
 
 DESIGN = ROOT / "designs" / "chopamp.toml"
 KIT = "sg13g2"
@@ -37,14 +38,19 @@ UPPER = dict(gm=20e-6, gmb=4e-6, gds=0.1e-6)
 # Tables and stacks
 
 @pytest.fixture(scope="module")
-def point():
+def points():
     index = ROOT / "build" / "tables" / KIT / "index.json"
     if not index.exists():
         pytest.fail(f"{index} is missing; run make tables before the tests")
     spec = design.load(DESIGN, KIT)
-    _, _, points, _ = steps.setting(spec, DESIGN, ROOT / "build", ROOT)
-    print(f"read the {KIT} tables of {len(points)} corners")
-    return next(point for point in points if point.name == "tt")
+    _, _, found, _ = steps.setting(spec, DESIGN, ROOT / "build", ROOT)
+    print(f"read the {KIT} tables of {len(found)} corners")
+    return {point.name: point for point in found}
+
+
+@pytest.fixture(scope="module")
+def point(points):
+    return points["tt"]
 
 
 def unit(point, kind, body=0.0, stacked=True):
@@ -191,25 +197,27 @@ def test_small_signal_limits():
 
 # Against ngspice
 
-def pair(module, model, kind, name, gate, drain, bulk):
-    """Both devices of one unit from its rail to a drain, the node between them named x<name>."""
-    lower_size, upper_size = UNITS[kind]
+def pair(module, model, kind, name, gate, drain, bulk, sizes=None):
+    """Both devices of a stack from its rail to a drain, the node between them named x<name>; sizes is a
+    (lower, upper) pair of sizes, one unit of the kind if not given."""
+    lower_size, upper_size = sizes or UNITS[kind]
     rail = "0" if kind == "nmos" else "vdd"
     return [module.instance(f"u{name}", drain, gate, f"x{name}", bulk, model, **upper_size),
             module.instance(f"l{name}", f"x{name}", gate, rail, bulk, model, **lower_size)]
 
 
-def composite_deck(module, models, corner, cases, diodes):
+def composite_deck(module, models, corner, cases, diodes, sizes=None):
     """cases: name -> (gate, drain, body) of NMOS composites on sources; diodes: name -> (kind, body) of a
-    diode on CURRENT."""
+    diode on CURRENT; sizes: name -> (lower, upper) sizes of a case that is not the NMOS unit."""
     vdd = corner["vdd"]
-    lines = [f"* composite pairs, {KIT} tt", module.corner_lib(corner["process"]), f".temp {corner['temp']:g}",
-             f"vdd vdd 0 {vdd:g}"]
+    lines = [f"* composite pairs, {KIT} {corner['name']}", module.corner_lib(corner["process"]),
+             f".temp {corner['temp']:g}", f"vdd vdd 0 {vdd:g}"]
     prints = []
     for name, (gate, drain, body) in cases.items():
         lines += [f"vg{name} g{name} 0 {gate:.9g}", f"vd{name} d{name} 0 {drain:.9g}",
                   f"vb{name} b{name} 0 {0.0 - body:g}"]
-        lines += pair(module, models["nmos"], "nmos", name, f"g{name}", f"d{name}", f"b{name}")
+        lines += pair(module, models["nmos"], "nmos", name, f"g{name}", f"d{name}", f"b{name}",
+                      (sizes or {}).get(name))
         prints.append((name, "nmos", f"abs(i(vd{name}))", f"v(g{name})"))
     for name, (kind, body) in diodes.items():
         name = f"{name}diode"
@@ -243,6 +251,20 @@ def case_name(body, change=""):
     return f"b{round(body * 1000)}{change}"
 
 
+def stepped(name, gate, drain, body, drain_step, gate_step):
+    """A composite case and a step of its drain and of its gate either side, as cases of composite_deck."""
+    return {name: (gate, drain, body),
+            f"{name}dlow": (gate, drain - drain_step, body), f"{name}dhigh": (gate, drain + drain_step, body),
+            f"{name}glow": (gate - gate_step, drain, body), f"{name}ghigh": (gate + gate_step, drain, body)}
+
+
+def conductances(values, name, drain_step, gate_step):
+    """gm and gds of a stepped case from its simulated currents, S."""
+    gm = (values[f"id_{name}ghigh"] - values[f"id_{name}glow"]) / (2 * gate_step)
+    gds = (values[f"id_{name}dhigh"] - values[f"id_{name}dlow"]) / (2 * drain_step)
+    return gm, gds
+
+
 @pytest.fixture(scope="module")
 def simulated(point, tmp_path_factory):
     """Model points and ngspice operating points of the NMOS composite and of the diodes."""
@@ -254,11 +276,7 @@ def simulated(point, tmp_path_factory):
     # the NMOS composite at the diode's gate, and a step of its drain and gate either side
     cases = {}
     for body in BODIES:
-        cases[case_name(body)] = (gate, DRAIN, body)
-        cases[case_name(body, "dlow")] = (gate, DRAIN - DRAIN_STEP, body)
-        cases[case_name(body, "dhigh")] = (gate, DRAIN + DRAIN_STEP, body)
-        cases[case_name(body, "glow")] = (gate - GATE_STEP, DRAIN, body)
-        cases[case_name(body, "ghigh")] = (gate + GATE_STEP, DRAIN, body)
+        cases.update(stepped(case_name(body), gate, DRAIN, body, DRAIN_STEP, GATE_STEP))
     deck = composite_deck(module, models, point.corner, cases, DIODES)
     print(f"running {len(cases)} NMOS composites and {len(diodes)} diodes at {KIT} tt")
     values = spice.run(deck, module.spiceinit(), tmp_path_factory.mktemp("stack"))
@@ -284,8 +302,7 @@ def test_composite_current_against_ngspice(point, simulated, body):
 def test_composite_conductances_against_ngspice(point, simulated, body):
     values = simulated["values"]
     found = unit(point, "nmos", body).current(simulated["gate"], DRAIN)
-    gds = (values[f"id_{case_name(body, 'dhigh')}"] - values[f"id_{case_name(body, 'dlow')}"]) / (2 * DRAIN_STEP)
-    gm = (values[f"id_{case_name(body, 'ghigh')}"] - values[f"id_{case_name(body, 'glow')}"]) / (2 * GATE_STEP)
+    gm, gds = conductances(values, case_name(body), DRAIN_STEP, GATE_STEP)
     print(f"body {body:g} V: gds {found.gds:.4e} S against {gds:.4e} S, gm {found.gm:.4e} S against {gm:.4e} S")
     assert close(found.gds, gds, 0.10)
     assert close(found.gm, gm, 0.05)
@@ -339,6 +356,106 @@ def test_sigma_weighs_each_device(point):
     assert close(found.sigma(lambda each, gm_id: 1e-3), 1e-3 * math.hypot(*weights))
 
 
+# The unit-built case against ngspice
+
+CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
+
+# the case's composites by their lower device's role, the corners and drains they are run at, V
+CASE_STACKS = ("mirror", "second")
+CASE_CORNERS = ("tt", "ff_hot")
+CASE_DRAINS = (0.324, 0.08)
+
+# The upper device of each stack keeps less than 10 mV of VDS at the low drain, so the drain steps by 1 mV
+# rather than the unit's 10 mV.
+CASE_DRAIN_STEP = 1e-3
+CASE_GATE_STEP = 0.5e-3
+
+# node, V, and current, gm and gds, as shares
+CASE_NODE = 5e-3
+CASE_CURRENT = 0.05
+CASE_GM = 0.05
+CASE_GDS = 0.15
+
+
+def case_devices():
+    return json.loads(CASE.read_text())["devices"]
+
+
+def case_sizes():
+    """Size of each role of the case, um."""
+    return sizing.role_sizes(case_devices())
+
+
+def case_stack(point, role):
+    sizes, model = case_sizes(), point.models["nmos"]
+    upper = f"{role}_upper"
+    return stack.Stack(lookup.Sized(model, role, sizes[role]), lookup.Sized(model, upper, sizes[upper]))
+
+
+def case_currents():
+    """Current of each stack of the case: the reference in the ratio of the bias units, half the tail's in
+    the mirror and the load's in the second stage, A."""
+    sizes = case_sizes()
+    unit = json.loads(CASE.read_text())["iref"] / sizes["bias"]["w"]
+    return {"mirror": unit * sizes["tail"]["w"] / 2, "second": unit * sizes["load"]["w"]}
+
+
+def case_name_of(role, drain):
+    return f"{role}{round(drain * 1000)}"
+
+
+@pytest.fixture(scope="module", params=CASE_CORNERS)
+def case_simulated(request, points, tmp_path_factory):
+    """Gates solved for the case's currents at each drain, and the ngspice operating points of one corner."""
+    need("ngspice")
+    module, models = kit_models()
+    point = points[request.param]
+    sizes, currents = case_sizes(), case_currents()
+
+    # check that the case draws its stacks in the description's NMOS
+    roles = [*CASE_STACKS, *(f"{role}_upper" for role in CASE_STACKS)]
+    assert {device["model"] for device in case_devices() if device["role"] in roles} == {models["nmos"]}
+
+    # solve each stack's gate, then step its drain and gate either side
+    found, cases, drawn = {}, {}, {}
+    for role in CASE_STACKS:
+        chosen = case_stack(point, role)
+        for drain in CASE_DRAINS:
+            name = case_name_of(role, drain)
+            found[name] = chosen.gate(currents[role], drain)
+            stepped_cases = stepped(name, found[name].vg, drain, 0.0, CASE_DRAIN_STEP, CASE_GATE_STEP)
+            cases.update(stepped_cases)
+            drawn.update({each: (sizes[role], sizes[f"{role}_upper"]) for each in stepped_cases})
+
+    deck = composite_deck(module, models, point.corner, cases, {}, drawn)
+    print(f"running {len(cases)} composites of the case at {KIT} {point.name}")
+    values = spice.run(deck, module.spiceinit(), tmp_path_factory.mktemp(f"case_{point.name}"))
+    return dict(point=point, found=found, values=values)
+
+
+@pytest.mark.parametrize("drain", CASE_DRAINS)
+@pytest.mark.parametrize("role", CASE_STACKS)
+def test_case_stack_against_ngspice(case_simulated, role, drain):
+    point, values, name = case_simulated["point"], case_simulated["values"], case_name_of(role, drain)
+    found = case_simulated["found"][name]
+    gm, gds = conductances(values, name, CASE_DRAIN_STEP, CASE_GATE_STEP)
+    where = f"{role} at {point.name}, drain {drain:g} V, gate {found.vg:.5f} V"
+    print(f"{where}: node {found.vx * 1e3:.2f} mV against {values[f'vx_{name}'] * 1e3:.2f} mV, "
+          f"ID {found.current:.4e} A against {values[f'id_{name}']:.4e} A")
+    print(f"{where}: gm {found.gm:.4e} S against {gm:.4e} S ({found.gm / gm - 1:+.2%}), "
+          f"gds {found.gds:.4e} S against {gds:.4e} S ({found.gds / gds - 1:+.2%})")
+
+    # check that the upper device carries the current at the solved node
+    upper = found.stack.upper.total("id_w", **found.upper_bias)
+    print(f"{where}: upper device at {found.upper_bias['vds'] * 1e3:.2f} mV of VDS carries {upper:.4e} A")
+    assert close(upper, found.current, 1e-3)
+
+    assert abs(found.vx - values[f"vx_{name}"]) <= CASE_NODE
+    assert close(found.current, values[f"id_{name}"], CASE_CURRENT)
+    assert close(found.gm, gm, CASE_GM)
+    assert close(found.gds, gds, CASE_GDS)
+
+
 # A single device
 
 @pytest.mark.parametrize("kind", UNITS)
@@ -360,6 +477,9 @@ def test_plain_stack_is_the_device(point, kind, body):
 
 # Beyond the tables
 
+# a drain this far inside or outside a stack's least drain, V
+JUST = 0.5e-3
+
 BEYOND = {
     "diode of 10 mA": lambda chosen: chosen.diode(1e-2),
     "diode of 1 fA": lambda chosen: chosen.diode(1e-15),
@@ -367,10 +487,11 @@ BEYOND = {
     "diode of NaN": lambda chosen: chosen.diode(math.nan),
     "gate for 10 mA": lambda chosen: chosen.gate(1e-2, DRAIN),
     "gate at a drain above the grid": lambda chosen: chosen.gate(CURRENT, 2.0),
-    "gate at a drain below the grid": lambda chosen: chosen.gate(CURRENT, 0.01),
+    "gate at a drain below the grid": lambda chosen: chosen.gate(CURRENT, chosen.least_drain() - JUST),
     "current at a gate above the grid": lambda chosen: chosen.current(1.5, DRAIN),
     "current at a negative gate": lambda chosen: chosen.current(-0.2, DRAIN),
     "current at a drain above the grid": lambda chosen: chosen.current(0.47, 2.0),
+    "current at a drain below the grid": lambda chosen: chosen.current(0.47, chosen.least_drain() - JUST),
     "current at a NaN gate": lambda chosen: chosen.current(math.nan, DRAIN),
 }
 
@@ -394,6 +515,117 @@ def test_body_beyond_the_table_raises(point):
     with pytest.raises(lookup.LookupError):
         unit(point, "nmos", body=body, stacked=False).diode(CURRENT)
     print(f"a body bias of {body:g} V, beyond the table, raises for both stacks")
+
+
+# At the least VDS
+
+# The case's mirror device alone, and with an equal copy of itself on top: two equal devices split a low
+# drain nearly evenly, so their node stays inside the tables just above the least drain.
+EDGE_STACKS = ("plain", "composite")
+EDGE_GATE = 0.5
+
+
+def edge_stack(point, kind):
+    sizes, model = case_sizes(), point.models["nmos"]
+    lower = lookup.Sized(model, "mirror", sizes["mirror"])
+    upper = lookup.Sized(model, "mirror_upper", sizes["mirror"]) if kind == "composite" else None
+    return stack.Stack(lower, upper)
+
+
+@pytest.mark.parametrize("kind", EDGE_STACKS)
+def test_drain_just_inside_the_least_vds(point, kind):
+    chosen = edge_stack(point, kind)
+    devices = [chosen.lower] if kind == "plain" else [chosen.lower, chosen.upper]
+    step = kits.load(KIT).TABLE_VDS_STEPS[0][0]
+    assert [stack.least_vds(device) for device in devices] == [step] * len(devices)
+    assert chosen.least_drain() == pytest.approx(step * len(devices), abs=1e-12)
+
+    # solve the current at a gate, then the gate for that current
+    drain = chosen.least_drain() + JUST
+    found = chosen.current(EDGE_GATE, drain)
+    print(f"{kind} at a drain of {drain * 1e3:g} mV: {found.current:.4e} A, node {found.vx * 1e3:.3f} mV")
+    assert found.lower_vds >= step
+    if kind == "composite":
+        assert found.upper_bias["vds"] >= step
+        assert close(chosen.upper.total("id_w", **found.upper_bias), found.current, 1e-3)
+    gate = chosen.gate(found.current, drain)
+    print(f"{kind} at a drain of {drain * 1e3:g} mV: gate {gate.vg:.5f} V for that current against {EDGE_GATE:g} V")
+    assert abs(gate.vg - EDGE_GATE) <= 1e-3
+
+
+@pytest.mark.parametrize("solver", ["current", "gate"])
+@pytest.mark.parametrize("kind", EDGE_STACKS)
+def test_drain_just_past_the_least_vds(point, kind, solver):
+    chosen = edge_stack(point, kind)
+    least = chosen.least_drain()
+    drain = least - JUST
+    with pytest.raises(stack.StackError) as raised:
+        if solver == "current":
+            chosen.current(EDGE_GATE, drain)
+        else:
+            chosen.gate(CURRENT, drain)
+    print(f"{kind} {solver} at a drain of {drain * 1e3:g} mV: {raised.value}")
+    assert f"is below the {least * 1e3:.4g} mV at which" in str(raised.value)
+    assert "the tables' least VDS (5 mV" in str(raised.value)
+
+
+# The M6 stack at its load current needs a drain near 60 mV at tt to keep the tables' least VDS across its
+# upper device, so it has no node at 30 mV or 50 mV.
+NO_NODE = {
+    "gate at 30 mV": ("gate", 0.03),
+    "current at 30 mV": ("current", 0.03),
+    "current at 50 mV": ("current", 0.05),
+    "gate at 50 mV": ("gate", 0.05),
+}
+
+
+# Stack.gate once took the edge where the upper device reaches the tables' least VDS for a node (45.000 mV at
+# a drain of 50 mV, where the upper device carried 35.3 uA against 27 uA), which the residual check now refuses.
+@pytest.mark.parametrize("what", NO_NODE)
+def test_stack_without_a_node_raises(point, what):
+    chosen, current = case_stack(point, "second"), case_currents()["second"]
+    solver, drain = NO_NODE[what]
+    gate = chosen.gate(current, CASE_DRAINS[-1]).vg
+    with pytest.raises(stack.StackError) as raised:
+        found = chosen.current(gate, drain) if solver == "current" else chosen.gate(current, drain)
+        upper = chosen.upper.total("id_w", **found.upper_bias)
+        print(f"{what} gave a node at {found.vx * 1e3:.3f} mV, where the upper device carries {upper:.4e} A "
+              f"against {found.current:.4e} A")
+    print(f"the second stack {what}: {raised.value}")
+    expected = f"no node between the devices carries {current:.4g} A" if solver == "gate" \
+        else f"no node between the devices at a gate of {gate:.4g} V and a drain of {drain:.4g} V"
+    assert expected in str(raised.value)
+
+
+# Tables without the fine VDS points
+
+def test_table_without_the_fine_vds_points_is_refused(tmp_path):
+    model = design.load(DESIGN, KIT)["nmos"]
+    header, arrays = store.load(ROOT / "build" / "tables" / KIT, f"{model}_tt", "gmid")
+
+    # keep two lengths and one body bias to keep the copies small
+    lengths = [index for index, length in enumerate(arrays["length"]) if length in (1.0, 4.0)]
+    arrays = {name: values[lengths][..., :1] if values.ndim == 4 else values for name, values in arrays.items()}
+    arrays["length"], arrays["vsb"] = arrays["length"][lengths], arrays["vsb"][:1]
+    header = dict(header, grid=dict(header["grid"], length=arrays["length"].tolist(), vsb=arrays["vsb"].tolist()))
+
+    # load the whole VDS axis
+    store.save(tmp_path / "whole" / "tables" / KIT, f"{model}_tt", header, arrays)
+    whole = lookup.Model(KIT, model, "tt", build=tmp_path / "whole")
+    print(f"{len(whole.devices[0].axes['vds'])} VDS points of {model} at tt load")
+
+    # drop the points off the former 25 mV steps
+    kept = [index for index, vds in enumerate(arrays["vds"]) if vds >= 0.05 or round(vds * 1e3) % 25 == 0]
+    coarse = {name: values[:, :, kept] if values.ndim == 4 else values for name, values in arrays.items()}
+    coarse["vds"] = arrays["vds"][kept]
+    header = dict(header, grid=dict(header["grid"], vds=coarse["vds"].tolist()))
+    store.save(tmp_path / "coarse" / "tables" / KIT, f"{model}_tt", header, coarse)
+
+    with pytest.raises(lookup.LookupError) as raised:
+        lookup.Model(KIT, model, "tt", build=tmp_path / "coarse")
+    print(f"{len(kept)} VDS points: {raised.value}")
+    assert "no VDS points at 5, 10, 15, 20, 30, 35, 40, 45 mV of the kit's grid" in str(raised.value)
+    assert f"run ken-sizer tables --kit {KIT} again" in str(raised.value)
 
 
 # Noise against ngspice

@@ -294,7 +294,7 @@ def test_cut_off_raw_fails(tmp_path):
     # keep the first sweeps only, as a run that stopped early leaves them
     starts = [match.start() for match in re.finditer(rb"Title:", data)]
     (tmp_path / "gmid.raw").write_bytes(data[:starts[5]])
-    needs = len(gmid.vds_axis(corner["vdd"])) * len(module.TABLE_VSB)
+    needs = len(gmid.vds_axis(corner["vdd"], gmid.vds_steps(module))) * len(module.TABLE_VSB)
     with pytest.raises(store.TableError, match=f"5 sweeps in gmid.raw, the grid needs {needs}; the run stopped early"):
         gmid.collect(tmp_path, module, models, corner)
 
@@ -393,3 +393,16 @@ def test_plot_needs_an_index(tmp_path):
     with pytest.raises(store.TableError, match="garbled tables index"):
         plots.write("sky130", tmp_path, tmp_path)
     print("a plot without a readable index is refused")
+
+
+# VDS grids of both kits
+
+def test_vds_grid_of_each_kit():
+    sky130 = gmid.grid(kits.load("sky130"), 1.62)["vds"]
+    sg13g2 = gmid.grid(kits.load("sg13g2"), 1.08)["vds"]
+    print(f"sky130 VDS points {sky130[:3]} ..., sg13g2 {sg13g2[:11]} ...")
+    assert sky130[:17] == [round(0.025 * step, 6) for step in range(1, 17)] + [0.5]
+    assert sky130[-1] == 1.62 and len(sky130) == 29
+    assert sg13g2[:10] == [round(0.005 * step, 6) for step in range(1, 11)]
+    assert sg13g2[10:24] == [round(0.05 + 0.025 * step, 6) for step in range(1, 15)]
+    assert sg13g2[24:] == [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.08]

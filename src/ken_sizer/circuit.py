@@ -92,7 +92,8 @@ def chopamp(sizes, models):
     for name, a, b, phase in switches:
         role = "switch_in" if name.startswith("SI") else "switch_out"
         devices.append(_mos(f"M{name}N", role + "_n", "nmos", nmos, a, phase, b, "vss", sizes[role + "_n"]))
-        devices.append(_mos(f"M{name}P", role + "_p", "pmos", pmos, a, phase + "b", b, "vdd", sizes[role + "_p"]))
+        if role + "_p" in sizes:
+            devices.append(_mos(f"M{name}P", role + "_p", "pmos", pmos, a, phase + "b", b, "vdd", sizes[role + "_p"]))
 
     # complementary phases
     for phase in ("ph1", "ph2"):

@@ -12,6 +12,9 @@ CLOCK_EDGE = 5e-9          # s, rise and fall time of the phases
 ROLES = ["pair", "mirror", "bias", "tail", "load", "second", "nulling", "miller",
          "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p", "inverter_n", "inverter_p"]
 
+# An input chopper of single NMOS gates, for a common mode that leaves the PMOS no drive, has no switch_in_p.
+OPTIONAL_ROLES = ("switch_in_p",)
+
 
 # circuits that the sizer sizes
 CIRCUITS = ("miller", "composite")
@@ -86,4 +89,6 @@ def check_size(role, size, where):
 def check_sizes(sizes, where):
     """Refuse a sizing without a positive width and length and a whole finger count for every role."""
     for role in ROLES:
+        if role in OPTIONAL_ROLES and role not in sizes:
+            continue
         check_size(role, sizes.get(role), where)

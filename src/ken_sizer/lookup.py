@@ -8,7 +8,7 @@ import numpy as np
 
 from . import kits
 from .tables import noise, store, switch
-from .tables.gmid import falling_branch
+from .tables.gmid import falling_branch, vds_axis, vds_steps
 from .tables.store import TableError
 
 DERIVED = ("gm_id", "gm_gds", "ft", "gmb_gm", "vgs")
@@ -436,6 +436,8 @@ class Model:
         for extra in sorted(folder.glob("finger_*um")):
             if (extra / f"{model}_{corner}.json").exists():
                 self.devices.append(Device(kit, model, corner, folder=extra))
+        for device in self.devices:
+            _check_vds(kit, device)
 
     @classmethod
     def from_devices(cls, devices):
@@ -461,6 +463,20 @@ class Model:
                               f"{self.name} ({spans}); extract one with ken-sizer tables --kit {self.kit} --finger {finger:g}")
         return min(holding, key=lambda device: (abs(device.header["finger_width_um"] - finger),
                                                 device.header["finger_width_um"]))
+
+
+def _check_vds(kit, device):
+    """Refuse a table that lacks a VDS point of the kit's grid, as one extracted before the grid was refined."""
+    supply = device.header.get("supply")
+    if not isinstance(supply, (int, float)):
+        raise LookupError(f"{device.name}: the table header holds no supply")
+    expected = vds_axis(supply, vds_steps(kits.load(kit)))
+    held = device._lists["vds"][0]
+    missing = [value for value in expected if not any(abs(value - point) <= 1e-9 for point in held)]
+    if missing:
+        shown = ", ".join(f"{value * 1e3:g}" for value in missing[:12]) + (", ..." if len(missing) > 12 else "")
+        raise LookupError(f"{device.name}: the gm/ID table has no VDS points at {shown} mV of the kit's grid; "
+                          f"run ken-sizer tables --kit {kit} again")
 
 
 class Sized:
@@ -545,21 +561,21 @@ class Switch:
         return float(np.interp(node, grid, table[quantity][found[0]]))
 
     def resistance(self, width_n, width_p, node, shift_n=0.0, shift_p=0.0):
-        """On-resistance of an NMOS and a PMOS in parallel passing node (ohm).
+        """On-resistance of an NMOS and a PMOS in parallel passing node (ohm); a width of None is no device.
 
         A threshold raised by shift_n on the NMOS takes away as much gate drive as the node rising
         by it, and one raised by shift_p on the PMOS as much as the node falling by it, so each is
         read there; the change of body effect over the shift is left out.
         """
         conductance = self._value("g_on", "nmos", width_n, node + shift_n) \
-            + self._value("g_on", "pmos", width_p, node - shift_p)
+            + (0.0 if width_p is None else self._value("g_on", "pmos", width_p, node - shift_p))
         if conductance <= 0:
             raise LookupError(f"{self.name}: no conductance at node {node:g} V")
         return 1 / conductance
 
     def capacitance(self, width_n, width_p, node):
-        """Gate capacitance of both closed devices passing node (F)."""
-        return self._value("cgg", "nmos", width_n, node) + self._value("cgg", "pmos", width_p, node)
+        """Gate capacitance of both closed devices passing node (F); a PMOS width of None is no device."""
+        return self._value("cgg", "nmos", width_n, node) + (0.0 if width_p is None else self._value("cgg", "pmos", width_p, node))
 
     def drain_capacitance(self, kind, width, level, finger=None):
         """Drain junction and overlap capacitance of a multi-finger device of width um (F).

@@ -87,6 +87,8 @@ TABLE_LENGTHS = [0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0
 # The pair's well at vdd leaves it up to 0.4 V of VSB, and the upper device of a composite pair takes the
 # node under it on top, so the body bias reaches 0.6 V.
 TABLE_VSB = [0.0, 0.2, 0.4, 0.6]
+# The M6 stack's upper device reaches about 25 mV of VDS with the output near 0.1 V, so VDS takes 5 mV steps up to 50 mV.
+TABLE_VDS_STEPS = ((0.005, 0.05), (0.025, 0.4))
 FINGER_WIDTH = 2.0
 MAX_L = 8.0
 
@@ -115,10 +117,16 @@ FIXED_SIZES = {
 SEARCH = {"pair_lengths": [0.5, 1.0, 2.0, 4.0], "pair_fingers": [16, 32, 64, 128], "miller_pieces": [3, 5, 8],
           "load_ratios": [6, 8, 12]}
 
-# The composite-cascode search where it differs from the Miller one. Only long pairs of many fingers reach
-# the gain and the noise at 1.08 V, and a larger capacitor keeps the chopping ripple off the composite knee.
-COMPOSITE_SEARCH = {"pair_lengths": [2.0, 4.0], "pair_fingers": [64, 128], "miller_pieces": [5, 8],
-                    "mirror_uppers": [(16, 4.0), (32, 4.0), (64, 4.0)], "bias_uppers": [(32, 0.5), (64, 1.0)]}
+# The composite-cascode search where it differs from the Miller one. It holds the unit-built region that met
+# every row in ngspice: a pair near 30 fingers at 1 um, mirror units of 3 fingers at 4 um under 5 upper fingers
+# each at 1 um, bias units of 2 fingers at 2 um under 5 at 0.5 um, a load of 9 units and up to 8 capacitor pieces.
+COMPOSITE_SEARCH = {"pair_lengths": [1.0, 2.0], "pair_fingers": [30, 64], "miller_pieces": [4, 5, 6, 8],
+                    "mirror_lengths": [4.0], "mirror_fingers": [2, 3], "load_ratios": [6, 9, 12],
+                    "mirror_uppers": [(5, 1.0), (16, 4.0)],
+                    "bias_units": [(2, 5, 0.5), (1, 32, 0.5)]}
+
+# The output switches pass VGS3, where the PMOS has little drive at 1.08 V, so it may take twice the NMOS's width.
+OUTPUT_P_RATIOS = (1, 2)
 
 # noise tables: the pair runs near gm/ID 34 S/A at the cold corners, so the bias points reach further
 NOISE_GM_ID_HIGH = 40.0

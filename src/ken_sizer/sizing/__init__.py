@@ -270,6 +270,8 @@ def read_sizes(path, kit, models=None, circuit_name=None):
         if not isinstance(device, dict) or not isinstance(device.get("role"), str):
             raise SizingError(f"{path}: device {number} has no role")
         role, name = device["role"], device.get("name", number)
+        if role not in design.ROLES and role not in circuit.UPPERS.values():
+            raise SizingError(f"{path}: {name} has the role {role!r}, which the amplifier does not take")
         count = "mult" if role == "miller" else "nf"
         size = {key: device.get(key) for key in ("w", "l", count)}
         try:
@@ -288,7 +290,7 @@ def read_sizes(path, kit, models=None, circuit_name=None):
     iref = data.get("iref")
     if not isinstance(iref, (int, float)) or not 0 < iref < 1e-3:
         raise SizingError(f"{path}: iref must be a current in A between 0 and 1 mA, not {iref!r}")
-    missing = [role for role in design.ROLES if role not in sizes]
+    missing = [role for role in design.ROLES if role not in sizes and role not in design.OPTIONAL_ROLES]
     if missing:
         raise SizingError(f"{path}: no device of the role {', '.join(missing)}")
     if models is not None:

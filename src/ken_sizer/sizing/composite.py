@@ -10,13 +10,12 @@ TITLE = "composite-cascode op-amp"
 
 # upper device of each composite unit: fingers per finger of the lower device, and its length in um
 MIRROR_UPPERS = [(32, 2.0), (64, 2.0), (64, 4.0)]
-BIAS_UPPERS = [(32, 0.5), (64, 0.5), (64, 1.0)]
+
+# composite bias unit, which the tail and the load repeat: lower fingers, upper fingers and the upper length in um
+BIAS_UNITS = [(1, 32, 0.5), (1, 64, 0.5), (1, 64, 1.0)]
 
 # the pair's upper device: fingers per finger of the lower one, at the pair's length
 PAIR_UPPERS = [4]
-
-# a composite bias unit has one lower finger, so the tail and the load repeat a small unit
-BIAS_FINGERS = 1
 
 
 def _upper(size, factor, length):
@@ -34,10 +33,10 @@ def candidates(kit_module):
     search = miller.space(kit_module)
     search.update(getattr(kit_module, "COMPOSITE_SEARCH", {}))
     for sizes in miller.candidates(kit_module, search):
-        for mirror_upper, bias_upper, pair_upper, pair_well in itertools.product(
-                [None, *search.get("mirror_uppers", MIRROR_UPPERS)], [None, *search.get("bias_uppers", BIAS_UPPERS)],
-                [None, *search.get("pair_uppers", PAIR_UPPERS)], WELLS):
-            if mirror_upper is None and bias_upper is None and pair_upper is None:
+        for mirror_upper, bias_unit, pair_upper, pair_well in itertools.product(
+                [None, *search.get("mirror_uppers", MIRROR_UPPERS)], [None, *search.get("bias_units", BIAS_UNITS)],
+                [None, *search.get("pair_uppers", PAIR_UPPERS)], search.get("pair_wells", WELLS)):
+            if mirror_upper is None and bias_unit is None and pair_upper is None:
                 continue
             found = {role: dict(size) for role, size in sizes.items()}
             found["pair"]["well"] = pair_well
@@ -46,10 +45,11 @@ def candidates(kit_module):
             if mirror_upper is not None:
                 found["mirror_upper"] = _upper(found["mirror"], *mirror_upper)
                 found["second_upper"] = _upper(found["second"], *mirror_upper)
-            if bias_upper is not None:
+            if bias_unit is not None:
+                lower_fingers, upper_fingers, upper_length = bias_unit
                 tail, load = (found[role]["nf"] // miller.BIAS_FINGERS for role in ("tail", "load"))
                 for role, count in (("bias", 1), ("tail", tail), ("load", load)):
-                    fingers = count * BIAS_FINGERS
+                    fingers, uppers = count * lower_fingers, count * upper_fingers
                     found[role] = {"w": fingers * finger, "l": miller.BIAS_LENGTH, "nf": fingers}
-                    found[f"{role}_upper"] = _upper(found[role], *bias_upper)
+                    found[f"{role}_upper"] = {"w": uppers * finger, "l": upper_length, "nf": uppers}
             yield found

@@ -324,6 +324,10 @@ def lower_headroom(op):
 
 
 def run(spec, build="build"):
+    # the injection term reads both devices of an input gate
+    if "switch_in_p" not in spec["sizes"]:
+        raise OpCheckError("the operating-point check takes input switches of transmission gates, and the sizing "
+                           "has no switch_in_p")
     every = corners(spec["limits"])
     corner = typical_corner(spec["limits"])
 

@@ -6,14 +6,16 @@ import numpy as np
 
 from ..lookup import LookupError
 
-# least VDS of the tables, V
-LEAST_VDS = 0.025
-
 # the node between the devices is solved to this, V, or until the currents agree within SMALL_RATIO in log
 # or the gates within SMALL_VOLTAGE
 TOLERANCE = 1e-6
 SMALL_RATIO = 1e-6
 SMALL_VOLTAGE = 1e-7
+
+# A node found where the currents still differ by more than this in log, or the gates by more than this
+# in V, is the edge of the upper device's least VDS and not a node.
+RESIDUAL_RATIO = 1e-3
+RESIDUAL_VOLTAGE = 1e-4
 
 
 class StackError(LookupError):
@@ -163,15 +165,35 @@ class Stack:
         self.lower, self.upper, self.body = lower, upper, body
         self.role = lower.role
 
+    def least_drain(self):
+        """Least drain voltage at which every device keeps the tables' least VDS."""
+        lowest = least_vds(self.lower)
+        return lowest if self.upper is None else lowest + least_vds(self.upper)
+
     def _greatest_node(self, vd):
         vsb_high = float(self.upper.device.axes["vsb"][-1])
-        return min(vd - LEAST_VDS, vsb_high - self.body)
+        return min(vd - least_vds(self.upper), vsb_high - self.body)
 
     def _fail(self, what):
         raise StackError(f"the {self.role} stack: {what}")
 
+    def _check_drain(self, vd):
+        if vd < self.least_drain() - 1e-12:
+            shown = " and ".join(f"{least_vds(device) * 1e3:.4g} mV" for device in (self.lower, self.upper) if device)
+            self._fail(f"a drain of {vd * 1e3:.4g} mV is below the {self.least_drain() * 1e3:.4g} mV at which "
+                       f"{'its device keeps' if self.upper is None else 'its devices keep'} the tables' least VDS "
+                       f"({shown})")
+
+    def _no_node(self, what, vx, vd):
+        """Refuse a stack with no node, naming the upper device's least VDS where the node reaches it."""
+        if vx is not None and vd is not None and vd - vx <= least_vds(self.upper) + 2 * TOLERANCE:
+            what += (f"; the nearest leaves the upper device the tables' least VDS of "
+                     f"{least_vds(self.upper) * 1e3:.4g} mV, too little for its current")
+        self._fail(what)
+
     def current(self, vg, vd):
         """Drain current at a gate and drain voltage."""
+        self._check_drain(vd)
         if self.upper is None:
             current = self.lower.total("id_w", vgs=vg, vds=vd, vsb=self.body)
             return Point(self, vg, vd, 0.0, current)
@@ -187,13 +209,14 @@ class Stack:
                 return -math.inf
             return math.log(upper / lower)
 
-        vx = root(excess, LEAST_VDS, self._greatest_node(vd), small=SMALL_RATIO)
-        if vx is None:
-            self._fail(f"no node between the devices at a gate of {vg:.4g} V and a drain of {vd:.4g} V")
+        vx = root(excess, least_vds(self.lower), self._greatest_node(vd), small=SMALL_RATIO)
+        if vx is None or not abs(excess(vx)) <= RESIDUAL_RATIO:
+            self._no_node(f"no node between the devices at a gate of {vg:.4g} V and a drain of {vd:.4g} V", vx, vd)
         return Point(self, vg, vd, vx, self.lower.total("id_w", vgs=vg, vds=vx, vsb=self.body))
 
     def gate(self, current, vd):
         """Gate voltage at which the stack carries a current with its drain at vd."""
+        self._check_drain(vd)
         if self.upper is None:
             return Point(self, self.lower.vgs(current, vd, self.body), vd, 0.0, current)
         return self._gate(current, lambda vg: vd)
@@ -216,7 +239,7 @@ class Stack:
             if not math.isfinite(vg):
                 return vg
             vd = drain(vg)
-            if vd - vx < LEAST_VDS:
+            if vd - vx < least_vds(self.upper):
                 return -math.inf
             try:
                 upper = vx + _vgs(self.upper, current, vd - vx, self.body + vx)
@@ -226,11 +249,17 @@ class Stack:
             return vg - upper
 
         greatest = float(self.upper.device.axes["vsb"][-1]) - self.body
-        vx = root(excess, LEAST_VDS, greatest, small=SMALL_VOLTAGE)
-        if vx is None or not math.isfinite(excess(vx)):
-            self._fail(f"no node between the devices carries {current:.4g} A")
+        vx = root(excess, least_vds(self.lower), greatest, small=SMALL_VOLTAGE)
+        if vx is None or not abs(excess(vx)) <= RESIDUAL_VOLTAGE:
+            self._no_node(f"no node between the devices carries {current:.4g} A", vx,
+                          drain(found[vx]) if vx in found else None)
         vg = found[vx]
         return Point(self, vg, drain(vg), vx, current)
+
+
+def least_vds(device):
+    """Least VDS of a sized device's table, V."""
+    return float(device.device.axes["vds"][0])
 
 
 def _vgs(device, current, vds, vsb):

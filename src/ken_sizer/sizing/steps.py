@@ -178,7 +178,7 @@ def _first_stage(point, sizes, iref):
         except stack.StackError:
             # a composite tail or mirror finds no inner node only with too little VSD or current, so the node is too high
             return -math.inf
-        if node - vgs3 < stack.LEAST_VDS:
+        if node - vgs3 < pair_at(node).least_drain():
             return math.inf
         try:
             vsg1 = pair_at(node).gate(half, node - vgs3).vg
@@ -187,7 +187,7 @@ def _first_stage(point, sizes, iref):
             return math.inf
         return vcm + vsg1 - node
 
-    node = stack.root(balance, vcm + 0.05, vdd - stack.LEAST_VDS, tolerance=NODE_TOLERANCE, small=stack.SMALL_VOLTAGE)
+    node = stack.root(balance, vcm + 0.05, vdd - tail.least_drain(), tolerance=NODE_TOLERANCE, small=stack.SMALL_VOLTAGE)
     if node is None:
         raise MillerError(f"{point.name}: no tail voltage balances the pair at vcm = {vcm:.3f} V")
     tail_point = tail.current(bias.vg, vdd - node)
@@ -279,7 +279,7 @@ def amplifier(point, sizes, iref, mismatch_headers):
     drift = gain * max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
     swing = min(vout - drift - ripple / 2 - limit6, vdd - limit7 - (vout + drift + ripple / 2))
 
-    # the lower device of each composite pair above its VDSsat
+    # VDS of the lower device of each composite pair above its VDSsat, printed only, since it may work in triode
     lower_margins = {role: each.lower_vds - each.lower_vdsat for role, each in
                      (("pair", pair), ("mirror", mirror), ("bias", bias), ("tail", tail), ("load", load), ("second", driver))
                      if each.stack.upper is not None}
@@ -316,7 +316,7 @@ def switched(point, found, sizes):
     because a least-size switch at ss and -40 C has little gate drive left.
     """
     switches = point.switches
-    inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"])
+    inputs = (sizes["switch_in_n"]["w"], sizes["switch_in_p"]["w"] if "switch_in_p" in sizes else None)
     outputs = (sizes["switch_out_n"]["w"], sizes["switch_out_p"]["w"])
     c_switch = switches.capacitance(*outputs, found["vgs3"])
     c_drain = found["drain_capacitance"] + c_switch
@@ -325,7 +325,7 @@ def switched(point, found, sizes):
     common = (found["gm1"], found["gm6"], found["c1"])
 
     def spread(widths):
-        return [3 * mismatch.switch_sigma_vt(found["switch_mismatch"][kind], width)
+        return [0.0 if width is None else 3 * mismatch.switch_sigma_vt(found["switch_mismatch"][kind], width)
                 for kind, width in zip(("nmos", "pmos"), widths)]
 
     def figures(shift_in, shift_out):
@@ -449,17 +449,11 @@ def amplifier_inequalities(figures, rows, cload, slew_rate):
         ("6", f"gain >= limit + {GAIN_RESERVE:g} dB", figures["gain_db"] - rows["gain"]["min"] - GAIN_RESERVE, "dB"),
         ("6", "supply current <= limit", (rows["supply_current"]["max"] - figures["idd"]) * 1e6, "uA"),
         ("out", "3-sigma ripple and offset at the closed-loop gain inside the output swing", figures["swing_margin"] * 1e3, "mV"),
-    ] + [(LOWER_STEPS[role], f"lower device of the {role} stack: VDS >= VDSsat", margin * 1e3, "mV")
-         for role, margin in figures.get("lower_margins", {}).items()]
+    ]
 
 
-# step of each composite pair's headroom inequality
-LOWER_STEPS = {"pair": "3", "mirror": "3", "bias": "5", "tail": "5", "load": "6", "second": "6"}
-
-# inequalities that the first stage (pair, mirror, tail and bias) or the second (bias, load and driver) decide alone
-STAGE_RULES = {"VSD1 = vcm + VSG1 - VGS3 >= VDSsat1": "first", "VSD5 = vdd - vcm - VSG1 >= VDSsat5": "first",
-               **{f"lower device of the {role} stack: VDS >= VDSsat": "first" for role in ("pair", "mirror", "bias", "tail")},
-               **{f"lower device of the {role} stack: VDS >= VDSsat": "second" for role in ("load", "second")}}
+# inequalities that the first stage (pair, mirror, tail and bias) decides alone
+STAGE_RULES = {"VSD1 = vcm + VSG1 - VGS3 >= VDSsat1": "first", "VSD5 = vdd - vcm - VSG1 >= VDSsat5": "first"}
 
 
 # inequalities that each kind of switch changes, by the start of their text
@@ -482,28 +476,45 @@ def switch_inequalities(figures, rows):
     ]
 
 
+def switch_widths(module, kind):
+    """(NMOS, PMOS) widths of one chopper's gates in the order they are tried, the least total width first.
+
+    Both devices take the same width, so their overlap charges cancel on complementary clocks, except
+    where the kit lets the output gate's PMOS take a multiple of it (OUTPUT_P_RATIOS).
+    """
+    widths = module.SWITCH_WIDTHS
+    ratios = getattr(module, "OUTPUT_P_RATIOS", (1,)) if kind == "out" else (1,)
+    found = [(width, width * ratio, ratio) for width in widths for ratio in ratios
+             if any(abs(width * ratio - other) <= 1e-9 for other in widths)]
+    return [(n, p) for n, p, _ in sorted(found, key=lambda item: (item[0] + item[1], item[2]))]
+
+
 def choose_switches(module, points, figures, sizes, rows):
     """Least width of each chopper whose inequalities hold at every corner; (sizes, None) or (None, failure).
 
-    Both devices of a gate take the same width, so their overlap charges cancel on complementary clocks.
+    Each width is tried first at the corner where the last one failed.
     """
-    chosen = dict(sizes)
+    chosen, order = dict(sizes), list(range(len(points)))
     for kind in ("in", "out"):
         failure = None
-        for width in module.SWITCH_WIDTHS:
-            device = {"w": width, "l": module.SWITCH_LENGTH, "nf": 1}
-            trial = dict(chosen, **{f"switch_{kind}_n": device, f"switch_{kind}_p": device})
+        for width_n, width_p in switch_widths(module, kind):
+            device_n = {"w": width_n, "l": module.SWITCH_LENGTH, "nf": 1}
+            device_p = {"w": width_p, "l": module.SWITCH_LENGTH, "nf": 1}
+            trial = dict(chosen, **{f"switch_{kind}_n": device_n, f"switch_{kind}_p": device_p})
             # hold the output switches at their widest while the inputs are chosen, since both set the phase margin
             if kind == "in":
                 widest = {"w": module.SWITCH_WIDTHS[-1], "l": module.SWITCH_LENGTH, "nf": 1}
                 trial.update(switch_out_n=widest, switch_out_p=widest)
             failure = None
-            for point, found in zip(points, figures):
+            for place, index in enumerate(order):
+                point, found = points[index], figures[index]
                 extra = switched(point, found, trial)
                 failing = [(step, rule) for step, rule, margin, _ in switch_inequalities(dict(found, **extra), rows)
                            if margin < 0 and rule.startswith(SWITCH_RULES[kind])]
                 if failing:
-                    failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}, {kind}put switches of {width:g} um"
+                    shown = f"{width_n:g} um" if width_n == width_p else f"{width_n:g} um (N) and {width_p:g} um (P)"
+                    failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}, {kind}put switches of {shown}"
+                    order.insert(0, order.pop(place))
                     break
             if failure is None:
                 chosen = trial
@@ -560,7 +571,7 @@ def size(spec, design_path, circuit, build="build", root="."):
     start = time.monotonic()
 
     # evaluate every candidate at every corner, stopping at its first failure
-    best, tried, reasons, nulling, nearest, failed = None, 0, {}, {}, None, {}
+    best, tried, reasons, nulling, nearest, failed, single = None, 0, {}, {}, None, {}, []
     order, names = list(points), [point.name for point in points]
     for sizes in sorted(circuit.candidates(module), key=area):
         tried += 1
@@ -592,6 +603,8 @@ def size(spec, design_path, circuit, build="build", root="."):
                     stage = STAGE_RULES.get(rule)
                     if stage:
                         failed.setdefault((point.name, stage, stages[stage]), f"step {step}: {rule} at {point.name}")
+                if len(failing) == 1:
+                    single.append(sizes)
                 break
             figures.append(found)
 
@@ -607,9 +620,7 @@ def size(spec, design_path, circuit, build="build", root="."):
             if len(figures) < len(order):
                 order.insert(0, order.pop(len(figures)))
             reasons[failure.split(", ")[0]] = reasons.get(failure.split(", ")[0], 0) + 1
-            rank = (len(figures), -area(sizes))
-            if nearest is None or rank > nearest[0]:
-                nearest = (rank, sizes, failure)
+            nearest = nearer(nearest, ((len(figures), -area(sizes)), sizes, failure))
             continue
         sizes = switches
         figures = [dict(found, **switched(point, found, sizes)) for point, found in zip(points, figures)]
@@ -618,7 +629,8 @@ def size(spec, design_path, circuit, build="build", root="."):
     if best is None:
         summary = "; ".join(f"{key} ({count} candidates)" for key, count in sorted(reasons.items(), key=lambda item: -item[1])[:3])
         message = f"no {circuit.TITLE} sizing of the {tried} candidates meets every corner; most often binding: {summary}"
-        raise MillerError(message, _nearest(nearest, points, spec, headers, rows, cload, tried, start))
+        alone = refused_once(module, order, single, spec, headers, rows)
+        raise MillerError(message, _nearest(alone or nearest, points, spec, headers, rows, cload, tried, start))
     best["tried"] = tried
     best["seconds"] = round(time.monotonic() - start, 1)
     return best
@@ -629,7 +641,7 @@ NUMBER = re.compile(r"(?<![\w.])[-+]?\d+(?:\.\d+)?(?:e[-+]?\d+)?")
 
 
 # roles that a sizing must give before its predictions can be made
-SIZED_ROLES = (*ROLE_KINDS, "miller", "switch_in_n", "switch_in_p", "switch_out_n", "switch_out_p")
+SIZED_ROLES = (*ROLE_KINDS, "miller", "switch_in_n", "switch_out_n", "switch_out_p")
 
 
 def predict(spec, design_path, sizes, iref, build="build", root="."):
@@ -643,18 +655,86 @@ def predict(spec, design_path, sizes, iref, build="build", root="."):
             "worst": _worst(figures, sizes, rows, conditions["cload"], spec["slew_rate"])}
 
 
+# candidates that failed one inequality at their first failing corner, evaluated again at every corner
+SINGLE_TRIES = 2000
+
+
+def refused_once(module, points, candidates, spec, headers, rows):
+    """The first of the candidates, in their order, that one inequality alone refuses over every corner
+    and the switches' inequalities, as (rank, sizes, failure), or None after SINGLE_TRIES of them.
+
+    A candidate is dropped at its second failing inequality or at a corner without an operating point,
+    so the corners are best given with those where candidates fail most often first.
+    """
+    cload = points[0].conditions["cload"]
+    for sizes in candidates[:SINGLE_TRIES]:
+        refusing, figures = {}, []
+        for point in points:
+            try:
+                found = amplifier(point, sizes, spec["iref"], headers)
+            except (MillerError, TableError):
+                refusing = None
+                break
+            for step, rule, margin, _ in amplifier_inequalities(found, rows, cload, spec["slew_rate"]):
+                if margin < 0 and (rule not in refusing or margin < refusing[rule][1]):
+                    refusing[rule] = (f"step {step}: {rule} at {point.name}", margin)
+            if len(refusing) > 1:
+                break
+            figures.append(found)
+        if refusing is None or len(refusing) > 1:
+            continue
+        try:
+            switches, failure = choose_switches(module, points, figures, sizes, rows)
+        except TableError:
+            continue
+        if failure and refusing:
+            continue
+        failure = failure or next(iter(refusing.values()))[0]
+        return (len(points), -area(sizes)), switches or sizes, failure
+    return None
+
+
+def nearer(kept, candidate):
+    """The nearer of two failed candidates, each (rank, sizes, failure), the kept one on a tie.
+
+    The rank (corners passed, -area) takes the one that passed more corners before it failed, then
+    the one of less area.
+    """
+    if kept is None or candidate[0] > kept[0]:
+        return candidate
+    return kept
+
+
 def _nearest(nearest, points, spec, headers, rows, cload, tried, start):
-    """The candidate that passed the most corners before it failed, evaluated at every corner it can be."""
+    """The nearest candidate of a failed search, evaluated at every corner it can be.
+
+    Its switches are sized as for a candidate that holds, where it has an operating point at every
+    corner, so that the switch inequalities it shows are its own; elsewhere it takes the least switches.
+    """
     if nearest is None:
         return None
     _, sizes, failure = nearest
     module = points[0].kit
     least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
     sizes = {**{f"switch_{kind}_{device}": least for kind in ("in", "out") for device in ("n", "p")}, **sizes}
-    figures = []
+    amplifiers = []
     for point in points:
         try:
-            figures.append(evaluate(point, sizes, spec["iref"], headers))
+            amplifiers.append((point, amplifier(point, sizes, spec["iref"], headers)))
+        except (MillerError, TableError):
+            continue
+    if not amplifiers:
+        return None
+    if len(amplifiers) == len(points):
+        try:
+            switches, _ = choose_switches(module, points, [found for _, found in amplifiers], sizes, rows)
+        except TableError:
+            switches = None
+        sizes = switches or sizes
+    figures = []
+    for point, found in amplifiers:
+        try:
+            figures.append(dict(found, **switched(point, found, sizes)))
         except (MillerError, TableError):
             continue
     if not figures:

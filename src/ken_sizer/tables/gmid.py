@@ -8,8 +8,8 @@ from . import ngspice
 from .store import QUANTITIES, TableError, check_gmid
 
 VGS_STEP = 0.01
-FINE_VDS = 0.025
-FINE_TOP = 0.4
+# VDS in (step, top) runs from 0 V, then every COARSE_VDS to the supply; a kit may give finer runs (TABLE_VDS_STEPS)
+VDS_STEPS = ((0.025, 0.4),)
 COARSE_VDS = 0.1
 DEVICES = ("nmos", "pmos")
 
@@ -29,10 +29,17 @@ def vgs_axis(supply):
     return np.round(np.arange(count) * VGS_STEP, 6)
 
 
-def vds_axis(supply):
-    fine = [FINE_VDS * step for step in range(1, int(round(FINE_TOP / FINE_VDS)) + 1)]
+def vds_steps(kit_module):
+    return tuple(tuple(run) for run in getattr(kit_module, "TABLE_VDS_STEPS", VDS_STEPS))
+
+
+def vds_axis(supply, steps=VDS_STEPS):
+    fine, start = [], 0.0
+    for step, top in steps:
+        fine += [start + step * index for index in range(1, int(round((top - start) / step)) + 1)]
+        start = top
     coarse = []
-    value = FINE_TOP + COARSE_VDS
+    value = start + COARSE_VDS
     while value < supply - 1e-6:
         coarse.append(value)
         value += COARSE_VDS
@@ -45,7 +52,7 @@ def grid(kit_module, supply):
             raise TableError(f"{kit_module.NAME}: table length {length:g} um is outside the kit's range "
                              f"{kit_module.MIN_L:g} to {kit_module.MAX_L:g} um")
     return {"length": [float(x) for x in kit_module.TABLE_LENGTHS], "vgs": vgs_axis(supply).tolist(),
-            "vds": vds_axis(supply).tolist(), "vsb": [float(x) for x in kit_module.TABLE_VSB]}
+            "vds": vds_axis(supply, vds_steps(kit_module)).tolist(), "vsb": [float(x) for x in kit_module.TABLE_VSB]}
 
 
 def _name(kind, index):

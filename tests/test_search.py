@@ -1,0 +1,131 @@
+# Composite-cascode search on SG13G2
+
+import importlib.util
+import json
+
+import pytest
+
+from conftest import ROOT, tables
+from ken_sizer import design, kits
+from ken_sizer.sizing import composite, steps
+
+KIT = "sg13g2"
+DESIGN = ROOT / "designs" / "chopamp.toml"
+GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
+RIPPLE = "3-sigma ripple and offset at the closed-loop gain inside the output swing"
+PHASE = "phase margin at the low cap setting"
+
+
+def case_sizes():
+    """Sizes of the unit-built case, from its generator."""
+    spec = importlib.util.spec_from_file_location("make_sg13g2_unit", GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator.sizes()
+
+
+AMPLIFIER_ROLES = ("pair", "mirror", "mirror_upper", "bias", "bias_upper", "tail", "tail_upper", "load", "load_upper",
+                   "second", "second_upper", "miller")
+
+
+# The target region
+
+def test_search_holds_the_unit_built_case():
+    case = case_sizes()
+    wanted = json.dumps({role: case[role] for role in AMPLIFIER_ROLES}, sort_keys=True)
+    count, found = 0, False
+    for candidate in composite.candidates(kits.load(KIT)):
+        count += 1
+        if json.dumps({role: candidate.get(role) for role in AMPLIFIER_ROLES}, sort_keys=True) == wanted:
+            found = True
+    print(f"{count} composite candidates on {KIT}; the unit-built case is {'one of them' if found else 'missing'}")
+    assert found
+
+
+# The nearer of two failed candidates
+
+def candidate(corners, area, name):
+    return ((corners, -area), {"name": name}, f"fails {name}")
+
+
+@pytest.mark.parametrize("first, second", [("more", "fewer"), ("fewer", "more")])
+def test_nearer_keeps_more_corners_in_both_orders(first, second):
+    made = {"more": candidate(5, 900.0, "more"), "fewer": candidate(4, 100.0, "fewer")}
+    kept = steps.nearer(steps.nearer(None, made[first]), made[second])
+    print(f"{first} then {second}: keeps {kept[1]['name']}")
+    assert kept[1]["name"] == "more"
+
+
+@pytest.mark.parametrize("first, second", [("small", "large"), ("large", "small")])
+def test_nearer_keeps_less_area_on_equal_corners_in_both_orders(first, second):
+    made = {"small": candidate(5, 100.0, "small"), "large": candidate(5, 100.5, "large")}
+    kept = steps.nearer(steps.nearer(None, made[first]), made[second])
+    print(f"{first} then {second}: keeps {kept[1]['name']}")
+    assert kept[1]["name"] == "small"
+
+
+def test_nearer_keeps_the_first_on_a_tie():
+    first, second = candidate(5, 100.0, "first"), candidate(5, 100.0, "second")
+    assert steps.nearer(steps.nearer(None, first), second)[1]["name"] == "first"
+
+
+# Switch widths in their order
+
+def test_output_switches_may_take_a_pmos_twice_as_wide():
+    module = kits.load(KIT)
+    outputs, inputs = steps.switch_widths(module, "out"), steps.switch_widths(module, "in")
+    print(f"{KIT} output gates {outputs[:5]} ..., input gates {inputs[:3]} ...")
+    assert (2.0, 4.0) in outputs and (0.15, 0.3) in outputs
+    assert all(n == p for n, p in inputs)
+    totals = [n + p for n, p in outputs]
+    assert totals == sorted(totals)
+
+    # an equal gate comes before a doubled one of the same total width
+    assert outputs.index((1.5, 1.5)) < outputs.index((1.0, 2.0))
+
+
+def test_sky130_switches_keep_equal_widths():
+    module = kits.load("sky130")
+    for kind in ("in", "out"):
+        widths = steps.switch_widths(module, kind)
+        assert all(n == p for n, p in widths)
+        assert [n for n, _ in widths] == sorted(module.SWITCH_WIDTHS)
+
+
+# Candidates refused by one inequality alone
+
+@pytest.fixture(scope="module")
+def setting():
+    spec = design.load(DESIGN, KIT)
+    rows, conditions, points, headers = steps.setting(spec, DESIGN, tables(), ROOT)
+    nulling = {"w": 2.0, "l": 4.0, "nf": 1}
+    case = dict(case_sizes(), nulling=nulling)
+    least = {"w": 0.15, "l": 0.13, "nf": 1}
+    case.update({f"switch_{kind}_{side}": least for kind in ("in", "out") for side in "np"})
+    # four capacitor pieces leave the phase margin short as well as the ripple
+    four = dict(case, miller=dict(case["miller"], mult=4))
+    return {"spec": spec, "rows": rows, "points": points, "headers": headers, "case": case, "four": four}
+
+
+def refused(setting, candidates):
+    return steps.refused_once(kits.load(KIT), setting["points"], candidates, setting["spec"], setting["headers"],
+                              setting["rows"])
+
+
+def test_case_is_refused_by_the_ripple_alone(setting):
+    found = refused(setting, [setting["case"]])
+    print(f"the case: {found and found[2]}")
+    assert found is not None and RIPPLE in found[2]
+    assert found[1]["switch_out_n"]["w"] >= 0.15
+
+
+@pytest.mark.parametrize("order", [("four", "case"), ("case", "four")])
+def test_refused_once_keeps_the_first_with_one_refusal_in_both_orders(setting, order):
+    found = refused(setting, [setting[name] for name in order])
+    print(f"{' then '.join(order)}: keeps the candidate of {found[1]['miller']['mult']} pieces, {found[2]}")
+    assert found[1]["miller"]["mult"] == 8
+
+
+def test_two_refusals_leave_no_candidate(setting):
+    assert refused(setting, [setting["four"]]) is None
+    print("four pieces are refused by the ripple and the phase margin, so no candidate is kept")
