@@ -11,13 +11,10 @@ from ken_sizer import beside
 DESIGN = ROOT / "designs" / "chopamp.toml"
 FIGURES = {"gain_db": ("ac", "gain_db"), "ugf_hz": ("ac", "ugf_hz"), "pm_deg": ("ac", "pm_deg"),
            "noise": ("noise", "vn_fchop"), "idd": ("op", "idd")}
-COMPOSITE_MISS = ("listed miss: sg13g2 composite phase margin at tt 71.0 deg predicted against 65.2 deg in ngspice, "
-                  "+5.9 deg past the 5 deg tolerance (UGF 1.268 MHz against 1.134 MHz, +11.8 %)")
 CASES = [pytest.param("sky130", "miller", id="sky130-miller"),
          pytest.param("sky130", "composite", id="sky130-composite"),
          pytest.param("sg13g2", "miller", id="sg13g2-miller"),
-         pytest.param("sg13g2", "composite", id="sg13g2-composite",
-                      marks=pytest.mark.xfail(strict=False, reason=COMPOSITE_MISS))]
+         pytest.param("sg13g2", "composite", id="sg13g2-composite")]
 
 
 def source_of(request, kit, tmp_path):

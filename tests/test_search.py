@@ -48,20 +48,18 @@ def candidate(corners, area, name):
     return ((corners, -area), {"name": name}, f"fails {name}")
 
 
-@pytest.mark.parametrize("first, second", [("more", "fewer"), ("fewer", "more")])
-def test_nearer_keeps_more_corners_in_both_orders(first, second):
-    made = {"more": candidate(5, 900.0, "more"), "fewer": candidate(4, 100.0, "fewer")}
-    kept = steps.nearer(steps.nearer(None, made[first]), made[second])
-    print(f"{first} then {second}: keeps {kept[1]['name']}")
-    assert kept[1]["name"] == "more"
+# two candidates of each pair, the nearer one first, by more corners passed and by less area on equal corners
+PAIRS = {"more corners": (candidate(5, 900.0, "kept"), candidate(4, 100.0, "dropped")),
+         "less area": (candidate(5, 100.0, "kept"), candidate(5, 100.5, "dropped"))}
 
 
-@pytest.mark.parametrize("first, second", [("small", "large"), ("large", "small")])
-def test_nearer_keeps_less_area_on_equal_corners_in_both_orders(first, second):
-    made = {"small": candidate(5, 100.0, "small"), "large": candidate(5, 100.5, "large")}
-    kept = steps.nearer(steps.nearer(None, made[first]), made[second])
-    print(f"{first} then {second}: keeps {kept[1]['name']}")
-    assert kept[1]["name"] == "small"
+@pytest.mark.parametrize("swapped", [False, True], ids=["nearer first", "nearer second"])
+@pytest.mark.parametrize("pair", PAIRS)
+def test_nearer_keeps_the_better_in_both_orders(pair, swapped):
+    first, second = PAIRS[pair][::-1] if swapped else PAIRS[pair]
+    kept = steps.nearer(steps.nearer(None, first), second)
+    print(f"{pair}, {first[1]['name']} then {second[1]['name']}: keeps {kept[1]['name']}")
+    assert kept[1]["name"] == "kept"
 
 
 def test_nearer_keeps_the_first_on_a_tie():

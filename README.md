@@ -2,7 +2,7 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp and a composite-cascode variant of it, places the one that the description chooses for the kit between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. Both circuits are drawn as xschem schematics on both kits and run in ngspice on their schematics beside the sizer's predictions (docs/sizing_sky130.md and docs/sizing_sg13g2.md). The sizer finds no sizing of either circuit for SG13G2 at 1.08 V (docs/levers_sg13g2.md), so the SG13G2 schematics are drawn at the nearest candidates of its search and the SG13G2 block has no layout yet. signoff/pending lists each open item.
+This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. Both circuits are drawn as xschem schematics on both kits and run in ngspice on their schematics beside the sizer's predictions (docs/sizing_sky130.md and docs/sizing_sg13g2.md). The sizer finds no sizing of either circuit for SG13G2 at 1.08 V, so the SG13G2 schematics are drawn at the nearest candidates of its search and the SG13G2 block has no layout yet. Its nearest composite-cascode candidate is refused by one inequality alone, the rule that keeps the chopping ripple inside the stacks' saturation limits. signoff/pending lists each open item.
 
 ## Quick start
 
@@ -106,7 +106,7 @@ For each candidate the sizer solves the bias network at every locked corner and 
 | out | the 3-sigma chopping ripple at the closed-loop gain of the design description, with the offset band at that gain, inside the output swing |
 | sw | the input nodes and the swapped drain nodes settle within half a chop period to 10 time constants |
 
-Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 0.75 um.
+Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 0.75 um. On SG13G2 the output gate's PMOS may take twice the width of its NMOS, since it passes VGS3 near 0.3 V with little drive, and the gates are tried in the order of their total width. A sizing file can also give the input chopper as single NMOS gates, with no switch_in_p, for a common mode that leaves the PMOS no drive. The schematic then draws no input PMOS, and `ken-sizer predict` counts none. The sizer itself draws transmission gates.
 
 The phase margin is read where the loop gain falls through one, and never at gm1/(2 pi Cc), because a nulling resistor of several times 1/gm6 puts its zero below the crossover and moves the crossover up. The two stages are solved as the nodes o1, the node between Cc and the nulling device, and out, with the output conductances of both stages, C1, cgd6, the drain capacitance at out and CL. The drain currents of M1, M3 and M6 carry their transcapacitance cdg from the tables (i = (gm - s cdg) vg), which lags each current by about atan(f cdg / gm). The mirror's path, the switch into o1 and the input pole multiply that loop. tests/test_predict.py runs the ac bench on the schematic of a case sizing with Rz near 8/gm6 (tests/cases/sky130_rz8_sizing.json, crossover at 7.2 MHz) at tt, where the margin reads 1.6 deg low, and 91.8 deg too high at gm1/(2 pi Cc). Before the transcapacitances were counted the same test read it 15.4 deg too high. A second case, whose loop gain flattens just below one above the zero, reads 8.1 deg low with the crossover 14.6 % high, and is a listed miss (signoff/pending).
 
@@ -122,7 +122,9 @@ The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, incl
 
 The variant keeps the Miller topology, the choppers and the six steps, and replaces single devices by composite pairs. A composite pair is a lower device with its source at the rail under an upper device on the same gate and of a W/L several times larger, so the lower device works near the edge of saturation and the upper one in weak inversion. Each role's upper device is the role's name with _upper in the sizing (M3U under M3, and so on, with the node between them named after the device, x3). The sizer places composite pairs at the mirror with M6, at the bias diode with the tail and the load, and at the input pair, and tries the pair's well at its sources and at vdd. M6 repeats the mirror's composite unit and the tail and the load repeat the bias unit in the ratio of their currents, so VGS6 = VGS3 holds at every corner, which a composite M6 of another ratio would break by tens of mV. The placements and the ratio of each unit (fingers of the upper device per finger of the lower one, and its length) are dimensions of the search, as src/ken_sizer/sizing/composite.py and the kit module's COMPOSITE_SEARCH give them.
 
-Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and three are added. The lower device of every composite pair must keep its VDS above its VDSsat at every corner and crossing. The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run.
+Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and two are added. The lower device may work in triode, as it does in the reference's stage, so no inequality holds it above its VDSsat, and predictions.md prints its VDS less its VDSsat only as a figure. A node at which the two currents still differ by more than 0.1 % is refused, because it is the edge where the upper device reaches the tables' least VDS, and so is a drain below the least VDS of both devices together (10 mV on SG13G2). The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run. It also solves the mirror stack and the M6 stack of the unit-built case below at tt and at ff and 125 C, with the drain at 0.324 V and at 0.08 V, against an ngspice operating point of the same stack. The inner node is within 0.3 mV, the current within 1.3 %, gm within 1.3 % and the output conductance within 1.9 % (the test's run at commit a23dd6b).
+
+On SG13G2 the search holds the unit-built region that met every row in ngspice (shared/architecture.md of the plan, Composite-cascode variant): input pairs of 30 and 64 fingers at 1 um and 2 um, mirror units of 2 or 3 fingers at 4 um under 5 upper fingers per finger at 1 um (or 16 at 4 um), bias units of 2 fingers at 2 um under 5 upper fingers at 0.5 um (or one finger under 32 at 0.5 um), tail ratios of 2 and 3 and loads of 6, 9 and 12 bias units, and 4 to 8 capacitor pieces. tests/test_search.py checks that it holds the case. tests/cases/sg13g2_unit_sizing.json is that case, written by tests/cases/make_sg13g2_unit.py from the plan's sizes in the tables' 2 um fingers with the Miller capacitor doubled: pair 60/1 um in 30 fingers with its well at vdd, mirror unit 6/4 um in 3 under 30/1 um in 15, bias unit 4/2 um in 2 under 10/0.5 um in 5, tail 3 and load 9 bias units, M6 6 mirror units, eight 30 um pieces of cap_cmim, the nulling NMOS one 2 um finger at 4 um, input switches of single NMOS gates of 1/0.13 um and output gates of 2/0.13 um (N) and 4/0.13 um (P). tests/test_case_sg13g2.py runs `ken-sizer predict` on it beside the ac, op and noise benches of ngspice on its schematic at the five locked corners. The gain is within 0.4 dB, the phase margin within 1.7 deg, the supply current within 0.1 % and the noise within 1.7 %, where ngspice gives at least 77.4 dB, 86.8 deg, 39.1 uA and at most 39.3 nV/rtHz (the test's run at commit a23dd6b). `ken-sizer predict` refuses it with one inequality alone, the ripple inside the saturation limits (-56.1 mV at ff_hot).
 
 ### Choice between the circuits
 
@@ -130,13 +132,13 @@ Each composite pair is solved on the tables at the node voltages it gets. The no
 
 On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
 
-Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's candidate that passed the most corners before it failed, so every margin can be read, and build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. docs/levers_sg13g2.md shows why: at 125 C a composite M6 whose lower device stays saturated needs more than the 0.324 V at which the benches hold the output, and without it the gain falls short.
+Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's nearest candidate, so every margin can be read. That is the least-area candidate that one inequality alone refuses over every corner and crossing, with its switches sized, where one of the first 2000 candidates that failed a single inequality at their first failing corner is such a candidate. Otherwise it is the candidate that passed the most corners before it failed. It writes and build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. The nearest composite-cascode candidate has a pair of 60/2 um in 30 fingers with its well at its sources, mirror units of 4/4 um in 2 under 20/1 um in 10, bias units of 4/2 um in 2 under 10/0.5 um in 5, a tail of 2 and a load of 9 bias units, M6 of 9 mirror units and five capacitor pieces. The ripple rule alone refuses it, by 64.1 mV at ff_hot, and every other inequality holds (designs/sg13g2/sizing.json, `ken-sizer size --kit sg13g2` at commit a23dd6b). The Miller op-amp misses its offset band, because its first-stage gain stays below 37 dB (docs/levers_sg13g2.md).
 
 ### Predictions beside ngspice
 
 `ken-sizer beside --kit KIT --out docs/sizing_KIT.md` takes build/KIT/sizing.json and places each of its circuits between the choppers in a build folder of its own under build/beside/KIT/. It writes the schematics and testbenches there at each locked corner of the limits file and runs the ac, noise, op and offset benches on the schematic in ngspice, one thread per run, and then the offset bench at tt on five mismatch samples (seeds 1 to 5, `.option seed`, the kit's mismatch section). The page sets each figure beside the sizer's prediction of the same sizing with its error, the o1 shift and offset with no mismatch beside the sizer's (the measured shift is the mean of o1 less the mean of the mirror's gate over the offset window), and the sample of largest offset beside the sizer's 3-sigma ripple and the saturation limits of the M6 and M7 stacks. The open-loop ac bench also prints its unity-gain frequency for this page. A bench that prints no figure, or one still at its start value, stops the run. These runs are plain ngspice on the schematic and are no part of sign-off.
 
-At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both SKY130 circuits and the SG13G2 Miller candidate are within them at tt. The SG13G2 composite-cascode candidate reads its phase margin 5.9 deg high there, which signoff/pending lists with the other gaps that the pages show (docs/sizing_sky130.md and docs/sizing_sg13g2.md, runs of commit d3e227e).
+At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both circuits of both kits are within them at tt (docs/sizing_sky130.md, run of commit d3e227e, and docs/sizing_sg13g2.md, run of commit a23dd6b). signoff/pending lists the gaps that the pages show, among them two of five SG13G2 composite-cascode mismatch samples above the sizer's band.
 
 ## Tables
 
@@ -144,7 +146,7 @@ At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of ph
 
 | Kind | Deck | Grid | Holds |
 |---|---|---|---|
-| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2, 0.4 and 0.6 V, for the pair's well at vdd and the upper devices of composite pairs) | ID/W, gm, gds, gmb, cgg, cgd, cgs and the drain transcapacitance cdg per um of width, VT and VDSsat |
+| gm/ID | one per corner: a VGS sweep at each VDS and VSB, every table length on shared sources | 13 lengths from the kit's minimum to 8 um, VGS from 0 to the supply in 10 mV steps, VDS every 25 mV from 25 mV to 0.4 V (SG13G2: every 5 mV up to 50 mV, then every 25 mV) and every 100 mV above, then the supply, VSB 0, 0.25 and 0.5 V (SG13G2: 0, 0.2, 0.4 and 0.6 V, for the pair's well at vdd and the upper devices of composite pairs) | ID/W, gm, gds, gmb, cgg, cgd, cgs and the drain transcapacitance cdg per um of width, VT and VDSsat |
 | noise | one per corner: `.noise` from 10 Hz to 10 GHz of each device at 7 bias points per length (SG13G2: 10), VDS at half the supply, VSB 0 | gm/ID from 4.5 S/A to 23 S/A (SG13G2: 40 S/A) or 95 % of the device's peak; on SG13G2 one more point at the peak itself, one VGS step up at least, for devices in deep weak inversion | gamma, the flicker coefficient B and its slope |
 | mismatch | one at tt: 200 pairs of each device at 2/0.5 um and 10/4 um, seed 20 | | A_VT and A_beta of the Pelgrom form |
 | switch | one per corner: closed NMOS and PMOS gates (gate at the supply or ground, body at ground or the supply) with the source swept over the passed node and the drain 2 mV above it, and an open device of two 5 um fingers (SG13G2: 2 um) per kind at 1 MHz | the kit's switch widths (SKY130: 0.42 um to 4 um, SG13G2: 0.15 um to 4 um) at its least length, node from 0 to the supply in 20 mV steps | on-conductance and gate capacitance per width, drain junction and overlap capacitance per um of width |
@@ -155,7 +157,7 @@ Every device is tabled as one finger of a fixed width (5 um on SKY130, 2 um on S
 
 You can extract the gm/ID and noise tables at another finger width with `ken-sizer tables --kit KIT --finger W`, at every corner or only at those named with `--corner NAME`. They go into build/tables/KIT/finger_Wum/ (for example build/tables/sky130/finger_1um/) under the same names and with their own index.json, and their headers carry W and the range that a width run at tt finds around it. W must lie inside the models' range (0.42 um to 100 um on SKY130, 0.15 um to 10 um on SG13G2) and differ from the kit's own finger. On SKY130 the range of a 1 um finger is again the finger alone. A lookup takes the table whose finger range holds the device's finger, the nearest one where several do. A failed finger run removes only its own folder, but a run of the main tables replaces the kit's folder and the finger folders in it, so you must extract them again after it.
 
-ngspice starts once per kit, corner and kind, and once more for the finger widths. Each run has its own folder under build/tables/runs/KIT/ and one thread, and the runs of a kit are spread over a pool of two workers. A run stops on ngspice's own iteration counts. A table is accepted only when it fills its grid, every value is finite and ID rises with VGS. A run that prints an error, writes fewer or more sweeps than the grid, or fails a check stops the step with its folder named. The step then removes every table of the kit, and it writes the kit's folder only when all its runs have passed. Each header names the kit, model, corner, temperature, supply, grid, finger width and range, a SHA-256 of the model files and the generator.
+ngspice starts once per kit, corner and kind, and once more for the finger widths. Each run has its own folder under build/tables/runs/KIT/ and one thread, and the runs of a kit are spread over a pool of two workers. A run stops on ngspice's own iteration counts. A table is accepted only when it fills its grid, every value is finite and ID rises with VGS. A run that prints an error, writes fewer or more sweeps than the grid, or fails a check stops the step with its folder named. The step then removes every table of the kit, and it writes the kit's folder only when all its runs have passed. Each header names the kit, model, corner, temperature, supply, grid, finger width and range, a SHA-256 of the model files and the generator. The sizer refuses a table that lacks a point of the kit's VDS grid, such as one extracted before the SG13G2 grid took its 5 mV steps, and names the missing points.
 
 The lookup module (`ken_sizer.lookup.Device`) gives any stored quantity, gm/ID, gm/gds, fT, gmb/gm, VGS, gamma or B at a length, a VGS or a gm/ID, a VDS and a VSB. Currents, conductances, capacitances and their ratios are interpolated in log space, because below threshold they change exponentially with VGS and VSB. The three body biases take the quadratic through them, and lengths are weighed in 1/L. A gm/ID is solved on the top branch of the curve, where gm/ID falls with VGS (short SKY130 PMOS devices have a second hump between 0.4 V and 0.7 V). A lookup outside the grid raises an error that names the quantity, the axis, the edge and both values. Nothing is clamped or extrapolated. The sizer reads a device of a drawn width, length and finger count through `ken_sizer.lookup.Sized`, which takes the table whose finger range holds W/nf and refuses, naming the role, the finger and every table's range, a finger that no table holds. A length outside the tables' lengths is refused in the same way.
 

@@ -42,3 +42,7 @@ With the search of the kit module (7360 candidates, 12.7 s in the CI run of comm
 ## What would move it
 
 The ripple rule and the saturation of both devices hold at every corner, including 125 C, and neither is eased. A circuit that reaches the gain row at 1.08 V and 125 C with the output at 0.324 V needs a second stage whose output device has more headroom than a composite pair. One example is an NMOS driver of a single device with a longer channel together with a composite PMOS load. The bias-only attempt above is the closest case of that: it falls 6.2 dB short of the sizer's target and 0.2 dB short of the limit itself. That circuit is not part of this release.
+
+## Since this study
+
+The sizer no longer holds the lower device of a composite pair above its VDSsat (finding DR-22), and its SG13G2 search holds the unit-built region of the plan. The nearest composite-cascode candidate is now refused by the ripple inside the stacks' saturation limits alone, and signoff/pending gives its sizes and margin. studies/sg13g2_levers.py prints the lower-device inequalities that the sizer no longer has, so you must check out commit 59fea94 to repeat this page.
