@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .. import kits, spice
-from . import residual, steps
+from . import charge, residual, steps
 
 
 class OpCheckError(ValueError):
@@ -331,14 +331,24 @@ def run(spec, build="build"):
     every = corners(spec["limits"])
     corner = typical_corner(spec["limits"])
 
+    # measure the input switches' charge by transient where the kit's models print none
+    in_models = residual.prints_charge(kits.load(spec["kit"]), spec)
+
     # share the workers with the mismatch run at tt
     with ThreadPoolExecutor(WORKERS) as pool:
-        mismatch = pool.submit(residual.spreads, spec, corner, build)
+        mismatch = pool.submit(residual.spreads, spec, corner, build, in_models)
+        measured = None if in_models else pool.submit(charge.measure, spec, corner, build)
         ops = list(pool.map(lambda each: operating_points(spec, each, build), every))
         try:
             mismatch = mismatch.result()
         except residual.ResidualError as error:
             raise OpCheckError(f"mismatch run: {error}") from None
+        if measured:
+            try:
+                found = measured.result()
+            except residual.ResidualError as error:
+                raise OpCheckError(f"charge run: {error}") from None
+            mismatch.update(switch_charge=found["switch_charge"], charge_runs=found["charge_runs"])
 
     typical = next(op for each, op in zip(every, ops) if each["name"] == "tt")
     checks, figures = calculate(spec, corner, typical, spec["slew_rate"])
@@ -382,4 +392,6 @@ def report(spec, checks, figures):
             lines += [f"| {name} | {role} | {each['vds']:.3f} | {each['vdsat']:.3f} | {each['vds'] - each['vdsat']:+.3f} |"
                       for role, each in lower.items()]
     lines += [""] + residual.report(spec, figures)
+    if "charge_runs" in figures["mismatch"]:
+        lines += [""] + charge.report(spec, figures["mismatch"])
     return "\n".join(lines) + "\n"

@@ -30,8 +30,8 @@ class ResidualError(ValueError):
 UPPER_SUFFIX = "u"
 
 # names in each kit's device models of the figures that its tables do not read; PSP prints no channel charge
-MODEL_NAMES = {"sky130": {"cdd": "cdd", "capbd": "capbd", "cgdo": "cgdo", "qd": "qd", "qs": "qs"},
-               "sg13g2": {"cdd": "cdd", "capbd": "cjd", "cgdo": "cgdol"}}
+MODEL_NAMES = {"sky130": {"cdd": "cdd", "capbd": "capbd", "cgdo": "cgdo", "cgso": "cgso", "qd": "qd", "qs": "qs"},
+               "sg13g2": {"cdd": "cdd", "capbd": "cjd", "cgdo": "cgdol", "cgso": "cgsol"}}
 
 # kits whose decks keep the form of the SKY130 block's signed-off runs, byte for byte
 SIGNED_OFF_KITS = ("sky130",)
@@ -98,8 +98,11 @@ def _ratio(one, other):
     return (one["w"] / one["l"]) / (other["w"] / other["l"])
 
 
-def deck(spec, corner, module):
-    """Copies of each role, every copy drawing its own mismatch from the kit; a composite role's copies are whole stacks."""
+def deck(spec, corner, module, switches=True):
+    """Copies of each role, every copy drawing its own mismatch from the kit; a composite role's copies are whole stacks.
+
+    With switches false the closed input switches are left out.
+    """
     first, every, upper = spec["sizes"], sizes(spec), uppers(spec)
     vdd, vcm, iref = corner["vdd"], corner["vdd"] * corner["params"]["vcm_ratio"], spec["iref"]
     tail = iref * _ratio(first["tail"], first["bias"])
@@ -135,7 +138,8 @@ def deck(spec, corner, module):
             lines.append(f"i{node} {node} 0 {currents[role]}" if role in PMOS_ROLES else f"i{node} vdd {node} {currents[role]}")
 
     # closed input switches at the common mode
-    for role, kind in SWITCH_ROLES.items():
+    closed = SWITCH_ROLES if switches else {}
+    for role, kind in closed.items():
         gate, body = ("vdd", "0") if kind == "nmos" else ("0", "vdd")
         for copy in range(COPIES):
             lines.append(instance(module, f"{role}_{copy}", "cm", gate, "cm", body, models[kind], every[role]))
@@ -143,7 +147,7 @@ def deck(spec, corner, module):
     lines += [".control", "set numdgt=10", "op"]
     for role in PMOS_ROLES + NMOS_ROLES:
         lines.append("print " + " ".join(f"v({role}_{copy})" for copy in range(COPIES)))
-    for role, kind in SWITCH_ROLES.items():
+    for role, kind in closed.items():
         names = []
         for copy in range(COPIES):
             drain, source = (vector(module, f"{role}_{copy}", models[kind], name) for name in ("qd", "qs"))
@@ -156,25 +160,34 @@ def deck(spec, corner, module):
     return "\n".join(lines) + "\n"
 
 
-def spreads(spec, corner, build="build"):
-    """Sigma of VGS of each role and of the input switches' channel charge, from one run."""
+def prints_charge(module, spec):
+    """Whether the kit's device models print the channel charge qd and qs."""
+    return vector(module, "switch", spec["nmos"], "qd") is not None
+
+
+def spreads(spec, corner, build="build", charges=True):
+    """Sigma of VGS of each role and of the input switches' channel charge, from one run.
+
+    With charges false the switches are left out, for a kit whose switch charge charge.measure takes by transient.
+    """
     module = kits.load(spec["kit"])
     folder = Path(build) / spec["kit"] / "opcheck" / "mismatch"
 
     # refuse a kit without channel charges before the run, as the injection term needs them
-    if vector(module, "switch", spec["nmos"], "qd") is None:
-        raise ResidualError(f"the {spec['kit']} device models print no channel charge; the injection term can't be predicted")
-    printed = spice.run(deck(spec, corner, module), module.spiceinit(), folder)
-    return read_spreads(printed, corner, folder)
+    if charges and not prints_charge(module, spec):
+        raise ResidualError(f"the {spec['kit']} device models print no channel charge; the injection term can't be "
+                            "predicted from this run")
+    printed = spice.run(deck(spec, corner, module, charges), module.spiceinit(), folder)
+    return read_spreads(printed, corner, folder, list(SWITCH_ROLES) if charges else [])
 
 
-def read_spreads(printed, corner, folder):
+def read_spreads(printed, corner, folder, switches=tuple(SWITCH_ROLES)):
     vdd = corner["vdd"]
     found = {"run": str(folder), "seed": SEED, "copies": COPIES, "corner": corner["name"],
              "sigma_vgs": {}, "mean_vgs": {}, "switch_charge": {}}
 
     # gather the copies of each role
-    for role in PMOS_ROLES + NMOS_ROLES + list(SWITCH_ROLES):
+    for role in PMOS_ROLES + NMOS_ROLES + list(switches):
         if role in SWITCH_ROLES:
             names = [f"q_{role}_{copy}" for copy in range(COPIES)]
         else:
@@ -299,6 +312,14 @@ def switching(op, mismatch, terms):
     return {"mean": scale * balance_shift(op), "sigma": scale * o1_spread(op, mismatch)}
 
 
+def channel_charge(op, charges, role, device):
+    """Magnitude of one input switch's channel charge: the nominal one measured by transient where the check took it, else qd + qs."""
+    measured = charges.get(role, {})
+    if "nominal" in measured:
+        return positive(measured, "nominal", f"the charge run's {role} charge")
+    return abs(figure(op, f"{device}_qd") + figure(op, f"{device}_qs"))
+
+
 def injection(op, mismatch, terms):
     """Charge left on the pair gates at each edge, drained through unequal source resistances.
 
@@ -307,8 +328,8 @@ def injection(op, mismatch, terms):
     add in power in the spread; the two switches of one pin differ by sqrt 2 of one.
     """
     charges = mismatch.get("switch_charge", {})
-    nmos = abs(figure(op, "msin_qd") + figure(op, "msin_qs"))
-    pmos = abs(figure(op, "msip_qd") + figure(op, "msip_qs"))
+    nmos = channel_charge(op, charges, "switch_in_n", "msin")
+    pmos = channel_charge(op, charges, "switch_in_p", "msip")
     spread_n = positive(charges.get("switch_in_n", {}), "sigma", "the mismatch run's switch_in_n charge")
     spread_p = positive(charges.get("switch_in_p", {}), "sigma", "the mismatch run's switch_in_p charge")
     edge = (nmos - pmos) / 2
@@ -447,7 +468,9 @@ def report(spec, figures):
 
     # spreads of the mismatch run
     every, upper = sizes(spec), uppers(spec)
-    lines += ["", f"Sigma of VGS of each role, and of the input switches' channel charge, over {mismatch['copies']} copies "
+    measured = "charge_runs" in mismatch
+    subjects = "Sigma of VGS of each role" if measured else "Sigma of VGS of each role, and of the input switches' channel charge,"
+    lines += ["", f"{subjects} over {mismatch['copies']} copies "
               f"in one ngspice run with the kit's mismatch models at {mismatch['corner']}, seed {mismatch['seed']} "
               f"({mismatch['run']}):", "",
               "| Role | W / L (um) | Mean VGS (V) | Sigma |", "|---|---|---|---|"]
@@ -456,8 +479,9 @@ def report(spec, figures):
         if role in upper:
             shape += f" under {upper[role]['w']:g} / {upper[role]['l']:g}"
         lines.append(f"| {role} | {shape} | {mismatch['mean_vgs'][role]:.4f} | {sigma * 1e3:.3f} mV |")
-    for role, charge in mismatch["switch_charge"].items():
-        lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | | {charge['sigma'] * 1e18:.1f} aC of {charge['mean'] * 1e18:.0f} aC |")
+    if not measured:
+        for role, charge in mismatch["switch_charge"].items():
+            lines.append(f"| {role} | {every[role]['w']:g} / {every[role]['l']:g} | | {charge['sigma'] * 1e18:.1f} aC of {charge['mean'] * 1e18:.0f} aC |")
 
     # assumptions a reader can't see in the figures
     lines += ["", f"The chopper skew is the time between the NMOS turn-off of the output chopper (VGS3 plus its threshold, "

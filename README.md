@@ -116,6 +116,8 @@ The ripple is the triangle that the unchopped offset of the pair and the mirror 
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 
+The input-chopper term of that check takes half of each input switch's channel charge to reach the pair's gate at an edge. On SKY130 the charge is qd + qs of the switch at its operating point. BSIM4 counts only the intrinsic charge in qd and qs, with no overlap or junction charge: qg + qb + qd + qs is zero, and an NMOS switch that is off prints about 0.003 aC where its overlap holds about 90 aC. It prints a PMOS's charges with the sign of an NMOS's, so the term takes their magnitudes. The SG13G2 PSP models print no channel charge, so the check measures it there in a short transient. Each input switch sits between two held nodes of 1 pF at the common mode, and its gate turns off over one 5 ns clock edge. The charge moved into both nodes, less the charge that the gate's overlap capacitance couples over the same swing (cgdo and cgso, or PSP's cgdol and cgsol, integrated over a sweep of the gate), is the channel charge. The overlap is integrated rather than taken as one capacitance because it moves with the gate voltage, by 8 % over the swing for the SKY130 PFET. One run gives the nominal charge, and a second the sigma over 100 copies with the kit's mismatch models at the seed of the mismatch run. On the SKY130 input switches at tt the measurement is within 0.2 % (NMOS, 322 aC) and 1.6 % (PMOS, 10.4 aC) of qd + qs (tests/test_charge.py). On SG13G2 the overlap charge of the 1 um NMOS switch is ten times its channel charge (1331 against 135 aC), so ngspice runs these transients with reltol at 1e-5, where the moved charge holds to about 0.01 aC.
+
 `ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, two devices of one role with different sizes, a device whose kind or model is not the one the design description takes for its role, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block. With `--circuit composite` or `--circuit miller` it reads that circuit's devices from a file that holds both, as build/KIT/sizing.json does.
 
 ### Composite-cascode variant
