@@ -366,3 +366,37 @@ def test_o1_shift_beside_a_held_operating_point(tmp_path, monkeypatch):
           f"({chopped / held - 1:+.2%}), sizer {predicted * 1e3:+.4f} mV ({predicted / chopped - 1:+.2%})")
     assert abs(chopped / held - 1) <= HELD_SHARE
     assert abs(predicted / chopped - 1) <= PREDICTED_SHARE
+
+
+# Crossings as corner tables
+
+DESIGN = ROOT / "designs" / "chopamp.toml"
+
+
+def test_crossings_take_the_conditions_of_tt():
+    data = {"limits": str(SG13G2_LIMITS), "kit": "sg13g2"}
+    found = beside.crossing_corners(data, DESIGN)
+    typical = next(corner for corner in beside.limits_corners(data) if corner["name"] == "tt")
+    print("crossings: " + ", ".join(f"{corner['name']} ({corner['process']}, {corner['temp']:g} C)" for corner in found))
+    assert [corner["name"] for corner in found] == ["tt_cold", "tt_hot", "ss_cold", "ff_hot", "sf_cold", "sf_hot",
+                                                    "fs_cold", "fs_hot"]
+    for corner in found:
+        assert corner["params"] == typical["params"] and corner["vdd"] == typical["vdd"]
+        assert corner["temp"] == {"cold": -40, "hot": 125}[corner["name"].split("_")[1]]
+
+
+def test_crossing_corner_gives_its_model_lines():
+    from ken_sizer import schematic
+    data = {"limits": str(SG13G2_LIMITS), "kit": "sg13g2"}
+    corner = next(corner for corner in beside.crossing_corners(data, DESIGN) if corner["name"] == "sf_hot")
+    found, lines = schematic.bench_corner(data, kits.load("sg13g2"), corner)
+    print(f"sf_hot lines: {lines[-3:]}")
+    assert found is corner
+    assert any(line.endswith("cornerMOSlv.lib mos_sf") for line in lines)
+
+
+def test_crossings_refuse_a_garbled_description(tmp_path):
+    path = tmp_path / "chopamp.toml"
+    path.write_text(DESIGN.read_text().replace('crossings = ["tt_cold"', 'crossings = ["tt_lukewarm"'))
+    with pytest.raises(beside.BesideError, match="tt_lukewarm"):
+        beside.crossing_corners({"limits": str(SG13G2_LIMITS), "kit": "sg13g2"}, path)

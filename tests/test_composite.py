@@ -155,12 +155,12 @@ def test_first_stage_gain_against_hand_calculation(typical):
     assert found["a1_db"] == pytest.approx(20 * math.log10(gain), abs=0.1)
 
 
-# the ripple check, DR-20
+# the ripple and the M6 limit, DR-20
 
-def test_ripple_check_against_hand_calculation(typical):
+def test_ripple_against_hand_calculation(typical):
     sizes = sizing()
     found = figures(typical, sizes)
-    conditions, vdd, vout = typical["conditions"], typical["vdd"], typical["vout"]
+    conditions, vout = typical["conditions"], typical["vout"]
     headers = typical["headers"]
 
     # unchopped offset of the plain pair and the composite mirror, each device by Pelgrom
@@ -182,14 +182,10 @@ def test_ripple_check_against_hand_calculation(typical):
     gain, fchop = conditions["closed_loop_gain"], conditions["fchop"]
     bandwidth = found["gm1"] / (2 * math.pi * found["cc"]) / gain
     ripple = 2 * gain * 3 * unchopped * math.tanh(2 * math.pi * bandwidth / (4 * fchop))
-    drift = gain * max(abs(found["offset_low"]), abs(found["offset_high"]))
-    swing = min(vout - drift - ripple / 2 - found["vdsat6"], vdd - found["vdsat7"] - vout - drift - ripple / 2)
     print(f"unchopped sigma: hand {unchopped * 1e6:.1f} uV, sizer {found['unchopped_sigma'] * 1e6:.1f} uV; "
-          f"ripple: hand {ripple * 1e3:.1f} mV, sizer {found['ripple'] * 1e3:.1f} mV; "
-          f"swing margin: hand {swing * 1e3:.1f} mV, sizer {found['swing_margin'] * 1e3:.1f} mV")
+          f"ripple: hand {ripple * 1e3:.1f} mV, sizer {found['ripple'] * 1e3:.1f} mV")
     assert found["unchopped_sigma"] == pytest.approx(unchopped, rel=0.01)
     assert found["ripple"] == pytest.approx(ripple, rel=0.01)
-    assert found["swing_margin"] == pytest.approx(swing, abs=1e-3)
 
     # the M6 stack's saturation limit is its node plus the upper device's VDSsat
     second = device(typical, "nmos", sizes["second"]), device(typical, "nmos", sizes["second_upper"])

@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from conftest import copy_sizing
-from ken_sizer import layout, sizing
+from ken_sizer import kits, layout, sizing
 from ken_sizer.circuit import Device
 from ken_sizer.layout import block, mim, mos
 from ken_sizer.layout.draw import LayoutError
@@ -239,11 +239,11 @@ def committed_copy(folder, kit, changes=None, drop=()):
     return data
 
 
-def test_layout_refuses_the_committed_unmet_sizing(tmp_path):
+def test_layout_refuses_the_sg13g2_sizing_without_its_rules(tmp_path):
     data = committed_copy(tmp_path, "sg13g2")
     print(f"SG13G2 committed sizing: met {data['met']}, placed {data['circuit']}")
-    assert data["met"] is False
-    with pytest.raises(LayoutError, match=UNMET) as refused:
+    assert data["met"] is True
+    with pytest.raises(kits.KitError, match="no layout rules for the kit sg13g2") as refused:
         layout.build_layout("sg13g2", tmp_path)
     print(f"refused: {refused.value}")
 

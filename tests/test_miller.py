@@ -296,11 +296,6 @@ def test_input_switch_noise_and_ripple_by_hand(typical):
     ripple = 2 * gain * 3 * figures["unchopped_sigma"] * math.tanh(1 / (4 * fchop * tau))
     show("ripple peak to peak", ripple, figures["ripple"], "mV", 1e3)
     assert figures["ripple"] == pytest.approx(ripple, rel=1e-9)
-    drift = gain * max(abs(figures["offset_low"]), abs(figures["offset_high"]))
-    top = typical["vdd"] - figures["vdsat7"] - (figures["vout"] + drift + ripple / 2)
-    bottom = figures["vout"] - drift - ripple / 2 - figures["vdsat6"]
-    show("swing margin", min(top, bottom), figures["swing_margin"], "mV", 1e3)
-    assert figures["swing_margin"] == pytest.approx(min(top, bottom), rel=1e-9)
 
 
 class Stub:

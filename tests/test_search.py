@@ -12,8 +12,6 @@ from ken_sizer.sizing import composite, steps
 KIT = "sg13g2"
 DESIGN = ROOT / "designs" / "chopamp.toml"
 GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
-RIPPLE = "3-sigma ripple and offset at the closed-loop gain inside the output swing"
-PHASE = "phase margin at the low cap setting"
 
 
 def case_sizes():
@@ -92,38 +90,47 @@ def test_sky130_switches_keep_equal_widths():
 
 # Candidates refused by one inequality alone
 
+# a supply-current limit just under the case's 39.1 uA refuses it by that row alone
+TIGHT_CURRENT = 38e-6
+
+
 @pytest.fixture(scope="module")
 def setting():
     spec = design.load(DESIGN, KIT)
     rows, conditions, points, headers = steps.setting(spec, DESIGN, tables(), ROOT)
-    nulling = {"w": 2.0, "l": 4.0, "nf": 1}
-    case = dict(case_sizes(), nulling=nulling)
+    case = dict(case_sizes(), nulling={"w": 2.0, "l": 4.0, "nf": 1})
     least = {"w": 0.15, "l": 0.13, "nf": 1}
     case.update({f"switch_{kind}_{side}": least for kind in ("in", "out") for side in "np"})
-    # four capacitor pieces leave the phase margin short as well as the ripple
+    # four capacitor pieces leave the 2.2 GB rule and the phase margin short
     four = dict(case, miller=dict(case["miller"], mult=4))
-    return {"spec": spec, "rows": rows, "points": points, "headers": headers, "case": case, "four": four}
+    tight = dict(rows, supply_current=dict(rows["supply_current"], max=TIGHT_CURRENT))
+    return {"spec": spec, "rows": rows, "tight": tight, "points": points, "headers": headers, "case": case, "four": four}
 
 
-def refused(setting, candidates):
+def refused(setting, candidates, rows="rows"):
     return steps.refused_once(kits.load(KIT), setting["points"], candidates, setting["spec"], setting["headers"],
-                              setting["rows"])
+                              setting[rows])
 
 
-def test_case_is_refused_by_the_ripple_alone(setting):
-    found = refused(setting, [setting["case"]])
-    print(f"the case: {found and found[2]}")
-    assert found is not None and RIPPLE in found[2]
+def test_case_is_refused_by_the_supply_current_alone(setting):
+    found = refused(setting, [setting["case"]], "tight")
+    print(f"the case under a {TIGHT_CURRENT * 1e6:g} uA limit: {found and found[2]}")
+    assert found is not None and "supply current <= limit" in found[2]
     assert found[1]["switch_out_n"]["w"] >= 0.15
 
 
 @pytest.mark.parametrize("order", [("four", "case"), ("case", "four")])
 def test_refused_once_keeps_the_first_with_one_refusal_in_both_orders(setting, order):
-    found = refused(setting, [setting[name] for name in order])
+    found = refused(setting, [setting[name] for name in order], "tight")
     print(f"{' then '.join(order)}: keeps the candidate of {found[1]['miller']['mult']} pieces, {found[2]}")
     assert found[1]["miller"]["mult"] == 8
 
 
 def test_two_refusals_leave_no_candidate(setting):
     assert refused(setting, [setting["four"]]) is None
-    print("four pieces are refused by the ripple and the phase margin, so no candidate is kept")
+    print("four pieces are refused by the 2.2 GB rule and the phase margin, so no candidate is kept")
+
+
+def test_a_candidate_that_meets_every_inequality_is_not_refused_once(setting):
+    assert refused(setting, [setting["case"]]) is None
+    print("the case meets every inequality, so it is not a candidate refused by one")

@@ -86,14 +86,13 @@ def compare_views(copy, kit):
         assert filecmp.cmp(path, copy / view, shallow=False), view
 
 
-def test_sg13g2_views_of_an_unmet_sizing(copy):
+def test_sg13g2_views(copy):
     before = digests(copy)
-    print("sizing and drawing SG13G2 in a copy of the project; no sizing meets every corner")
-    done = ken_sizer(copy, "size", "designs/chopamp.toml", "--kit", "sg13g2", status=3)
-    assert "marked unmet" in done.stderr
+    print("sizing and drawing SG13G2 in a copy of the project")
+    ken_sizer(copy, "size", "designs/chopamp.toml", "--kit", "sg13g2")
     data = json.loads((copy / "build" / "sg13g2" / "sizing.json").read_text())
     print(f"met {data['met']}, circuit {data['circuit']}")
-    assert data["met"] is False
+    assert data["met"] is True
     ken_sizer(copy, "schematic", "--kit", "sg13g2")
     after = digests(copy)
     assert after == before, f"the build changed {sorted(set(after.items()) ^ set(before.items()))[:4]}"

@@ -11,6 +11,8 @@ from pathlib import Path
 
 from . import design, files, kits, schematic, sizing, spice
 from .sizing import steps
+from .tables import corners as table_corners
+from .tables.store import TableError
 
 BENCHES = ("ac", "noise", "op", "offset")
 
@@ -120,6 +122,21 @@ def limits_corners(data):
     return corners
 
 
+def crossing_corners(data, description):
+    """The design description's crossings as corner tables, at the least supply and with the conditions of tt."""
+    every = limits_corners(data)
+    typical = next((corner for corner in every if corner.get("name") == "tt"), None)
+    if typical is None:
+        raise BesideError(f"{data['limits']}: no tt corner for the conditions of the crossings")
+    try:
+        found = table_corners.corners(description, data["kit"])
+    except TableError as error:
+        raise BesideError(str(error)) from None
+    names = {corner["name"] for corner in every}
+    return [{"name": corner["name"], "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+             "params": dict(typical["params"])} for corner in found if corner["name"] not in names]
+
+
 def _corner_task(kit, source, name, corner, folder, benches):
     xschem = stage(kit, source, name, corner, folder / "xschem")
     return {bench: run(kit, bench, xschem / f"tb_{bench}.spice", folder / bench) for bench in benches}
@@ -131,11 +148,12 @@ def _sample_task(kit, source, name, corner, folder, seed):
     return run(kit, "offset", xschem / "tb_offset.spice", folder / "offset", mismatch_corner(module, corner, seed))
 
 
-def measure(kit, source, folder, jobs=2, circuits=None, corners=None, benches=BENCHES, samples=SAMPLES):
-    """ngspice figures of each circuit at each locked corner, and the offset bench on mismatch samples at tt."""
+def measure(kit, source, folder, jobs=2, circuits=None, corners=None, benches=BENCHES, samples=SAMPLES, crossings=()):
+    """ngspice figures of each circuit at each locked corner and each crossing corner table given, and the offset
+    bench on mismatch samples at tt."""
     data = json.loads(Path(source).read_text())
     every = limits_corners(data)
-    names = corners or [corner["name"] for corner in every]
+    names = (corners or [corner["name"] for corner in every]) + list(crossings)
     typical = next((corner for corner in every if corner.get("name") == "tt"), None)
     if samples and typical is None:
         raise BesideError(f"{data['limits']}: no tt corner for the mismatch samples")
@@ -146,8 +164,9 @@ def measure(kit, source, folder, jobs=2, circuits=None, corners=None, benches=BE
         tasks = {}
         for name in circuits:
             for corner in names:
-                task = pool.submit(_corner_task, kit, source, name, corner, folder / name / corner, benches)
-                tasks[task] = (name, corner)
+                label = corner["name"] if isinstance(corner, dict) else corner
+                task = pool.submit(_corner_task, kit, source, name, corner, folder / name / label, benches)
+                tasks[task] = (name, label)
             for index in range(samples):
                 seed = SEED + index
                 task = pool.submit(_sample_task, kit, source, name, typical, folder / name / f"seed{seed}", seed)
@@ -235,18 +254,20 @@ def _ripple_lines(predicted, samples, vdd):
     return lines
 
 
-def document(kit, data, found, predicted, source, jobs, samples=SAMPLES):
+def document(kit, data, found, predicted, source, jobs, samples=SAMPLES, crossings=()):
     """The page of predictions beside ngspice for a kit."""
-    options = f" --samples {samples}" if samples != SAMPLES else ""
+    options = (f" --samples {samples}" if samples != SAMPLES else "") + (" --crossings" if crossings else "")
     run = (f"`ken-sizer beside --kit {kit} --out docs/sizing_{kit}.md --jobs {jobs}{options}` at {_commit()}, "
            f"{datetime.date.today().isoformat()}")
-    every = {corner["name"]: corner for corner in limits_corners(data)}
+    every = {corner["name"]: corner for corner in [*limits_corners(data), *crossings]}
+    where = ("every locked corner of the limits file and at the crossings of the design description" if crossings
+             else "every locked corner of the limits file")
     status = ("The chosen circuit meets every corner and crossing." if data.get("met") is True else
               "Neither circuit meets every corner and crossing, so each is drawn at the nearest candidate of its search.")
     lines = [f"# Predictions beside ngspice, {kit}", "",
              f"Each circuit of the sizing that `ken-sizer size` writes ({source}, committed as designs/{kit}/sizing.json) "
              "is drawn as a chopped block on its own schematic and run in ngspice with the project's testbenches, at "
-             f"every locked corner of the limits file with no mismatch, and at tt on {samples} mismatch samples. "
+             f"{where} with no mismatch, and at tt on {samples} mismatch samples. "
              f"{status} This page is generated by the run {run}, and every figure on it comes from that run. "
              "The predictions are the sizer's figures of the same sizing from the tables "
              "(`ken-sizer predict`). These runs are plain ngspice on the schematic, not sign-off.", "",
@@ -310,14 +331,15 @@ def document(kit, data, found, predicted, source, jobs, samples=SAMPLES):
     return "\n".join(lines)
 
 
-def write(kit, out, description="designs/chopamp.toml", build="build", jobs=2, samples=SAMPLES):
+def write(kit, out, description="designs/chopamp.toml", build="build", jobs=2, samples=SAMPLES, crossings=False):
     source = Path(build) / kit / "sizing.json"
     try:
         data = json.loads(source.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise BesideError(f"{source}: no readable sizing; run 'ken-sizer size' first ({error})") from None
-    found = measure(kit, source, Path(build) / "beside" / kit, jobs, samples=samples)
+    extra = crossing_corners(data, description) if crossings else []
+    found = measure(kit, source, Path(build) / "beside" / kit, jobs, samples=samples, crossings=extra)
     predicted = {name: predictions(kit, source, name, description, build) for name in found}
-    files.write_text(out, document(kit, data, found, predicted, source, jobs, samples))
+    files.write_text(out, document(kit, data, found, predicted, source, jobs, samples, extra))
     files.write_json(Path(build) / "beside" / kit / "figures.json", found)
     return Path(out)

@@ -84,7 +84,7 @@ def _beside(args):
     from . import beside
     start = time.monotonic()
     try:
-        path = beside.write(args.kit, args.out, args.design, args.build, args.jobs, args.samples)
+        path = beside.write(args.kit, args.out, args.design, args.build, args.jobs, args.samples, args.crossings)
     except beside.BesideError as error:
         print(f"ken-sizer: {error}", file=sys.stderr)
         raise SystemExit(2) from None
@@ -161,6 +161,7 @@ def main(argv=None):
     command.add_argument("--design", default="designs/chopamp.toml", help="design description (default designs/chopamp.toml)")
     command.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (default 2)")
     command.add_argument("--samples", type=int, default=5, help="mismatch samples of the offset bench at tt (default 5)")
+    command.add_argument("--crossings", action="store_true", help="run the crossings of the design description too")
     command.set_defaults(run=_beside)
 
     command = commands.add_parser("square-law", help="write the square-law first cut at tt beside the table sizing")

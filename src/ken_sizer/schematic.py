@@ -160,7 +160,7 @@ def _circuit_title(data, name):
     """Title of a circuit of the sizing, with the search's outcome where it met no corner set."""
     title = sizing.CIRCUITS[name].TITLE
     entry = (data.get("circuits") or {}).get(name, {})
-    if data.get("met") is not True:
+    if data.get("met") is not True or entry.get("binding"):
         binding = entry.get("binding") or "not recorded"
         return title, f"nearest candidate of a search that met no corner set; binding: {binding}"
     return title, ""
@@ -571,23 +571,26 @@ def _stamp(text, kit, name, stage, target):
 
 
 def bench_corner(data, module, name=None):
-    """The limits file's corner of that name (default tt) and its model lines, for the testbenches."""
+    """The limits file's corner of that name (default tt), or a corner given as a table, and its model lines."""
     path = Path(data["limits"])
-    try:
-        limits = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SchematicError(f"{path}: no limits file for the testbenches") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SchematicError(f"{path}: not a readable limits file: {error}") from None
-    corners = limits.get("corner", [])
-    if not isinstance(corners, list) or not all(isinstance(corner, dict) for corner in corners):
-        raise SchematicError(f"{path}: the corners are not a list of tables")
-    name = name or "tt"
-    found = [corner for corner in corners if corner.get("name") == name]
-    if len(found) != 1:
-        names = ", ".join(str(corner.get("name")) for corner in corners)
-        raise SchematicError(f"{path}: {len(found)} corners named {name!r}, not one; its corners are {names}")
-    corner = found[0]
+    if isinstance(name, dict):
+        corner, name = name, name.get("name")
+    else:
+        try:
+            limits = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise SchematicError(f"{path}: no limits file for the testbenches") from None
+        except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+            raise SchematicError(f"{path}: not a readable limits file: {error}") from None
+        corners = limits.get("corner", [])
+        if not isinstance(corners, list) or not all(isinstance(corner, dict) for corner in corners):
+            raise SchematicError(f"{path}: the corners are not a list of tables")
+        name = name or "tt"
+        found = [corner for corner in corners if corner.get("name") == name]
+        if len(found) != 1:
+            names = ", ".join(str(corner.get("name")) for corner in corners)
+            raise SchematicError(f"{path}: {len(found)} corners named {name!r}, not one; its corners are {names}")
+        corner = found[0]
     params = corner.get("params") if isinstance(corner.get("params"), dict) else {}
     missing = [key for key in ("process", "vdd", "temp") if key not in corner] + [key for key in CONDITIONS if key not in params]
     if missing:
@@ -608,7 +611,8 @@ def bench_corner(data, module, name=None):
 
 
 def write(kit, build="build", corner=None):
-    """Write every view of the kit's sizing and netlist it, the testbenches at corner (default tt)."""
+    """Write every view of the kit's sizing and netlist it, the testbenches at corner (a name of the limits
+    file, default tt, or a corner table)."""
     module = kits.load(kit)
     data = sizing.load(kit, build)
     target = Path(build) / "xschem" / kit

@@ -121,7 +121,11 @@ def size(description, kit, build="build", tables=None):
     for name, result in results.items():
         entry = {"title": CIRCUITS[name].TITLE}
         if margins[name] is None:
+            # keep the nearest candidate of a circuit with no sizing, so its schematic is drawn as well
             entry["binding"] = _binding(result)
+            if result.nearest:
+                design.check_sizes(result.nearest["sizes"], f"the nearest {CIRCUITS[name].TITLE}")
+                entry["devices"] = [device.as_dict() for device in circuit.chopamp(result.nearest["sizes"], design_models(spec))]
         else:
             entry["margins"] = {row: {"units": round(units, 3), "corner": corner}
                                 for row, (units, corner) in margins[name].items()}

@@ -23,6 +23,11 @@ HEADROOM_MARGIN = 0.0       # V, VSD above VDSsat of the pair and the tail
 PHASE_MARGIN_RESERVE = 10.0  # deg above the limit, for the switch resistances and extraction
 GAIN_RESERVE = 6.0          # dB above the limit
 OFFSET_SHARE = 0.6          # share of the offset limit that the second-stage and duty-cycle terms may take
+RIPPLE_SHARE = 0.2          # share of the offset limit that the chopping ripple's o1 shift may take
+
+# The second stage is solved along the ripple's triangle at output levels on this grid, V, which candidates
+# with the same second stage share.
+RIPPLE_STEP = 0.01
 
 # The tables put o1 30.1 mV from the mirror gate at sf and -40 C where the first cut's extracted
 # netlist showed 36.8 mV, so each corner's o1 shift is taken 1.3 times as large.
@@ -208,8 +213,12 @@ def second_stage(point, sizes, bias, vout):
     return found
 
 
-def amplifier(point, sizes, iref, mismatch_headers):
-    """Figures of one candidate at one corner that do not depend on the switches."""
+def amplifier(point, sizes, iref, mismatch_headers, with_ripple=True):
+    """Figures of one candidate at one corner that do not depend on the switches.
+
+    The ripple's o1 shift takes a dozen solves of the second stage, so the search leaves it out
+    (with_ripple False) until every other inequality holds, since it only widens the offset band.
+    """
     vdd = point.vdd
     conditions = point.conditions
     vcm = vdd * conditions["vcm_ratio"]
@@ -276,8 +285,6 @@ def amplifier(point, sizes, iref, mismatch_headers):
     loop = 1 / (2 * math.pi * gb / gain)
     ripple = 2 * gain * 3 * unchopped * math.tanh(1 / (4 * fchop * loop))
     limit6, limit7 = driver.limit, load.limit
-    drift = gain * max(abs(mean - 3 * sigma), abs(mean + 3 * sigma))
-    swing = min(vout - drift - ripple / 2 - limit6, vdd - limit7 - (vout + drift + ripple / 2))
 
     # VDS of the lower device of each composite pair above its VDSsat, printed only, since it may work in triode
     lower_margins = {role: each.lower_vds - each.lower_vdsat for role, each in
@@ -292,7 +299,7 @@ def amplifier(point, sizes, iref, mismatch_headers):
         "gb_hz": gb, "idd": iref + i5 + i7, "noise_amplifier": noise,
         "o1_shift": shift, "offset_mean": mean, "offset_sigma": sigma,
         "offset_low": mean - 3 * sigma, "offset_high": mean + 3 * sigma, "unchopped_sigma": unchopped,
-        "ripple": ripple, "vout": vout, "swing_margin": swing, "vdsat6": limit6, "vdsat7": limit7,
+        "ripple": ripple, "vout": vout, "vdsat6": limit6, "vdsat7": limit7, "a1": a1, "iref": iref,
         "lower_margins": lower_margins,
         "vcm": vcm, "cload": cload, "fchop": fchop, "temperature": point.temperature,
         "cgg1": pair.cgg, "cgg3": mirror.cgg,
@@ -303,7 +310,58 @@ def amplifier(point, sizes, iref, mismatch_headers):
         "bridge_resistance": conditions["rbridge"] / 2,
         "switch_mismatch": {kind: mismatch_headers[kind] for kind in ("nmos", "pmos")},
     })
+    if with_ripple:
+        add_ripple(point, sizes, found)
     return found
+
+
+def ripple_shift(point, sizes, bias, vout, ripple):
+    """Mean shift of o1 (V) while the output runs a triangle of ripple peak to peak about vout.
+
+    A triangle spends equal time at every level, so the mean is the average of the second stage's
+    transfer curve over the triangle's span. The curve is solved at the grid levels from the one at
+    or below the trough to the one at or above the crest, taken as straight between them, and
+    averaged over the span. Each of those levels must have an operating point, or a MillerError
+    names the stack, the corner and the level, so both ends are held with up to one grid step to spare.
+    """
+    if not ripple > 0:
+        return 0.0
+    trough, crest = vout - ripple / 2, vout + ripple / 2
+
+    def o1(level, where):
+        try:
+            return second_stage(point, sizes, bias, level)["second"].vg
+        except (lookup.LookupError, TableError) as error:
+            raise MillerError(f"{point.name}: the second stage has no operating point at the ripple's {where} "
+                              f"of {level:.4g} V: {error}") from None
+
+    first, last = math.floor(trough / RIPPLE_STEP + 1e-9), math.ceil(crest / RIPPLE_STEP - 1e-9)
+    levels = [round(step * RIPPLE_STEP, 9) for step in range(first, last + 1)]
+    ends = (o1(levels[0], "trough"), o1(levels[-1], "crest"))
+    values = [ends[0], *(o1(level, "span") for level in levels[1:-1]), ends[1]]
+
+    # integrate the straight pieces that the triangle covers
+    total = 0.0
+    for low, high, value_low, value_high in zip(levels, levels[1:], values, values[1:]):
+        start, end = max(low, trough), min(high, crest)
+        if end <= start:
+            continue
+        slope = (value_high - value_low) / (high - low)
+        middle = value_low + slope * ((start + end) / 2 - low)
+        total += middle * (end - start)
+    return total / ripple - o1(vout, "middle")
+
+
+def add_ripple(point, sizes, found):
+    """The ripple's o1 shift over A1 as an offset term, added to the end of the band on its own sign."""
+    bias = first_stage(point, sizes, found["iref"])["bias"]
+    shift = ripple_shift(point, sizes, bias, found["vout"], found["ripple"])
+    term = shift / found["a1"]
+    found.update({"ripple_shift": shift, "ripple_term": term})
+    if term > 0:
+        found["offset_high"] += term
+    else:
+        found["offset_low"] += term
 
 
 def switched(point, found, sizes):
@@ -436,7 +494,8 @@ def inequalities(figures, sizes, rows, cload, slew_rate):
 
 def amplifier_inequalities(figures, rows, cload, slew_rate):
     """The inequalities that the switches do not change."""
-    offset_limit = min(abs(rows["offset"]["min"]), abs(rows["offset"]["max"])) * OFFSET_SHARE
+    limit = min(abs(rows["offset"]["min"]), abs(rows["offset"]["max"]))
+    offset_limit = limit * OFFSET_SHARE
     return [
         ("1", "Cc at the low cap setting >= 0.22 CL", (figures["cc_low"] - 0.22 * cload) * 1e12, "pF"),
         ("2", "I5 >= SR Cc at the high cap setting", (figures["i5"] - SLEW_SHARE * slew_rate * figures["cc_high"]) * 1e6, "uA"),
@@ -448,7 +507,8 @@ def amplifier_inequalities(figures, rows, cload, slew_rate):
          (figures["gm6"] - POLE_FACTOR * figures["gm1"] * cload / figures["cc_low"]) * 1e6, "uS"),
         ("6", f"gain >= limit + {GAIN_RESERVE:g} dB", figures["gain_db"] - rows["gain"]["min"] - GAIN_RESERVE, "dB"),
         ("6", "supply current <= limit", (rows["supply_current"]["max"] - figures["idd"]) * 1e6, "uA"),
-        ("out", "3-sigma ripple and offset at the closed-loop gain inside the output swing", figures["swing_margin"] * 1e3, "mV"),
+        ("4", f"ripple's o1 shift over A1 within {RIPPLE_SHARE:.0%} of the limit",
+         (RIPPLE_SHARE * limit - abs(figures.get("ripple_term", 0.0))) * 1e6, "uV"),
     ]
 
 
@@ -591,12 +651,18 @@ def size(spec, design_path, circuit, build="build", root="."):
                 failure = known[0]
                 break
             try:
-                found = amplifier(point, sizes, spec["iref"], headers)
+                found = amplifier(point, sizes, spec["iref"], headers, with_ripple=False)
+                failing = [(step, rule) for step, rule, margin, _ in amplifier_inequalities(found, rows, cload, spec["slew_rate"])
+                           if margin < 0]
+
+                # add the ripple's term where nothing else fails, since it only widens the band
+                if not failing:
+                    add_ripple(point, sizes, found)
+                    failing = [(step, rule) for step, rule, margin, _ in
+                               amplifier_inequalities(found, rows, cload, spec["slew_rate"]) if margin < 0]
             except (MillerError, TableError) as error:
                 failure = f"no operating point at {point.name}: {NUMBER.sub('x', str(error).split(' = ')[0])}"
                 break
-            failing = [(step, rule) for step, rule, margin, _ in amplifier_inequalities(found, rows, cload, spec["slew_rate"])
-                       if margin < 0]
             if failing:
                 failure = f"step {failing[0][0]}: {failing[0][1]} at {point.name}"
                 for step, rule in failing:
@@ -687,7 +753,7 @@ def refused_once(module, points, candidates, spec, headers, rows):
             switches, failure = choose_switches(module, points, figures, sizes, rows)
         except TableError:
             continue
-        if failure and refusing:
+        if bool(failure) + len(refusing) != 1:
             continue
         failure = failure or next(iter(refusing.values()))[0]
         return (len(points), -area(sizes)), switches or sizes, failure
@@ -769,7 +835,7 @@ def _nulling(points, sizes, iref, headers):
     nulling = {"w": module.FINGER_WIDTH, "l": module.NULLING_LENGTH, "nf": 1}
     for _ in range(NULLING_PASSES):
         try:
-            figures = amplifier(typical, dict(sizes, nulling=nulling), iref, headers)
+            figures = amplifier(typical, dict(sizes, nulling=nulling), iref, headers, with_ripple=False)
         except (MillerError, TableError):
             break
         target = 2 / figures["gm6"]
@@ -833,7 +899,8 @@ def predictions(chosen):
               for item in chosen["worst"]]
     lines += ["", "Figures of every corner and crossing from the tables. GB is gm1/(2 pi Cc), and the phase margin is read "
               "at the loop's unity-gain frequency (UGF). The o1 shift is VGS6 - VGS3, and the offset band "
-              f"counts the second stage over A1, with the shift taken {O1_FACTOR:g} times, and the duty-cycle term:", "",
+              f"counts the second stage over A1, with the shift taken {O1_FACTOR:g} times, the duty-cycle term and the "
+              "ripple's term:", "",
               "| Corner | VSD5 (mV) | VDSsat5 (mV) | I5 (uA) | VSD1 (mV) | A1 (dB) | Gain (dB) | GB (MHz) | UGF (MHz) "
               "| PM (deg) | Idd (uA) | Noise (nV/rtHz) | o1 shift (mV) | Offset band (uV) |",
               "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
@@ -844,14 +911,16 @@ def predictions(chosen):
                      f"| {item['o1_shift'] * 1e3:+.1f} | {item['offset_low'] * 1e6:+.1f} to {item['offset_high'] * 1e6:+.1f} |")
     lines += ["", "Switches and output ripple at every corner and crossing. The input switches pass vcm and the output "
               "switches VGS3 on the mirror's side and VGS6 on the side of o1. The ripple is the peak-to-peak triangle "
-              "of the 3-sigma unchopped offset at the closed-loop gain, and the swing margin is what is left between "
-              "it, with the offset band at that gain, and VDSsat of M6 and M7:", "",
+              "of the 3-sigma unchopped offset at the closed-loop gain. Its o1 shift is the mean of o1 along that "
+              "triangle less o1 at the output's level, from the second stage's transfer curve, and its term is that "
+              "shift over A1, added to the end of the band on its own sign:", "",
               "| Corner | Ron in (kOhm) | Ron at VGS3 (kOhm) | Ron at VGS6 (kOhm) | Input settling (ns) | Node settling (ns) "
-              "| Noise without switches (nV/rtHz) | Unchopped sigma (uV) | Ripple (mV p-p) | Swing margin (mV) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "| Noise without switches (nV/rtHz) | Unchopped sigma (uV) | Ripple (mV p-p) | Ripple's o1 shift (mV) "
+              "| Ripple's term (uV) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for item in sorted(chosen["figures"], key=lambda figures: figures["corner"]):
         lines.append(f"| {item['corner']} | {item['ron_in'] / 1e3:.2f} | {item['ron_diode'] / 1e3:.1f} | {item['ron_o1'] / 1e3:.1f} "
                      f"| {item['settle_input'] * 1e9:.1f} | {item['settle_node'] * 1e9:.1f} "
                      f"| {item['noise_amplifier'] * 1e9:.1f} | {item['unchopped_sigma'] * 1e6:.0f} | {item['ripple'] * 1e3:.1f} "
-                     f"| {item['swing_margin'] * 1e3:.0f} |")
+                     f"| {item['ripple_shift'] * 1e3:+.2f} | {item['ripple_term'] * 1e6:+.2f} |")
     return "\n".join(lines) + "\n"
