@@ -2,7 +2,7 @@
 
 ken-sizer sizes a chopper-stabilised amplifier for a resistive bridge sensor and delivers it as an analog block on an open PDK. You give it one design description (designs/chopamp.toml). It sizes a two-stage Miller op-amp and a composite-cascode variant of it, places the one that the description chooses for the kit between CMOS switch choppers, and writes the xschem schematics and testbenches and a KLayout layout. The block is then judged by `signoff`.
 
-This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. Both circuits are drawn as xschem schematics on both kits and run in ngspice on their schematics beside the sizer's predictions (docs/sizing_sky130.md and docs/sizing_sg13g2.md). The sizer finds no sizing of either circuit for SG13G2 at 1.08 V, so the SG13G2 schematics are drawn at the nearest candidates of its search and the SG13G2 block has no layout yet. Its nearest composite-cascode candidate is refused by one inequality alone, the rule that keeps the chopping ripple inside the stacks' saturation limits. signoff/pending lists each open item.
+This release holds the SKY130 block sized from the gm/ID, noise and mismatch tables of both kits, with every bench of the specification. Both circuits are drawn as xschem schematics on both kits and run in ngspice on their schematics beside the sizer's predictions (docs/sizing_sky130.md and docs/sizing_sg13g2.md). On SG13G2 at 1.08 V the sizer sizes the composite-cascode variant, which the design description places between the choppers, and finds no sizing of the Miller op-amp, whose nearest candidate is drawn beside it. The SG13G2 block has no layout yet. signoff/pending lists each open item.
 
 ## Quick start
 
@@ -31,7 +31,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Step | Command | Writes |
 |---|---|---|
 | Tables | `make tables` (`ken-sizer tables --kit sky130`, then `--kit sg13g2`) | build/tables/KIT/, a numpy table and a JSON header per device, corner and kind, and index.json |
-| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json with both circuits, predictions.md, predictions.json, corners.json of the chosen circuit and corners_CIRCUIT.json of each. With `KIT=sg13g2` it exits with status 3 and writes the nearest candidates, marked unmet |
+| Sizing | `make size` (`ken-sizer size designs/chopamp.toml --kit sky130`) | build/sky130/sizing.json with both circuits, predictions.md, predictions.json, corners.json of the chosen circuit and corners_CIRCUIT.json of each. A circuit with no sizing (the Miller op-amp on SG13G2) is kept as its nearest candidate with its binding inequality |
 | Predictions | `ken-sizer predict SIZING --kit KIT [--circuit NAME] [--out FILE]` | prints the predictions of any sizing file, or writes them to FILE |
 | Schematics | `make schematic` (`ken-sizer schematic --kit sky130`) | build/xschem/sky130/ with each circuit's amplifier (opamp_miller, opamp_composite), the block, their symbols, the testbenches at tt and all their netlists |
 | Layout | `make layout` (`ken-sizer layout --kit sky130`) | build/gds/sky130/chopamp.gds |
@@ -39,7 +39,7 @@ Every step writes under build/ and reads only what the step before it wrote ther
 | Sign-off | `make signoff` | build/signoff/chopamp_sky130/ and spec/ |
 | Report | `make report` | docs/datasheet_sky130.md |
 | Views | `make views` | copies the built sizing and schematics over designs/sky130/ and xschem/sky130/ (`KIT=sg13g2` for SG13G2) |
-| Beside ngspice | `ken-sizer beside --kit sky130 --out docs/sizing_sky130.md` | runs each circuit's testbenches on its schematic at every locked corner and writes the predictions beside them, with build/beside/KIT/figures.json |
+| Beside ngspice | `ken-sizer beside --kit sky130 --out docs/sizing_sky130.md` (`--crossings` for the crossings too) | runs each circuit's testbenches on its schematic at every locked corner and writes the predictions beside them, with build/beside/KIT/figures.json |
 | Plots | `make plots` (`ken-sizer plot-tables --kit sky130 --kit sg13g2`) | docs/tables_sky130.png and docs/tables_sg13g2.png from the built tables |
 
 The sizing and the schematics are committed as small views. Sign-off compares the committed copies with the ones just built, so a change of the sizer or of the design description fails until you run `make views` and commit the new views. GDS, extraction output and waveforms are never committed.
@@ -103,7 +103,7 @@ For each candidate the sizer solves the bias network at every locked corner and 
 | 4 | the predicted offset band within 60 % of the offset limit, and the noise at fchop within 85 % of its limit |
 | 5 | VSD5 = vdd - vcm - VSG1 at least VDSsat5 |
 | 6 | gm6 at least 2.2 gm1 CL/Cc, the phase margin 10 deg above its limit, the gain 6 dB above its limit, and the supply current within its limit |
-| out | the 3-sigma chopping ripple at the closed-loop gain of the design description, with the offset band at that gain, inside the output swing |
+| 4 | the ripple's o1 shift over A1 within 20 % of the offset limit, added to the offset band |
 | sw | the input nodes and the swapped drain nodes settle within half a chop period to 10 time constants |
 
 Each chopper is a transmission gate whose NMOS and PMOS take the same width, so that their overlap charges cancel on the complementary clocks. The sizer takes the least width of the kit's switch widths at which the inequalities that the gate changes hold at every corner and crossing, with the threshold of every switch 3 sigma high. The mismatch table draws 200 pairs of the kit's least switch for that sigma, because the Pelgrom line of the larger pairs reads it 2.7 times low for the SKY130 nfet (55.9 mV against 20.8 mV at 0.42/0.15 um), and the sigma of a wider switch scales as the square root of the width. A raised threshold is read as the node moving by it. The input switches add their thermal noise (two closed gates of 4kT Ron each) to the noise of step 4, and a pole with the gate capacitance of the pair and the bridge arm to the phase margin of step 6. The output switches set the phase margin in two more places. The closed gate between the mirror's drain and its gate line puts a second-order pole and a zero into the mirror's path. The gate into o1 adds a pole with the drain node's capacitance, which holds the pair's and the mirror's drain junctions and overlaps and both switches of the node. On SKY130 the output switches pass VGS3, where the PMOS is off and the NMOS has little drive, so the phase margin sets them at 4 um and the input switches at 0.75 um. On SG13G2 the output gate's PMOS may take twice the width of its NMOS, since it passes VGS3 near 0.3 V with little drive, and the gates are tried in the order of their total width. A sizing file can also give the input chopper as single NMOS gates, with no switch_in_p, for a common mode that leaves the PMOS no drive. The schematic then draws no input PMOS, and `ken-sizer predict` counts none. The sizer itself draws transmission gates.
@@ -114,9 +114,11 @@ A study of 50 samples per corner (docs/offset_corners_sky130.md) found why the t
 
 The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.9 mV).
 
-The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, and the duty-cycle term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
+What the triangle costs is an offset term, not a swing limit. Where the output swings into a region of lower second-stage gain, o1 moves further to hold the current, and its mean over the period shifts. That shift sits behind the output chopper, so it is divided by A1 alone. The sizer solves the second stage (M6 and M7 at the output's level, o1 the gate that balances them) on a 10 mV grid of output levels over the triangle of the 3-sigma ripple, takes the curve as straight between grid levels and averages it over the triangle, which spends equal time at every level. The shift of that mean from o1 at the benches' output, over A1, is the ripple's term. It is added to the end of the offset band on its own sign, and an inequality of step 4 holds it within 20 % of the offset limit at every corner and crossing. The second stage must have an operating point at the grid levels just beyond the trough and the crest, or the candidate fails with the stack and the corner named. The search adds the term only where every other inequality at that corner holds, because it only widens the band. The shift is steep near the M6 stack's knee: on the unit-built SG13G2 case at ss_hot it is 0.66, 1.97 and 6.05 mV for triangles of 300, 400 and 500 mV (tests/test_ripple_term.py, which also checks it against an average over 201 levels). tests/test_ripple.py plants a small and a large offset inside the input chopper of that case, so that the offset bench's trough lies above and below 0.15 V, and sets the change of the term beside the change of the measured offset. At ff_cold it is within 2 uV (+1.51 against -0.20 uV). At ss_hot it reads +30.73 against +14.38 uV, a listed miss, because the loop model reads the ripple 9 % high there and the term is steep.
 
-The input-chopper term of that check takes half of each input switch's channel charge to reach the pair's gate at an edge. On SKY130 the charge is qd + qs of the switch at its operating point. BSIM4 counts only the intrinsic charge in qd and qs, with no overlap or junction charge: qg + qb + qd + qs is zero, and an NMOS switch that is off prints about 0.003 aC where its overlap holds about 90 aC. It prints a PMOS's charges with the sign of an NMOS's, so the term takes their magnitudes. The SG13G2 PSP models print no channel charge, so the check measures it there in a short transient. Each input switch sits between two held nodes of 1 pF at the common mode, and its gate turns off over one 5 ns clock edge. The charge moved into both nodes, less the charge that the gate's overlap capacitance couples over the same swing (cgdo and cgso, or PSP's cgdol and cgsol, integrated over a sweep of the gate), is the channel charge. The overlap is integrated rather than taken as one capacitance because it moves with the gate voltage, by 8 % over the swing for the SKY130 PFET. One run gives the nominal charge, and a second the sigma over 100 copies with the kit's mismatch models at the seed of the mismatch run. On the SKY130 input switches at tt the measurement is within 0.2 % (NMOS, 322 aC) and 1.6 % (PMOS, 10.4 aC) of qd + qs (tests/test_charge.py). On SG13G2 the overlap charge of the 1 um NMOS switch is ten times its channel charge (1331 against 135 aC), so ngspice runs these transients with reltol at 1e-5, where the moved charge holds to about 0.01 aC.
+The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, the duty-cycle term and the ripple's term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
+
+The input-chopper term of that check takes half of each input switch's channel charge to reach the pair's gate at an edge. On SKY130 the charge is qd + qs of the switch at its operating point. BSIM4 counts only the intrinsic charge in qd and qs, with no overlap or junction charge: qg + qb + qd + qs is zero, and an NMOS switch that is off prints about 0.003 aC where its overlap holds about 90 aC. It prints a PMOS's charges with the sign of an NMOS's, so the term takes their magnitudes. The SG13G2 PSP models print no channel charge, so the check measures it there in a short transient. Each input switch sits between two held nodes of 1 pF at the common mode, and its gate turns off over one 5 ns clock edge. The charge moved into both nodes, less the charge that the gate's overlap capacitance couples over the same swing (cgdo and cgso, or PSP's cgdol and cgsol, integrated over a sweep of the gate), is the channel charge. The overlap is integrated rather than taken as one capacitance because it moves with the gate voltage, by 8 % over the swing for the SKY130 PFET. One run gives the nominal charge, and a second the sigma over 100 copies with the kit's mismatch models at the seed of the mismatch run. On the SKY130 input switches at tt the measurement is within 0.2 % (NMOS, 322 aC) and 1.6 % (PMOS, 10.4 aC) of qd + qs (tests/test_charge.py, run at commit 5010a60). On SG13G2 the overlap charge of the 1 um NMOS switch is ten times its channel charge (1331 against 135 aC), so ngspice runs these transients with reltol at 1e-5, where the moved charge holds to about 0.01 aC.
 
 `ken-sizer predict SIZING --kit KIT` reads a sizing file in the sizer's format, such as designs/sky130/sizing.json or one written by hand, evaluates every inequality and prediction of the sizer at every locked corner and crossing in the sizer's order, and prints the block of predictions.md that begins at "Predictions from the tables", without choosing anything. Its switch widths, nulling device and Miller capacitor are those of the file. The operating-point check with ngspice is not part of it. A missing role, a garbled file, two devices of one role with different sizes, a device whose kind or model is not the one the design description takes for its role, a finger that no table holds, a length outside the tables or an unknown kit stops it with status 2, and nothing is written. tests/test_predict.py checks that the committed sizing gives exactly the sizer's block. With `--circuit composite` or `--circuit miller` it reads that circuit's devices from a file that holds both, as build/KIT/sizing.json does.
 
@@ -126,21 +128,21 @@ The variant keeps the Miller topology, the choppers and the six steps, and repla
 
 Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and two are added. The lower device may work in triode, as it does in the reference's stage, so no inequality holds it above its VDSsat, and predictions.md prints its VDS less its VDSsat only as a figure. A node at which the two currents still differ by more than 0.1 % is refused, because it is the edge where the upper device reaches the tables' least VDS, and so is a drain below the least VDS of both devices together (10 mV on SG13G2). The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run. It also solves the mirror stack and the M6 stack of the unit-built case below at tt and at ff and 125 C, with the drain at 0.324 V and at 0.08 V, against an ngspice operating point of the same stack. The inner node is within 0.3 mV, the current within 1.3 %, gm within 1.3 % and the output conductance within 1.9 % (the test's run at commit a23dd6b).
 
-On SG13G2 the search holds the unit-built region that met every row in ngspice (shared/architecture.md of the plan, Composite-cascode variant): input pairs of 30 and 64 fingers at 1 um and 2 um, mirror units of 2 or 3 fingers at 4 um under 5 upper fingers per finger at 1 um (or 16 at 4 um), bias units of 2 fingers at 2 um under 5 upper fingers at 0.5 um (or one finger under 32 at 0.5 um), tail ratios of 2 and 3 and loads of 6, 9 and 12 bias units, and 4 to 8 capacitor pieces. tests/test_search.py checks that it holds the case. tests/cases/sg13g2_unit_sizing.json is that case, written by tests/cases/make_sg13g2_unit.py from the plan's sizes in the tables' 2 um fingers with the Miller capacitor doubled: pair 60/1 um in 30 fingers with its well at vdd, mirror unit 6/4 um in 3 under 30/1 um in 15, bias unit 4/2 um in 2 under 10/0.5 um in 5, tail 3 and load 9 bias units, M6 6 mirror units, eight 30 um pieces of cap_cmim, the nulling NMOS one 2 um finger at 4 um, input switches of single NMOS gates of 1/0.13 um and output gates of 2/0.13 um (N) and 4/0.13 um (P). tests/test_case_sg13g2.py runs `ken-sizer predict` on it beside the ac, op and noise benches of ngspice on its schematic at the five locked corners. The gain is within 0.4 dB, the phase margin within 1.7 deg, the supply current within 0.1 % and the noise within 1.7 %, where ngspice gives at least 77.4 dB, 86.8 deg, 39.1 uA and at most 39.3 nV/rtHz (the test's run at commit a23dd6b). `ken-sizer predict` refuses it with one inequality alone, the ripple inside the saturation limits (-56.1 mV at ff_hot).
+On SG13G2 the search holds the unit-built region that met every row in ngspice (shared/architecture.md of the plan, Composite-cascode variant): input pairs of 30 and 64 fingers at 1 um and 2 um, mirror units of 2 or 3 fingers at 4 um under 5 upper fingers per finger at 1 um (or 16 at 4 um), bias units of 2 fingers at 2 um under 5 upper fingers at 0.5 um (or one finger under 32 at 0.5 um), tail ratios of 2 and 3 and loads of 6, 9 and 12 bias units, and 4 to 8 capacitor pieces. tests/test_search.py checks that it holds the case. tests/cases/sg13g2_unit_sizing.json is that case, written by tests/cases/make_sg13g2_unit.py from the plan's sizes in the tables' 2 um fingers with the Miller capacitor doubled: pair 60/1 um in 30 fingers with its well at vdd, mirror unit 6/4 um in 3 under 30/1 um in 15, bias unit 4/2 um in 2 under 10/0.5 um in 5, tail 3 and load 9 bias units, M6 6 mirror units, eight 30 um pieces of cap_cmim, the nulling NMOS one 2 um finger at 4 um, input switches of single NMOS gates of 1/0.13 um and output gates of 2/0.13 um (N) and 4/0.13 um (P). tests/test_case_sg13g2.py runs `ken-sizer predict` on it beside the ac, op and noise benches of ngspice on its schematic at the five locked corners. The gain is within 0.4 dB, the phase margin within 1.7 deg, the supply current within 0.1 % and the noise within 1.7 %, where ngspice gives at least 77.4 dB, 86.8 deg, 39.1 uA and at most 39.3 nV/rtHz (the test's run at commit a23dd6b). `ken-sizer predict` finds every inequality of it met at every corner and crossing.
 
 ### Choice between the circuits
 
 `ken-sizer size` sizes both circuits on the kit it is given, each the smallest of its own search, and writes both into build/KIT/sizing.json. The circuit placed between the choppers is the field circuit of the kit's section of the design description, so a change of the tables or the predictions never changes a signed-off block by itself. Its devices are the file's device list, which the schematics, the layout and the benches read, and the other circuit's devices are kept under circuits. predictions.md begins with the choice. Each binding row's margin at its worst corner or crossing is divided by the tolerance of its prediction (3 dB of gain, 5 deg of phase margin, 15 % of the predicted noise, 5 % of the predicted current, 30 % of the predicted offset sigma), the yield row is left out, and the circuit with the larger least margin is recommended. The sizer fails with status 2, and writes no sizing, when the chosen circuit trails the other by more than one tolerance unit. You then change the field, and that change must land together with the kit's layout and a full sign-off.
 
-On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
+On SG13G2 the composite-cascode variant is chosen and recommended, with a least margin of 2.05 units (the phase margin at ff_cold), and the Miller op-amp has no sizing. On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
 
-Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's nearest candidate, so every margin can be read. That is the least-area candidate that one inequality alone refuses over every corner and crossing, with its switches sized, where one of the first 2000 candidates that failed a single inequality at their first failing corner is such a candidate. Otherwise it is the candidate that passed the most corners before it failed. It writes and build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and accepts with status 3 only when predictions.md holds both circuits. The nearest composite-cascode candidate has a pair of 60/2 um in 30 fingers with its well at its sources, mirror units of 4/4 um in 2 under 20/1 um in 10, bias units of 4/2 um in 2 under 10/0.5 um in 5, a tail of 2 and a load of 9 bias units, M6 of 9 mirror units and five capacitor pieces. The ripple rule alone refuses it, by 64.1 mV at ff_hot, and every other inequality holds (designs/sg13g2/sizing.json, `ken-sizer size --kit sg13g2` at commit a23dd6b). The Miller op-amp misses its offset band, because its first-stage gain stays below 37 dB (docs/levers_sg13g2.md).
+Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's nearest candidate, so every margin can be read. That is the least-area candidate that one inequality alone refuses over every corner and crossing, with its switches sized, where one of the first 2000 candidates that failed a single inequality at their first failing corner is such a candidate. Otherwise it is the candidate that passed the most corners before it failed. It writes build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. Where only the chosen circuit has a sizing, the other is kept in sizing.json as its nearest candidate with its binding inequality, and drawn with that note. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and must exit 0. The composite-cascode sizing has a pair of 60/2 um in 30 fingers with its well at its sources, mirror units of 4/4 um in 2 under 20/1 um in 10, bias units of 4/2 um in 2 under 10/0.5 um in 5, a tail of 2 and a load of 9 bias units, M6 of 9 mirror units, five capacitor pieces, input transmission gates of 1 um and output gates of 0.75 um (designs/sg13g2/sizing.json, `ken-sizer size --kit sg13g2` at commit aacb0ef). The Miller op-amp misses its offset band, because its first-stage gain stays below 37 dB (docs/levers_sg13g2.md).
 
 ### Predictions beside ngspice
 
-`ken-sizer beside --kit KIT --out docs/sizing_KIT.md` takes build/KIT/sizing.json and places each of its circuits between the choppers in a build folder of its own under build/beside/KIT/. It writes the schematics and testbenches there at each locked corner of the limits file and runs the ac, noise, op and offset benches on the schematic in ngspice, one thread per run, and then the offset bench at tt on five mismatch samples (seeds 1 to 5, `.option seed`, the kit's mismatch section). The page sets each figure beside the sizer's prediction of the same sizing with its error, the o1 shift and offset with no mismatch beside the sizer's (the measured shift is the mean of o1 less the mean of the mirror's gate over the offset window), and the sample of largest offset beside the sizer's 3-sigma ripple and the saturation limits of the M6 and M7 stacks. The open-loop ac bench also prints its unity-gain frequency for this page. A bench that prints no figure, or one still at its start value, stops the run. These runs are plain ngspice on the schematic and are no part of sign-off.
+`ken-sizer beside --kit KIT --out docs/sizing_KIT.md` takes build/KIT/sizing.json and places each of its circuits between the choppers in a build folder of its own under build/beside/KIT/. It writes the schematics and testbenches there at each locked corner of the limits file and runs the ac, noise, op and offset benches on the schematic in ngspice, one thread per run, and then the offset bench at tt on five mismatch samples (seeds 1 to 5, `.option seed`, the kit's mismatch section). The page sets each figure beside the sizer's prediction of the same sizing with its error, the o1 shift and offset with no mismatch beside the sizer's (the measured shift is the mean of o1 less the mean of the mirror's gate over the offset window), and the sample of largest offset beside the sizer's 3-sigma ripple and the saturation limits of the M6 and M7 stacks. The open-loop ac bench also prints its unity-gain frequency for this page. A bench that prints no figure, or one still at its start value, stops the run. With `--crossings` it runs the corners at the crossings of the design description as well, at the least supply of the limits file and the conditions of tt, as docs/sizing_sg13g2.md does. These runs are plain ngspice on the schematic and are no part of sign-off.
 
-At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both circuits of both kits are within them at tt (docs/sizing_sky130.md, run of commit d3e227e, and docs/sizing_sg13g2.md, run of commit a23dd6b). signoff/pending lists the gaps that the pages show, among them two of five SG13G2 composite-cascode mismatch samples above the sizer's band.
+At tt the tolerances are 3 dB of gain, 15 % of unity-gain frequency, 5 deg of phase margin, 15 % of noise and 5 % of supply current. Both circuits of both kits are within them at tt (docs/sizing_sky130.md, run of commit d3e227e, and docs/sizing_sg13g2.md, run of commit aacb0ef, where the SG13G2 composite-cascode sizing is within them at every corner and crossing as well). signoff/pending lists the gaps that the pages show, among them two of five SG13G2 composite-cascode mismatch samples above the sizer's band.
 
 ## Tables
 

@@ -45,4 +45,4 @@ The ripple rule and the saturation of both devices hold at every corner, includi
 
 ## Since this study
 
-The sizer no longer holds the lower device of a composite pair above its VDSsat (finding DR-22), and its SG13G2 search holds the unit-built region of the plan. The nearest composite-cascode candidate is now refused by the ripple inside the stacks' saturation limits alone, and signoff/pending gives its sizes and margin. studies/sg13g2_levers.py prints the lower-device inequalities that the sizer no longer has, so you must check out commit 59fea94 to repeat this page.
+Two of the sizer's rules that this page found binding were wrong, and both are gone. The lower device of a composite pair may now work in triode, with the stack solved on the tables at its own node (finding DR-22), and the chopping ripple is an offset term, the mean shift of o1 along the 3-sigma triangle over A1, in place of the rule that kept the triangle inside the stacks' saturation limits (DR-23). The SG13G2 composite search also holds the unit-built region of the plan. `ken-sizer size --kit sg13g2` at commit aacb0ef then sizes the composite-cascode variant, 893 candidates into its search: a pair of 60/2 um in 30 fingers, mirror units of 4/4 um in 2 under 20/1 um in 10, M6 of 9 mirror units, bias units of 4/2 um in 2 under 10/0.5 um in 5, a tail of 2 and a load of 9 units and five capacitor pieces. Its least margins are +1.05 dB of gain over the 6 dB reserve at sf_hot and +0.02 deg of phase margin over the 10 deg reserve at ff_cold, and the ripple's term is 1.37 uV at most (sf_hot). The Miller op-amp still has no sizing, as above. studies/sg13g2_levers.py prints the lower-device inequalities that the sizer no longer has, so you must check out commit 59fea94 to repeat this page.
