@@ -216,8 +216,9 @@ def second_stage(point, sizes, bias, vout):
 def amplifier(point, sizes, iref, mismatch_headers, with_ripple=True):
     """Figures of one candidate at one corner that do not depend on the switches.
 
-    The ripple's o1 shift takes a dozen solves of the second stage, so the search leaves it out
-    (with_ripple False) until every other inequality holds, since it only widens the offset band.
+    The ripple's o1 shift takes a solve of the second stage at each grid level of its triangle, so the
+    search leaves it out (with_ripple False) until every other inequality holds, since it only widens
+    the offset band.
     """
     vdd = point.vdd
     conditions = point.conditions

@@ -4,19 +4,21 @@ CI must end within 60 minutes on a machine with 2 cores. The times below were me
 
 ## CI
 
-The run was `.ci/run` on a clean clone of commit d3e227e with an empty HOME on 2 cores (`taskset -c 0,1`), from 03:58 to 04:31 UTC on 2026-12-26. Both circuits are sized on both kits in it, and both SG13G2 circuits are drawn and netlisted. For its first three minutes, two `ken-sizer beside` runs shared the machine on six other cores.
+The run was `.ci/run` on a clean clone of commit 326aae2 with an empty HOME on 2 cores (`taskset -c 0,1`), from 09:15 to 10:12 UTC on 2026-12-26, alone on the machine. Both circuits are sized on both kits in it, SG13G2's with the operating-point check of its chosen circuit, and both SG13G2 circuits are drawn and netlisted.
 
 | Part | Budget on 2 cores | Measured |
 |---|---|---|
-| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 192 s: SKY130 130.6 s, SG13G2 42.9 s |
-| Own tests (`make test`, 749 tests on two pytest workers) | 5 min | 247 s, of which the tests take 246.7 s |
-| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, neither circuit meets) | 1 min | 11 s: Miller 0.7 s for 960 candidates, composite-cascode 9.2 s for 7360 candidates |
+| Tables, both kits (`make tables`, with the virtual environment) | 6 min | 328 s: SKY130 212.5 s, SG13G2 86.2 s |
+| Own tests (`make test`, 859 tests on two pytest workers) | 5 min | 518 s, of which the tests take 517.5 s, over its budget |
+| Sizing of SG13G2 (`ken-sizer size --kit sg13g2`, with the operating-point check) | 1 min | 29 s: Miller 1.7 s for 960 candidates (no sizing), composite-cascode 20 s for 893 candidates (sized) |
 | Schematics of SG13G2 (`ken-sizer schematic --kit sg13g2`, netlisted by xschem) | 1 min | 1 s |
-| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size` takes 25.7 s: Miller 1.6 s for 331 candidates, composite-cascode 8.3 s for 1511 candidates, the operating-point check of the chosen circuit the rest |
-| `signoff run`, SKY130 | 20 min | 1463 s by its checks: 1038 s for spec and 425 s for faults, over its budget |
-| Whole CI run | 60 min | 1942 s |
+| Sizing, schematics, layout and benches, SKY130 | 3 min | `ken-sizer size`: Miller 2.9 s for 331 candidates, composite-cascode 16 s for 1511 candidates, then the operating-point check of the chosen circuit |
+| `signoff run`, SKY130 | 20 min | 2491 s by its checks: 1795 s for spec, 682 s for faults and 14 s for DRC, LVS and extraction, over its budget |
+| Whole CI run | 60 min | 3398 s |
 
-Sign-off is over its 20-minute budget, and signoff/pending lists it. The SKY130 sizing and layout did not change against the run of commit 42d5d94, which took 1315 s for spec and 494 s for faults. The own tests are inside their 5-minute budget, with 165 more tests than in the run of commit 42d5d94 (280.5 s).
+The SKY130 block, its benches and its tables did not change against the run of commit d3e227e below, and yet every part took longer: the SKY130 tables 212.5 s against 130.6 s, spec 1795 s against 1038 s and faults 682 s against 425 s. The machine ran the same work 1.6 to 1.7 times slower on this day, so the whole run comes to within 3.4 minutes of its 60. The own tests are over their 5-minute budget. At that rate the 293 s of the run of commit 6a544fd would take about 480 s, and the tests added since (the unit-built case beside ngspice at five corners, the input switches' charge, the ripple's term beside the offset bench, and SG13G2 sized with its operating-point check in two tests) take the rest. The SG13G2 tables take 35 % more sweeps than before, for their VDS steps of 5 mV up to 50 mV. signoff/pending lists every part over its budget.
+
+The run of commit d3e227e, on 2 cores from 03:58 to 04:31 UTC on 2026-12-26, while two `ken-sizer beside` runs shared the machine on six other cores for its first three minutes, took 1942 s: tables 192 s (SKY130 130.6 s, SG13G2 42.9 s), own tests 247 s (749 tests), the SG13G2 sizing 11 s (Miller 0.7 s for 960 candidates, composite-cascode 9.2 s for 7360, neither met), and `signoff run` of SKY130 1463 s (1038 s for spec and 425 s for faults).
 
 The run of commit 42d5d94, alone on 2 cores from 01:20 to 02:00 UTC on 2026-12-26, took 2382 s, with 1315 s for spec, 494 s for faults and 280.5 s for the own tests. The sizer of both circuits took 11.7 s for SKY130 and 13.5 s for SG13G2 there. The composite-cascode search is the larger part. It tries the corner where the last candidate failed first, and it skips a candidate whose first or second stage alone already failed at a corner. The SG13G2 tables grew from 36.0 s at commit f8c0b71 to 54.2 s there, because their gm/ID tables hold four body biases up to 0.6 V and their noise tables one more bias point at the gm/ID peak. In the run of commit 0d16f5f, before the faster lookups, the own tests took 309.1 s. In the run of commit 59fea94, with each test worker sizing the session's design itself, they took 424.8 s.
 
