@@ -126,7 +126,7 @@ The input-chopper term of that check takes half of each input switch's channel c
 
 The variant keeps the Miller topology, the choppers and the six steps, and replaces single devices by composite pairs. A composite pair is a lower device with its source at the rail under an upper device on the same gate and of a W/L several times larger, so the lower device works near the edge of saturation and the upper one in weak inversion. Each role's upper device is the role's name with _upper in the sizing (M3U under M3, and so on, with the node between them named after the device, x3). The sizer places composite pairs at the mirror with M6, at the bias diode with the tail and the load, and at the input pair, and tries the pair's well at its sources and at vdd. M6 repeats the mirror's composite unit and the tail and the load repeat the bias unit in the ratio of their currents, so VGS6 = VGS3 holds at every corner, which a composite M6 of another ratio would break by tens of mV. The placements and the ratio of each unit (fingers of the upper device per finger of the lower one, and its length) are dimensions of the search, as src/ken_sizer/sizing/composite.py and the kit module's COMPOSITE_SEARCH give them.
 
-Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks, and two are added. The lower device may work in triode, as it does in the reference's stage, so no inequality holds it above its VDSsat, and predictions.md prints its VDS less its VDSsat only as a figure. A node at which the two currents still differ by more than 0.1 % is refused, because it is the edge where the upper device reaches the tables' least VDS, and so is a drain below the least VDS of both devices together (10 mV on SG13G2). The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple check holds the output of the benches, less half the 3-sigma ripple and the offset band, above the saturation limit of the M6 stack and, plus half of it, below that of the M7 stack. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run. It also solves the mirror stack and the M6 stack of the unit-built case below at tt and at ff and 125 C, with the drain at 0.324 V and at 0.08 V, against an ngspice operating point of the same stack. The inner node is within 0.3 mV, the current within 1.3 %, gm within 1.3 % and the output conductance within 1.9 % (the test's run at commit a23dd6b).
+Each composite pair is solved on the tables at the node voltages it gets. The node between the devices is found where both carry the same current, with the upper device's body bias equal to that node. Its transconductance and output resistance follow from one small-signal node (rout = rds1 + rds2 + (gm2 + gmb2) rds1 rds2 for a lower device 1 under an upper device 2), and its gate capacitance is that of both gates. Every inequality of the six steps is taken on the stacks. The lower device may work in triode, as it does in the reference's stage, so no inequality holds it above its VDSsat, and the operating-point check in predictions.md prints its VDS and VDSsat at the locked corners as figures only. A node at which the two currents still differ by more than 0.1 % is refused, because it is the edge where the upper device reaches the tables' least VDS, and so is a drain below the least VDS of both devices together (10 mV on SG13G2). The pair's and the tail's headroom inequalities take the stack's saturation limit (the inner node plus the upper device's VDSsat) in place of VDSsat. The ripple's term solves the second stage as the M6 and M7 stacks at each level of the triangle. The noise and the offset terms count the upper devices, each weighed by the share of its gate voltage that reaches the stack's current. The noise of a device with a body bias is read from the noise table at its current per um, since the table holds VSB = 0 only. tests/test_composite.py checks the lower device's margin, the first-stage gain, the o1 shift, the ripple and the M6 limit against a hand calculation on SG13G2 at tt, and tests/test_stack.py checks a stack against direct ngspice operating points and its noise against a `.noise` run. It also solves the mirror stack and the M6 stack of the unit-built case below at tt and at ff and 125 C, with the drain at 0.324 V and at 0.08 V, against an ngspice operating point of the same stack. The inner node is within 0.3 mV, the current within 1.3 %, gm within 1.3 % and the output conductance within 1.9 % (the test's run at commit a23dd6b).
 
 On SG13G2 the search holds the unit-built region that met every row in ngspice (shared/architecture.md of the plan, Composite-cascode variant): input pairs of 30 and 64 fingers at 1 um and 2 um, mirror units of 2 or 3 fingers at 4 um under 5 upper fingers per finger at 1 um (or 16 at 4 um), bias units of 2 fingers at 2 um under 5 upper fingers at 0.5 um (or one finger under 32 at 0.5 um), tail ratios of 2 and 3 and loads of 6, 9 and 12 bias units, and 4 to 8 capacitor pieces. tests/test_search.py checks that it holds the case. tests/cases/sg13g2_unit_sizing.json is that case, written by tests/cases/make_sg13g2_unit.py from the plan's sizes in the tables' 2 um fingers with the Miller capacitor doubled: pair 60/1 um in 30 fingers with its well at vdd, mirror unit 6/4 um in 3 under 30/1 um in 15, bias unit 4/2 um in 2 under 10/0.5 um in 5, tail 3 and load 9 bias units, M6 6 mirror units, eight 30 um pieces of cap_cmim, the nulling NMOS one 2 um finger at 4 um, input switches of single NMOS gates of 1/0.13 um and output gates of 2/0.13 um (N) and 4/0.13 um (P). tests/test_case_sg13g2.py runs `ken-sizer predict` on it beside the ac, op and noise benches of ngspice on its schematic at the five locked corners. The gain is within 0.4 dB, the phase margin within 1.7 deg, the supply current within 0.1 % and the noise within 1.7 %, where ngspice gives at least 77.4 dB, 86.8 deg, 39.1 uA and at most 39.3 nV/rtHz (the test's run at commit a23dd6b). `ken-sizer predict` finds every inequality of it met at every corner and crossing.
 
