@@ -115,6 +115,20 @@ def composite_spec(kit, well="source"):
     return data
 
 
+# the unit-built SG13G2 case and the script that writes it
+UNIT_CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
+UNIT_GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
+
+
+def unit_generator():
+    """The case's generator as a module, loaded from its file."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_sg13g2_unit", UNIT_GENERATOR)
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
 def without_corner(text):
     """A testbench netlist without its corner block, for a deck that loads its own models and temperature."""
     from ken_sizer import beside

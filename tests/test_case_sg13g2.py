@@ -1,6 +1,5 @@
 # Unit-built SG13G2 case beside ngspice
 
-import importlib.util
 import json
 import math
 import re
@@ -10,14 +9,13 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, need, tables
+from conftest import ROOT, UNIT_CASE, UNIT_GENERATOR, need, tables, unit_generator
 from ken_sizer import beside, cli, schematic, sizing
 
 KIT = "sg13g2"
 CIRCUIT = "composite"
 DESIGN = ROOT / "designs" / "chopamp.toml"
-CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
-GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
+CASE, GENERATOR = UNIT_CASE, UNIT_GENERATOR
 LIMITS = ROOT / "signoff" / "chopamp_sg13g2.limits.toml"
 CORNERS = [corner["name"] for corner in tomllib.loads(LIMITS.read_text())["corner"]]
 
@@ -109,9 +107,7 @@ def test_case_predicts_through_the_cli(capsys, monkeypatch):
 
 def test_case_matches_its_generator(tmp_path, monkeypatch):
     """The committed case is exactly what its generator writes."""
-    spec = importlib.util.spec_from_file_location("make_sg13g2_unit", GENERATOR)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+    generator = unit_generator()
 
     # The generator writes beside its own file, so it is pointed into tmp_path.
     monkeypatch.setattr(generator, "__file__", str(tmp_path / GENERATOR.name))

@@ -6,12 +6,12 @@ import re
 
 import pytest
 
-from conftest import ROOT, committed_sizes, need
+from conftest import ROOT, UNIT_CASE, committed_sizes, need
 from ken_sizer import design, kits, sizing, spice
 from ken_sizer.sizing import charge, opcheck, residual
 
 DESCRIPTION = ROOT / "designs" / "chopamp.toml"
-CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
+CASE = UNIT_CASE
 
 # agreement of the measured charge with qd + qs of the operating point, as a share
 AGREEMENT = 0.2

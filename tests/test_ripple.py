@@ -7,7 +7,7 @@ import time
 
 import pytest
 
-from conftest import ROOT, need, tables
+from conftest import ROOT, UNIT_CASE, need, tables
 from ken_sizer import beside, design, sizing
 from ken_sizer.sizing import steps
 from test_benches import edited
@@ -15,7 +15,7 @@ from test_benches import edited
 KIT = "sg13g2"
 CIRCUIT = "composite"
 DESIGN = ROOT / "designs" / "chopamp.toml"
-CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
+CASE = UNIT_CASE
 
 # output level that the troughs of the two runs must fall either side of, V
 TROUGH_LIMIT = 0.15

@@ -1,16 +1,13 @@
 # Ripple's o1 shift as an offset term
 
-import importlib.util
-
 import pytest
 
-from conftest import ROOT, tables
+from conftest import ROOT, tables, unit_generator
 from ken_sizer import design
 from ken_sizer.sizing import steps
 
 KIT = "sg13g2"
 DESIGN = ROOT / "designs" / "chopamp.toml"
-GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
 RULE = "ripple's o1 shift over A1 within 20% of the limit"
 
 # triangles at ss_hot, V peak to peak, and a hand average over this many levels
@@ -19,10 +16,7 @@ LEVELS = 201
 
 
 def case_sizes():
-    spec = importlib.util.spec_from_file_location("make_sg13g2_unit", GENERATOR)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    return dict(generator.sizes(), nulling={"w": 2.0, "l": 4.0, "nf": 1})
+    return dict(unit_generator().sizes(), nulling={"w": 2.0, "l": 4.0, "nf": 1})
 
 
 @pytest.fixture(scope="module")

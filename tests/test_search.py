@@ -1,25 +1,20 @@
 # Composite-cascode search on SG13G2
 
-import importlib.util
 import json
 
 import pytest
 
-from conftest import ROOT, tables
+from conftest import ROOT, tables, unit_generator
 from ken_sizer import design, kits
 from ken_sizer.sizing import composite, steps
 
 KIT = "sg13g2"
 DESIGN = ROOT / "designs" / "chopamp.toml"
-GENERATOR = ROOT / "tests" / "cases" / "make_sg13g2_unit.py"
 
 
 def case_sizes():
     """Sizes of the unit-built case, from its generator."""
-    spec = importlib.util.spec_from_file_location("make_sg13g2_unit", GENERATOR)
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    return generator.sizes()
+    return unit_generator().sizes()
 
 
 AMPLIFIER_ROLES = ("pair", "mirror", "mirror_upper", "bias", "bias_upper", "tail", "tail_upper", "load", "load_upper",

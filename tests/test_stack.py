@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from conftest import ROOT, need
+from conftest import ROOT, UNIT_CASE, need
 from ken_sizer import design, kits, lookup, sizing, spice
 from ken_sizer.sizing import stack, steps
 from ken_sizer.tables import noise, store
@@ -358,7 +358,7 @@ def test_sigma_weighs_each_device(point):
 
 # The unit-built case against ngspice
 
-CASE = ROOT / "tests" / "cases" / "sg13g2_unit_sizing.json"
+CASE = UNIT_CASE
 
 # the case's composites by their lower device's role, the corners and drains they are run at, V
 CASE_STACKS = ("mirror", "second")

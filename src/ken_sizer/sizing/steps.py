@@ -775,14 +775,16 @@ def nearer(kept, candidate):
 def _nearest(nearest, points, spec, headers, rows, cload, tried, start):
     """The nearest candidate of a failed search, evaluated at every corner it can be.
 
-    Its switches are sized as for a candidate that holds, where it has an operating point at every
-    corner, so that the switch inequalities it shows are its own; elsewhere it takes the least switches.
+    A candidate without switches has them sized as for a candidate that holds, where it has an
+    operating point at every corner, so that the switch inequalities it shows are its own; elsewhere
+    it takes the least switches. refused_once gives its candidate with switches already sized.
     """
     if nearest is None:
         return None
     _, sizes, failure = nearest
     module = points[0].kit
     least = {"w": module.SWITCH_WIDTHS[0], "l": module.SWITCH_LENGTH, "nf": 1}
+    sized = "switch_in_n" in sizes
     sizes = {**{f"switch_{kind}_{device}": least for kind in ("in", "out") for device in ("n", "p")}, **sizes}
     amplifiers = []
     for point in points:
@@ -792,7 +794,7 @@ def _nearest(nearest, points, spec, headers, rows, cload, tried, start):
             continue
     if not amplifiers:
         return None
-    if len(amplifiers) == len(points):
+    if not sized and len(amplifiers) == len(points):
         try:
             switches, _ = choose_switches(module, points, [found for _, found in amplifiers], sizes, rows)
         except TableError:
