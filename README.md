@@ -114,7 +114,7 @@ A study of 50 samples per corner (docs/offset_corners_sky130.md) found why the t
 
 The ripple is the triangle that the unchopped offset of the pair and the mirror makes at the output. The closed loop at gain G has the time constant G / (2 pi GB), and over each half period the output moves towards G times the offset and back. Its peak-to-peak value is 2 G Vos tanh(1 / (4 fchop tau)), which tests/test_miller.py compares with ngspice on the schematic at tt with 2 mV planted at one gate of the pair (119.2 mV predicted against 116.9 mV).
 
-What the triangle costs is an offset term, not a swing limit. Where the output swings into a region of lower second-stage gain, o1 moves further to hold the current, and its mean over the period shifts. That shift sits behind the output chopper, so it is divided by A1 alone. The sizer solves the second stage (M6 and M7 at the output's level, o1 the gate that balances them) on a 10 mV grid of output levels over the triangle of the 3-sigma ripple, takes the curve as straight between grid levels and averages it over the triangle, which spends equal time at every level. The shift of that mean from o1 at the benches' output, over A1, is the ripple's term. It is added to the end of the offset band on its own sign, and an inequality of step 4 holds it within 20 % of the offset limit at every corner and crossing. The second stage must have an operating point at the grid levels just beyond the trough and the crest, or the candidate fails with the stack and the corner named. The search adds the term only where every other inequality at that corner holds, because it only widens the band. The shift is steep near the M6 stack's knee: on the unit-built SG13G2 case at ss_hot it is 0.66, 1.97 and 6.05 mV for triangles of 300, 400 and 500 mV (tests/test_ripple_term.py, which also checks it against an average over 201 levels). tests/test_ripple.py plants a small and a large offset inside the input chopper of that case, so that the offset bench's trough lies above and below 0.15 V, and sets the change of the term beside the change of the measured offset. At ff_cold it is within 2 uV (+1.51 against -0.20 uV). At ss_hot it reads +30.73 against +14.38 uV, a listed miss, because the loop model reads the ripple 9 % high there and the term is steep.
+What the triangle costs is an offset term, not a swing limit. Where the output swings into a region of lower second-stage gain, o1 moves further to hold the current, and its mean over the period shifts. That shift sits behind the output chopper, so it is divided by A1 alone. The sizer solves the second stage (M6 and M7 at the output's level, o1 the gate that balances them) on a 10 mV grid of output levels over the triangle of the 3-sigma ripple, takes the curve as straight between grid levels and averages it over the triangle, which spends equal time at every level. The shift of that mean from o1 at the benches' output, over A1, is the ripple's term. It is added to the end of the offset band on its own sign, and an inequality of step 4 holds it within 20 % of the offset limit at every corner and crossing. The second stage must have an operating point at the grid levels just beyond the trough and the crest, or the candidate fails with the stack and the corner named. The search adds the term only where every other inequality at that corner holds, because it only widens the band. The shift is steep near the M6 stack's knee: on the unit-built SG13G2 case at ss_hot it is 0.66, 1.97 and 6.05 mV for triangles of 300, 400 and 500 mV (tests/test_ripple_term.py, which also checks it against an average over 201 levels; run at commit af084d7). tests/test_ripple.py plants a small and a large offset inside the input chopper of that case, so that the offset bench's trough lies above and below 0.15 V, and sets the change of the term beside the change of the measured offset. At ff_cold it is within 2 uV (+1.51 against -0.20 uV). At ss_hot it reads +30.73 against +14.38 uV, a listed miss, because the loop model reads the ripple 9 % high there and the term is steep (the test's run at commit af084d7).
 
 The offset band counts the second stage's systematic o1 shift (VGS6 - VGS3, including the tail current lost at low VSD) and its random part over A1, the duty-cycle term and the ripple's term. The shift is taken 1.3 times, because the tables put o1 30.1 mV from the mirror gate of the first block at sf and -40 C where its extracted netlist showed 36.8 mV (the 30.1 mV came from a lookup of the first block's sizes in the tables of commit 55f6d1e, made outside the repository while the sizer was written, and the 36.8 mV from the crossing study of docs/crossings_sky130.md). The flicker noise at fchop is B carried from 1 kHz along the slope that the noise table measured at that device, corner and bias, because SKY130's NMOS falls only as about 1/f^0.84. The noise is held to 85 % of its limit. build/sky130/predictions.md prints the sizes, each inequality at its worst corner with its margin, and the figures of every corner. An operating-point check with ngspice then runs the chosen sizes at the locked corners, and predicts the residual offset with all five terms at tt.
 

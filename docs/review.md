@@ -26,7 +26,7 @@ Each finding of the design review of the plan is listed here with the test or ru
 | DR-20 | The chopping ripple reaches the knee of a composite M6 at 1.08 V | The ripple check holds the output of the benches (0.3 vdd), less half the 3-sigma ripple and the offset band at the closed-loop gain, above the M6 stack's saturation limit (its inner node plus the upper device's VDSsat) and, plus half of it, below the M7 stack's, at every corner and crossing. tests/test_composite.py checks the unchopped sigma, the ripple, the swing margin and the M6 limit of a composite sizing on SG13G2 at tt against a hand calculation with its own node solve. It binds on SG13G2 at the hot corners, and it alone refuses the nearest composite-cascode candidate (signoff/pending). `ken-sizer beside --kit sg13g2` runs the offset bench at tt on five mismatch samples (seeds 1 to 5) of the SG13G2 composite-cascode nearest candidate on its schematic and prints the sample of largest offset beside the sizer's figures (docs/sizing_sg13g2.md, run of commit aacb0ef). Seed 4 gives +22.4 uV, and its output swings from 285.8 to 366.7 mV (80.9 mV peak to peak) against the sizer's 3-sigma ripple of 199.3 mV. Its least output stays 60.6 mV above the M6 stack's limit of 225.2 mV, and its greatest 461.2 mV below the M7 stack's limit of 827.9 mV. tests/test_review.py checks these figures and the run against the page. The sizing it runs on is a nearest candidate, so the check is on the schematic of that candidate and not of a signed-off block | covered |
 | DR-21 | A composite M6 of another ratio than the mirror's breaks the second stage's balance | The composite candidates build M6 from the mirror's composite unit and the tail and the load from the bias unit, in the ratio of their currents, and the sizer predicts the o1 shift and the offset band at every corner and crossing. tests/test_composite.py compares the o1 shift on SG13G2 at tt with a hand calculation for M6 of mirror units (+3.11 mV, offset mean 12.9 uV) and for M6 of lower devices at another length (-64.9 mV, offset mean -270 uV), as the test printed them at commit 8b97794. `ken-sizer beside --kit sg13g2` runs the offset bench with no mismatch on the schematic of the SG13G2 composite-cascode nearest candidate at the five locked corners beside the predicted o1 shift and offset (docs/sizing_sg13g2.md, run of commit aacb0ef). o1 sits 0.53 to 0.89 mV above the mirror's gate, within 0.05 mV of the prediction at every locked corner, with 0.84 mV against 0.89 mV predicted at ss_hot. The offset with no mismatch is 3.1 to 6.3 uV, with 4.3 uV at ss_hot, where the sizer predicts 10.9 uV. tests/test_review.py checks the ss_hot figures and the run against the page | covered; the offset with no mismatch, predicted 1.3 to 2.5 times as large, and two of five samples above the band are listed in signoff/pending |
 | DR-22 | A composite pair is held to the saturation of both its devices | The sizer holds no inequality on the lower device's VDSsat and prints its VDS less its VDSsat as a figure only. The stack's gm, output conductance, noise and mismatch come from the tables at the solved node, and the SG13G2 gm/ID tables take VDS in 5 mV steps up to 50 mV (tests/test_tables.py checks both kits' grids). tests/test_stack.py solves the mirror and M6 stacks of the unit-built case at tt and ff_hot with the drain at 0.324 V and 0.08 V against ngspice operating points (node within 0.3 mV, current within 1.3 %, gm within 1.3 %, output conductance within 1.9 %, run of the test at commit a23dd6b), refuses a drain just past the tables' least VDS and passes one just inside, refuses a stack with no node and a table without the 5 mV points. tests/test_case_sg13g2.py runs `ken-sizer predict` on the case beside the ac, op and noise benches on its schematic at the five locked corners (gain within 0.4 dB, phase margin within 1.7 deg, current within 0.1 %, noise within 1.7 %, run of the test at commit a23dd6b). `ken-sizer size --kit sg13g2` exits 0 with the composite-cascode variant at commit aacb0ef, its lower devices 44 to 80 mV below their VDSsat at the locked corners in the operating-point check (build/sg13g2/predictions.md) | covered |
-| DR-23 | The ripple rule of DR-20 refuses sizings whose ripple does not move the offset | The rule that kept the 3-sigma ripple inside the stacks' saturation limits is removed. The sizer solves the second stage on a 10 mV grid of output levels over the 3-sigma triangle and adds the mean shift of o1 over A1 to the end of the offset band on its own sign, with its own inequality of 20 % of the limit at every corner and crossing. tests/test_ripple_term.py checks the shift against an average over 201 levels at ss_hot (0.66, 1.97 and 6.05 mV for 300, 400 and 500 mV triangles on the unit-built case, against 0.69, 2.15 and 6.41 mV of the review run), the inequality just inside and past 20 uV of either sign, the term widening the band on its own sign, and a triangle off the tables, which names the stack and the corner. tests/test_ripple.py plants 2.076 and 6.285 mV inside the input chopper of the case at ss_hot and 1.198 and 3.625 mV at ff_cold, so that the trough lies above and below 0.15 V, and compares the predicted offset shift with the offset bench: within 2 uV at ff_cold (+1.51 against -0.20 uV), and +30.73 against +14.38 uV at ss_hot, where the loop model reads the ripple 9 % high | covered; the ss_hot comparison misses and is listed in signoff/pending |
+| DR-23 | The ripple rule of DR-20 refuses sizings whose ripple does not move the offset | The rule that kept the 3-sigma ripple inside the stacks' saturation limits is removed. The sizer solves the second stage on a 10 mV grid of output levels over the 3-sigma triangle and adds the mean shift of o1 over A1 to the end of the offset band on its own sign, with its own inequality of 20 % of the limit at every corner and crossing. tests/test_ripple_term.py checks the shift against an average over 201 levels at ss_hot (0.66, 1.97 and 6.05 mV for 300, 400 and 500 mV triangles on the unit-built case, against 0.69, 2.15 and 6.41 mV of the review run), the inequality just inside and past 20 uV of either sign, the term widening the band on its own sign, and a triangle off the tables, which names the stack and the corner. tests/test_ripple.py plants 2.076 and 6.285 mV inside the input chopper of the case at ss_hot and 1.198 and 3.625 mV at ff_cold, so that the trough lies above and below 0.15 V, and compares the predicted offset shift with the offset bench: within 2 uV at ff_cold (+1.51 against -0.20 uV), and +30.73 against +14.38 uV at ss_hot, where the loop model reads the ripple 9 % high (both tests' runs at commit af084d7) | covered; the ss_hot comparison misses and is listed in signoff/pending |
 | DR-27 | The first SG13G2 sizing that meets its corners stops in the operating-point check | On a kit whose models print no channel charge (SG13G2's PSP) the check measures the charge of each input switch in a short transient between two held nodes over one clock edge, less the charge that its overlap capacitance couples, nominal and over 100 mismatch copies (src/ken_sizer/sizing/charge.py). tests/test_charge.py holds the same measurement on the SKY130 input switches at tt against qd + qs (0.2 % for the NMOS at 322 aC, 1.6 % for the PMOS at 10.4 aC, run at commit 5010a60), and refuses a transient that ends before the edge and a missing result. `ken-sizer size --kit sg13g2` exits 0 at commit aacb0ef with every residual term printed | covered |
 | DR-28 | The sizer's reserves could refuse the unit-built region once the phase-margin model is corrected | No reserve is eased. The case carries the doubled capacitor (eight 30 um pieces), and `ken-sizer predict` at commit a23dd6b gives it at least +16.9 deg over the limit and its 10 deg reserve and +1.56 dB over the gain reserve, with ngspice on its schematic at least 86.8 deg and 77.4 dB at the five locked corners (tests/test_case_sg13g2.py, run at commit a23dd6b). tests/test_search.py checks that the case with four pieces is refused by more than one inequality. The search holds 4 to 8 pieces, and `ken-sizer size --kit sg13g2` exits 0 at commit aacb0ef with five pieces, keeping +0.02 deg of phase margin over the 10 deg reserve at ff_cold and +1.05 dB over the 6 dB gain reserve at sf_hot | covered |
 | DR-29 | The ripple term's trough falls off the SG13G2 tables, and the term is steep | The SG13G2 gm/ID tables take VDS in 5 mV steps up to 50 mV (tests/test_tables.py), and tests/test_stack.py solves the M6 stack of the case with its drain at 0.08 V at tt and ff_hot against ngspice. The ripple's term is read from the loop model's ripple, and tests/test_ripple.py sets it beside the offset bench with the trough above and below 0.15 V at ss_hot and ff_cold; a triangle whose trough leaves the tables fails with the stack and the corner named (tests/test_ripple_term.py) | covered; the ss_hot comparison misses (DR-23) |
