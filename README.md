@@ -134,7 +134,7 @@ On SG13G2 the search holds the unit-built region that met every row in ngspice (
 
 `ken-sizer size` sizes both circuits on the kit it is given, each the smallest of its own search, and writes both into build/KIT/sizing.json. The circuit placed between the choppers is the field circuit of the kit's section of the design description, so a change of the tables or the predictions never changes a signed-off block by itself. Its devices are the file's device list, which the schematics, the layout and the benches read, and the other circuit's devices are kept under circuits. predictions.md begins with the choice. Each binding row's margin at its worst corner or crossing is divided by the tolerance of its prediction (3 dB of gain, 5 deg of phase margin, 15 % of the predicted noise, 5 % of the predicted current, 30 % of the predicted offset sigma), the yield row is left out, and the circuit with the larger least margin is recommended. The sizer fails with status 2, and writes no sizing, when the chosen circuit trails the other by more than one tolerance unit. You then change the field, and that change must land together with the kit's layout and a full sign-off.
 
-On SG13G2 the composite-cascode variant is chosen and recommended, with a least margin of 2.05 units (the phase margin at ff_cold), and the Miller op-amp has no sizing. On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
+On SG13G2 the composite-cascode variant is chosen and recommended, with a least margin of 2.05 units (the phase margin at ff_cold; `ken-sizer size --kit sg13g2` at commit aacb0ef), and the Miller op-amp has no sizing. On SKY130 the Miller op-amp is chosen. The composite-cascode variant, with a composite input pair of 32 fingers at 0.5 um under 128 fingers, leads it by 0.29 units (least margins 2.13 and 1.84 units, both the noise at ss_hot; designs/sky130/sizing.json as `make size` wrote it at commit 59fea94), which is inside the one unit allowed.
 
 Where neither circuit meets every inequality, `ken-sizer size` exits with status 3, naming each circuit's binding inequality and corner. Every other error exits with status 2. It still writes predictions.md with each circuit's nearest candidate, so every margin can be read. That is the least-area candidate that one inequality alone refuses over every corner and crossing, with its switches sized, where one of the first 2000 candidates that failed a single inequality at their first failing corner is such a candidate. Otherwise it is the candidate that passed the most corners before it failed. It writes build/KIT/sizing.json with those candidates, marked `"met": false` and each with its binding inequality. The schematics and the ngspice runs beside the predictions take such a file, and each schematic's title says that it holds a nearest candidate. The layout step refuses it. The search tries the corners where the last candidate failed first, which keeps it short, and skips a candidate whose first or second stage alone already failed at a corner. Where only the chosen circuit has a sizing, the other is kept in sizing.json as its nearest candidate with its binding inequality, and drawn with that note. This is the case on SG13G2 at 1.08 V (`ken-sizer size designs/chopamp.toml --kit sg13g2`), which .ci/run sizes after the tests and must exit 0. The composite-cascode sizing has a pair of 60/2 um in 30 fingers with its well at its sources, mirror units of 4/4 um in 2 under 20/1 um in 10, bias units of 4/2 um in 2 under 10/0.5 um in 5, a tail of 2 and a load of 9 bias units, M6 of 9 mirror units, five capacitor pieces, input transmission gates of 1 um and output gates of 0.75 um (designs/sg13g2/sizing.json, `ken-sizer size --kit sg13g2` at commit aacb0ef). The Miller op-amp misses its offset band, because its first-stage gain stays below 37 dB (docs/levers_sg13g2.md).
 
