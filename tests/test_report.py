@@ -42,6 +42,21 @@ def test_schematic_against_extracted(tmp_path):
     assert line.endswith("| -3 deg |")
 
 
+def test_conditions_name_the_clock_edges_and_the_common_mode(tmp_path):
+    values = report.read_values(table(tmp_path, "row,where,value,unit,netlist\ngain,tt,88.4,dB,layout\n"))
+    text = report.datasheet("sky130", LIMITS, values, PREDICTIONS, "a test run")
+    head = text.split("| Row |")[0]
+    print(head)
+    assert "with 5 ns edges at ph1 and ph2" in head
+    assert "standard-cell buffer, raise the offset and move the rejection figures" in head
+    assert "input common mode of 0.3 vdd, and the rejection bench moves it by 20 mV either way" in head
+    assert "the offset row fails at sf_cold" in head
+    other = report.datasheet("sg13g2", ROOT / "signoff" / "chopamp_sg13g2.limits.toml", values, PREDICTIONS, "a test run")
+    head = other.split("| Row |")[0]
+    assert "with 5 ns edges" in head and "0.3 vdd" in head
+    assert "standard-cell" not in head and "sf_cold" not in head, "a SKY130 finding was written on another kit's page"
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(report.ReportError, match="no values"):
         report.read_values(tmp_path / "values.csv")

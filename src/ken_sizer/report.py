@@ -10,10 +10,15 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import files, kits
+from . import design, files, kits
+from .schematic import COMMON_STEP
 
 PREDICTED = {"gain": ("gain_db", 1, "{:.1f}"), "phase_margin": ("pm_deg", 1, "{:.1f}"), "supply_current": ("idd", 1e6, "{:.2f} uA")}
 OFFSET_CASES = [("offset", "as built"), ("offset_half_pair", "input pair's width halved (planted fault)")]
+# how the figures move away from the benches' clock edges and common mode, on the kits where it was measured
+CAVEATS = {"sky130": {
+    "edge": "Faster edges, such as those of a standard-cell buffer, raise the offset and move the rejection figures.",
+    "common_mode": "With the common mode raised further, the offset row fails at sf_cold, where the tail device has little VSD."}}
 
 
 class ReportError(ValueError):
@@ -184,8 +189,14 @@ def datasheet(kit, limits_path, values, predictions, run_name, schematic=None, f
     config_corners = config_corners or limits["corner"]
     corners = [corner["name"] for corner in config_corners]
     layout = values.get("layout", {})
+    caveats = CAVEATS.get(kit, {})
+    typical = next(corner for corner in limits["corner"] if corner["name"] == "tt")
+    conditions = [f"Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum "
+                  f"supply, with {design.CLOCK_EDGE * 1e9:g} ns edges at ph1 and ph2.", caveats.get("edge"),
+                  f"The rows are specified at an input common mode of {typical['params']['vcm_ratio']:g} vdd, and the "
+                  f"rejection bench moves it by {COMMON_STEP * 1e3:g} mV either way.", caveats.get("common_mode")]
     lines = [f"# Datasheet of the {kit.upper() if kit == 'sky130' else kit} chopped amplifier", "",
-             "Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. "
+             " ".join(sentence for sentence in conditions if sentence), "",
              "The last column is the prediction at tt of the sizing step's operating-point check.", "",
              f"Run: {run_name}.", "",
              "| Row | Limit | Unit | " + " | ".join(corners) + " | Predicted (tt) |",

@@ -48,10 +48,10 @@ The sizing and the schematics are committed as small views. Sign-off compares th
 
 | Port | Direction | Function |
 |---|---|---|
-| inp, inn | input | bridge outputs |
+| inp, inn | input | bridge outputs. The rows are specified at an input common mode of 0.3 vdd, and the rejection bench moves it by 20 mV either way. With the common mode raised further, the offset row of the SKY130 block fails at sf_cold, where the tail device has little VSD |
 | out | output | amplifier output, drives cload |
 | ibias | input | bias reference; the testbench sinks the reference current of the design description from this pin to vss |
-| ph1, ph2 | input | non-overlapping chopping phases at fchop, with a gap of 50 ns to 200 ns between them and on-times that differ by at most 0.2 % of the chop period (design description, [application]) |
+| ph1, ph2 | input | non-overlapping chopping phases at fchop, with a gap of 50 ns to 200 ns between them and on-times that differ by at most 0.2 % of the chop period (design description, [application]). The figures are measured with 5 ns edges at ph1 and ph2. Faster edges, such as those of a standard-cell buffer, raise the offset and move the rejection figures |
 | vdd, vss | supply | |
 
 The sizer is described below, the hand calculation of the first block is in docs/first-cut-sizing.md, the figures of the last sign-off run in docs/datasheet_sky130.md, the run times in docs/budget.md, and the design-review findings with their tests in docs/review.md.

@@ -1,6 +1,8 @@
 # Datasheet of the SKY130 chopped amplifier
 
-Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply. The last column is the prediction at tt of the sizing step's operating-point check.
+Every figure below was measured by sign-off on the netlist extracted from the layout, at the minimum supply, with 5 ns edges at ph1 and ph2. Faster edges, such as those of a standard-cell buffer, raise the offset and move the rejection figures. The rows are specified at an input common mode of 0.3 vdd, and the rejection bench moves it by 20 mV either way. With the common mode raised further, the offset row fails at sf_cold, where the tail device has little VSD.
+
+The last column is the prediction at tt of the sizing step's operating-point check.
 
 Run: `signoff run signoff/chopamp_sky130.toml` of 2026-12-25 19:35 UTC at commit f3fec30, SIGNOFF OPEN.
 
